@@ -1,0 +1,31 @@
+#pragma once
+
+#include "liberty/library.h"
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace ebbage::liberty {
+
+// The kit's Liberty of one corner: $PDK_ROOT/sky130A/libs.ref/KIT/lib/KIT__CORNER.lib.
+std::filesystem::path kit_liberty_path(const std::filesystem::path& pdk_root, const std::string& kit,
+                                       const std::string& corner);
+
+// Reads the library-level attributes that precede the first cell. Throws std::runtime_error
+// naming the file and the attribute when the file is missing, a required attribute is absent
+// (units, thresholds, nom_*, operating_conditions, voltage_map) or a line cannot be parsed.
+Header read_kit_header(const std::filesystem::path& liberty_file);
+
+// Simple attributes that every header holds besides default_operating_conditions, in the
+// order the writer emits them.
+const std::vector<std::string>& required_simple_attributes();
+
+// Throws std::runtime_error naming header.source and the first required attribute that is
+// absent or not a number, as read_kit_header does and write_library does before writing.
+void check_header(const Header& header);
+
+// SIZE W BY H of MACRO cell in a LEF file, in square micrometres. Throws when absent.
+double read_lef_area(const std::filesystem::path& lef_file, const std::string& cell);
+
+}

@@ -1,0 +1,89 @@
+#pragma once
+
+#include "liberty/library.h"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace ebbage::measure {
+
+enum class Edge { rise, fall };
+
+// One input transition of a stimulus. The related edge carries the table's slew; the
+// constrained edge is placed at the searched offset from it.
+struct Step {
+    std::string pin;
+    Edge edge = Edge::rise;
+    bool related = false;
+    bool constrained = false;
+};
+
+// What a passing trial shows: an output edge, or an output that holds its level.
+struct Outcome {
+    std::string pin;
+    bool held = false;
+    Edge edge = Edge::rise;
+    bool high = false;
+};
+
+struct Stimulus {
+    std::map<std::string, int> start;
+    std::vector<Step> steps;
+};
+
+struct DelayCase {
+    Edge output_edge = Edge::rise;
+    std::string side;
+    Stimulus stimulus;
+};
+
+struct Arc {
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string timing_sense;
+    std::vector<DelayCase> cases;
+};
+
+struct ConstraintCase {
+    std::string table;
+    Stimulus stimulus;
+    Outcome outcome;
+    bool delay_from_constrained = false;
+};
+
+struct Constraint {
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::vector<ConstraintCase> cases;
+    bool pulse() const { return timing_type == "min_pulse_width"; }
+};
+
+struct CapacitanceCase {
+    std::string pin;
+    std::map<std::string, int> start;
+};
+
+struct CellTemplate {
+    std::string name;
+    liberty::Storage storage;
+    std::vector<liberty::PgPin> pg_pins;
+    std::vector<liberty::Pin> pins;
+    std::vector<Arc> arcs;
+    std::vector<Constraint> constraints;
+    std::vector<CapacitanceCase> capacitance;
+    std::vector<std::string> inputs() const;
+    std::vector<std::string> outputs() const;
+};
+
+// Reads cells/CELL.toml. Every pin named by an arc, constraint or stimulus must be a pin of
+// the cell, and each constraint case must hold exactly one related and one constrained step.
+CellTemplate read_cell_template(const std::filesystem::path& file);
+
+Edge parse_edge(const std::string& word);
+std::string edge_name(Edge edge);
+
+}

@@ -1,0 +1,58 @@
+#pragma once
+
+#include "liberty/library.h"
+#include "measure/cell.h"
+#include "measure/constraint.h"
+#include "measure/grid.h"
+#include "measure/stimulus.h"
+#include "spice/session.h"
+
+#include <nlohmann/json.hpp>
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace ebbage::measure {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 1.8;
+    double temperature = 25.0;
+};
+
+struct Plan {
+    std::filesystem::path cell_template;
+    std::filesystem::path netlist;
+    std::filesystem::path models;
+    std::filesystem::path lef;
+    std::filesystem::path decks = "decks";
+    std::string style;
+    Corner corner;
+    Conditions conditions;
+    SearchLimits limits;
+    RefineRule delay_rule{0.025, 1e-12, 12, 8};
+    RefineRule constraint_rule{0.0, 1.5e-12, 6, 6};
+    double midpoint_bound = 3e-12;
+    double capacitance_slew = 0.1e-9;
+    double constraint_load = 2e-15;
+    std::vector<double> delay_slews;
+    std::vector<double> delay_loads;
+    std::vector<double> constraint_slews;
+};
+
+// Reads [grid] of the cell template: index values in ns and pF.
+void read_grid(const std::filesystem::path& cell_template, Plan& plan);
+
+spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell);
+
+struct Characterised {
+    liberty::Cell cell;
+    nlohmann::json report;
+};
+
+// Every table that fails to measure is left out of the cell and named in report["missing"].
+Characterised characterise(const Plan& plan, spice::Runner& runner);
+
+}

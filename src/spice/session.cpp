@@ -1,0 +1,698 @@
+#include "spice/session.h"
+
+#include "spice/cache.h"
+
+#include <fmt/format.h>
+#include <xxhash.h>
+
+#include <fcntl.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <charconv>
+#include <chrono>
+#include <cmath>
+#include <cstdlib>
+#include <cstring>
+#include <exception>
+#include <fstream>
+#include <mutex>
+#include <optional>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+extern char** environ;
+
+namespace fs = std::filesystem;
+
+namespace ebbage::spice {
+
+namespace {
+
+std::vector<std::string> split_lines(const std::string& text) {
+    std::vector<std::string> lines;
+    std::size_t at = 0;
+    while (at < text.size()) {
+        std::size_t end = text.find('\n', at);
+        if (end == std::string::npos)
+            end = text.size();
+        std::string line = text.substr(at, end - at);
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        lines.push_back(std::move(line));
+        at = end + 1;
+    }
+    return lines;
+}
+
+std::vector<std::string> split_words(const std::string& line) {
+    std::vector<std::string> words;
+    std::istringstream in(line);
+    std::string word;
+    while (in >> word)
+        words.push_back(word);
+    return words;
+}
+
+std::string lower(std::string text) {
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string trim_left(const std::string& text) {
+    std::size_t start = text.find_first_not_of(" \t");
+    return start == std::string::npos ? std::string() : text.substr(start);
+}
+
+bool starts_with(const std::string& text, const std::string& prefix) {
+    return text.compare(0, prefix.size(), prefix) == 0;
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+bool is_failed_measure(const std::string& line) { return starts_with(trim_left(line), "Error: measure"); }
+
+// ngspice 45 reports a bad netlist line as a warning and carries on without the device, so
+// those warnings count as errors here along with everything it marks as an error.
+bool is_error(const std::string& line) {
+    const std::string text = trim_left(line);
+    const std::string folded = lower(text);
+    return starts_with(text, "Error") || starts_with(text, "ERROR") || contains(folded, "error:") ||
+           starts_with(text, "doAnalyses:") || contains(folded, "timestep too small") ||
+           contains(folded, "simulation(s) aborted") || contains(folded, "simulation interrupted due to error") ||
+           contains(folded, "could not find a valid modelname") || contains(folded, "can't find model") ||
+           (contains(folded, "is not a valid") && contains(folded, "ignored"));
+}
+
+bool is_name(const std::string& text) {
+    if (text.empty())
+        return false;
+    for (char c : text)
+        if (std::isspace(static_cast<unsigned char>(c)) || c == '#' || c == '=')
+            return false;
+    return true;
+}
+
+std::optional<double> number(const std::string& text) {
+    double value = 0;
+    const char* first = text.data();
+    const char* last = first + text.size();
+    auto [end, error] = std::from_chars(first, last, value);
+    if (error != std::errc() || end != last || !std::isfinite(value))
+        return std::nullopt;
+    return value;
+}
+
+struct EbbLine {
+    bool begin = false;
+    std::string key;
+    std::string tag;
+    std::string kind;
+    bool pass = false;
+    std::map<std::string, double> values;
+};
+
+// Reads a line whose first word is "ebb". Returns nothing and says why when it is garbled.
+std::optional<EbbLine> read_ebb(const std::vector<std::string>& words, std::string& why) {
+    EbbLine line;
+    if (words.size() < 2) {
+        why = "ebb line without a key";
+        return std::nullopt;
+    }
+
+    if (words[1] == "begin") {
+        if (words.size() != 3) {
+            why = "ebb begin line must hold one KEY#TAG";
+            return std::nullopt;
+        }
+        std::size_t hash = words[2].find('#');
+        if (hash == std::string::npos || !is_name(words[2].substr(0, hash)) || !is_name(words[2].substr(hash + 1))) {
+            why = "ebb begin line has a bad KEY#TAG";
+            return std::nullopt;
+        }
+        line.begin = true;
+        line.key = words[2].substr(0, hash);
+        line.tag = words[2].substr(hash + 1);
+        return line;
+    }
+
+    std::size_t hash = words[1].find('#');
+    line.key = words[1].substr(0, hash);
+    if (hash != std::string::npos)
+        line.tag = words[1].substr(hash + 1);
+    if (!is_name(line.key) || (hash != std::string::npos && !is_name(line.tag))) {
+        why = "ebb line has a bad key '" + words[1] + "'";
+        return std::nullopt;
+    }
+
+    std::optional<std::string> status;
+    for (std::size_t i = 2; i < words.size(); ++i) {
+        std::size_t equals = words[i].find('=');
+        if (equals == std::string::npos || equals == 0) {
+            why = "ebb line has '" + words[i] + "', not NAME=VALUE";
+            return std::nullopt;
+        }
+        std::string name = words[i].substr(0, equals);
+        std::string value = words[i].substr(equals + 1);
+        if (name == "kind" || name == "status") {
+            std::string& field = name == "kind" ? line.kind : status.emplace();
+            if (!field.empty()) {
+                why = "ebb line gives " + name + " twice";
+                return std::nullopt;
+            }
+            field = value;
+            continue;
+        }
+        std::optional<double> parsed = number(value);
+        if (!parsed) {
+            why = "ebb line value " + name + "='" + value + "' is not a number";
+            return std::nullopt;
+        }
+        if (!line.values.emplace(name, *parsed).second) {
+            why = "ebb line gives " + name + " twice";
+            return std::nullopt;
+        }
+    }
+
+    if (line.kind.empty()) {
+        why = "ebb line has no kind";
+        return std::nullopt;
+    }
+    if (line.kind != "ref" && line.kind != "trial" && line.kind != "run" && line.kind != "result") {
+        why = "ebb line has unknown kind '" + line.kind + "'";
+        return std::nullopt;
+    }
+    if (!status || status->empty()) {
+        why = "ebb line has no status";
+        return std::nullopt;
+    }
+    if (*status != "pass" && *status != "fail") {
+        why = "ebb line has status '" + *status + "', not pass or fail";
+        return std::nullopt;
+    }
+    line.pass = *status == "pass";
+    if ((line.kind == "result") != line.tag.empty()) {
+        why = line.kind == "result" ? "ebb result line names a transient"
+                                    : "ebb " + line.kind + " line names no transient";
+        return std::nullopt;
+    }
+    return line;
+}
+
+struct Progress {
+    bool seen = false;
+    bool closed = false;
+    bool failed = false;
+    std::optional<std::string> open_tag;
+    std::vector<std::string> measures;
+    std::vector<int> measure_numbers;
+};
+
+std::string sanitised(const std::string& key) {
+    std::string out;
+    for (char c : key)
+        out += std::isalnum(static_cast<unsigned char>(c)) || c == '.' || c == '_' || c == '-' ? c : '_';
+    if (out != key || out.empty() || out[0] == '.')
+        out += fmt::format("-{:016x}", XXH3_64bits(key.data(), key.size()));
+    return out;
+}
+
+std::string read_text(const fs::path& file) {
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw std::runtime_error("cannot read " + file.string());
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+void write_text(const fs::path& file, const std::string& text) {
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write " + file.string());
+}
+
+int wait_for(pid_t child) {
+    int status = 0;
+    while (::waitpid(child, &status, 0) < 0)
+        if (errno != EINTR)
+            throw std::runtime_error(std::string("waitpid failed: ") + std::strerror(errno));
+    if (WIFEXITED(status))
+        return WEXITSTATUS(status);
+    if (WIFSIGNALED(status))
+        return 128 + WTERMSIG(status);
+    return 255;
+}
+
+class SpawnActions {
+public:
+    SpawnActions() { posix_spawn_file_actions_init(&actions_); }
+    ~SpawnActions() { posix_spawn_file_actions_destroy(&actions_); }
+    SpawnActions(const SpawnActions&) = delete;
+    SpawnActions& operator=(const SpawnActions&) = delete;
+    posix_spawn_file_actions_t* get() { return &actions_; }
+
+private:
+    posix_spawn_file_actions_t actions_;
+};
+
+std::vector<char*> pointers(std::vector<std::string>& texts) {
+    std::vector<char*> out;
+    for (auto& text : texts)
+        out.push_back(text.data());
+    out.push_back(nullptr);
+    return out;
+}
+
+// The child changes folder before it starts, so the program is found here and named by its
+// absolute path.
+std::string executable(const std::string& name) {
+    auto runnable = [](const fs::path& file) { return fs::is_regular_file(file) && ::access(file.c_str(), X_OK) == 0; };
+    if (name.find('/') != std::string::npos) {
+        fs::path file = fs::absolute(name);
+        if (!runnable(file))
+            throw std::runtime_error(name + " is not an executable file");
+        return file.string();
+    }
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        fs::path file = fs::absolute(fs::path(folder.empty() ? "." : folder) / name);
+        if (runnable(file))
+            return file.string();
+    }
+    throw std::runtime_error(name + " is not on PATH");
+}
+
+pid_t spawn(const std::string& program, std::vector<std::string> arguments, std::vector<std::string> environment,
+            SpawnActions& actions) {
+    arguments.insert(arguments.begin(), program);
+    std::vector<char*> argv = pointers(arguments);
+    std::vector<char*> envp = pointers(environment);
+    pid_t child = 0;
+    int error = ::posix_spawnp(&child, program.c_str(), actions.get(), nullptr, argv.data(), envp.data());
+    if (error != 0)
+        throw std::runtime_error("cannot start " + program + ": " + std::strerror(error));
+    return child;
+}
+
+std::vector<std::string> session_environment() {
+    std::vector<std::string> out;
+    for (char** entry = environ; entry && *entry; ++entry)
+        if (!starts_with(*entry, "OMP_NUM_THREADS="))
+            out.emplace_back(*entry);
+    out.emplace_back("OMP_NUM_THREADS=1");
+    return out;
+}
+
+std::string joined(const std::vector<std::string>& lines) {
+    std::string out;
+    for (const auto& line : lines)
+        out += line + '\n';
+    return out;
+}
+
+void append_line(std::string& text, const std::string& part) {
+    text += part;
+    if (!part.empty() && part.back() != '\n')
+        text += '\n';
+}
+
+}
+
+std::vector<PointResult> parse_session(const std::string& output, const std::vector<std::string>& keys,
+                                       int exit_status) {
+    std::vector<PointResult> results(keys.size());
+    std::vector<Progress> progress(keys.size());
+    std::map<std::string, std::size_t> index;
+    for (std::size_t i = 0; i < keys.size(); ++i) {
+        results[i].key = keys[i];
+        if (!index.emplace(keys[i], i).second) {
+            for (std::size_t j = 0; j <= i; ++j)
+                if (keys[j] == keys[i]) {
+                    progress[j].failed = true;
+                    results[j].error = "key " + keys[i] + " is listed twice in the session";
+                }
+        }
+    }
+
+    auto fail = [&](std::size_t i, const std::string& why) {
+        if (!progress[i].failed) {
+            progress[i].failed = true;
+            results[i].error = why;
+        }
+    };
+    auto fail_all = [&](const std::string& why) {
+        for (std::size_t i = 0; i < keys.size(); ++i)
+            fail(i, why);
+    };
+    auto at_line = [](int number, const std::string& line, const std::string& why) {
+        return fmt::format("{} (line {}: {})", why, number, line);
+    };
+
+    std::optional<std::size_t> current;
+    auto close_unfinished = [&](int number, const std::string& line) {
+        if (current && !progress[*current].closed)
+            fail(*current, at_line(number, line, "point " + keys[*current] + " has no result line"));
+        current.reset();
+    };
+
+    const std::vector<std::string> lines = split_lines(output);
+    for (std::size_t n = 0; n < lines.size(); ++n) {
+        const std::string& line = lines[n];
+        const int number = static_cast<int>(n) + 1;
+        const std::vector<std::string> words = split_words(line);
+
+        if (!words.empty() && words[0] == "ebb") {
+            std::string why;
+            std::optional<EbbLine> ebb = read_ebb(words, why);
+            auto found = ebb ? index.find(ebb->key) : index.end();
+            if (ebb && found == index.end())
+                why = "ebb line for key " + ebb->key + " that the session does not hold";
+            if (!ebb || found == index.end()) {
+                if (current) {
+                    results[*current].lines.push_back(line);
+                    fail(*current, at_line(number, line, why));
+                } else {
+                    fail_all(at_line(number, line, why));
+                }
+                continue;
+            }
+
+            const std::size_t i = found->second;
+            if (current != i) {
+                close_unfinished(number, line);
+                if (progress[i].seen)
+                    fail(i, at_line(number, line, "point " + keys[i] + " appears twice"));
+                progress[i].seen = true;
+                current = i;
+            }
+            PointResult& result = results[i];
+            Progress& state = progress[i];
+            result.lines.push_back(line);
+
+            if (ebb->begin) {
+                if (state.open_tag)
+                    fail(i, at_line(number, line,
+                                    "transient " + keys[i] + "#" + *state.open_tag + " has no verdict line"));
+                state.open_tag = ebb->tag;
+                state.measures.clear();
+                state.measure_numbers.clear();
+                ++result.transients;
+                continue;
+            }
+
+            if (ebb->kind == "result") {
+                if (state.open_tag)
+                    fail(i, at_line(number, line,
+                                    "transient " + keys[i] + "#" + *state.open_tag + " has no verdict line"));
+                state.open_tag.reset();
+                result.pass = ebb->pass;
+                result.values = ebb->values;
+                state.closed = true;
+                current.reset();
+                continue;
+            }
+
+            if (state.open_tag != ebb->tag) {
+                fail(i, at_line(number, line, "verdict line without its ebb begin line"));
+            } else {
+                Trial trial;
+                trial.tag = ebb->tag;
+                trial.kind = ebb->kind;
+                trial.pass = ebb->pass;
+                trial.values = ebb->values;
+                if (!state.measures.empty()) {
+                    if (ebb->kind == "trial" && !ebb->pass)
+                        trial.forgiven = state.measures;
+                    else
+                        fail(i, at_line(state.measure_numbers.front(), state.measures.front(),
+                                        fmt::format("failed measure on {} transient {}#{} judged {}", ebb->kind,
+                                                    keys[i], ebb->tag, ebb->pass ? "pass" : "fail")));
+                }
+                result.trials.push_back(std::move(trial));
+            }
+            state.open_tag.reset();
+            state.measures.clear();
+            state.measure_numbers.clear();
+            continue;
+        }
+
+        if (is_failed_measure(line)) {
+            if (!current) {
+                fail_all(at_line(number, line, "failed measure outside any point"));
+            } else {
+                results[*current].lines.push_back(line);
+                Progress& state = progress[*current];
+                if (state.open_tag) {
+                    state.measures.push_back(line);
+                    state.measure_numbers.push_back(number);
+                } else {
+                    fail(*current, at_line(number, line, "failed measure outside any transient"));
+                }
+            }
+            continue;
+        }
+
+        if (is_error(line)) {
+            if (current) {
+                results[*current].lines.push_back(line);
+                fail(*current, at_line(number, line, "ngspice error"));
+            } else {
+                fail_all(at_line(number, line, "ngspice error outside any point"));
+            }
+            continue;
+        }
+
+        if (current)
+            results[*current].lines.push_back(line);
+    }
+    close_unfinished(static_cast<int>(lines.size()), "end of output");
+
+    for (std::size_t i = 0; i < keys.size(); ++i)
+        if (!progress[i].seen)
+            fail(i, "no output for point " + keys[i]);
+    if (exit_status != 0)
+        fail_all(fmt::format("ngspice exited with status {}", exit_status));
+    for (std::size_t i = 0; i < keys.size(); ++i)
+        results[i].ok = !progress[i].failed;
+    return results;
+}
+
+std::string session_text(const Deck& deck, const std::vector<Point>& points) {
+    std::string text;
+    append_line(text, deck.head);
+    text += ".control\nset num_threads=1\n";
+    append_line(text, deck.setup);
+    for (const auto& point : points)
+        append_line(text, point.control);
+    text += ".endc\n.end\n";
+    return text;
+}
+
+Runner::Runner(RunOptions options) : options_(std::move(options)) {}
+
+const std::string& Runner::ngspice_version() {
+    if (!version_.empty())
+        return version_;
+
+    int pipe_ends[2];
+    if (::pipe2(pipe_ends, O_CLOEXEC) != 0)
+        throw std::runtime_error(std::string("pipe failed: ") + std::strerror(errno));
+    SpawnActions actions;
+    posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_adddup2(actions.get(), pipe_ends[1], 1);
+    posix_spawn_file_actions_adddup2(actions.get(), pipe_ends[1], 2);
+    pid_t child = 0;
+    try {
+        child = spawn(executable(options_.ngspice), {"-v"}, session_environment(), actions);
+    } catch (...) {
+        ::close(pipe_ends[0]);
+        ::close(pipe_ends[1]);
+        throw;
+    }
+    ::close(pipe_ends[1]);
+
+    std::string output;
+    char buffer[4096];
+    while (true) {
+        ssize_t got = ::read(pipe_ends[0], buffer, sizeof buffer);
+        if (got < 0 && errno == EINTR)
+            continue;
+        if (got <= 0)
+            break;
+        output.append(buffer, static_cast<std::size_t>(got));
+    }
+    ::close(pipe_ends[0]);
+    int status = wait_for(child);
+
+    for (const auto& line : split_lines(output)) {
+        std::size_t at = line.find("ngspice-");
+        if (at != std::string::npos && at + 8 < line.size() && std::isdigit(static_cast<unsigned char>(line[at + 8]))) {
+            std::size_t start = line.find_first_not_of("* \t");
+            std::size_t end = line.find_last_not_of(" \t");
+            version_ = line.substr(start, end - start + 1);
+            return version_;
+        }
+    }
+    throw std::runtime_error(fmt::format("{} -v (status {}) names no ngspice version", options_.ngspice, status));
+}
+
+std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>& points) {
+    const auto start = std::chrono::steady_clock::now();
+    if (options_.jobs < 1)
+        throw std::invalid_argument(fmt::format("jobs is {}, at least 1 is needed", options_.jobs));
+    if (options_.points_per_session < 1)
+        throw std::invalid_argument(
+            fmt::format("points_per_session is {}, at least 1 is needed", options_.points_per_session));
+    std::set<std::string> seen;
+    for (const auto& point : points) {
+        if (!is_name(point.key))
+            throw std::invalid_argument("point key '" + point.key + "' is empty or holds a space, # or =");
+        if (!seen.insert(point.key).second)
+            throw std::invalid_argument("point key " + point.key + " is given twice");
+    }
+
+    std::vector<PointResult> results(points.size());
+    for (std::size_t i = 0; i < points.size(); ++i)
+        results[i].key = points[i].key;
+
+    // cached points
+    std::optional<Cache> cache;
+    std::vector<std::string> cache_keys(points.size());
+    std::vector<std::size_t> pending;
+    int cached = 0;
+    if (options_.use_cache)
+        cache.emplace(options_.cache_dir);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (cache) {
+            cache_keys[i] = cache_key(deck, points[i], ngspice_version());
+            if (auto lines = cache->load(cache_keys[i])) {
+                PointResult replay = parse_session(joined(*lines), {points[i].key}, 0).front();
+                if (replay.ok) {
+                    replay.cached = true;
+                    replay.transients = 0;
+                    results[i] = std::move(replay);
+                    ++cached;
+                    continue;
+                }
+            }
+        }
+        pending.push_back(i);
+    }
+
+    // sessions
+    std::vector<std::vector<std::size_t>> chunks;
+    // spread the points over every worker, up to the count a session may hold
+    const std::size_t jobs = static_cast<std::size_t>(std::max(1, options_.jobs));
+    const std::size_t per_session = std::max<std::size_t>(
+        1, std::min(static_cast<std::size_t>(options_.points_per_session), (pending.size() + jobs - 1) / jobs));
+    for (std::size_t at = 0; at < pending.size(); at += per_session)
+        chunks.emplace_back(pending.begin() + at, pending.begin() + std::min(pending.size(), at + per_session));
+
+    // ngspice buffers stdout in a file but writes stderr at once, so an error would land among
+    // lines printed earlier. stdbuf makes stdout line buffered to keep the two in order.
+    const std::string program = chunks.empty() ? std::string() : executable(options_.ngspice);
+    const std::string line_buffer = chunks.empty() ? std::string() : executable("stdbuf");
+    const std::vector<std::string> environment = session_environment();
+    std::mutex mutex;
+    std::size_t next_chunk = 0;
+    std::exception_ptr failure;
+    int sessions = 0;
+    int transients = 0;
+
+    auto work = [&](int worker) {
+        try {
+            const fs::path folder = options_.run_root / ("w" + std::to_string(worker));
+            fs::create_directories(folder);
+            const fs::path spiceinit = folder / ".spiceinit";
+            if (!options_.spiceinit.empty())
+                fs::copy_file(options_.spiceinit, spiceinit, fs::copy_options::overwrite_existing);
+            else
+                fs::remove(spiceinit);
+            const fs::path deck_file = fs::absolute(folder / "session.sp");
+            const fs::path log_file = fs::absolute(folder / "session.log");
+
+            while (true) {
+                std::vector<std::size_t> chunk;
+                {
+                    std::lock_guard<std::mutex> lock(mutex);
+                    if (failure || next_chunk == chunks.size())
+                        return;
+                    chunk = chunks[next_chunk++];
+                }
+
+                std::vector<Point> session_points;
+                std::vector<std::string> keys;
+                for (std::size_t i : chunk) {
+                    session_points.push_back(points[i]);
+                    keys.push_back(points[i].key);
+                }
+                write_text(deck_file, session_text(deck, session_points));
+
+                SpawnActions actions;
+                posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
+                posix_spawn_file_actions_addopen(actions.get(), 1, log_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC,
+                                                 0644);
+                posix_spawn_file_actions_adddup2(actions.get(), 1, 2);
+                posix_spawn_file_actions_addchdir_np(actions.get(), folder.c_str());
+                const int status =
+                    wait_for(spawn(line_buffer, {"-oL", program, "-b", "session.sp"}, environment, actions));
+
+                std::vector<PointResult> session = parse_session(read_text(log_file), keys, status);
+                int session_transients = 0;
+                for (std::size_t k = 0; k < chunk.size(); ++k) {
+                    PointResult& result = session[k];
+                    session_transients += result.transients;
+                    if (result.ok) {
+                        if (cache)
+                            cache->store(cache_keys[chunk[k]], result.lines);
+                        continue;
+                    }
+                    const fs::path kept = options_.run_root / "failed" / sanitised(result.key);
+                    fs::create_directories(kept);
+                    fs::copy_file(deck_file, kept / "session.sp", fs::copy_options::overwrite_existing);
+                    fs::copy_file(log_file, kept / "session.log", fs::copy_options::overwrite_existing);
+                }
+
+                std::lock_guard<std::mutex> lock(mutex);
+                for (std::size_t k = 0; k < chunk.size(); ++k)
+                    results[chunk[k]] = std::move(session[k]);
+                ++sessions;
+                transients += session_transients;
+            }
+        } catch (...) {
+            std::lock_guard<std::mutex> lock(mutex);
+            if (!failure)
+                failure = std::current_exception();
+        }
+    };
+
+    const int workers = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(options_.jobs), chunks.size()));
+    std::vector<std::thread> threads;
+    for (int worker = 0; worker < workers; ++worker)
+        threads.emplace_back(work, worker);
+    for (auto& thread : threads)
+        thread.join();
+
+    stats_.sessions += sessions;
+    stats_.points += static_cast<int>(points.size());
+    stats_.cached_points += cached;
+    stats_.transients += transients;
+    stats_.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (failure)
+        std::rethrow_exception(failure);
+    return results;
+}
+
+}

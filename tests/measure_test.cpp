@@ -1,0 +1,189 @@
+#include "measure/characterise.h"
+#include "measure/constraint.h"
+#include "measure/delay.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+
+using namespace ebbage;
+using namespace ebbage::measure;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path root = EBBAGE_SOURCE_DIR;
+
+fs::path pdk_root() {
+    const char* value = std::getenv("PDK_ROOT");
+    if (!value)
+        throw std::runtime_error("PDK_ROOT is not set");
+    return value;
+}
+
+fs::path models() { return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"; }
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("ebbage_measure_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+struct Bench {
+    CellTemplate cell = read_cell_template(root / "cells/sky130_fd_sc_hd__dfrtp_1.toml");
+    Plan plan;
+    Conditions conditions;
+    SearchLimits limits;
+
+    explicit Bench(const std::string& corner = "tt", double vdd = 1.8, double temperature = 25) {
+        plan.cell_template = root / "cells/sky130_fd_sc_hd__dfrtp_1.toml";
+        plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.kit.spice";
+        plan.models = models();
+        plan.decks = root / "decks";
+        plan.style = "plain";
+        plan.corner = {corner, corner, vdd, temperature};
+        conditions.vdd = vdd;
+    }
+
+    std::vector<spice::PointResult> run(const std::string& name, const std::vector<spice::Point>& points) {
+        spice::RunOptions options;
+        options.run_root = scratch(name);
+        options.cache_dir = options.run_root / "cache";
+        options.spiceinit = pdk_root() / "sky130A/libs.tech/combined/spinit";
+        options.jobs = 2;
+        spice::Runner runner(options);
+        return runner.run(cell_deck(plan, cell), points);
+    }
+
+    ConstraintPoint point(int constraint, int entry, double related, double constrained, double clock_to_output) {
+        ConstraintPoint point;
+        point.key = fmt::format("c{}e{}", constraint, entry);
+        point.constraint = &cell.constraints.at(constraint);
+        point.entry = &cell.constraints.at(constraint).cases.at(entry);
+        point.related_slew = related;
+        point.constrained_slew = constrained;
+        size_bracket(point, clock_to_output);
+        return point;
+    }
+};
+
+// Runs a hand-written deck and returns each "name = value" that ngspice printed.
+std::map<std::string, double> run_direct(const std::string& deck, const std::map<std::string, std::string>& values,
+                                         const std::string& name) {
+    fs::path folder = scratch(name);
+    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
+    std::map<std::string, std::string> all = values;
+    all["models"] = models().string();
+    all["netlist"] = (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.kit.spice").string();
+    std::ofstream(folder / "direct.sp") << spice::render(spice::read_template(root / "tests/cases" / deck), all);
+    std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b direct.sp 2>&1";
+    std::map<std::string, double> out;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot run ngspice");
+    std::array<char, 512> buffer;
+    static const std::regex line(R"(^\s*(\w+)\s*=\s*([-+0-9.eE]+))");
+    while (fgets(buffer.data(), buffer.size(), pipe)) {
+        std::cmatch match;
+        if (std::regex_search(buffer.data(), match, line))
+            out[match[1]] = std::stod(match[2]);
+    }
+    if (pclose(pipe) != 0)
+        throw std::runtime_error("ngspice failed on " + deck);
+    return out;
+}
+
+std::string ns(double seconds) { return fmt::format("{:.6f}n", seconds * 1e9); }
+
+}
+
+TEST(Measure, PushOutAgreesWithADirectRun) {
+    Bench bench;
+    ConstraintPoint point = bench.point(0, 0, 0.5e-9, 0.5e-9, 0.4e-9);
+    auto results = bench.run("pushout", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+    EXPECT_FALSE(value.ramp_limited);
+    EXPECT_GE(value.second, value.pass_fail);
+
+    const double clock = 3e-9, ramp = ramp_of(0.5e-9);
+    auto trial = [&](double offset, const std::string& name) {
+        double data = clock - offset;
+        return run_direct("direct_setup.sp",
+                          {{"clock_start", ns(clock - ramp / 2)}, {"clock_end", ns(clock + ramp / 2)},
+                           {"data_start", ns(data - ramp / 2)}, {"data_end", ns(data + ramp / 2)},
+                           {"stop", ns(clock + 2e-9)}, {"final", ns(clock + 1.9e-9)}},
+                          name);
+    };
+    auto reference = trial(2e-9, "pushout_reference");
+    auto at_value = trial(value.second, "pushout_value");
+    ASSERT_TRUE(reference.count("delay") && at_value.count("delay"));
+    EXPECT_NEAR(reference.at("delay"), value.reference_delay, 1e-12);
+    EXPECT_NEAR(at_value.at("delay") / reference.at("delay"), 1.10, 0.02);
+
+    auto below = trial(value.pass_fail - 2e-12, "pushout_below");
+    EXPECT_LT(below.at("final"), 0.9);
+}
+
+TEST(Measure, GlitchBoundAgreesWithADirectRun) {
+    Bench bench;
+    ConstraintPoint point = bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9);
+    auto results = bench.run("glitch", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+    EXPECT_FALSE(value.pushout);
+
+    const double clock = 3e-9, ramp = ramp_of(0.5e-9);
+    auto trial = [&](double offset, const std::string& name) {
+        double reset = clock + offset;
+        return run_direct("direct_removal.sp",
+                          {{"clock_start", ns(clock - ramp / 2)}, {"clock_end", ns(clock + ramp / 2)},
+                           {"reset_start", ns(reset - ramp / 2)}, {"reset_end", ns(reset + ramp / 2)},
+                           {"stop", ns(clock + 3e-9)}},
+                          name);
+    };
+    auto at_value = trial(value.value, "glitch_value");
+    auto short_of = trial(value.value - 5e-12, "glitch_short");
+    ASSERT_TRUE(at_value.count("peak") && short_of.count("peak"));
+    EXPECT_LE(at_value.at("peak"), 0.05 * 1.8 + 0.005);
+    EXPECT_GT(short_of.at("peak"), 0.05 * 1.8 - 0.005);
+}
+
+TEST(Measure, BracketThatDoesNotHoldFailsInNgspice) {
+    Bench bench;
+    ConstraintPoint lower = bench.point(0, 0, 0.01e-9, 0.01e-9, 0.4e-9);
+    lower.key = "lower";
+    lower.fail_end = 0.5e-9;
+    ConstraintPoint upper = bench.point(0, 0, 0.01e-9, 0.01e-9, 0.4e-9);
+    upper.key = "upper";
+    upper.pass_end = -0.2e-9;
+    upper.fail_end = -0.6e-9;
+    auto results = bench.run("bracket", {constraint_point(lower, bench.conditions, bench.limits, 2e-15),
+                                         constraint_point(upper, bench.conditions, bench.limits, 2e-15)});
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[0].ok) << results[0].error;
+    EXPECT_FALSE(results[0].pass);
+    EXPECT_THROW(read_constraint(lower, results[0], bench.limits), std::runtime_error);
+    EXPECT_FALSE(results[1].pass);
+    EXPECT_THROW(read_constraint(upper, results[1], bench.limits), std::runtime_error);
+}
+
+TEST(Measure, RemovalSearchHoldsAtTheSlowCorner) {
+    Bench bench("ss", 1.28, -40);
+    DelayPoint delay{"tcq", &bench.cell.arcs.at(0), &bench.cell.arcs.at(0).cases.at(0), 5e-9, 2e-15};
+    ConstraintPoint point = bench.point(3, 0, 5e-9, 5e-9, 1e-9);
+    auto first = bench.run("slow_delay", {delay_point(delay, bench.conditions)});
+    DelayValue tcq = read_delay(delay, first.at(0));
+    point = bench.point(3, 0, 5e-9, 5e-9, tcq.delay);
+    auto results = bench.run("slow", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+    EXPECT_GT(value.value, 0.0);
+    EXPECT_LT(value.value, point.pass_end);
+}

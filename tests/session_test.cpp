@@ -1,0 +1,656 @@
+#include "spice/cache.h"
+#include "spice/session.h"
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using namespace ebbage::spice;
+
+namespace {
+
+std::string text(const std::vector<std::string>& lines) {
+    std::string out;
+    for (const auto& line : lines)
+        out += line + "\n";
+    return out;
+}
+
+PointResult only(const std::string& output, int exit_status = 0) {
+    auto results = parse_session(output, {"p0"}, exit_status);
+    EXPECT_EQ(results.size(), 1u);
+    return results.front();
+}
+
+const std::string measure_error = "Error: measure  tcq  trig(TARG) : out of interval";
+
+// parse rules
+
+TEST(ParseSession, ReadsTransientsValuesAndLines) {
+    auto result = only(text({"Circuit: rc testbench", "ebb begin p0#ref", "No. of Data Rows : 3014",
+                             "ebb p0#ref kind=ref status=pass tcq=1.92138E-10 dref=-1 step=5e-12",
+                             "ebb begin p0#t3", "ebb p0#t3 kind=trial status=pass tcq=2e-10",
+                             "ebb p0 kind=result status=pass first=1.5e-11", "Note: Simulation executed"}));
+    EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_TRUE(result.pass);
+    EXPECT_EQ(result.transients, 2);
+    ASSERT_EQ(result.trials.size(), 2u);
+    EXPECT_EQ(result.trials[0].tag, "ref");
+    EXPECT_EQ(result.trials[0].kind, "ref");
+    EXPECT_TRUE(result.trials[0].pass);
+    EXPECT_DOUBLE_EQ(result.trials[0].values.at("tcq"), 1.92138e-10);
+    EXPECT_DOUBLE_EQ(result.trials[0].values.at("dref"), -1);
+    EXPECT_DOUBLE_EQ(result.trials[0].values.at("step"), 5e-12);
+    EXPECT_EQ(result.trials[1].kind, "trial");
+    EXPECT_DOUBLE_EQ(result.values.at("first"), 1.5e-11);
+    EXPECT_EQ(result.lines.front(), "ebb begin p0#ref");
+    EXPECT_EQ(result.lines.back(), "ebb p0 kind=result status=pass first=1.5e-11");
+    EXPECT_EQ(result.lines.size(), 6u);
+}
+
+TEST(ParseSession, ResultStatusFailIsAnOkPointThatDidNotPass) {
+    auto result = only(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=fail", "ebb p0 kind=result status=fail code=1"}));
+    EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_FALSE(result.pass);
+    EXPECT_DOUBLE_EQ(result.values.at("code"), 1);
+}
+
+TEST(ParseSession, ForgivesFailedMeasureOnFailingTrial) {
+    auto result = only(text({"ebb begin p0#t3", measure_error,
+                             " meas tran tcq trig v(in) val=0.5 rise=1 targ v(out) val=1.5 rise=1 failed!",
+                             "ebb p0#t3 kind=trial status=fail tcq=-1", "ebb p0 kind=result status=pass"}));
+    EXPECT_TRUE(result.ok) << result.error;
+    ASSERT_EQ(result.trials.size(), 1u);
+    EXPECT_FALSE(result.trials[0].pass);
+    ASSERT_EQ(result.trials[0].forgiven.size(), 1u);
+    EXPECT_EQ(result.trials[0].forgiven[0], measure_error);
+}
+
+TEST(ParseSession, ForgivesOnlyTheTrialItFollows) {
+    auto result = only(text({"ebb begin p0#t1", measure_error, "ebb p0#t1 kind=trial status=fail",
+                             "ebb begin p0#t2", "ebb p0#t2 kind=trial status=pass", "ebb p0 kind=result status=pass"}));
+    EXPECT_TRUE(result.ok) << result.error;
+    ASSERT_EQ(result.trials.size(), 2u);
+    EXPECT_EQ(result.trials[0].forgiven.size(), 1u);
+    EXPECT_TRUE(result.trials[1].forgiven.empty());
+}
+
+TEST(ParseSession, RefusesFailedMeasureOnReference) {
+    for (const char* status : {"pass", "fail"}) {
+        auto result = only(text({"ebb begin p0#ref", measure_error, fmt::format("ebb p0#ref kind=ref status={}", status),
+                                 "ebb p0 kind=result status=fail code=1"}));
+        EXPECT_FALSE(result.ok) << status;
+        EXPECT_NE(result.error.find("line 2"), std::string::npos) << result.error;
+        EXPECT_NE(result.error.find("ref"), std::string::npos) << result.error;
+        EXPECT_NE(result.error.find("out of interval"), std::string::npos) << result.error;
+    }
+}
+
+TEST(ParseSession, RefusesFailedMeasureOnPassingTrial) {
+    auto result = only(text({"ebb begin p0#t3", measure_error, "ebb p0#t3 kind=trial status=pass tcq=-1",
+                             "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("judged pass"), std::string::npos) << result.error;
+}
+
+TEST(ParseSession, RefusesFailedMeasureOnDelayRun) {
+    for (const char* status : {"pass", "fail"}) {
+        auto result = only(text({"ebb begin p0#run", measure_error, fmt::format("ebb p0#run kind=run status={}", status),
+                                 fmt::format("ebb p0 kind=result status={}", status)}));
+        EXPECT_FALSE(result.ok) << status;
+        EXPECT_NE(result.error.find("run"), std::string::npos) << result.error;
+    }
+}
+
+TEST(ParseSession, RefusesFailedMeasureOutsideTransient) {
+    auto result = only(text({"ebb begin p0#t1", "ebb p0#t1 kind=trial status=fail", measure_error,
+                             "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+}
+
+class ErrorLine : public testing::TestWithParam<std::string> {};
+
+TEST_P(ErrorLine, FailsThePointInProgressOnly) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                                       "ebb begin p1#ref", GetParam(), "ebb p1#ref kind=ref status=pass",
+                                       "ebb p1 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[0].ok) << results[0].error;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].error.find("line 5"), std::string::npos) << results[1].error;
+}
+
+TEST_P(ErrorLine, FailsEveryPointOutsideAPoint) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                                       GetParam(), "ebb begin p1#ref", "ebb p1#ref kind=ref status=pass",
+                                       "ebb p1 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[0].error.find("outside any point"), std::string::npos) << results[0].error;
+}
+
+// what ngspice 45 prints for a bad netlist, a missing model, a missing include, a bad control
+// line and a transient that does not converge
+INSTANTIATE_TEST_SUITE_P(
+    Ngspice45, ErrorLine,
+    testing::Values("Error on line 5 or its substitute:", "could not find a valid modelname",
+                    "    Simulation interrupted due to error!", "Error: incomplete or empty netlist",
+                    "warning, can't find model 'nomodel' from line",
+                    "Warning: 'r1 in out' is not a valid resistor instance line, ignored!",
+                    "Error: Could not find include file nosuchfile.spice", "ERROR: fatal error in ngspice, exit(1)",
+                    "Error: no such device or model name r9", "Error: RHS \"nosuchvec + 1\" invalid",
+                    "doAnalyses: TRAN:  Timestep too small; time = 2.01123e-05, timestep = 0: cause unrecorded.",
+                    "tran simulation(s) aborted", "bsim4v5: fatal error: model parameter out of range"));
+
+TEST(ParseSession, NgspiceNotesAndWarningsAreNotErrors) {
+    auto result = only(text({"Note: No compatibility mode selected!", "ebb begin p0#ref", "Note: Starting dynamic gmin stepping",
+                             "Warning: Dynamic gmin stepping failed", "Warning from checkvalid: vector x is not available",
+                             "option SCALE: Scale is set to 1e-06 for instance and model parameters",
+                             "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                             "Note: Simulation executed from .control section "}));
+    EXPECT_TRUE(result.ok) << result.error;
+}
+
+class GarbledLine : public testing::TestWithParam<std::string> {};
+
+TEST_P(GarbledLine, FailsThePoint) {
+    auto result = only(text({"ebb begin p0#t1", "ebb p0#t1 kind=trial status=fail", GetParam(),
+                             "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok) << GetParam();
+    EXPECT_NE(result.error.find("line 3"), std::string::npos) << result.error;
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    Protocol, GarbledLine,
+    testing::Values("ebb", "ebb begin", "ebb begin p0", "ebb begin p0#", "ebb begin #t2", "ebb begin p0#t2 extra",
+                    "ebb kind=result status=pass", "ebb #t2 kind=trial status=fail", "ebb p0# kind=trial status=fail",
+                    "ebb p0 kind=result", "ebb p0 status=pass", "ebb p0 kind=result status=",
+                    "ebb p0 kind=result status=maybe", "ebb p0 kind=result status=PASS", "ebb p0 kind=sweep status=pass",
+                    "ebb p0 kind=result status=pass tcq=abc", "ebb p0 kind=result status=pass tcq=1.2.3",
+                    "ebb p0 kind=result status=pass tcq=1e-9x", "ebb p0 kind=result status=pass tcq=",
+                    "ebb p0 kind=result status=pass tcq=$&tcq", "ebb p0 kind=result status=pass tcq=nan",
+                    "ebb p0 kind=result status=pass tcq=inf", "ebb p0 kind=result status=pass tcq=1 tcq=2",
+                    "ebb p0 kind=result status=pass kind=result", "ebb p0 kind=result status=pass =1",
+                    "ebb p0 kind=result status=pass tcq", "ebb p0#t2 kind=result status=pass",
+                    "ebb p0 kind=trial status=fail"));
+
+TEST(ParseSession, MissingResultLineFailsThePoint) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb begin p1#ref",
+                                       "ebb p1#ref kind=ref status=pass", "ebb p1 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("no result line"), std::string::npos) << results[0].error;
+    EXPECT_TRUE(results[1].ok) << results[1].error;
+}
+
+TEST(ParseSession, MissingResultLineAtEndFailsThePoint) {
+    auto result = only(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("no result line"), std::string::npos) << result.error;
+}
+
+TEST(ParseSession, MissingKeyFailsThePoint) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    EXPECT_TRUE(results[0].ok) << results[0].error;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_EQ(results[1].key, "p1");
+}
+
+TEST(ParseSession, EmptyOutputFailsEveryPoint) {
+    auto results = parse_session("", {"p0", "p1"}, 0);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+}
+
+TEST(ParseSession, ResultLineForUnknownKeyFailsThePointInProgress) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb px kind=result status=pass",
+                                       "ebb p0 kind=result status=pass", "ebb begin p1#ref", "ebb p1#ref kind=ref status=pass",
+                                       "ebb p1 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("px"), std::string::npos) << results[0].error;
+    EXPECT_TRUE(results[1].ok) << results[1].error;
+}
+
+TEST(ParseSession, ResultLineForUnknownKeyOutsidePointsFailsEveryPoint) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                                       "ebb px kind=result status=pass", "ebb begin p1#ref", "ebb p1#ref kind=ref status=pass",
+                                       "ebb p1 kind=result status=pass"}),
+                                 {"p0", "p1"}, 0);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+}
+
+TEST(ParseSession, NonZeroExitFailsEveryPoint) {
+    const std::string output = text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                                     "ebb begin p1#ref", measure_error, "ebb p1#ref kind=ref status=pass",
+                                     "ebb p1 kind=result status=pass"});
+    auto clean = parse_session(output, {"p0", "p1"}, 0);
+    EXPECT_TRUE(clean[0].ok);
+    EXPECT_FALSE(clean[1].ok);
+
+    auto results = parse_session(output, {"p0", "p1"}, 1);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("status 1"), std::string::npos) << results[0].error;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].error.find("out of interval"), std::string::npos) << results[1].error;
+}
+
+TEST(ParseSession, VerdictWithoutBeginFailsThePoint) {
+    auto result = only(text({"ebb p0#t1 kind=trial status=fail", "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("begin"), std::string::npos) << result.error;
+}
+
+TEST(ParseSession, VerdictForAnotherTransientFailsThePoint) {
+    auto result = only(text({"ebb begin p0#t1", "ebb p0#t2 kind=trial status=fail", "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+}
+
+TEST(ParseSession, BeginWithoutVerdictFailsThePoint) {
+    auto result = only(text({"ebb begin p0#t1", "ebb begin p0#t2", "ebb p0#t2 kind=trial status=pass",
+                             "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("p0#t1"), std::string::npos) << result.error;
+
+    auto last = only(text({"ebb begin p0#t1", "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(last.ok);
+}
+
+TEST(ParseSession, PointAppearingTwiceFails) {
+    auto result = only(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass",
+                             "ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("twice"), std::string::npos) << result.error;
+}
+
+TEST(ParseSession, KeyListedTwiceFails) {
+    auto results = parse_session(text({"ebb begin p0#ref", "ebb p0#ref kind=ref status=pass", "ebb p0 kind=result status=pass"}),
+                                 {"p0", "p0"}, 0);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+}
+
+TEST(ParseSession, SessionLinesStayOutOfPoints) {
+    auto results = parse_session(text({"Circuit: rc testbench", "ebb begin p0#ref", "ebb p0#ref kind=ref status=pass",
+                                       "ebb p0 kind=result status=pass", "between points", "ebb begin p1#ref",
+                                       "ebb p1#ref kind=ref status=pass", "ebb p1 kind=result status=pass", "Note: done"}),
+                                 {"p0", "p1"}, 0);
+    EXPECT_EQ(results[0].lines.size(), 3u);
+    EXPECT_EQ(results[1].lines.size(), 3u);
+    EXPECT_EQ(results[1].lines.front(), "ebb begin p1#ref");
+}
+
+TEST(ParseSession, LinesReplayToTheSameResult) {
+    auto first = only(text({"Circuit: rc testbench", "ebb begin p0#ref", "ebb p0#ref kind=ref status=pass tcq=7e-11",
+                            "ebb begin p0#t1", measure_error, "ebb p0#t1 kind=trial status=fail tcq=-1",
+                            "ebb p0 kind=result status=pass first=1.25e-10"}));
+    ASSERT_TRUE(first.ok) << first.error;
+    auto replay = only(text(first.lines));
+    EXPECT_TRUE(replay.ok) << replay.error;
+    EXPECT_EQ(replay.transients, first.transients);
+    EXPECT_EQ(replay.values, first.values);
+    ASSERT_EQ(replay.trials.size(), 2u);
+    EXPECT_EQ(replay.trials[1].forgiven, first.trials[1].forgiven);
+    EXPECT_EQ(replay.lines, first.lines);
+}
+
+TEST(SessionText, WrapsPointsInOneControlBlock) {
+    Deck deck{"* rc testbench\nr1 in out 1k", "let vdd = 1\n"};
+    std::string session = session_text(deck, {{"p0", "echo a\n"}, {"p1", "echo b"}});
+    EXPECT_EQ(session,
+              "* rc testbench\nr1 in out 1k\n.control\nset num_threads=1\nlet vdd = 1\necho a\necho b\n.endc\n.end\n");
+}
+
+// runs of ngspice on an RC testbench
+
+const std::string rc_head = "* rc testbench\n"
+                            "vin in 0 pulse(0 1 100p 10p 10p 1n 2n)\n"
+                            "r1 in out 1k\n"
+                            "c1 out 0 100f\n";
+
+// One transient as the decks write it: a sentinel, the measure, and the deck's own verdict. A
+// level of 1.5 is never reached, so its measure fails.
+std::string transient(const std::string& key, const std::string& tag, const std::string& kind, double level) {
+    return fmt::format("echo \"ebb begin {0}#{1}\"\n"
+                       "tran 2p 600p\n"
+                       "let tcq = -1\n"
+                       "meas tran tcq trig v(in) val=0.5 rise=1 targ v(out) val={3} rise=1\n"
+                       "if tcq gt 0\n"
+                       "  echo \"ebb {0}#{1} kind={2} status=pass tcq=$&tcq\"\n"
+                       "else\n"
+                       "  echo \"ebb {0}#{1} kind={2} status=fail tcq=$&tcq\"\n"
+                       "end\n",
+                       key, tag, kind, level);
+}
+
+Point search_point(const std::string& key) {
+    return {key, transient(key, "ref", "ref", 0.5) + transient(key, "t1", "trial", 1.5) +
+                     transient(key, "t2", "trial", 0.5) + fmt::format("echo \"ebb {} kind=result status=pass\"\n", key)};
+}
+
+Point broken_reference(const std::string& key) {
+    return {key, transient(key, "ref", "ref", 1.5) + fmt::format("echo \"ebb {} kind=result status=fail code=1\"\n", key)};
+}
+
+// one folder per process, so that builds running the tests at once do not share run folders
+const fs::path test_root = fs::path(testing::TempDir()) / ("ebbage_session_test_" + std::to_string(::getpid()));
+
+class RemoveWhenPassed : public testing::Environment {
+public:
+    void TearDown() override {
+        if (testing::UnitTest::GetInstance()->Passed())
+            fs::remove_all(test_root);
+    }
+};
+
+testing::Environment* const cleanup = testing::AddGlobalTestEnvironment(new RemoveWhenPassed);
+
+fs::path fresh_folder(const std::string& name) {
+    fs::path folder = test_root / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+RunOptions options_in(const fs::path& folder) {
+    RunOptions options;
+    options.run_root = folder / "runs";
+    options.cache_dir = folder / "cache";
+    return options;
+}
+
+std::string read(const fs::path& file) {
+    std::ifstream in(file);
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+TEST(Runner, NamesNgspiceVersion) {
+    Runner runner(options_in(fresh_folder("version")));
+    EXPECT_NE(runner.ngspice_version().find("ngspice-"), std::string::npos) << runner.ngspice_version();
+}
+
+TEST(Runner, ForgivesFailingTrialAndRefusesFailedReference) {
+    fs::path folder = fresh_folder("forgive");
+    RunOptions options = options_in(folder);
+    options.jobs = 1;
+    options.points_per_session = 2;
+    Runner runner(options);
+    auto results = runner.run({rc_head, ""}, {search_point("setup/0.1"), broken_reference("ref/0.1")});
+    ASSERT_EQ(results.size(), 2u);
+
+    // the failed measure on stderr lands between the trial's begin and verdict lines
+    const PointResult& search = results[0];
+    EXPECT_TRUE(search.ok) << search.error;
+    EXPECT_TRUE(search.pass);
+    EXPECT_EQ(search.transients, 3);
+    EXPECT_FALSE(search.cached);
+    ASSERT_EQ(search.trials.size(), 3u);
+    EXPECT_TRUE(search.trials[0].pass);
+    double tcq = search.trials[0].values.at("tcq");
+    EXPECT_GT(tcq, 50e-12);
+    EXPECT_LT(tcq, 90e-12);
+    EXPECT_FALSE(search.trials[1].pass);
+    ASSERT_EQ(search.trials[1].forgiven.size(), 1u);
+    EXPECT_EQ(search.trials[1].forgiven[0].rfind("Error: measure", 0), 0u) << search.trials[1].forgiven[0];
+    EXPECT_TRUE(search.trials[2].pass);
+    EXPECT_TRUE(search.trials[2].forgiven.empty());
+
+    const PointResult& reference = results[1];
+    EXPECT_FALSE(reference.ok);
+    EXPECT_NE(reference.error.find("failed measure on ref transient"), std::string::npos) << reference.error;
+
+    EXPECT_EQ(runner.stats().sessions, 1);
+    EXPECT_EQ(runner.stats().points, 2);
+    EXPECT_EQ(runner.stats().transients, 4);
+
+    // the failed point keeps its deck and log, the passing one does not
+    std::vector<fs::path> kept;
+    for (const auto& entry : fs::directory_iterator(folder / "runs" / "failed"))
+        kept.push_back(entry.path());
+    ASSERT_EQ(kept.size(), 1u);
+    EXPECT_EQ(kept[0].filename().string().rfind("ref_0.1-", 0), 0u) << kept[0];
+    EXPECT_NE(read(kept[0] / "session.sp").find("ebb begin ref/0.1#ref"), std::string::npos);
+    EXPECT_NE(read(kept[0] / "session.log").find("Error: measure"), std::string::npos);
+}
+
+TEST(Runner, ErrorBetweenPointsFailsTheWholeSession) {
+    // ngspice buffers stdout, and without line buffering this error would land inside the first point
+    Runner runner(options_in(fresh_folder("between")));
+    Point first = search_point("p0");
+    first.control += "alter r9 = 2k\n";
+    auto results = runner.run({rc_head, ""}, {first, search_point("p1")});
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& result : results) {
+        EXPECT_FALSE(result.ok) << result.key;
+        EXPECT_NE(result.error.find("outside any point"), std::string::npos) << result.error;
+        EXPECT_NE(result.error.find("r9"), std::string::npos) << result.error;
+    }
+}
+
+TEST(Runner, MissingIncludeExitsNonZeroAndFailsEveryPoint) {
+    Runner runner(options_in(fresh_folder("include")));
+    auto results = runner.run({rc_head + ".include nosuchfile.spice\n", ""}, {search_point("p0"), search_point("p1")});
+    for (const auto& result : results) {
+        EXPECT_FALSE(result.ok) << result.key;
+        EXPECT_EQ(result.transients, 0);
+        EXPECT_NE(result.error.find("include"), std::string::npos) << result.error;
+    }
+}
+
+TEST(Runner, NonZeroExitAloneFailsACleanPoint) {
+    Runner runner(options_in(fresh_folder("quit")));
+    Point point = search_point("p0");
+    point.control += "quit 3\n";
+    auto results = runner.run({rc_head, ""}, {point});
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_EQ(results[0].transients, 3);
+    EXPECT_NE(results[0].error.find("status 3"), std::string::npos) << results[0].error;
+}
+
+TEST(Runner, NonConvergingTransientFailsItsPointAndTheExitFailsTheRest) {
+    // a behavioural inductor on a stiff source makes ngspice 45 give up with a timestep too small,
+    // carry on with the control block, close with an error line and exit with status 1
+    const std::string head = "* stiff testbench\n"
+                             "v1 1 0 400\n"
+                             "vsense 1 2 0\n"
+                             "bl 2 3 v = 100e-6 * ddt(i(vsense))\n"
+                             "r1 3 4 0.001\n"
+                             "c1 4 0 1u\n";
+    auto point = [](const std::string& key, bool simulate) {
+        std::string control = fmt::format("echo \"ebb begin {}#run\"\n", key);
+        if (simulate)
+            control += "tran 1u 1m\n";
+        control += fmt::format("echo \"ebb {0}#run kind=run status=pass\"\necho \"ebb {0} kind=result status=pass\"\n", key);
+        return Point{key, control};
+    };
+    Runner runner(options_in(fresh_folder("converge")));
+    auto results = runner.run({head, ""}, {point("p0", true), point("p1", false)});
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("Timestep too small"), std::string::npos) << results[0].error;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].error.find("incomplete or empty netlist"), std::string::npos) << results[1].error;
+}
+
+TEST(Runner, SpreadsSessionsOverWorkers) {
+    fs::path folder = fresh_folder("workers");
+    fs::path spiceinit = folder / "spinit";
+    std::ofstream(spiceinit) << "set ebbmark=7\n";
+    RunOptions options = options_in(folder);
+    options.jobs = 2;
+    options.points_per_session = 1;
+    options.spiceinit = spiceinit;
+    options.use_cache = false;
+    Runner runner(options);
+
+    // each point reports the init file's mark and the thread count in its environment
+    auto point = [](const std::string& key) {
+        Point p = search_point(key);
+        p.control = fmt::format("shell printenv OMP_NUM_THREADS\necho \"ebb begin {0}#env\"\n"
+                                "echo \"ebb {0}#env kind=run status=pass mark=$ebbmark\"\n",
+                                key) +
+                    p.control;
+        return p;
+    };
+    auto results = runner.run({rc_head, ""}, {point("p0"), point("p1"), point("p2")});
+    ASSERT_EQ(results.size(), 3u);
+    for (const auto& result : results) {
+        EXPECT_TRUE(result.ok) << result.error;
+        EXPECT_EQ(result.key, &result == &results[0] ? "p0" : &result == &results[1] ? "p1" : "p2");
+        ASSERT_FALSE(result.trials.empty());
+        EXPECT_DOUBLE_EQ(result.trials[0].values.at("mark"), 7);
+    }
+    EXPECT_EQ(runner.stats().sessions, 3);
+    EXPECT_EQ(runner.stats().transients, 12);
+    for (const char* worker : {"w0", "w1"}) {
+        EXPECT_TRUE(fs::exists(folder / "runs" / worker / ".spiceinit")) << worker;
+        EXPECT_TRUE(fs::exists(folder / "runs" / worker / "session.log")) << worker;
+    }
+    EXPECT_FALSE(fs::exists(folder / "runs" / "w2"));
+    EXPECT_FALSE(fs::exists(folder / "cache"));
+
+    // printenv writes straight to the log, so its line may sit anywhere in the session
+    std::string logs = read(folder / "runs" / "w0" / "session.log") + read(folder / "runs" / "w1" / "session.log");
+    EXPECT_NE(logs.find("\n1\n"), std::string::npos);
+}
+
+TEST(Runner, PointsPerSessionSplitsJustPastTheLimit) {
+    RunOptions options = options_in(fresh_folder("limit"));
+    options.points_per_session = 2;
+    options.use_cache = false;
+    Runner runner(options);
+    auto two = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1")});
+    EXPECT_EQ(runner.stats().sessions, 1);
+    auto three = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1"), search_point("p2")});
+    EXPECT_EQ(runner.stats().sessions, 3);
+    for (const auto& result : three)
+        EXPECT_TRUE(result.ok) << result.error;
+}
+
+TEST(Runner, SplitsPointsEvenlyOverWorkers) {
+    RunOptions options = options_in(fresh_folder("balance"));
+    options.jobs = 2;
+    options.points_per_session = 40;
+    options.use_cache = false;
+    Runner runner(options);
+    auto results = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1"), search_point("p2")});
+    EXPECT_EQ(runner.stats().sessions, 2);
+    for (const auto& result : results)
+        EXPECT_TRUE(result.ok) << result.error;
+}
+
+TEST(Runner, SecondRunComesFromTheCache) {
+    fs::path folder = fresh_folder("cache");
+    Deck deck{rc_head, ""};
+    std::vector<Point> points{search_point("p0"), search_point("p1"), broken_reference("p2")};
+
+    Runner first(options_in(folder));
+    auto fresh = first.run(deck, points);
+    EXPECT_TRUE(fresh[0].ok && fresh[1].ok) << fresh[0].error << fresh[1].error;
+    EXPECT_FALSE(fresh[2].ok);
+    EXPECT_EQ(first.stats().cached_points, 0);
+    EXPECT_EQ(first.stats().transients, 7);
+
+    Runner second(options_in(folder));
+    auto again = second.run(deck, points);
+    for (int i : {0, 1}) {
+        EXPECT_TRUE(again[i].ok) << again[i].error;
+        EXPECT_TRUE(again[i].cached);
+        EXPECT_EQ(again[i].transients, 0);
+        EXPECT_EQ(again[i].trials.size(), 3u);
+        EXPECT_EQ(again[i].trials[0].values, fresh[i].trials[0].values);
+        EXPECT_EQ(again[i].trials[1].forgiven, fresh[i].trials[1].forgiven);
+    }
+
+    // a failed point is never stored, so it runs again
+    EXPECT_FALSE(again[2].ok);
+    EXPECT_FALSE(again[2].cached);
+    EXPECT_EQ(again[2].transients, 1);
+    EXPECT_EQ(second.stats().cached_points, 2);
+    EXPECT_EQ(second.stats().points, 3);
+    EXPECT_EQ(second.stats().sessions, 1);
+    EXPECT_EQ(second.stats().transients, 1);
+
+    // another deck head is another key
+    Runner third(options_in(folder));
+    auto changed = third.run({rc_head + "r2 out 0 1meg\n", ""}, {points[0]});
+    EXPECT_FALSE(changed[0].cached);
+    EXPECT_EQ(third.stats().transients, 3);
+}
+
+TEST(Runner, TornCacheEntriesRunAgain) {
+    fs::path folder = fresh_folder("torn");
+    Deck deck{rc_head, ""};
+    std::vector<Point> points{search_point("p0"), search_point("p1"), search_point("p2")};
+    Runner first(options_in(folder));
+    first.run(deck, points);
+
+    Cache cache(folder / "cache");
+    fs::path truncated = cache.entry(cache_key(deck, points[0], first.ngspice_version()));
+    fs::path rekeyed = cache.entry(cache_key(deck, points[1], first.ngspice_version()));
+    std::string whole = read(truncated);
+    ASSERT_GT(whole.size(), 100u);
+    std::ofstream(truncated, std::ios::trunc) << whole.substr(0, whole.size() / 2);
+    std::string other = read(rekeyed);
+    std::ofstream(rekeyed, std::ios::trunc) << std::string(32, '0') << other.substr(other.find('\n'));
+
+    Runner second(options_in(folder));
+    auto results = second.run(deck, points);
+    EXPECT_FALSE(results[0].cached);
+    EXPECT_EQ(results[0].transients, 3);
+    EXPECT_FALSE(results[1].cached);
+    EXPECT_EQ(results[1].transients, 3);
+    EXPECT_TRUE(results[2].cached);
+    for (const auto& result : results)
+        EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_EQ(second.stats().cached_points, 1);
+    EXPECT_EQ(read(truncated), whole);
+    EXPECT_EQ(read(rekeyed), other);
+}
+
+TEST(Runner, MissingNgspiceFails) {
+    for (bool use_cache : {true, false}) {
+        RunOptions options = options_in(fresh_folder("missing"));
+        options.ngspice = "nokit-ngspice";
+        options.use_cache = use_cache;
+        Runner runner(options);
+        EXPECT_THROW(runner.run({rc_head, ""}, {search_point("p0")}), std::runtime_error) << use_cache;
+    }
+}
+
+TEST(Runner, RefusesBadLimitsAndKeys) {
+    RunOptions options = options_in(fresh_folder("limits"));
+    options.jobs = 0;
+    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0")}), std::invalid_argument);
+    options.jobs = 1;
+    options.points_per_session = 0;
+    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0")}), std::invalid_argument);
+    options.points_per_session = 1;
+    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}), std::invalid_argument);
+    for (const char* key : {"", "a b", "a#b", "a=b"})
+        EXPECT_THROW(Runner(options).run({rc_head, ""}, {{key, "echo x\n"}}), std::invalid_argument) << key;
+}
+
+TEST(Runner, NoPointsRunsNothing) {
+    Runner runner(options_in(fresh_folder("empty")));
+    EXPECT_TRUE(runner.run({rc_head, ""}, {}).empty());
+    EXPECT_EQ(runner.stats().sessions, 0);
+}
+
+}
