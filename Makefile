@@ -12,7 +12,7 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR ?= $(CURDIR)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all deps build test sample extract signoff library clean
+.PHONY: all deps build test sample plain extract signoff clean
 
 all: deps build sample
 
@@ -34,8 +34,10 @@ extract:
 	signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
 
 sample: build extract
-	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+
+plain: build
+	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 
 signoff:
 	signoff run signoff/hd_seq.toml

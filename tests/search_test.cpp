@@ -37,7 +37,7 @@ spice::PointResult passing_result(int transients) {
     result.ok = true;
     result.pass = true;
     result.transients = transients;
-    result.values = {{"first", 40e-12}, {"second", 52e-12}, {"dref", 180e-12}, {"limited", 0}};
+    result.values = {{"first", 40e-12}, {"second", 52e-12}, {"dref", 180e-12}, {"limited", 0}, {"both", 1}};
     return result;
 }
 
@@ -105,8 +105,23 @@ TEST(Search, SlowestSideStateIsKeptInBothOrders) {
     DelayValue fast{200e-12, 60e-12}, slow{203e-12, 58e-12};
     EXPECT_DOUBLE_EQ(slowest({fast, slow}).delay, 203e-12);
     EXPECT_DOUBLE_EQ(slowest({slow, fast}).delay, 203e-12);
-    EXPECT_DOUBLE_EQ(slowest({slow, fast}).transition, 58e-12);
+    EXPECT_DOUBLE_EQ(slowest({slow, fast}).transition, 60e-12);
+    EXPECT_DOUBLE_EQ(slowest({fast, slow}).transition, 60e-12);
     EXPECT_THROW(slowest({}), std::invalid_argument);
+}
+
+TEST(Search, MidpointCheckKeepsTheSecondCriterionOnly) {
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    point.both = false;
+    SearchLimits limits;
+    auto result = passing_result(10);
+    result.values["both"] = 0;
+    ConstraintValue value = read_constraint(point, result, limits);
+    EXPECT_DOUBLE_EQ(value.value, 52e-12);
+    EXPECT_TRUE(std::isnan(value.pass_fail));
+    result.values["both"] = 1;
+    EXPECT_THROW(read_constraint(point, result, limits), std::runtime_error);
 }
 
 TEST(Search, ColdBracketScalesWithSlewAndDelay) {
@@ -140,29 +155,31 @@ TEST(Refine, MissJustPastEachBound) {
 TEST(Refine, AddsMidpointsWhereTheCurveBends) {
     // curved along the first axis only, so only that axis grows
     auto curve = [](double x, double y) { return 1e-12 * (40 * x * x + 3 * y); };
-    Measure measure = [&](const std::vector<Coordinate>& at) {
+    Measure measure = [&](const std::vector<Request>& requests) {
         std::vector<std::vector<double>> out;
-        for (const auto& [x, y] : at)
-            out.push_back({curve(x, y)});
+        for (const auto& request : requests)
+            out.push_back({curve(request.at.first, request.at.second)});
         return out;
     };
-    Grid grid{{0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}, {}};
-    RefineRule rule{0.0, 1.5e-12, 6, 6};
-    Refinement result = refine(grid, measure, rule);
+    std::vector<Grid> grids{Grid{{0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}, {}, {}}};
+    RefineRule rule{0.0, 1.5e-12, 6, 16, false};
+    Refinement result = refine(grids, measure, rule).at(0);
+    Grid& grid = grids[0];
     EXPECT_EQ(grid.axis2.size(), 3u);
     EXPECT_EQ(grid.axis1.size(), 6u);
     EXPECT_TRUE(result.capped);
     EXPECT_GT(std::fabs(result.worst[0].simulated - result.worst[0].interpolated), 1.5e-12);
 
     // a table that is bilinear needs no point
-    Measure flat = [](const std::vector<Coordinate>& at) {
+    Measure flat = [](const std::vector<Request>& requests) {
         std::vector<std::vector<double>> out;
-        for (const auto& [x, y] : at)
-            out.push_back({1e-12 * (5 * x + 3 * y + 2 * x * y)});
+        for (const auto& request : requests)
+            out.push_back({1e-12 * (5 * request.at.first + 3 * request.at.second + 2 * request.at.first * request.at.second)});
         return out;
     };
-    Grid plain{{0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}, {}};
-    Refinement none = refine(plain, flat, rule);
+    std::vector<Grid> flats{Grid{{0.0, 1.0, 2.0}, {0.0, 1.0, 2.0}, {}, {}}};
+    Refinement none = refine(flats, flat, rule).at(0);
+    Grid& plain = flats[0];
     EXPECT_EQ(plain.axis1.size(), 3u);
     EXPECT_EQ(plain.axis2.size(), 3u);
     EXPECT_FALSE(none.capped);
@@ -170,14 +187,15 @@ TEST(Refine, AddsMidpointsWhereTheCurveBends) {
 }
 
 TEST(Refine, OneAxisGrid) {
-    Measure measure = [](const std::vector<Coordinate>& at) {
+    Measure measure = [](const std::vector<Request>& requests) {
         std::vector<std::vector<double>> out;
-        for (const auto& [x, y] : at)
-            out.push_back({1e-12 * 8 * x * x});
+        for (const auto& request : requests)
+            out.push_back({1e-12 * 8 * request.at.first * request.at.first});
         return out;
     };
-    Grid grid{{0.0, 1.0, 2.0}, {0.0}, {}};
-    Refinement result = refine(grid, measure, RefineRule{0.0, 1.5e-12, 12, 8});
+    std::vector<Grid> grids{Grid{{0.0, 1.0, 2.0}, {0.0}, {}, {}}};
+    Refinement result = refine(grids, measure, RefineRule{0.0, 1.5e-12, 12, 16, false}).at(0);
+    Grid& grid = grids[0];
     EXPECT_GT(grid.axis1.size(), 3u);
     EXPECT_FALSE(result.capped);
     EXPECT_LE(std::fabs(result.worst[0].simulated - result.worst[0].interpolated), 1.5e-12);
@@ -225,6 +243,16 @@ TEST(Layout, ConstrainedEdgeHasRoomOnBothSides) {
         if (!step.step.related && !step.step.constrained && step.time < related.time)
             EXPECT_LT(step.time + step.ramp / 2, earliest);
     EXPECT_GT(layout.tstop, related.time + 3e-9 + ramp_of(1.5e-9) / 2);
+}
+
+TEST(Layout, ConstrainedEdgeBeforeTheFirstStepStaysAfterTimeZero) {
+    CellTemplate cell = dfrtp();
+    const Stimulus& recovery = cell.constraints.at(2).cases.at(0).stimulus;
+    Conditions conditions;
+    Layout layout = lay_out(recovery, conditions, 0.01e-9, 1.5e-9, -2e-9, 2e-9);
+    const PlacedStep& related = layout.steps.at(layout.related);
+    EXPECT_EQ(layout.sign, -1);
+    EXPECT_GT(related.time - 2e-9 - ramp_of(1.5e-9) / 2, 0.0);
 }
 
 TEST(Deck, RenderRefusesMissingAndUnusedValues) {

@@ -1,6 +1,7 @@
 #include "measure/characterise.h"
 
 #include "liberty/kit.h"
+#include "liberty/table.h"
 #include "measure/capacitance.h"
 #include "measure/delay.h"
 #include "netlist/netlist.h"
@@ -181,7 +182,7 @@ spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
                                       {"process", plan.corner.process},
                                       {"netlist", std::filesystem::absolute(plan.netlist).string()},
                                       {"temperature", fmt::format("{:g}", plan.corner.temperature)},
-                                      {"options", "method=gear"},
+                                      {"options", "method=trap"},
                                       {"vdd", fmt::format("{:g}", plan.corner.vdd)},
                                       {"sources", sources},
                                       {"loads", loads},
@@ -243,41 +244,56 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
         }
     }
 
-    // delay and transition tables
-    double clock_to_output = 0.0;
-    for (const auto& arc : cell.arcs) {
-        const std::string name = arc.related_pin + "->" + arc.pin + " " + arc.timing_type;
-        Stage stage("delay " + name, runner, report);
-        std::vector<Edge> edges;
-        for (const auto& entry : arc.cases)
-            if (std::find(edges.begin(), edges.end(), entry.output_edge) == edges.end())
-                edges.push_back(entry.output_edge);
-        std::vector<std::string> names;
-        for (Edge edge : edges) {
-            names.push_back(edge == Edge::rise ? "cell_rise" : "cell_fall");
-            names.push_back(edge == Edge::rise ? "rise_transition" : "fall_transition");
+    // delay and transition tables, every arc refined in the same rounds
+    std::vector<std::vector<Edge>> edges_of(cell.arcs.size());
+    std::vector<std::vector<std::string>> names_of(cell.arcs.size());
+    std::vector<Grid> delay_grids;
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        for (const auto& entry : cell.arcs[a].cases)
+            if (std::find(edges_of[a].begin(), edges_of[a].end(), entry.output_edge) == edges_of[a].end())
+                edges_of[a].push_back(entry.output_edge);
+        for (Edge edge : edges_of[a]) {
+            names_of[a].push_back(edge == Edge::rise ? "cell_rise" : "cell_fall");
+            names_of[a].push_back(edge == Edge::rise ? "rise_transition" : "fall_transition");
         }
-
-        Measure measure = [&](const std::vector<Coordinate>& at) {
+        delay_grids.push_back(Grid{plan.delay_slews, plan.delay_loads, {}, {}});
+    }
+    std::vector<std::string> delay_failures(cell.arcs.size());
+    {
+        Stage stage("delay", runner, report);
+        Measure measure = [&](const std::vector<Request>& requests) {
             std::vector<DelayPoint> points;
             std::vector<spice::Point> decks;
-            for (const auto& [slew, load] : at)
+            for (const auto& request : requests) {
+                const Arc& arc = cell.arcs[request.grid];
                 for (std::size_t c = 0; c < arc.cases.size(); ++c) {
-                    DelayPoint point{key_of(fmt::format("delay/{}/{}/{}", arc.related_pin, arc.pin, c), slew, load, pf),
-                                     &arc, &arc.cases[c], slew, load};
+                    DelayPoint point{key_of(fmt::format("delay/{}/{}/{}", arc.related_pin, arc.pin, c),
+                                            request.at.first, request.at.second, pf),
+                                     &arc, &arc.cases[c], request.at.first, request.at.second};
                     points.push_back(point);
                     decks.push_back(delay_point(point, conditions));
                 }
+            }
             auto results = runner.run(deck, decks);
             std::vector<std::vector<double>> values;
             std::size_t index = 0;
-            for (std::size_t i = 0; i < at.size(); ++i) {
+            for (const auto& request : requests) {
+                const Arc& arc = cell.arcs[request.grid];
                 std::map<Edge, std::vector<DelayValue>> by_edge;
-                for (std::size_t c = 0; c < arc.cases.size(); ++c, ++index)
-                    by_edge[arc.cases[c].output_edge].push_back(read_delay(points[index], results[index]));
+                bool failed = false;
+                for (std::size_t c = 0; c < arc.cases.size(); ++c, ++index) {
+                    try {
+                        by_edge[arc.cases[c].output_edge].push_back(read_delay(points[index], results[index]));
+                    } catch (const std::exception& error) {
+                        if (delay_failures[request.grid].empty())
+                            delay_failures[request.grid] = error.what();
+                        delay_grids[request.grid].failed = true;
+                        failed = true;
+                    }
+                }
                 std::vector<double> row;
-                for (Edge edge : edges) {
-                    DelayValue value = slowest(by_edge[edge]);
+                for (Edge edge : edges_of[request.grid]) {
+                    DelayValue value = failed ? DelayValue{} : slowest(by_edge[edge]);
                     row.push_back(value.delay);
                     row.push_back(value.transition);
                 }
@@ -285,121 +301,198 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
             }
             return values;
         };
+        auto refinements = refine(delay_grids, measure, plan.delay_rule);
 
-        Grid grid{plan.delay_slews, plan.delay_loads, {}};
-        try {
-            Refinement refinement = refine(grid, measure, plan.delay_rule);
-            report["arcs"][name] = refinement_report(refinement, names, grid);
-            std::cout << fmt::format("arc {}: grid {}x{}, {} points in {} rounds{}", name, grid.axis1.size(),
-                                     grid.axis2.size(), refinement.points, refinement.rounds,
-                                     refinement.capped ? ", capped" : "")
+        for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+            const Arc& arc = cell.arcs[a];
+            const Grid& grid = delay_grids[a];
+            const std::string name = arc.related_pin + "->" + arc.pin + " " + arc.timing_type;
+            report["arcs"][name] = refinement_report(refinements[a], names_of[a], grid);
+            std::cout << fmt::format("arc {}: grid {}x{}, {} points and {} midpoints in {} rounds{}", name,
+                                     grid.axis1.size(), grid.axis2.size(), refinements[a].points,
+                                     refinements[a].checks, refinements[a].rounds,
+                                     refinements[a].capped ? ", capped" : "")
                       << std::endl;
+            if (!delay_failures[a].empty()) {
+                report["missing"].push_back({{"arc", name}, {"error", delay_failures[a]}});
+                std::cerr << "arc " << name << " left out: " << delay_failures[a] << std::endl;
+                continue;
+            }
             liberty::Timing timing;
             timing.related_pin = arc.related_pin;
             timing.timing_type = arc.timing_type;
             timing.timing_sense = arc.timing_sense;
-            for (std::size_t t = 0; t < names.size(); ++t)
-                timing.tables[names[t]] = to_table(grid, t, true, "input_net_transition",
-                                                   "total_output_net_capacitance", ns, pf, ns);
+            for (std::size_t t = 0; t < names_of[a].size(); ++t)
+                timing.tables[names_of[a][t]] = to_table(grid, t, true, "input_net_transition",
+                                                         "total_output_net_capacitance", ns, pf, ns);
             pin_of(arc.pin).timings.push_back(timing);
-            if (pin_of(arc.related_pin).clock)
-                for (std::size_t t = 0; t < names.size(); t += 2)
-                    for (double value : grid_table(grid, t))
-                        clock_to_output = std::max(clock_to_output, value);
-        } catch (const std::exception& error) {
-            report["missing"].push_back({{"arc", name}, {"error", error.what()}});
-            std::cerr << "arc " << name << " left out: " << error.what() << std::endl;
+        }
+    }
+
+    // constraint windows and brackets, sized from the slowest clock-to-output delay at their load
+    double clock_to_output = 0.0;
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        if (!pin_of(cell.arcs[a].related_pin).clock || !delay_failures[a].empty())
+            continue;
+        for (std::size_t t = 0; t < names_of[a].size(); t += 2) {
+            liberty::Table table = to_table(delay_grids[a], t, true, "", "", 1.0, 1.0, 1.0);
+            for (double slew : delay_grids[a].axis1)
+                clock_to_output = std::max(clock_to_output, liberty::interpolate(table, slew, plan.constraint_load));
         }
     }
     if (!cell.constraints.empty() && !(clock_to_output > 0))
         throw std::runtime_error(cell.name + ": constraints need a measured clock-to-output delay");
-    report["clock_to_output_max_ns"] = clock_to_output / ns;
+    report["clock_to_output_ns"] = clock_to_output / ns;
+    conditions.gap = std::max(plan.conditions.gap, clock_to_output);
+    conditions.settle = 2 * clock_to_output;
 
-    // constraints, sized from the clock-to-output delay at the smallest load
-    double sizing_delay = clock_to_output;
-    for (const auto& constraint : cell.constraints) {
+    // constraint tables, every table refined in the same rounds
+    struct TableOf {
+        const Constraint* constraint;
+        const ConstraintCase* entry;
+        std::string name;
+    };
+    std::vector<TableOf> tables;
+    std::vector<Grid> constraint_grids;
+    for (const auto& constraint : cell.constraints)
         for (const auto& entry : constraint.cases) {
-            const std::string name = constraint.pin + " " + constraint.timing_type + " " + entry.table;
-            Stage stage("constraint " + name, runner, report);
-            const bool pulse = constraint.pulse();
-            std::map<Coordinate, double> first_of;
-            Grid grid{plan.constraint_slews, pulse ? std::vector<double>{0.0} : plan.constraint_slews, {}};
-            nlohmann::json points_report = nlohmann::json::array();
-
-            Measure measure = [&](const std::vector<Coordinate>& at) {
-                std::vector<ConstraintPoint> points;
-                std::vector<spice::Point> decks;
-                for (const auto& [related, constrained] : at) {
-                    ConstraintPoint point;
-                    point.key = key_of(fmt::format("constraint/{}/{}/{}", constraint.pin, constraint.timing_type,
-                                                   entry.table),
-                                       related, constrained, ns);
-                    point.constraint = &constraint;
-                    point.entry = &entry;
-                    point.related_slew = related;
-                    point.constrained_slew = pulse ? related : constrained;
-                    size_bracket(point, sizing_delay);
-                    if (auto guess = along_line(first_of, {related, constrained});
-                        guess && *guess - plan.limits.warm_half_width > point.fail_end &&
-                        *guess + plan.limits.warm_half_width < point.pass_end)
-                        point.guess = guess;
-                    points.push_back(point);
-                    decks.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load));
-                }
-                auto results = runner.run(deck, decks);
-                std::vector<std::vector<double>> values;
-                for (std::size_t i = 0; i < points.size(); ++i) {
-                    ConstraintValue value = read_constraint(points[i], results[i], plan.limits);
-                    first_of[at[i]] = value.pass_fail;
-                    points_report.push_back({{"related_slew_ns", at[i].first / ns},
-                                             {"constrained_slew_ns", points[i].constrained_slew / ns},
-                                             {"pass_fail_ns", value.pass_fail / ns},
-                                             {"second_ns", value.second / ns},
-                                             {"second_criterion", value.pushout ? "push-out" : "glitch"},
-                                             {"value_ns", value.value / ns},
-                                             {"reference_delay_ns", value.reference_delay / ns},
-                                             {"ramp_limited", value.ramp_limited},
-                                             {"warm", points[i].guess.has_value()},
-                                             {"transients", value.trials}});
-                    values.push_back({value.value});
-                }
-                return values;
-            };
-
-            try {
-                Refinement refinement = refine(grid, measure, plan.constraint_rule);
-                nlohmann::json table_report = refinement_report(refinement, {entry.table}, grid);
-                table_report["points"] = points_report;
-                double remaining = refinement.worst.empty()
-                                       ? 0.0
-                                       : std::fabs(refinement.worst[0].simulated - refinement.worst[0].interpolated);
-                table_report["worst_midpoint_error_ps"] = remaining / 1e-12;
-                report["constraints"][name] = table_report;
-                std::cout << fmt::format("constraint {}: grid {}x{}, {} points, worst midpoint {:.2f} ps{}", name,
-                                         grid.axis1.size(), grid.axis2.size(), refinement.points, remaining / 1e-12,
-                                         refinement.capped ? ", capped" : "")
-                          << std::endl;
-                if (remaining > plan.midpoint_bound)
-                    throw std::runtime_error(fmt::format("a midpoint lies {:.2f} ps from the table, over the {:.1f} ps bound",
-                                                         remaining / 1e-12, plan.midpoint_bound / 1e-12));
-                liberty::Table table = to_table(grid, 0, !pulse, "related_pin_transition",
-                                                "constrained_pin_transition", ns, ns, ns);
-                auto& pin = pin_of(constraint.pin);
-                auto found = std::find_if(pin.timings.begin(), pin.timings.end(), [&](const liberty::Timing& t) {
-                    return t.timing_type == constraint.timing_type && t.related_pin == constraint.related_pin;
-                });
-                if (found == pin.timings.end()) {
-                    liberty::Timing timing;
-                    timing.related_pin = constraint.related_pin;
-                    timing.timing_type = constraint.timing_type;
-                    pin.timings.push_back(timing);
-                    found = std::prev(pin.timings.end());
-                }
-                found->tables[entry.table] = table;
-            } catch (const std::exception& error) {
-                report["missing"].push_back({{"constraint", name}, {"error", error.what()}});
-                std::cerr << "constraint " << name << " left out: " << error.what() << std::endl;
+            tables.push_back({&constraint, &entry, constraint.pin + " " + constraint.timing_type + " " + entry.table});
+            Grid grid{plan.constraint_slews, constraint.pulse() ? std::vector<double>{0.0} : plan.constraint_slews,
+                      {}, {}};
+            if (constraint.pulse())
+                grid.most_points = plan.pulse_points;
+            constraint_grids.push_back(grid);
+        }
+    std::vector<std::map<Coordinate, double>> first_of(tables.size()), second_of(tables.size());
+    std::vector<nlohmann::json> points_report(tables.size(), nlohmann::json::array());
+    std::vector<std::string> constraint_failures(tables.size());
+    std::vector<int> transients_of(tables.size(), 0);
+    {
+        Stage stage("constraint", runner, report);
+        Measure measure = [&](const std::vector<Request>& requests) {
+            std::vector<ConstraintPoint> points;
+            std::vector<spice::Point> decks;
+            for (const auto& request : requests) {
+                const TableOf& table = tables[request.grid];
+                const bool pulse = table.constraint->pulse();
+                auto [related, constrained] = request.at;
+                ConstraintPoint point;
+                point.key = key_of(fmt::format("constraint/{}/{}/{}{}", table.constraint->pin,
+                                               table.constraint->timing_type, table.entry->table,
+                                               request.check ? "/check" : ""),
+                                   related, constrained, ns);
+                point.constraint = table.constraint;
+                point.entry = table.entry;
+                point.related_slew = related;
+                point.constrained_slew = pulse ? related : constrained;
+                point.both = !request.check;
+                size_bracket(point, clock_to_output);
+                if (auto guess = along_line(point.both ? first_of[request.grid] : second_of[request.grid], request.at);
+                    guess && *guess - plan.limits.warm_half_width > point.fail_end &&
+                    *guess + plan.limits.warm_half_width < point.pass_end)
+                    point.guess = guess;
+                points.push_back(point);
+                decks.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load));
             }
+            auto results = runner.run(deck, decks);
+
+            // a warm start that did not bracket is searched again from the cold bracket
+            std::vector<std::size_t> again;
+            std::vector<spice::Point> cold;
+            for (std::size_t i = 0; i < points.size(); ++i)
+                if (results[i].ok && !results[i].pass && points[i].guess) {
+                    points[i].guess.reset();
+                    points[i].key += "/cold";
+                    again.push_back(i);
+                    cold.push_back(constraint_point(points[i], conditions, plan.limits, plan.constraint_load));
+                }
+            std::vector<bool> retried(points.size(), false);
+            if (!cold.empty()) {
+                auto rerun = runner.run(deck, cold);
+                for (std::size_t k = 0; k < again.size(); ++k) {
+                    results[again[k]] = rerun[k];
+                    retried[again[k]] = true;
+                }
+            }
+
+            std::vector<std::vector<double>> values;
+            for (std::size_t i = 0; i < points.size(); ++i) {
+                const Request& request = requests[i];
+                transients_of[request.grid] += results[i].transients;
+                try {
+                    ConstraintValue value = read_constraint(points[i], results[i], plan.limits);
+                    if (value.both)
+                        first_of[request.grid][request.at] = value.pass_fail;
+                    second_of[request.grid][request.at] = value.second;
+                    nlohmann::json entry = {{"related_slew_ns", request.at.first / ns},
+                                            {"constrained_slew_ns", points[i].constrained_slew / ns},
+                                            {"midpoint_check", request.check},
+                                            {"second_ns", value.second / ns},
+                                            {"second_criterion", value.pushout ? "push-out" : "glitch"},
+                                            {"value_ns", value.value / ns},
+                                            {"reference_delay_ns", value.reference_delay / ns},
+                                            {"ramp_limited", value.ramp_limited},
+                                            {"warm", points[i].guess.has_value()},
+                                            {"retried_cold", retried[i]},
+                                            {"transients", value.trials}};
+                    entry["pass_fail_ns"] = value.both ? nlohmann::json(value.pass_fail / ns) : nlohmann::json();
+                    points_report[request.grid].push_back(entry);
+                    values.push_back({value.value});
+                } catch (const std::exception& error) {
+                    if (constraint_failures[request.grid].empty())
+                        constraint_failures[request.grid] = error.what();
+                    constraint_grids[request.grid].failed = true;
+                    values.push_back({0.0});
+                }
+            }
+            return values;
+        };
+        auto refinements = refine(constraint_grids, measure, plan.constraint_rule);
+
+        for (std::size_t t = 0; t < tables.size(); ++t) {
+            const TableOf& table = tables[t];
+            const Grid& grid = constraint_grids[t];
+            const Refinement& refinement = refinements[t];
+            nlohmann::json table_report = refinement_report(refinement, {table.entry->table}, grid);
+            table_report["points"] = points_report[t];
+            table_report["transients"] = transients_of[t];
+            double remaining = refinement.worst.empty()
+                                   ? 0.0
+                                   : std::fabs(refinement.worst[0].simulated - refinement.worst[0].interpolated);
+            table_report["worst_midpoint_error_ps"] = remaining / 1e-12;
+            report["constraints"][table.name] = table_report;
+            std::cout << fmt::format("constraint {}: grid {}x{}, {} points and {} midpoints, {} transients, "
+                                     "worst midpoint {:.2f} ps{}",
+                                     table.name, grid.axis1.size(), grid.axis2.size(), refinement.points,
+                                     refinement.checks, transients_of[t], remaining / 1e-12,
+                                     refinement.capped ? ", capped" : "")
+                      << std::endl;
+
+            std::string failure = constraint_failures[t];
+            if (failure.empty() && remaining > plan.midpoint_bound)
+                failure = fmt::format("a midpoint lies {:.2f} ps from the table, over the {:.1f} ps bound",
+                                      remaining / 1e-12, plan.midpoint_bound / 1e-12);
+            if (!failure.empty()) {
+                report["missing"].push_back({{"constraint", table.name}, {"error", failure}});
+                std::cerr << "constraint " << table.name << " left out: " << failure << std::endl;
+                continue;
+            }
+            const bool pulse = table.constraint->pulse();
+            liberty::Table lookup = to_table(grid, 0, !pulse, "related_pin_transition", "constrained_pin_transition",
+                                             ns, ns, ns);
+            auto& pin = pin_of(table.constraint->pin);
+            auto found = std::find_if(pin.timings.begin(), pin.timings.end(), [&](const liberty::Timing& timing) {
+                return timing.timing_type == table.constraint->timing_type &&
+                       timing.related_pin == table.constraint->related_pin;
+            });
+            if (found == pin.timings.end()) {
+                liberty::Timing timing;
+                timing.related_pin = table.constraint->related_pin;
+                timing.timing_type = table.constraint->timing_type;
+                pin.timings.push_back(timing);
+                found = std::prev(pin.timings.end());
+            }
+            found->tables[table.entry->table] = lookup;
         }
     }
     return result;

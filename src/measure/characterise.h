@@ -30,10 +30,11 @@ struct Plan {
     std::filesystem::path decks = "decks";
     std::string style;
     Corner corner;
-    Conditions conditions;
+    Conditions conditions{1.8, 10e-12, 0.2e-9, 1.0e-9, 5e-12};
     SearchLimits limits;
-    RefineRule delay_rule{0.025, 1e-12, 12, 8};
-    RefineRule constraint_rule{0.0, 1.5e-12, 6, 6};
+    RefineRule delay_rule{0.025, 1e-12, 12, 16, true};
+    RefineRule constraint_rule{0.0, 1.5e-12, 8, 16, false};
+    std::size_t pulse_points = 12;
     double midpoint_bound = 3e-12;
     double capacitance_slew = 0.1e-9;
     double constraint_load = 2e-15;

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace ebbage::measure {
@@ -92,9 +93,9 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
 // moved outward by doubling steps, by count, when it does not hold.
 std::string search(const ConstraintPoint& point, const Layout& layout, const Conditions& conditions,
                    const SearchLimits& limits, const std::string& name, const std::string& criterion,
-                   bool check_lower, bool lower_may_pass) {
+                   bool check_lower, bool lower_may_pass, double lowest, double highest) {
     std::string text;
-    const std::string fail_end = seconds(point.fail_end), pass_end = seconds(point.pass_end);
+    const std::string fail_end = seconds(lowest), pass_end = seconds(highest);
 
     text += "if go\n";
     if (check_lower) {
@@ -107,8 +108,16 @@ std::string search(const ConstraintPoint& point, const Layout& layout, const Con
         text += "  let x = lo\n";
         text += trial(point, layout, conditions, limits, name + "lo$&widen", "trial", criterion);
         text += "  let widen = widen + 1\nend\n";
+        text += fmt::format("if {} and (lo gt {})\n  let hi = lo\n  let lo = {}\n  let x = lo\n", criterion, fail_end,
+                            fail_end);
+        text += trial(point, layout, conditions, limits, name + "lolast", "trial", criterion);
+        text += "end\n";
         if (lower_may_pass) {
-            text += fmt::format("if {}\n  let hi = lo\n  let limited = 1\nend\n", criterion);
+            // only the shortest pulse that the ramps allow may pass; a warm end that passes above it has not bracketed
+            text += fmt::format("if {} and (lo le {})\n  let hi = lo\n  let limited = 1\nend\n", criterion,
+                                seconds(point.fail_end));
+            text += fmt::format("if {} and (lo gt {})\n  let go = 0\n  let code = 2\nend\n", criterion,
+                                seconds(point.fail_end));
         } else {
             text += fmt::format("if {}\n  let go = 0\n  let code = 2\nend\n", criterion);
         }
@@ -125,6 +134,10 @@ std::string search(const ConstraintPoint& point, const Layout& layout, const Con
     text += "  let x = hi\n";
     text += trial(point, layout, conditions, limits, name + "hi$&widen", "trial", criterion);
     text += "  let widen = widen + 1\nend\n";
+    text += fmt::format("if (not {}) and (hi lt {})\n  let lo = hi\n  let hi = {}\n  let x = hi\n", criterion,
+                        pass_end, pass_end);
+    text += trial(point, layout, conditions, limits, name + "hilast", "trial", criterion);
+    text += "end\n";
     text += fmt::format("if not {}\n  let go = 0\n  let code = 3\nend\n", criterion);
     text += "end\n";
 
@@ -162,55 +175,73 @@ int bisection_steps(double width, double resolution) {
 
 int trial_limit(const ConstraintPoint& point, const SearchLimits& limits) {
     int steps = bisection_steps(point.pass_end - point.fail_end, limits.resolution);
-    return 1 + 2 * (2 * (1 + limits.widenings) + steps);
+    return 2 + 2 * (2 * (2 + limits.widenings) + steps);
+}
+
+std::pair<double, double> search_range(const ConstraintPoint& point, const SearchLimits& limits) {
+    if (!point.guess)
+        return {point.fail_end, point.pass_end};
+    double reach = limits.warm_half_width * ((1 << (limits.widenings + 1)) - 1);
+    return {std::max(point.fail_end, *point.guess - reach), std::min(point.pass_end, *point.guess + reach)};
 }
 
 spice::Point constraint_point(const ConstraintPoint& point, const Conditions& conditions,
                               const SearchLimits& limits, double load) {
-    Layout layout = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew,
-                            point.fail_end, point.pass_end);
+    auto [lowest, highest] = search_range(point, limits);
+    Layout reference = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew,
+                               point.pass_end, point.pass_end);
+    Layout layout = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, lowest,
+                            highest);
     double lo = point.fail_end, hi = point.pass_end;
     if (point.guess) {
-        lo = std::max(point.fail_end, *point.guess - limits.warm_half_width);
-        hi = std::min(point.pass_end, *point.guess + limits.warm_half_width);
+        lo = std::max(lowest, *point.guess - limits.warm_half_width);
+        hi = std::min(highest, *point.guess + limits.warm_half_width);
         if (!(lo < hi))
             throw std::runtime_error(point.key + ": warm start lies outside the cold bracket");
     }
     std::string text = fmt::format("* constraint {}\n", point.key);
-    text += alter_sources(layout, conditions, false, true);
     text += fmt::format("alter @cload[capacitance] = {:g}\n", load);
     text += "let go = 1\nlet code = 0\nlet limited = 0\nlet limit = 1\n";
 
-    // reference with the constrained edge far on the passing side
+    // reference with the constrained edge far on the passing side, in a window of its own
+    text += alter_sources(reference, conditions, false, true);
     text += fmt::format("let x = {}\n", seconds(point.pass_end));
-    text += trial(point, layout, conditions, limits, "ref", "ref", "ok1");
+    text += trial(point, reference, conditions, limits, "ref", "ref", "ok1");
     text += "if ok1\n";
     text += fmt::format("  let dref = delay\n  let limit = {:g} * delay\n", 1 + limits.pushout);
     text += "else\n  let go = 0\n  let code = 1\n  let dref = -1\nend\n";
+    text += alter_sources(layout, conditions, false, true);
 
-    // pass-fail criterion
     text += fmt::format("let lo = {}\nlet hi = {}\n", seconds(lo), seconds(hi));
-    text += search(point, layout, conditions, limits, "a", "ok1", true, point.constraint->pulse());
-    text += "let first = hi\nlet first_lo = lo\n";
+    if (!point.both) {
+        // a midpoint check needs only the Liberty value, which the second criterion gives
+        text += search(point, layout, conditions, limits, "b", "ok2", true, point.constraint->pulse(), lowest, highest);
+        text += "let second = hi\nlet first = hi\nlet limited_first = limited\n";
+    } else {
+        // pass-fail criterion
+        text += search(point, layout, conditions, limits, "a", "ok1", true, point.constraint->pulse(), lowest,
+                       highest);
+        text += "let first = hi\nlet first_lo = lo\n";
 
-    // second criterion, from the pass-fail result
-    text += "let lo = first_lo\nlet hi = first\n";
-    text += "if limited\n  let ok2 = 0\n  let x = hi\nend\n";
-    text += "let limited_first = limited\nlet limited = 0\n";
-    text += "if limited_first\n";
-    text += trial(point, layout, conditions, limits, "blo", "trial", "ok2");
-    text += "  if ok2\n    let limited = 1\n  end\nend\n";
-    text += "if limited eq 0\n";
-    text += fmt::format("  let hi = first + {}\n", seconds(limits.warm_half_width));
-    text += fmt::format("  if hi gt {}\n    let hi = {}\n  end\n", seconds(point.pass_end), seconds(point.pass_end));
-    text += "end\n";
-    text += search(point, layout, conditions, limits, "b", "ok2", false, false);
-    text += "let second = hi\n";
+        // second criterion, from the pass-fail result
+        text += "let lo = first_lo\nlet hi = first\n";
+        text += "if limited\n  let ok2 = 0\n  let x = hi\nend\n";
+        text += "let limited_first = limited\nlet limited = 0\n";
+        text += "if limited_first\n";
+        text += trial(point, layout, conditions, limits, "blo", "trial", "ok2");
+        text += "  if ok2\n    let limited = 1\n  end\nend\n";
+        text += "if limited eq 0\n";
+        text += fmt::format("  let hi = first + {}\n", seconds(limits.warm_half_width));
+        text += fmt::format("  if hi gt {}\n    let hi = {}\n  end\n", seconds(highest), seconds(highest));
+        text += "end\n";
+        text += search(point, layout, conditions, limits, "b", "ok2", false, false, lowest, highest);
+        text += "let second = hi\n";
+    }
 
     text += "if go\n";
     text += fmt::format("  echo \"ebb {} kind=result status=pass first=$&first second=$&second dref=$&dref "
-                        "limited=$&limited_first\"\n",
-                        point.key);
+                        "limited=$&limited_first both={}\"\n",
+                        point.key, point.both ? 1 : 0);
     text += fmt::format("else\n  echo \"ebb {} kind=result status=fail code=$&code\"\nend\n", point.key);
     return {point.key, text};
 }
@@ -234,16 +265,19 @@ ConstraintValue read_constraint(const ConstraintPoint& point, const spice::Point
     if (result.transients > limit)
         throw std::runtime_error(fmt::format("{}: {} transients, more than the {} allowed", point.key,
                                              result.transients, limit));
-    for (const char* name : {"first", "second", "dref", "limited"})
+    for (const char* name : {"first", "second", "dref", "limited", "both"})
         if (!result.values.count(name))
             throw std::runtime_error(point.key + ": result has no " + name);
     ConstraintValue value;
-    value.pass_fail = result.values.at("first");
+    value.both = result.values.at("both") != 0;
+    if (value.both != point.both)
+        throw std::runtime_error(point.key + ": the deck searched other criteria than asked");
+    value.pass_fail = value.both ? result.values.at("first") : std::numeric_limits<double>::quiet_NaN();
     value.second = result.values.at("second");
     value.reference_delay = result.values.at("dref");
     value.ramp_limited = result.values.at("limited") != 0;
     value.pushout = !point.entry->outcome.held;
-    value.value = safer(value.pass_fail, value.second);
+    value.value = value.both ? safer(value.pass_fail, value.second) : value.second;
     value.trials = result.transients;
     return value;
 }

@@ -12,7 +12,7 @@ namespace ebbage::measure {
 struct SearchLimits {
     double resolution = 0.5e-12;
     double warm_half_width = 16e-12;
-    int widenings = 8;
+    int widenings = 3;
     double pushout = 0.10;
     double glitch = 0.05;
     double rail = 0.10;
@@ -29,12 +29,17 @@ struct ConstraintPoint {
     double fail_end = 0.0;
     double pass_end = 0.0;
     std::optional<double> guess;
+    bool both = true;
 };
 
 // The cold bracket for a table point, from the corner's own fresh clock-to-output delay.
 void size_bracket(ConstraintPoint& point, double clock_to_output);
 
 int bisection_steps(double width, double resolution);
+
+// The x that the trials may reach: the cold bracket, or around a warm start as far as its
+// widenings go. A warm search that cannot bracket within it is run again cold.
+std::pair<double, double> search_range(const ConstraintPoint& point, const SearchLimits& limits);
 
 // The most transients that a point may take: reference, both ends of each bracket with their
 // widenings, and the bisection steps of both criteria.
@@ -50,6 +55,7 @@ struct ConstraintValue {
     double reference_delay = 0.0;
     bool ramp_limited = false;
     bool pushout = true;
+    bool both = true;
     int trials = 0;
 };
 

@@ -23,8 +23,10 @@ std::string lower(std::string text) {
 double settle_for_load(double load_farad) { return 0.6e-9 + 25e3 * load_farad; }
 
 spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) {
+    // every edge before the related one waits for the loaded output to settle
     Conditions sized = conditions;
     sized.settle = settle_for_load(point.load);
+    sized.gap = std::max(conditions.gap, sized.settle);
     Layout layout = lay_out(point.entry->stimulus, sized, point.slew, point.slew);
     const PlacedStep& related = layout.steps.at(layout.related);
     const double vdd = conditions.vdd;
@@ -77,8 +79,12 @@ DelayValue read_delay(const DelayPoint& point, const spice::PointResult& result)
 DelayValue slowest(const std::vector<DelayValue>& values) {
     if (values.empty())
         throw std::invalid_argument("no side state to choose from");
-    return *std::max_element(values.begin(), values.end(),
-                             [](const DelayValue& a, const DelayValue& b) { return a.delay < b.delay; });
+    DelayValue out = values.front();
+    for (const auto& value : values) {
+        out.delay = std::max(out.delay, value.delay);
+        out.transition = std::max(out.transition, value.transition);
+    }
+    return out;
 }
 
 }

@@ -28,7 +28,8 @@ struct DelayValue {
 
 DelayValue read_delay(const DelayPoint& point, const spice::PointResult& result);
 
-// Of several side states, the slowest: the largest delay, and with it its transition.
+// Of several side states, the slowest: the largest delay and the largest transition, each taken on
+// its own so that a table does not jump where another state becomes the slowest.
 DelayValue slowest(const std::vector<DelayValue>& values);
 
 }

@@ -59,7 +59,7 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
             gap += before;
         if (after_related)
             gap += after;
-        time += layout.steps.empty() ? ramp / 2 : gap;
+        time += layout.steps.empty() ? ramp / 2 + (step.related ? before : 0.0) : gap;
         after_related = step.related;
         layout.steps.push_back({step, time, ramp, i});
         if (step.related)

@@ -11,7 +11,7 @@ namespace ebbage::measure {
 struct Conditions {
     double vdd = 1.8;
     double sharp_slew = 10e-12;
-    double gap = 0.4e-9;
+    double gap = 0.2e-9;
     double settle = 1.0e-9;
     double step = 5e-12;
 };

@@ -2,7 +2,7 @@
 .lib "{{models}}" tt
 .include "{{netlist}}"
 .temp 25
-.option method=gear
+.option method=trap
 
 vsupply vpwr 0 1.8
 vdata d vpwr 0

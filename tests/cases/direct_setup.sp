@@ -2,7 +2,7 @@
 .lib "{{models}}" tt
 .include "{{netlist}}"
 .temp 25
-.option method=gear
+.option method=trap
 
 vsupply vpwr 0 1.8
 vreset reset_b 0 pwl(0 0 0.2n 0 0.2167n 1.8)

@@ -1,0 +1,63 @@
+# Ebbage
+
+Ebbage characterises the aged timing of sky130_fd_sc_hd sequential cells. It simulates each cell in
+ngspice 45 with the kit's own device models, searches its clock-to-output delays, setup, hold,
+recovery, removal and pulse width, and writes them as Liberty that OpenSTA and Yosys read. The aged
+corners, where every transistor carries a threshold shift from a mission scenario, build on the
+fresh characterisation described here. The design is set out in doc/characterisation.rst, and the
+review of the design, with the test or run that covers each finding, in doc/design_review.rst.
+
+## Set-up
+
+Two commands set up a machine with the kit in `$PDK_ROOT`. Both run as root, since the first
+installs Debian packages.
+
+| command | what it does |
+|---|---|
+| `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, and characterises it at tt_025C_1v80 on the plain and the extracted netlist |
+| `make test` | builds and runs the unit and integration tests through ctest |
+
+`make signoff` then runs the sign-off on both libraries, and `bash .ci/run` does all of this as CI
+does.
+
+## Sign-off
+
+The project needs the `signoff` command, which simulates the written Liberty again and holds it to
+the kit's tables and to the limits in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the one
+list of unmet figures and unbuilt parts, which CI prints.
+
+| configuration | netlist | limits |
+|---|---|---|
+| `signoff/hd_seq.toml` | the kit's plain subcircuit | `signoff/hd_seq.limits.toml` |
+| `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only | `signoff/hd_seq_rc.limits.toml` |
+
+The limits files are locked copies and are not edited here.
+
+## Characterising a cell
+
+    build/release/ebbage characterise --cell sky130_fd_sc_hd__dfrtp_1 --netlist extracted --corner tt_025C_1v80
+
+A cell needs a template in `cells/`. The extracted netlist must exist first, from
+`signoff extract signoff/hd_seq_rc.toml CELL`. Each stage prints its transient count and time.
+
+| output | where |
+|---|---|
+| Liberty | `build/lib/STYLE/CORNER/ebbage_hd_seq__CORNER.lib` |
+| report of every table, point, criterion and stage | `build/reports/STYLE/CORNER/CELL.json` |
+| session decks and logs, and those of failed points | `build/runs/STYLE/CORNER/` |
+| result cache | `build/cache/` |
+
+Each session deck in `build/runs/` runs by hand with `ngspice -b session.sp` from its folder.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/` | the netlist reader, session runner, measurements, Liberty writer and the command |
+| `decks/` | the session deck template |
+| `cells/` | cell templates |
+| `signoff/` | sign-off configurations, locked limits and `pending` |
+| `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
+| `doc/` | reference manual and design review |
+| `reports/` | short reports, each naming the run that made it |
