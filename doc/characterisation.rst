@@ -161,7 +161,7 @@ corner, and a placeholder without a value, or a value without a placeholder, is 
    * - ``temperature``, ``vdd``
      - the corner's temperature and supply
    * - ``options``
-     - ``method=gear``
+     - ``method=trap``
    * - ``sources``
      - one PWL source for each input, named ``vin_`` and the pin name in lower case
        (``vin_reset_b``), from the pin's node to ground
@@ -357,8 +357,10 @@ A grid point starts warm when pass-fail values are known on both sides of it alo
 and a midpoint check when second-criterion values are. The guess is their linear interpolation,
 and the bracket is the guess plus or minus the warm half-width. A warm end that does not hold is
 moved outward, doubling the step each time, up to the number of widenings in the limits table and
-never past the cold bracket. A warm search that still has not bracketed is searched
-again from the cold bracket, and the report marks the point ``retried_cold``. A guess whose bracket
+never past the search range. An end that still does not hold is then tried once at the edge of the
+search range, which for a cold search is the cold bracket itself. A warm search that still has not
+bracketed is searched again from the cold bracket, and the report marks the point
+``retried_cold``. A guess whose bracket
 would leave the cold bracket is not used.
 
 A point whose result fails gives its reason as a code.
@@ -591,7 +593,7 @@ Limits
      - 3
      - ``SearchLimits::widenings``
    * - transients of a constraint point, at most
-     - ``2 + 2 (2 (1 + widenings) + steps)``
+     - ``2 + 2 (2 (2 + widenings) + steps)``
      - ``trial_limit``
    * - delay refinement bound
      - 2.5 % and 1 ps, whichever is larger

@@ -199,8 +199,9 @@ the points an axis may take go to its worst misses first. All tables of one kind
 every constraint table of a cell, are refined in the same rounds. The new grid points of a round
 then form one batch of ngspice sessions and its midpoints another, so that a batch holds the points
 of every table at once and the workers share them.
-``Refine.AddsMidpointsWhereTheCurveBends`` and ``Refine.OneAxisGrid`` cover the greedy rule. No unit
-test yet refines several grids in the same rounds.
+``Refine.AddsMidpointsWhereTheCurveBends`` and ``Refine.OneAxisGrid`` cover the greedy rule, and
+``Refine.GridsShareRoundsAndAFailedGridStops`` refines three grids in shared rounds, one of which
+fails and stops.
 
 Midpoint checks by the second criterion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -252,3 +253,28 @@ Constraint and delay transients use a 5 ps time step. Against a 1 ps step, a 25 
 setup values by several times the constraint refinement bound, while a 5 ps step kept them within
 it. ``Measure.PushOutAgreesWithADirectRun`` and ``Measure.GlitchBoundAgreesWithADirectRun`` compare
 searched values with direct runs at a 1 ps step.
+
+Integration method
+~~~~~~~~~~~~~~~~~~
+
+Sessions use ngspice's trapezoidal integration. With ``method=gear`` the extracted dfrtp_1 stopped
+with ``Timestep too small`` at the corner of a sharp clock ramp on a 0.5 fF load, and the point
+failed. Trapezoidal integration ran the same deck, and moved a setup, a hold and a removal value by
+at most 0.8 ps against gear. The runner fails any point whose transient stops, so the failure was
+seen and not filled in.
+
+Bracket ends at the search range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bracket end that still does not hold after its widenings is tried once at the edge of the search
+range before the search fails. Recovery of dfrtp_1 needs it: its push-out boundary lies some
+350 ps above its pass-fail boundary, further than the widenings reach from the pass-fail value.
+
+CI sample
+~~~~~~~~~
+
+The plan's CI sample characterises dfrtp_1 on both netlist styles. A full run of every arc and
+constraint of dfrtp_1 takes about 15,000 transients on each style, so CI characterises the
+extracted netlist only, which carries the flow. The plain dfrtp_1 misses the kit median of its
+constraints, so it is left out of the plain library, whose only corner is then dropped, and it stands
+in ``signoff/pending`` with its measured error. ``make plain`` characterises it outside CI.

@@ -186,6 +186,30 @@ TEST(Refine, AddsMidpointsWhereTheCurveBends) {
     EXPECT_NEAR(none.worst[0].simulated, none.worst[0].interpolated, 1e-18);
 }
 
+TEST(Refine, GridsShareRoundsAndAFailedGridStops) {
+    int calls = 0;
+    std::vector<Grid> grids{Grid{{0.0, 1.0, 2.0}, {0.0}, {}, {}}, Grid{{0.0, 1.0, 2.0}, {0.0}, {}, {}},
+                            Grid{{0.0, 1.0, 2.0}, {0.0}, {}, {}}};
+    Measure measure = [&](const std::vector<Request>& requests) {
+        ++calls;
+        std::vector<std::vector<double>> out;
+        for (const auto& request : requests) {
+            double x = request.at.first;
+            if (request.grid == 2 && request.check)
+                grids[2].failed = true;
+            out.push_back({request.grid == 0 ? 1e-12 * 8 * x * x : 1e-12 * 3 * x});
+        }
+        return out;
+    };
+    auto results = refine(grids, measure, RefineRule{0.0, 1.5e-12, 12, 16, false});
+    EXPECT_GT(grids[0].axis1.size(), 3u);
+    EXPECT_EQ(grids[1].axis1.size(), 3u);
+    EXPECT_EQ(grids[2].axis1.size(), 3u);
+    EXPECT_TRUE(results[2].worst.empty());
+    // one batch of grid points and one of midpoints a round, shared by every grid
+    EXPECT_LE(calls, 2 * (results[0].rounds + 1));
+}
+
 TEST(Refine, OneAxisGrid) {
     Measure measure = [](const std::vector<Request>& requests) {
         std::vector<std::vector<double>> out;

@@ -391,6 +391,9 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
                     guess && *guess - plan.limits.warm_half_width > point.fail_end &&
                     *guess + plan.limits.warm_half_width < point.pass_end)
                     point.guess = guess;
+                if (auto second = along_line(second_of[request.grid], request.at); point.guess && point.both && second &&
+                                                                                  *second + plan.limits.warm_half_width < point.pass_end)
+                    point.second_guess = second;
                 points.push_back(point);
                 decks.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load));
             }
@@ -402,6 +405,7 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
             for (std::size_t i = 0; i < points.size(); ++i)
                 if (results[i].ok && !results[i].pass && points[i].guess) {
                     points[i].guess.reset();
+                    points[i].second_guess.reset();
                     points[i].key += "/cold";
                     again.push_back(i);
                     cold.push_back(constraint_point(points[i], conditions, plan.limits, plan.constraint_load));

@@ -182,7 +182,12 @@ std::pair<double, double> search_range(const ConstraintPoint& point, const Searc
     if (!point.guess)
         return {point.fail_end, point.pass_end};
     double reach = limits.warm_half_width * ((1 << (limits.widenings + 1)) - 1);
-    return {std::max(point.fail_end, *point.guess - reach), std::min(point.pass_end, *point.guess + reach)};
+    double low = *point.guess, high = *point.guess;
+    if (point.second_guess) {
+        low = std::min(low, *point.second_guess);
+        high = std::max(high, *point.second_guess);
+    }
+    return {std::max(point.fail_end, low - reach), std::min(point.pass_end, high + reach)};
 }
 
 spice::Point constraint_point(const ConstraintPoint& point, const Conditions& conditions,
@@ -232,6 +237,9 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
         text += "  if ok2\n    let limited = 1\n  end\nend\n";
         text += "if limited eq 0\n";
         text += fmt::format("  let hi = first + {}\n", seconds(limits.warm_half_width));
+        if (point.second_guess)
+            text += fmt::format("  if hi lt {0}\n    let hi = {0}\n  end\n",
+                                seconds(*point.second_guess + limits.warm_half_width));
         text += fmt::format("  if hi gt {}\n    let hi = {}\n  end\n", seconds(highest), seconds(highest));
         text += "end\n";
         text += search(point, layout, conditions, limits, "b", "ok2", false, false, lowest, highest);

@@ -29,6 +29,7 @@ struct ConstraintPoint {
     double fail_end = 0.0;
     double pass_end = 0.0;
     std::optional<double> guess;
+    std::optional<double> second_guess;
     bool both = true;
 };
 
