@@ -1,5 +1,5 @@
 BUILD ?= build/release
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfrtp_1
 EBBAGE = $(BUILD)/ebbage

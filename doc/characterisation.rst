@@ -529,8 +529,9 @@ The report of a cell holds the following.
    * - ``clock_to_output_ns``
      - the delay that sized the constraint windows and brackets
    * - ``constraints``
-     - for each table, its refinement rounds, axis lengths, cap flag and worst checked midpoint,
-       ``worst_midpoint_error_ps`` and its transients. Under ``points`` it lists every searched
+     - for each table, its refinement rounds, counts of grid points and midpoints, axis lengths,
+       cap flag and worst checked midpoint, ``worst_midpoint_error_ps`` and its transients. Under
+       ``searches`` it lists every searched
        point with both criteria (pass-fail is empty on a midpoint check), the second criterion's
        name, the Liberty value, the reference delay, its transients and the flags
        ``midpoint_check``, ``warm``, ``retried_cold`` and ``ramp_limited``.

@@ -263,9 +263,11 @@ TEST(Layout, ConstrainedEdgeHasRoomOnBothSides) {
     EXPECT_EQ(layout.sign, 1);
     const PlacedStep& related = layout.steps.at(layout.related);
     double earliest = related.time - 3e-9 - ramp_of(1.5e-9) / 2;
-    for (const auto& step : layout.steps)
-        if (!step.step.related && !step.step.constrained && step.time < related.time)
+    for (const auto& step : layout.steps) {
+        if (!step.step.related && !step.step.constrained && step.time < related.time) {
             EXPECT_LT(step.time + step.ramp / 2, earliest);
+        }
+    }
     EXPECT_GT(layout.tstop, related.time + 3e-9 + ramp_of(1.5e-9) / 2);
 }
 

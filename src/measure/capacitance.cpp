@@ -40,11 +40,7 @@ spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& 
     text += fmt::format("let c_first = abs(first) / {0:g}\nlet c_second = abs(second) / {0:g}\n", conditions.vdd);
     text += "let ok = (abs(first) lt 1e-6) and (abs(second) lt 1e-6)\n";
     const std::string values = level ? "fall=$&c_first rise=$&c_second" : "rise=$&c_first fall=$&c_second";
-    text += fmt::format("if ok\n  echo \"ebb {0}#run kind=run status=pass {1}\"\n"
-                        "  echo \"ebb {0} kind=result status=pass {1}\"\nelse\n"
-                        "  echo \"ebb {0}#run kind=run status=fail {1}\"\n"
-                        "  echo \"ebb {0} kind=result status=fail {1}\"\nend\n",
-                        point.key, values);
+    text += single_run_verdict(point.key, values);
     return {point.key, text};
 }
 

@@ -24,11 +24,6 @@ namespace {
 constexpr double ns = 1e-9;
 constexpr double pf = 1e-12;
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 std::vector<double> numbers(const toml::table& table, const std::string& key, double unit,
                             const std::string& file) {
     auto* array = table[key].as_array();
@@ -161,13 +156,13 @@ spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
     netlist::Subckt subckt = netlist::read_subckt(plan.netlist, cell.name);
     std::string sources, loads, connections;
     for (const auto& input : cell.inputs())
-        sources += fmt::format("{} {} 0 pwl(0 0 1 0)\n", source_name(input), lower(input));
+        sources += fmt::format("{} {} 0 pwl(0 0 1 0)\n", source_name(input), node_name(input));
     auto outputs = cell.outputs();
     for (std::size_t i = 0; i < outputs.size(); ++i)
-        loads += fmt::format("{} {} 0 {:g}\n", i == 0 ? "cload" : "cload_" + lower(outputs[i]), lower(outputs[i]),
+        loads += fmt::format("{} {} 0 {:g}\n", i == 0 ? "cload" : "cload_" + node_name(outputs[i]), node_name(outputs[i]),
                              plan.constraint_load);
     for (const auto& port : subckt.ports) {
-        std::string net = lower(port);
+        std::string net = node_name(port);
         if (port == "VPWR" || port == "VPB")
             net = "vpwr";
         else if (port == "VGND" || port == "VNB")
@@ -458,7 +453,7 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
             const Grid& grid = constraint_grids[t];
             const Refinement& refinement = refinements[t];
             nlohmann::json table_report = refinement_report(refinement, {table.entry->table}, grid);
-            table_report["points"] = points_report[t];
+            table_report["searches"] = points_report[t];
             table_report["transients"] = transients_of[t];
             double remaining = refinement.worst.empty()
                                    ? 0.0

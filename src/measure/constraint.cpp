@@ -17,16 +17,11 @@ namespace {
 
 const PlacedStep& placed(const Layout& layout, int index) { return layout.steps.at(index); }
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 // Measures of one transient, judged into ok1 (pass-fail) and ok2 (second criterion).
 std::string judge(const ConstraintPoint& point, const Layout& layout, const Conditions& conditions,
                   const SearchLimits& limits) {
     const Outcome& outcome = point.entry->outcome;
-    const std::string out = "v(" + lower(outcome.pin) + ")";
+    const std::string out = "v(" + node_name(outcome.pin) + ")";
     const double vdd = conditions.vdd;
     const std::string stop = seconds(layout.tstop);
     std::string text;
@@ -46,7 +41,7 @@ std::string judge(const ConstraintPoint& point, const Layout& layout, const Cond
 
     const PlacedStep& from = point.entry->delay_from_constrained ? placed(layout, layout.constrained)
                                                                  : placed(layout, layout.related);
-    const std::string in = "v(" + lower(from.step.pin) + ")";
+    const std::string in = "v(" + node_name(from.step.pin) + ")";
     const std::string in_edge = from.step.edge == Edge::rise ? "rise" : "fall";
     const std::string out_edge = outcome.edge == Edge::rise ? "rise" : "fall";
     const std::string td = point.entry->delay_from_constrained ? "$&tdc" : seconds(from.time - from.ramp / 2);

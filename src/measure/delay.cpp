@@ -11,15 +11,6 @@ namespace ebbage::measure {
 
 using spice::seconds;
 
-namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-}
-
 double settle_for_load(double load_farad) { return 0.6e-9 + 25e3 * load_farad; }
 
 spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) {
@@ -30,8 +21,8 @@ spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) 
     Layout layout = lay_out(point.entry->stimulus, sized, point.slew, point.slew);
     const PlacedStep& related = layout.steps.at(layout.related);
     const double vdd = conditions.vdd;
-    const std::string in = "v(" + lower(related.step.pin) + ")";
-    const std::string out = "v(" + lower(point.arc->pin) + ")";
+    const std::string in = "v(" + node_name(related.step.pin) + ")";
+    const std::string out = "v(" + node_name(point.arc->pin) + ")";
     const std::string in_edge = edge_name(related.step.edge);
     const std::string out_edge = edge_name(point.entry->output_edge);
     const std::string td = seconds(related.time - related.ramp / 2);
@@ -54,11 +45,7 @@ spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) 
     text += fmt::format("let ok = (delay gt -0.5) and (low gt 0) and (high gt 0) and (end gt -0.5) and (end {} {:g})\n",
                         rise ? "ge" : "le", rise ? 0.9 * vdd : 0.1 * vdd);
     const std::string values = "delay=$&delay slew=$&slew";
-    text += fmt::format("if ok\n  echo \"ebb {0}#run kind=run status=pass {1}\"\n"
-                        "  echo \"ebb {0} kind=result status=pass {1}\"\nelse\n"
-                        "  echo \"ebb {0}#run kind=run status=fail {1}\"\n"
-                        "  echo \"ebb {0} kind=result status=fail {1}\"\nend\n",
-                        point.key, values);
+    text += single_run_verdict(point.key, values);
     return {point.key, text};
 }
 

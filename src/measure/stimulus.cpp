@@ -13,10 +13,20 @@ using spice::seconds;
 
 double ramp_of(double slew) { return slew / 0.6; }
 
-std::string source_name(const std::string& pin) {
-    std::string name = "vin_" + pin;
+std::string node_name(const std::string& pin) {
+    std::string name = pin;
     std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
     return name;
+}
+
+std::string source_name(const std::string& pin) { return "vin_" + node_name(pin); }
+
+std::string single_run_verdict(const std::string& key, const std::string& values) {
+    return fmt::format("if ok\n  echo \"ebb {0}#run kind=run status=pass {1}\"\n"
+                       "  echo \"ebb {0} kind=result status=pass {1}\"\nelse\n"
+                       "  echo \"ebb {0}#run kind=run status=fail {1}\"\n"
+                       "  echo \"ebb {0} kind=result status=fail {1}\"\nend\n",
+                       key, values);
 }
 
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,

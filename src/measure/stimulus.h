@@ -43,6 +43,12 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
 
 std::string source_name(const std::string& pin);
 
+// The ngspice node of a pin: its name in lower case.
+std::string node_name(const std::string& pin);
+
+// The verdict lines of a point made of one transient, judged by the vector ok.
+std::string single_run_verdict(const std::string& key, const std::string& values);
+
 // Control lines that set every input source to its waveform. With a constrained edge, the
 // source of its pin takes its edge times from the vectors te0 and te1.
 std::string alter_sources(const Layout& layout, const Conditions& conditions, bool constrained_only = false,

@@ -1,11 +1,12 @@
 # Ebbage
 
-Ebbage characterises the aged timing of sky130_fd_sc_hd sequential cells. It simulates each cell in
-ngspice 45 with the kit's own device models, searches its clock-to-output delays, setup, hold,
-recovery, removal and pulse width, and writes them as Liberty that OpenSTA and Yosys read. The aged
-corners, where every transistor carries a threshold shift from a mission scenario, build on the
-fresh characterisation described here. The design is set out in doc/characterisation.rst, and the
-review of the design, with the test or run that covers each finding, in doc/design_review.rst.
+Ebbage characterises the timing of sky130_fd_sc_hd sequential cells for ageing studies. It simulates
+each cell in ngspice 45 with the kit's own device models, searches its clock-to-output delays, setup,
+hold, recovery, removal and pulse width, and writes them as Liberty that OpenSTA and Yosys read. The
+fresh tt corner of dfrtp_1 is built so far. Aged corners, in which every transistor carries a
+threshold shift from a mission scenario, are not built yet, and `signoff/pending` lists them with
+every other unbuilt cell, corner and check. The method is set out in doc/characterisation.rst, and
+the review of the design, with the test or run that covers each finding, in doc/design_review.rst.
 
 ## Set-up
 
@@ -14,11 +15,11 @@ installs Debian packages.
 
 | command | what it does |
 |---|---|
-| `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, and characterises it at tt_025C_1v80 on the plain and the extracted netlist |
+| `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, and characterises it at tt_025C_1v80 on the extracted netlist |
 | `make test` | builds and runs the unit and integration tests through ctest |
 
-`make signoff` then runs the sign-off on both libraries, and `bash .ci/run` does all of this as CI
-does.
+`make signoff` then runs the sign-off on both configurations, `make plain` characterises the plain
+netlist, and `bash .ci/run` does what CI does.
 
 ## Sign-off
 
