@@ -1,3 +1,4 @@
+#include "device/check.h"
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "measure/characterise.h"
@@ -7,6 +8,7 @@
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include <chrono>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -108,6 +110,35 @@ int characterise(const std::vector<std::string>& cells, const std::string& corne
     return 0;
 }
 
+int check_devices(std::vector<std::string> cells, int jobs) {
+    const auto start = std::chrono::steady_clock::now();
+    if (cells.empty())
+        cells = {kit + "__dfrtp_1"};
+    fs::path kit_spice = kit_library() / "spice" / (kit + ".spice");
+    std::vector<netlist::Subckt> subckts;
+    for (const auto& cell : cells)
+        subckts.push_back(netlist::read_subckt(kit_spice, cell));
+
+    device::CheckPlan plan;
+    plan.transistors = device::transistors_of(subckts);
+    plan.models = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
+    spice::RunOptions options;
+    options.jobs = jobs;
+    options.spiceinit = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit";
+    options.run_root = fs::path("build") / "runs" / "devices";
+    device::CheckResult result = device::run_check(plan, options);
+
+    std::cout << device::table_text(plan, result);
+    fs::path report = plan.output / "report.md";
+    std::ofstream out(report);
+    out << device::report_markdown(plan, result, cells);
+    if (!out)
+        throw std::runtime_error("cannot write " + report.string());
+    std::cout << fmt::format("wrote {} in {:.1f} s\n", report.string(),
+                             std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count());
+    return result.passed() ? 0 : 1;
+}
+
 }
 
 int main(int argc, char** argv) {
@@ -127,8 +158,16 @@ int main(int argc, char** argv) {
     run->add_option("--output", output, "Liberty file to write");
     run->add_option("--reports", reports, "folder for the JSON reports");
 
+    std::vector<std::string> device_cells;
+    int device_jobs = 2;
+    auto* devices = app.add_subcommand("devices", "check the threshold shift of the gate-offset source on each model");
+    devices->add_option("--cell", device_cells, "cell whose widths are checked (default sky130_fd_sc_hd__dfrtp_1)");
+    devices->add_option("--jobs", device_jobs, "ngspice sessions at once, at most one for each temperature");
+
     CLI11_PARSE(app, argc, argv);
     try {
+        if (*devices)
+            return check_devices(device_cells, device_jobs);
         if (output.empty())
             output = fmt::format("build/lib/{}/{}/ebbage_hd_seq__{}.lib", style, corner, corner);
         if (reports.empty())

@@ -49,16 +49,22 @@ std::string judge(const ConstraintPoint& point, const Layout& layout, const Cond
     const char* extreme = outcome.edge == Edge::rise ? "min" : "max";
     const char* compare = outcome.edge == Edge::rise ? "ge" : "le";
 
-    text += "let s_delay = -1\nlet s_level = -1\nlet s_hold = -1\n";
+    text += "let s_delay = -1\nlet s_level = -1\nlet s_hold = -1\nlet s_end = -1\n";
     text += fmt::format("meas tran s_delay trig {} val={:g} td={} {}=1 targ {} val={:g} td={} {}=1\n", in, vdd / 2, td,
                         in_edge, out, vdd / 2, td, out_edge);
     text += fmt::format("meas tran s_level when {}={:g} td={} {}=1\n", out, level, td, out_edge);
     text += "if s_level gt 0\n";
     text += fmt::format("  meas tran s_hold {} {} from=$&s_level to={}\n", extreme, out, stop);
     text += "end\n";
+    text += fmt::format("meas tran s_end find {} at={}\n", out, seconds(layout.tstop - conditions.step));
     text += "setplot const\nlet delay = tran1.s_delay\nlet reached = tran1.s_level\nlet peak = tran1.s_hold\n"
+            "let final = tran1.s_end\n"
             "destroy all\n";
-    text += fmt::format("let ok1 = (delay gt 0) and (reached gt 0) and (peak {} {:g})\n", compare, level);
+    // once in its band the output must not fall back across half the swing, and it must end in the
+    // band; a coupling dip of a few millivolts just after the crossing is no failure
+    text += fmt::format("let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak {0} {1:g}) and "
+                        "(final {0} {2:g})\n",
+                        compare, vdd / 2, level);
     text += "let ok2 = ok1 and (delay le limit)\n";
     return text;
 }
