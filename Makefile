@@ -8,11 +8,12 @@ PACKAGES = build-essential cmake ninja-build ccache libeigen3-dev libgtest-dev l
 	libtomlplusplus-dev libcli11-dev libfmt-dev libxxhash-dev nlohmann-json3-dev libpugixml-dev \
 	gnuplot-nox rsync
 
+# the base directory is always this copy's root, so that a copy of the project hits the same cache
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
-export CCACHE_BASEDIR ?= $(CURDIR)
+export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all deps build test sample plain extract signoff clean
+.PHONY: all deps configure build test sense sample plain devices extract signoff clean
 
 all: deps build sample
 
@@ -23,8 +24,10 @@ deps:
 		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
 
-build:
-	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=Release
+configure:
+	cmake -S . -B $(BUILD) -G Ninja -DCMAKE_BUILD_TYPE=Release > /dev/null
+
+build: configure
 	cmake --build $(BUILD) -j $(JOBS)
 
 test: build
@@ -35,6 +38,14 @@ extract:
 
 sample: build extract
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+
+sense: configure
+	cmake --build $(BUILD) -j $(JOBS) --target measure_tests
+	$(BUILD)/measure_tests --gtest_filter='Aged.*'
+
+devices: configure
+	cmake --build $(BUILD) -j $(JOBS) --target ebbage
+	$(EBBAGE) devices --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 
 plain: build
 	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))

@@ -101,7 +101,9 @@ Findings of the design review
        fault is never compiled.
      - high
      - Each fault configures a new build folder inside its copy, with ccache.
-     - Not built yet (planted faults).
+     - The faults ``shift_on_nmos`` and ``offset_sign`` in ``signoff/hd_seq_rc.toml`` configure
+       ``build/fault`` in signoff's copy with ``make configure``, and their commands build the same
+       folder, so the clean copy runs them too. The SDF faults are not built yet (SDF writer).
    * - 9
      - Constraint tables on three slews an axis lie far from a direct search between their points,
        and some of the errors are optimistic.
@@ -269,6 +271,16 @@ Bracket ends at the search range
 A bracket end that still does not hold after its widenings is tried once at the edge of the search
 range before the search fails. Recovery of dfrtp_1 needs it: its push-out boundary lies some
 350 ps above its pass-fail boundary, further than the widenings reach from the pass-fail value.
+
+Faults run through make targets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff runs a fault's ``build`` only in the patched copy, and its ``command`` in the clean copy as
+well, so each command builds what it runs: ``make sense`` builds the measure tests and runs the
+aged-arc sense test, and ``make devices`` builds ``ebbage`` and runs the device check, both in the
+folder that ``make configure BUILD=build/fault`` made. The Makefile sets ccache's base directory to
+the root of whichever copy it runs in, so that a copy rebuilds from the cache of the CI build, and the
+tests read their cases from the working directory rather than from a compiled-in path.
 
 CI sample
 ~~~~~~~~~

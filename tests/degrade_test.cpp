@@ -22,7 +22,7 @@ const std::string dlclkp = "sky130_fd_sc_hd__dlclkp_1";
 
 std::filesystem::path fixture(const std::string& name)
 {
-    return std::filesystem::path(EBBAGE_SOURCE_DIR) / "tests" / "fixtures" / name;
+    return std::filesystem::current_path() / "tests" / "fixtures" / name;
 }
 
 netlist::Subckt kit_cell(const std::string& cell)

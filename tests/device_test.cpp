@@ -27,7 +27,7 @@ namespace spice = ebbage::spice;
 
 namespace {
 
-const fs::path root = EBBAGE_SOURCE_DIR;
+const fs::path root = fs::current_path();
 
 fs::path pdk_root()
 {

@@ -20,7 +20,7 @@ namespace {
 
 const std::string kit = "sky130_fd_sc_hd";
 const std::string tt_corner = "tt_025C_1v80";
-const fs::path cases = fs::path(EBBAGE_SOURCE_DIR) / "tests" / "cases";
+const fs::path cases = fs::current_path() / "tests" / "cases";
 
 fs::path pdk_root()
 {

@@ -1,6 +1,8 @@
 #include "measure/characterise.h"
 #include "measure/constraint.h"
 #include "measure/delay.h"
+#include "netlist/degrade.h"
+#include "netlist/netlist.h"
 #include "spice/deck.h"
 #include "spice/session.h"
 
@@ -20,7 +22,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const fs::path root = EBBAGE_SOURCE_DIR;
+const fs::path root = fs::current_path();
 
 fs::path pdk_root() {
     const char* value = std::getenv("PDK_ROOT");
@@ -186,4 +188,34 @@ TEST(Measure, RemovalSearchHoldsAtTheSlowCorner) {
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
     EXPECT_GT(value.value, 0.0);
     EXPECT_LT(value.value, point.pass_end);
+}
+
+TEST(Aged, ShiftSlowsTheOutputEdgeOfItsClass) {
+    Bench bench;
+    const fs::path folder = scratch("aged_netlists");
+    netlist::Subckt kit = netlist::read_subckt(bench.plan.netlist, bench.cell.name);
+
+    // CLK->Q rise and fall at one table point, on a netlist with the given shifts
+    auto clock_to_output = [&](const std::string& name, const std::map<std::string, double>& shifts) {
+        fs::path file = folder / (name + ".sp");
+        std::ofstream(file) << netlist::write_degraded(kit, shifts);
+        bench.plan.netlist = file;
+        const Arc& arc = bench.cell.arcs.at(0);
+        DelayPoint rise{"rise", &arc, &arc.cases.at(0), 0.1e-9, 100e-15};
+        DelayPoint fall{"fall", &arc, &arc.cases.at(1), 0.1e-9, 100e-15};
+        auto results = bench.run("aged_" + name, {delay_point(rise, bench.conditions), delay_point(fall, bench.conditions)});
+        return std::pair<double, double>{read_delay(rise, results.at(0)).delay, read_delay(fall, results.at(1)).delay};
+    };
+    auto fresh = clock_to_output("fresh", {});
+    auto pmos = clock_to_output("pmos", netlist::class_shifts(kit, netlist::DeviceClass::pmos, 0.1));
+    auto nmos = clock_to_output("nmos", netlist::class_shifts(kit, netlist::DeviceClass::nmos, 0.1));
+    auto slower = [](double aged, double fresh) { return (aged - fresh) / fresh; };
+
+    // A 100 mV shift at a 100 fF load, where the output stage carries most of the delay. The first run
+    // gave PMOS 13.8 % on rise against 3.7 % on fall, and NMOS 10.0 % on fall against 2.0 % on rise;
+    // each bound lies about halfway, so a shift on the wrong class fails on value.
+    EXPECT_GT(slower(pmos.first, fresh.first), 0.08);
+    EXPECT_LT(slower(pmos.second, fresh.second), 0.06);
+    EXPECT_GT(slower(nmos.second, fresh.second), 0.06);
+    EXPECT_LT(slower(nmos.first, fresh.first), 0.05);
 }

@@ -16,7 +16,7 @@ using namespace ebbage::measure;
 
 namespace {
 
-const std::filesystem::path root = EBBAGE_SOURCE_DIR;
+const std::filesystem::path root = std::filesystem::current_path();
 
 CellTemplate dfrtp() { return read_cell_template(root / "cells" / "sky130_fd_sc_hd__dfrtp_1.toml"); }
 

@@ -162,6 +162,17 @@ std::string write_degraded(const Subckt& subckt, const std::map<std::string, dou
     return text + write_subckt(degraded);
 }
 
+std::map<std::string, double> class_shifts(const Subckt& subckt, DeviceClass kind, double shift)
+{
+    std::map<std::string, double> shifts;
+    for (const auto& device : subckt.devices) {
+        if (classify(device.model) == kind) {
+            shifts[device.name] = shift;
+        }
+    }
+    return shifts;
+}
+
 // A source inside a subcircuit instance is known to ngspice only by its flattened name
 // v.INSTANCE.vsh_NAME. Plain `alter vsh_NAME` fails with "no such device", and `alterparam` takes
 // effect only after a `reset` that loads the whole circuit again.

@@ -18,6 +18,9 @@ std::string shifted_gate(const std::string& device);
 std::string write_degraded(const Subckt& subckt);
 std::string write_degraded(const Subckt& subckt, const std::map<std::string, double>& shifts);
 
+// A shift of every transistor of one class, by kit name, for write_degraded.
+std::map<std::string, double> class_shifts(const Subckt& subckt, DeviceClass kind, double shift);
+
 // The control line that sets the shift of one device of the subcircuit instance `instance`
 // within a session, e.g. alter @v.xcell.vsh_X7[dc]=0.025.
 std::string alter_shift(const std::string& instance, const std::string& device, double shift);

@@ -51,6 +51,30 @@ A cell needs a template in `cells/`. The extracted netlist must exist first, fro
 
 Each session deck in `build/runs/` runs by hand with `ngspice -b session.sp` from its folder.
 
+## Gate-offset sources and the device check
+
+An aged netlist carries a voltage source `vsh_NAME` in series with the gate of each transistor, named
+by the transistor's kit name on both netlist styles. A shift ΔV > 0 raises the threshold magnitude
+of either class: an NMOS gate sees the gate voltage less ΔV, a PMOS gate the gate voltage plus ΔV.
+Within a session a shift is set with `alter @v.xcell.vsh_X7[dc]=0.025`.
+
+    build/release/ebbage devices --cell sky130_fd_sc_hd__dfrtp_1
+
+sweeps Id-Vgs of nfet_01v8, special_nfet_01v8, pfet_01v8 and pfet_01v8_hvt at every width that the
+cells use and L = 0.15 µm, at |Vds| of 0.05 V and 1.8 V, at −40, 25, 125 and 150 °C, through the same
+series source with offsets of 0, 25, 50 and 100 mV. It prints one row per model, width, |Vds| and
+temperature with the constant-current threshold (|Id| = 100 nA · W/L) at each offset and the worst
+error, marks 150 °C as extrapolated, and exits non-zero unless every offset moves the threshold by
+itself within 2 mV. The sweeps and `report.md` go to `build/devices/`. CI runs it as `make devices`.
+
+Two planted faults, patches under `tests/faults/` that signoff applies to a copy, show that these
+checks catch a wrong class and a wrong sign on value.
+
+| fault | caught by |
+|---|---|
+| `shift_on_nmos`: a PMOS shift lands on the NMOS devices | `Aged.ShiftSlowsTheOutputEdgeOfItsClass`, through `make sense` |
+| `offset_sign`: every gate-offset source is turned round | the device check, through `make devices` |
+
 ## Layout
 
 | folder | contents |
