@@ -272,6 +272,17 @@ A bracket end that still does not hold after its widenings is tried once at the 
 range before the search fails. Recovery of dfrtp_1 needs it: its push-out boundary lies some
 350 ps above its pass-fail boundary, further than the widenings reach from the pass-fail value.
 
+Deck templates
+~~~~~~~~~~~~~~
+
+The plan has one template in ``decks/`` for each measurement kind. The circuit part of every session
+is the one template ``decks/cell.sp``, and the control text of each point (delay, capacitance,
+constraint search and pulse width) is written by ``src/measure/`` from the cell template's stimulus,
+because a search's trials, its bracket checks and its widenings repeat one block of measures that
+ngspice's control language cannot call as a procedure. Every session deck is kept in ``build/runs/``
+and runs as it is with ``ngspice -b``; those of failed points are kept under ``failed/``. A template
+for each kind is not built.
+
 Faults run through make targets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -286,7 +297,7 @@ CI sample
 ~~~~~~~~~
 
 The plan's CI sample characterises dfrtp_1 on both netlist styles. A full run of every arc and
-constraint of dfrtp_1 takes about 15,000 transients on each style, so CI characterises the
+constraint of dfrtp_1 takes 15,600 to 17,400 transients on each style, so CI characterises the
 extracted netlist only, which carries the flow. The plain dfrtp_1 misses the kit median of its
 constraints, so it is left out of the plain library, whose only corner is then dropped, and it stands
 in ``signoff/pending`` with its measured error. ``make plain`` characterises it outside CI.

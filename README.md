@@ -19,7 +19,9 @@ installs Debian packages.
 | `make test` | builds and runs the unit and integration tests through ctest |
 
 `make signoff` then runs the sign-off on both configurations, `make plain` characterises the plain
-netlist, and `bash .ci/run` does what CI does.
+netlist, and `bash .ci/run` does what CI does. On two cores `.ci/run` took 38.9 minutes with the
+packages already installed, in the run of commit 5c1885e that reports/characterisation_tt.md
+describes.
 
 ## Sign-off
 
@@ -86,3 +88,4 @@ checks catch a wrong class and a wrong sign on value.
 | `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
 | `doc/` | reference manual and design review |
 | `reports/` | short reports, each naming the run that made it |
+| `samples/` | a Liberty written by `ebbage characterise`, from the run that reports/characterisation_tt.md names |
