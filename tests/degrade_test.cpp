@@ -3,6 +3,8 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <algorithm>
 #include <filesystem>
 #include <functional>
@@ -17,13 +19,12 @@ namespace netlist = ebbage::netlist;
 
 namespace {
 
+using ebbage::testing::expect_error;
+using ebbage::testing::fixture;
+
 const std::string dfrtp = "sky130_fd_sc_hd__dfrtp_1";
 const std::string dlclkp = "sky130_fd_sc_hd__dlclkp_1";
 
-std::filesystem::path fixture(const std::string& name)
-{
-    return std::filesystem::current_path() / "tests" / "fixtures" / name;
-}
 
 netlist::Subckt kit_cell(const std::string& cell)
 {
@@ -45,22 +46,6 @@ const netlist::Device& device(const netlist::Subckt& subckt, const std::string& 
     return *found;
 }
 
-void expect_error(const std::function<void()>& call, const std::vector<std::string>& pieces)
-{
-    try {
-        call();
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        for (const auto& piece : pieces) {
-            EXPECT_NE(message.find(piece), std::string::npos) << "message lacks '" << piece << "': " << message;
-        }
-        return;
-    } catch (const std::exception& error) {
-        ADD_FAILURE() << "wrong exception type: " << error.what();
-        return;
-    }
-    ADD_FAILURE() << "no exception thrown";
-}
 
 std::vector<std::string> words(const std::string& line)
 {

@@ -6,6 +6,8 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <unistd.h>
 
 #include <array>
@@ -26,6 +28,9 @@ namespace netlist = ebbage::netlist;
 namespace spice = ebbage::spice;
 
 namespace {
+
+using ebbage::testing::expect_error;
+using ebbage::testing::fixture;
 
 const fs::path root = fs::current_path();
 
@@ -51,22 +56,6 @@ fs::path scratch(const std::string& name)
     return folder;
 }
 
-void expect_error(const std::function<void()>& call, const std::vector<std::string>& pieces)
-{
-    try {
-        call();
-    } catch (const std::runtime_error& error) {
-        const std::string message = error.what();
-        for (const auto& piece : pieces) {
-            EXPECT_NE(message.find(piece), std::string::npos) << "message lacks '" << piece << "': " << message;
-        }
-        return;
-    } catch (const std::exception& error) {
-        ADD_FAILURE() << "wrong exception type: " << error.what();
-        return;
-    }
-    ADD_FAILURE() << "no exception thrown";
-}
 
 // W 0.42 and L 0.15 put the threshold current at 100 nA * 0.42 / 0.15 = 280 nA.
 constexpr double w = 0.42;
