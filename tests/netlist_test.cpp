@@ -616,3 +616,11 @@ TEST(ContentHash, StableAndSensitive)
     EXPECT_NE(netlist::content_hash(changed), hash);
     EXPECT_NE(netlist::content_hash(text + "\n"), hash);
 }
+
+TEST(MapToKit, CellWithoutTransistorsRefused)
+{
+    const std::string text = ".subckt nokit__dff_1 D Q\nX1 D Q nokit_nfet w=1 l=1\n.ends\n";
+    netlist::Subckt kit = netlist::parse_subckt(text, "nokit__dff_1");
+    netlist::Subckt extracted = netlist::parse_subckt(text, "nokit__dff_1");
+    expect_error([&] { netlist::map_to_kit(kit, extracted); }, {"nokit__dff_1", "no transistor"});
+}

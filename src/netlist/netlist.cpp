@@ -421,6 +421,11 @@ std::map<std::string, std::string> map_to_kit(const Subckt& kit, const Subckt& e
     require_unique_names(kit, "kit");
     require_unique_names(extracted, "extracted");
 
+    // a cell whose X lines are all of other models would otherwise map onto an empty map
+    if (kit.devices.empty()) {
+        throw std::runtime_error(fmt::format("{}: the kit netlist has no transistor to map onto", kit.name));
+    }
+
     // candidates both ways
     std::vector<std::vector<std::size_t>> kit_matches(extracted.devices.size());
     std::vector<std::vector<std::size_t>> extracted_matches(kit.devices.size());
