@@ -409,6 +409,8 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
             if (!cold.empty()) {
                 auto rerun = runner.run(deck, cold);
                 for (std::size_t k = 0; k < again.size(); ++k) {
+                    // the warm attempt's transients count towards its table too
+                    transients_of[requests[again[k]].grid] += results[again[k]].transients;
                     results[again[k]] = rerun[k];
                     retried[again[k]] = true;
                 }
