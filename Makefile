@@ -2,6 +2,9 @@ BUILD ?= build/release
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfrtp_1
+LIB ?= build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
+PLAIN_LIB = build/lib/plain/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
+PLAIN_LEFT_OUT = the plain constraint median misses its bound of 25 %, as signoff/pending records
 EBBAGE = $(BUILD)/ebbage
 
 PACKAGES = build-essential cmake ninja-build ccache libeigen3-dev libgtest-dev libgmock-dev \
@@ -13,7 +16,8 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all deps configure build test sense sample plain devices extract signoff clean
+.PHONY: all deps configure build test sense sample plain plain-constraints devices extract signoff sta-checks \
+	lists clean
 
 all: deps build sample
 
@@ -47,12 +51,35 @@ devices: configure
 	cmake --build $(BUILD) -j $(JOBS) --target ebbage
 	$(EBBAGE) devices --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 
+# the plain library holds delay arcs and pin capacitances; its constraint tables are left out
 plain: build
-	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) \
+		--leave-out-constraints "$(PLAIN_LEFT_OUT)" $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# every plain table, with the constraint median that keeps them out of the plain library
+plain-constraints: build
+	$(EBBAGE) characterise --netlist plain --corner $(CORNER) --jobs $(JOBS) \
+		--output build/plain-constraints/lib/$(CORNER)/ebbage_hd_seq__$(CORNER).lib \
+		--reports build/plain-constraints/reports $(addprefix --cell ,$(SAMPLE_CELLS))
+	( echo '# written by make plain-constraints from signoff/hd_seq.toml'; \
+	  sed -e '/^#/d' -e 's|build/lib/plain/|build/plain-constraints/lib/|' -e '/^\[\[rebuilt\]\]/,$$d' \
+		signoff/hd_seq.toml ) > build/plain-constraints/hd_seq_constraints.toml
+	printf '[[goal]]\nfigure = "kit_median_error_$(CORNER)_constraints_pct"\nmax = 25\n' \
+		>> build/plain-constraints/hd_seq_constraints.toml
+	signoff run build/plain-constraints/hd_seq_constraints.toml || true
+
+# every left-out item stands in signoff/pending, and the plain goal stands with a plain constraint table
+lists: configure
+	cmake --build $(BUILD) -j $(JOBS) --target ebbage
+	$(EBBAGE) pending --pending signoff/pending build/reports/*/*/*.json
+	$(EBBAGE) goals --configuration signoff/hd_seq.toml $(PLAIN_LIB)
 
 signoff:
 	signoff run signoff/hd_seq.toml
 	signoff run signoff/hd_seq_rc.toml
+
+sta-checks:
+	LIBERTY=$(LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
 
 clean:
 	rm -rf build

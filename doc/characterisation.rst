@@ -135,10 +135,14 @@ least two numbers in strictly increasing order.
 The largest slew of either list becomes ``max_transition`` of every input pin, and the largest
 load ``max_capacitance`` of every output pin.
 
-Reading a template fails, naming the file, when it does not parse, when a required key is missing,
-when a pin named by an arc, constraint, step or ``expect`` is not a pin of the cell, when a case
-gives no start level for some input, or when a case does not hold the related and constrained
-steps described above.
+Reading a template fails, naming the file, the line and the key (as ``pin[0].clok`` or
+``constraint[2].case[0].steps[1]``), when it does not parse, when a key is unknown or a value has
+the wrong type, when a required key is missing, when a value lies outside Liberty's own names (a
+storage group other than ``ff`` or ``latch``, an unknown ``pg_type``, ``timing_type`` or
+``timing_sense``), when a pin named by an arc, constraint, step or ``expect`` is not a pin of the
+cell or has the wrong direction, when a case gives no start level for some input, or when a case
+does not hold the related and constrained steps described above. A constraint case may add
+``side``, a label for the state of the other inputs, as an arc case does.
 
 Session deck
 ------------
@@ -175,6 +179,12 @@ The single supply source ``vsupply`` drives ``vpwr``. Each point sets the input 
 ``alter @vin_pin[pwl]`` and the load with ``alter @cload[capacitance]``, so one session serves many
 points without loading the models again. A session deck is the head, then a ``.control`` block that
 starts with ``set num_threads=1`` and holds the points in turn.
+
+A delay point's control text is ``decks/delay.sp`` and a capacitance point's ``decks/capacitance.sp``,
+filled under the same rule. The code fills in the numbers: source waveforms, load, step and stop
+time, node names, edges, measure levels and windows. The template holds the method: the sentinels,
+the measures, the judgement and the ``ebb`` lines. The device check builds its testbench from
+``decks/device.sp`` and each sweep from ``decks/device_sweep.sp``.
 
 Each session is one ``ngspice -b`` process run under ``stdbuf -oL`` with ``OMP_NUM_THREADS=1``, in
 a worker folder ``build/runs/STYLE/CORNER/wN`` that holds the kit's ``spinit`` as ``.spiceinit``.
@@ -217,9 +227,9 @@ that ngspice prints among them.
        give a value.
 
 Tags name the transient within its point. ``ref`` is the reference run and ``run`` a delay or
-capacitance transient. Search trials begin with ``a`` for the pass-fail criterion or ``b`` for the
-second, followed by ``lo`` or ``hi`` and the widening number for a check of a bracket end, or by the
-bisection step. Keys name the point.
+capacitance transient. Search trials are ``a`` for the pass-fail criterion or ``b`` for the second,
+followed by the trial's number within its search. ``ramp`` is a pulse as wide as its ramps, and
+``x`` the one trial of an offset point. Keys name the point.
 
 .. list-table::
    :header-rows: 1
@@ -234,18 +244,21 @@ bisection step. Keys name the point.
    * - ``constraint/PIN/TYPE/TABLE/RELATED/CONSTRAINED``
      - one constraint table entry at its two slews, in ns
 
-A midpoint check adds ``/check`` before the slews, and a cold retry adds ``/cold`` at the end.
+A side state adds its number after the table, a midpoint check adds ``/check`` before the slews,
+and a cold retry adds ``/cold`` at the end.
 
 Every value is a number. Constraint trials print ``x``, ``delay`` and ``peak``. A constraint result
-prints ``first``, ``second``, ``dref``, ``limited`` and ``both`` when it passes and ``code`` when
-it fails. Delay points print ``delay`` and ``slew``, and capacitance points ``rise`` and ``fall``.
+prints ``first`` (pass-fail), ``first_lo``, ``second``, ``second_lo`` and ``dref`` each as ``NAME_ps``
+and ``NAME_fs``, the steps ``first_steps`` and ``second_steps``, and ``limited``, when it passes, and
+``code`` when it fails. Delay points print ``delay`` and ``slew``, and capacitance points ``rise`` and ``fall``.
 
 Before each ``meas`` the deck sets its quantity to a sentinel, so a measurement that finds no
 event leaves a value that the verdict recognises. ngspice reports such a measurement with a line
 ``Error: measure ...`` and still exits with status 0. The runner forgives that line only inside a
 transient whose verdict is a failing ``trial``, and keeps it with the trial. A point fails, with
 its deck and log copied to ``build/runs/STYLE/CORNER/failed/KEY``, in every other case listed
-below.
+below. A point that ran correctly and gave no value, such as a search whose bracket did not hold
+or that was not monotonic, keeps its deck and log there too.
 
 .. list-table::
    :header-rows: 1
@@ -269,10 +282,16 @@ below.
      - every point of the session
 
 Results of points that pass these rules are cached in ``build/cache/``. The key is the XXH3-128
-hash of the deck head, the session's setup lines, the point's control lines and the ngspice version
-string. A cached point replays its stored lines through the same rules and counts no transients.
-An entry holds its own key and line count, so a torn entry is run again, and a failed point is
-never stored.
+hash of the deck head, the session's setup lines, the point's control lines, the text of the
+session's ``.spiceinit`` and the ngspice version string. In the head, the path of each
+``.include`` and ``.lib`` line is replaced by the hash of the text that it names, so a netlist
+extracted again or written over the same path misses the cache, and the same text under another
+path hits it. A ``.lib`` file is hashed together with every file that it includes in turn, which
+for the kit's combined model library is 194 files, once for each run of the command. A path in the
+head must be absolute, since ngspice reads it from the worker's folder, and a named file that
+cannot be read stops the run with the file and the lines that named it. A cached point replays its
+stored lines through the same rules and counts no transients. An entry holds its own key and line
+count, so a torn entry is run again, and a failed point is never stored.
 
 Measurements
 ------------
@@ -298,16 +317,15 @@ Constraint searches
 A constraint point searches the offset ``x`` of the constrained edge from the related edge. For
 setup and recovery the constrained edge lies ``x`` before the related edge, for hold and removal
 ``x`` after it, and for pulse width ``x`` is the width between the two edges. A larger ``x`` always
-passes, and the search relies on it. Each trial moves the constrained edge with ``alter`` and judges
-the outcome by two criteria.
+passes. Each trial moves the constrained edge and judges the outcome by two criteria.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 40 40
 
    * - outcome
-     - pass-fail criterion
-     - second criterion
+     - pass-fail criterion (``ok1``)
+     - second criterion (``ok2``)
    * - output edge
      - the output crosses the delay threshold, reaches the pass-fail band of its new rail and stays
        within it to the end of the window
@@ -318,18 +336,43 @@ the outcome by two criteria.
      - the output stays within the glitch bound of its rail over the same time
 
 A trial that passes the second criterion also passes pass-fail, so the second criterion gives the
-larger, safer ``x``. The Liberty value is the larger of the two, and the report keeps both. For a
-held output the report names the glitch bound as the second criterion, because push-out does not
-apply.
+larger, safer ``x`` and is the value written to the Liberty. The report keeps both. For a held
+output the report names the glitch bound as the second criterion, because push-out does not apply.
+
+The method is in five deck templates. ``decks/trial_edge.sp`` and ``decks/trial_held.sp`` run one
+transient and judge it. ``decks/search.sp`` finds the least passing ``x`` of one criterion.
+``decks/constraint.sp`` and ``decks/pulse.sp`` make a table point of a reference run and two
+searches. ``decks/offset.sp`` runs one trial at a given offset, for direct comparisons.
 
 Each point first runs a reference transient with the constrained edge at the passing end of the
-cold bracket, in a window of its own. The reference must pass pass-fail, and for an output edge it
+cold bracket, in a window of its own. A checked midpoint that joins the grid takes the reference
+delay of its check, and a midpoint check of a held output runs no reference, since a held output's
+reference gives no value and the search's passing end shows that the output is held. The reference must pass pass-fail, and for an output edge it
 sets the reference delay. The trials then run in a window cut to the range that the search may
 reach.
 
+The second criterion is solved first. For an output edge it is the root of
+``delay(x) = 1.1 * reference delay``, found by the interpolate, truncate and project method (ITP)
+on a bracket that closes to the root resolution. Each step takes the regula falsi estimate
+between the two ends, moves it towards the middle of the bracket by ``kappa * width^2`` with ``kappa`` 0.2 over
+the starting width, and keeps it close enough to the middle that bisection could still finish
+within the step cap. Each offset is put on the 1 fs grid of the input breakpoints before its
+trial. A smooth delay then converges faster than bisection, and
+a curve that defeats the estimate costs at most the cap's two spare steps. A trial that fails
+pass-fail has no usable delay, and a step is a bisection whenever an end of the bracket has none.
+A held output's peak jumps from one rail to the other within a fraction of a picosecond and gives
+no value to interpolate, so its glitch bound is bisected to the same resolution.
+
+Pass-fail is then bisected to the search resolution. Every trial so far was judged by it too, so
+its least pass, which lies at or below the second criterion's solution, is the passing end, and a
+failure above the warm failing end is a closer failing end. Otherwise the failing end is the
+interpolated pass-fail value less the warm half-width, or the cold failing end. Where the
+interpolated value plus the warm half-width lies below the least pass, that is the passing end
+instead, checked like any warm end. A held output's glitch search leaves pass-fail bracketed to a
+fraction of the resolution, so its pass-fail search needs no trial of its own.
+
 The cold bracket is sized from the ramps and the clock-to-output delay ``t_cq``. With full ramps
-``r_rel`` and ``r_con`` of the related and constrained edges, and the resolution ``e`` of the
-limits table, its ends are as follows.
+``r_rel`` and ``r_con`` of the related and constrained edges, its ends are as follows.
 
 .. list-table::
    :header-rows: 1
@@ -342,26 +385,38 @@ limits table, its ends are as follows.
      - ``-(r_rel + r_con + 2 t_cq)``
      - ``r_rel + r_con + 2 t_cq``
    * - min_pulse_width
-     - ``r_rel + e``
+     - ``r_rel``
      - ``3 r_rel + 6 t_cq``
 
-The pass-fail search checks that its failing end fails and its passing end passes, and then
-bisects until the bracket is no wider than the resolution. The value is the passing end of the
-final bracket. The number of bisection steps is counted from the cold bracket as
-``ceil(log2(bracket / e))``, and a search that needs more stops as failed. The second criterion
-starts from the pass-fail result. Its failing end is the last failing trial of the pass-fail
-search, which needs no check, and its passing end lies the warm half-width above the pass-fail
-value.
+A search checks that its failing end fails and its passing end passes before it narrows. A warm
+search tries its centre first and checks only the end on the other side of it. An end that does
+not hold is moved outward, doubling the step each time, up to the number of widenings in the
+limits table and never past the search range, and stops at a pass or failure that the point has
+already seen, which needs no trial. An end that still does not hold is
+tried once at the edge of the search range, which for a cold search is the cold bracket itself.
+Narrowing steps are counted, at most ``ceil(log2(bracket / resolution)) + 2`` from the bracket at
+the start of narrowing.
 
-A grid point starts warm when pass-fail values are known on both sides of it along one grid line,
-and a midpoint check when second-criterion values are. The guess is their linear interpolation,
-and the bracket is the guess plus or minus the warm half-width. A warm end that does not hold is
-moved outward, doubling the step each time, up to the number of widenings in the limits table and
-never past the search range. An end that still does not hold is then tried once at the edge of the
-search range, which for a cold search is the cold bracket itself. A warm search that still has not
-bracketed is searched again from the cold bracket, and the report marks the point
-``retried_cold``. A guess whose bracket
-would leave the cold bracket is not used.
+A table point starts warm from its neighbours. The second criterion's start is the linear
+interpolation of second-criterion values along a grid line, and pass-fail's of pass-fail values.
+The bracket is the start plus or minus the warm half-width, and the start itself is the first
+trial. A warm search that has not bracketed
+after its widenings is searched again from the cold bracket, and the report marks the point
+``retried_cold``. A start whose bracket would leave the cold bracket is not used.
+
+Every trial of a point is judged by both criteria, and under each the passes must all lie above
+the failures. A point where a trial passes below one that fails, in either search, fails as not
+monotonic, with its deck and log kept. Within one search no trial can show this, since each lies
+between the greatest failure and the least pass seen so far. The searches of the two criteria
+look at different offsets, so each checks the other. A checked midpoint that joins the grid starts
+from the least pass and greatest failure of its check.
+
+The constrained edge's times are set as elements of a vector that is then given to
+``alter @vin_PIN[pwl]``, since ``$&`` in an alter line would round them to the six digits that
+ngspice prints. Every input breakpoint lies on a grid of 1 fs, because ngspice stopped with
+``Timestep too small`` where a searched edge broke a fraction of an attosecond from another
+source's breakpoint. For the same reason of six printed digits, a result gives each time as whole
+picoseconds and the femtoseconds left.
 
 A point whose result fails gives its reason as a code.
 
@@ -378,19 +433,28 @@ A point whose result fails gives its reason as a code.
    * - 3
      - the passing end of the bracket fails
    * - 4
-     - the search ran out of bisection steps
+     - the search ran out of steps
+   * - 5
+     - a trial passes below one that fails, so the point is not monotonic
 
-A point is also refused when its deck ran more transients than the search allows, when its result
-lacks a value, or when it searched other criteria than it was asked to.
+A point is also refused when its deck ran more transients than the point allows, when its result
+lacks a value or gives a time that is not whole picoseconds and femtoseconds, or when a checked
+midpoint on the grid did not keep its value.
 
 Pulse width
 ~~~~~~~~~~~
 
-A pulse-width table has one axis, the slew of both edges of the pulse. The failing end of its
-bracket is the shortest pulse that still reaches the rail at that slew. When a trial passes there,
-the pulse width is limited by its ramps rather than by the cell. The value is then that lower end,
-and the report marks the point ``ramp_limited``. The second criterion is tried at the same lower
-end and searched upward from it when it fails there.
+A pulse-width table has one axis, the slew of both edges of the pulse. A pulse cannot be narrower
+than its ramps, so the first trial after the reference is a pulse as wide as one ramp. Where it
+passes the second criterion, that width is the value of both criteria and the report marks the
+point ``ramp_limited``. Where it passes pass-fail only, pass-fail takes that width and the second
+criterion is searched above it. Otherwise both are searched above it, and the ramp width is their
+known failing end. A checked midpoint on the grid runs no ramp trial, since its check's trials
+hold the outcome.
+
+A pulse on an asynchronous pin is measured in every legal side state that its template lists, each
+a search of its own with its own warm starts, and the table keeps the widest value at each point.
+The low pulse of RESET_B on dfrtp_1 has four, with CLK and D each at 0 and 1.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -414,9 +478,10 @@ more points, and its misses are accepted and the refinement reported as capped.
 
 All arcs of a cell are refined in the same rounds, and so are all its constraint tables, so that
 the grid points of one round form one batch of sessions and its midpoints another. A delay midpoint
-that becomes a grid point keeps its simulated values. A constraint midpoint is searched by the
-second criterion only, since that criterion gives the Liberty value, and a midpoint that becomes a
-grid point is searched again by both criteria.
+that becomes a grid point keeps its simulated values. A constraint midpoint solves only the second
+criterion, which gives the Liberty value, from its interpolated value. A checked midpoint that
+becomes a grid point keeps that value and needs only its pass-fail search below it. No midpoint is
+searched twice.
 
 After refinement every checked midpoint that is not a grid point is compared with the final table.
 The report gives the worst of them for every table. A constraint table whose worst remaining
@@ -440,16 +505,30 @@ still written with every other table.
      - the table's refinement stops and the table is left out
    * - a constraint table misses the remaining-midpoint bound
      - the table is left out
+   * - the command is given ``--leave-out-constraints``
+     - every constraint table of the cell is left out, as one class
 
 Each table left out stands under ``missing`` in the cell's report with the first error that stopped
-it, and is named on standard error. The command ends by printing how many tables were left out. As
+it and the key of the row that ``signoff/pending`` must hold for it, and is named on standard
+error. Keys read ``ebbage:table:CELL/STYLE/PIN/TIMING_TYPE/TABLE``,
+``ebbage:arc:CELL/STYLE/RELATED_PIN/PIN/TIMING_TYPE`` and ``ebbage:constraints:CELL/STYLE``.
+``ebbage pending REPORT...`` exits with status 1, naming each key, when a report leaves out an item
+that ``signoff/pending`` does not list, and fails on a report or pending list that does not read. The command ends by printing how many tables were left out. As
 *Ebbage architecture* (section "Liberty") requires, a table left out stands in ``signoff/pending``
 by name with its measured error until it passes.
 
-Some failures stop the command instead, with status 1 and no library. These are a template or grid
-that does not read, a kit file that cannot be read, an extracted netlist that is missing or does
-not map one to one onto the kit's devices, a capacitance point that fails, and constraints with no
-measured clock-to-output delay.
+Some failures stop the command instead, with status 1, leaving the library and reports of an
+earlier run as they were. A cell given twice, a template or grid that does not read, a kit file
+that cannot be read, an extracted netlist that is missing or does not map one to one onto the kit's
+devices, and a cell that the Liberty writer would refuse, all stop the command before the first
+simulation. A capacitance point that fails, and constraints with no measured clock-to-output delay,
+stop it after simulating. The reports and the library are composed whole, written under temporary
+names and renamed, so that each file is either complete or as it was.
+
+A plain cell whose constraint tables miss the kit median is characterised with
+``--leave-out-constraints REASON``. The constraint stage is not run, the cell keeps its delay arcs
+and pin capacitances, and its constraint tables are left out as a class, with one entry under
+``missing`` that gives the reason.
 
 Running ebbage characterise
 ---------------------------
@@ -489,6 +568,9 @@ be on ``PATH``. ::
    * - ``--reports DIR``
      - see below
      - the folder for the cells' JSON reports
+   * - ``--leave-out-constraints REASON``
+     - not given
+     - run no constraint stage and leave every constraint table out as a class, for this reason
 
 .. list-table::
    :header-rows: 1
@@ -530,11 +612,13 @@ The report of a cell holds the following.
      - the delay that sized the constraint windows and brackets
    * - ``constraints``
      - for each table, its refinement rounds, counts of grid points and midpoints, axis lengths,
-       cap flag and worst checked midpoint, ``worst_midpoint_error_ps`` and its transients. Under
-       ``searches`` it lists every searched
-       point with both criteria (pass-fail is empty on a midpoint check), the second criterion's
-       name, the Liberty value, the reference delay, its transients and the flags
-       ``midpoint_check``, ``warm``, ``retried_cold`` and ``ramp_limited``.
+       cap flag and worst checked midpoint, ``worst_midpoint_error_ps``, its side states and
+       transients, the transients for each grid-point search and each midpoint check, and the
+       widest final bracket of each criterion. Under ``searches`` it lists every searched point
+       with its side state, what it solved (``both``, ``second`` or ``pass-fail``), both criteria
+       (pass-fail is empty on a midpoint check), each criterion's final bracket and steps, the
+       second criterion's name, the Liberty value, the reference delay, its transients and the
+       flags ``midpoint_check``, ``warm``, ``retried_cold`` and ``ramp_limited``.
    * - ``missing``
      - every arc and constraint table left out, with its first error
 
@@ -584,18 +668,28 @@ Limits
    * - glitch bound
      - 5 % of the swing
      - ``SearchLimits::glitch``
-   * - search resolution ``e``
+   * - pass-fail resolution
      - 0.5 ps
      - ``SearchLimits::resolution``
+   * - second-criterion resolution
+     - 0.05 ps
+     - ``SearchLimits::root_resolution``
    * - warm half-width
      - 16 ps
      - ``SearchLimits::warm_half_width``
    * - widenings of a bracket end
      - 3
      - ``SearchLimits::widenings``
+   * - narrowing steps of a search, at most
+     - ``ceil(log2(bracket / resolution)) + 2``
+     - ``step_cap``, ``decks/search.sp``
    * - transients of a constraint point, at most
-     - ``2 + 2 (2 (2 + widenings) + steps)``
+     - the reference, a pulse's ramp trial, ``2 (2 + widenings)`` ends and the step cap of the
+       second criterion, and ``2 + widenings`` ends and the step cap of pass-fail
      - ``trial_limit``
+   * - input breakpoint grid
+     - 1 fs
+     - ``on_femtoseconds``, ``decks/trial_*.sp``
    * - delay refinement bound
      - 2.5 % and 1 ps, whichever is larger
      - ``Plan::delay_rule``

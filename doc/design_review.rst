@@ -4,8 +4,10 @@ Design review
 *Design review of the architecture* lists twelve findings against *Ebbage architecture*, each
 with the fix made to the plan, and asks for a test or run in this repository that covers it. This
 document gives that test or run for each finding, or says which part of Ebbage will build it.
-A later review of the plan found four more cases, given in the second table. The last section
-records the changes made to the architecture since the plan, for the same review as the plan.
+A later review of the plan found four more cases, given in the second table. A review of the
+changed measurements gave five more findings, numbered 13 to 17, in the third table, and a review
+of the constraint searches as built gave five, in the fourth. The last section records the changes
+made to the architecture since the plan, for the same review as the plan.
 
 Tests are GoogleTest cases named ``Suite.Case``, in ``tests/NAME_test.cpp`` and run by ctest. A
 characterisation report is the JSON report that ``ebbage characterise`` writes for each cell, as
@@ -131,8 +133,10 @@ Findings of the design review
      - medium (risk)
      - None to the bound, which may not be widened. A plain cell that misses is left out of the
        plain library and listed with its measured error.
-     - Signoff's reference figure for the plain library is printed in CI. A plain cell that misses
-       is left out and listed in ``signoff/pending``.
+     - CI characterises the plain dfrtp_1's delay arcs and pin capacitances and signs them off,
+       printing signoff's reference figure. Its constraint tables are left out as a class and
+       listed in ``signoff/pending`` with the measured median, and ``make plain-constraints``
+       measures them again outside CI.
 
 Later review of the plan
 ------------------------
@@ -186,6 +190,193 @@ Later review of the plan
        table past the bound through ``characterise`` yet.
      - fixed
 
+Review of the changed measurements
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - A secant capped at 12 steps fails on a held output's jump and near metastability, where
+       the delay rises as ``-tau ln(x - x0)`` and the failing end has no delay.
+     - high
+     - A step is a bisection when an end has no usable value, held outputs are bisected, and steps
+       are counted to ``ceil(log2(bracket / 0.05 ps)) + 2``. The secant is the ITP method, whose
+       projection keeps every step within that count (see "Constraint searches as built").
+     - ``RootFinder.MetastableDelayConvergesFromAWarmBracket``,
+       ``RootFinder.MetastableDelayConvergesWithNoValueOnTheFailingSide``,
+       ``RootFinder.HeldOutputStepIsBisected`` and ``RootFinder.BracketThatDoesNotStraddleFails``
+       run ``decks/search.sp`` itself in ngspice on synthetic trials.
+       ``Search.StepsFollowTheBracket``, ``Search.StepCountJustPastItsLimitFails`` and
+       ``Search.TrialLimitCountsOnlyTheCriteriaSolved`` cover the count.
+   * - 14
+     - A hold trial with a sharp clock and a slow data ramp can meet push-out while Q leaves its
+       band, so it fails pass-fail.
+     - high
+     - A trial that fails pass-fail has no usable delay and counts as beyond the second
+       criterion's limit (``ok2 = ok1 and delay <= limit`` in ``decks/trial_edge.sp``).
+     - ``Measure.HoldWithASlowDataRampPassesPassFailAtItsValue`` searches both hold tables of
+       dfrtp_1 at CLK 0.01 ns and D 1.5 ns, keeps both criteria, and runs ``decks/offset.sp`` at
+       the written value, which passes pass-fail.
+   * - 15
+     - A pulse with slews ``s`` has no failing end at widths below ``s / 0.6``.
+     - high
+     - The ramp width is tried first and written, marked ramp-limited, where it passes.
+     - ``decks/pulse.sp``. ``PointFinder.PulseRampTrialTakesPartInTheMonotonicCheck`` runs it on
+       a synthetic trial. The characterisation report marks the ramp-limited points of the CLK
+       pulse tables (``reports/characterisation_tt.md``).
+   * - 16
+     - The secant does not halve the transient count, and the CI estimate was wrong.
+     - high
+     - A bound of 12,000 constraint transients for a fresh corner, warm midpoint checks, and
+       checked midpoints that keep their value on the grid.
+     - The constraint stage's count and each table's transients for a grid point and a midpoint
+       check are printed by CI and given in ``reports/characterisation_tt.md``.
+   * - 17
+     - A goal whose figure no run measures fails signoff.
+     - medium
+     - The plain constraint goal stands exactly when a plain constraint table is written, with a
+       CI check on that pairing.
+     - ``make lists`` in CI runs ``ebbage goals`` on the plain library and ``signoff/hd_seq.toml``.
+       ``Goals.PairingFailsInBothDirections`` and ``Goals.ConstraintTableIsFound`` in
+       ``tests/check_test.cpp`` cover it, and CI signs off the plain corner with no constraint
+       table and no constraint goal.
+
+Review of the constraint searches as built
+------------------------------------------
+
+The constraint searches depart from the plan in the ways listed under "Constraint searches as
+built" below. One reviewer, given only *Ebbage architecture* and a description of the changed
+method with its deck templates, worked cases through the templates in ngspice on synthetic trials.
+Its findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The ramp trial of a pulse was left out of the monotonic check, so a pulse that passed
+       pass-fail at its ramp width, failed wider up to 140 ps and passed again was written with
+       the ramp width as its pass-fail value.
+     - medium
+     - The ramp trial enters the least pass and greatest failure of both criteria, and the result
+       reports ``limited_first``.
+     - ``PointFinder.PulseRampTrialTakesPartInTheMonotonicCheck``
+   * - R2
+     - A checked midpoint that joined the grid ran its pass-fail search with no memory of the
+       check's trials, so a failure island seen by the check went unnoticed there, while the same
+       point solved in one session failed as not monotonic.
+     - low to medium
+     - A point reports its least pass and greatest failure under each criterion, and a checked
+       midpoint on the grid starts from those of its check. Pass-fail now starts from those
+       bounds, so both routes write the pass-fail value above the island, where every trial
+       passed.
+     - ``PointFinder.CheckedMidpointHandsItsTrialsToTheGridPoint`` runs both routes.
+   * - R3
+     - On convex push-out curves the secant spent its whole cap. The overshoot turned away from
+       the end that a forced bisection had moved, so secant trials kept landing on the passing
+       side. Over 16 curves it took 203 transients, against 192 by bisection alone.
+     - medium
+     - Illinois regula falsi with its halving rule and overshoot gave way to the ITP method
+       (interpolate, truncate and project). The same 16 curves then took 122 transients, and a
+       second batch of 20 exponential curves 151 against 201 with the Illinois step, none past
+       its cap.
+     - ``RootFinder.MetastableDelayConvergesFromAWarmBracket`` requires fewer steps than
+       bisection, and every ``RootFinder`` case holds its cap.
+   * - R4
+     - The deck takes its step cap from the bracket after widening, while the description named
+       the initial bracket.
+     - low
+     - The description now says that the cap comes from the bracket at the start of narrowing.
+       The reader's limit takes the cap of the whole search range, which is never smaller.
+     - ``Search.TrialLimitCountsOnlyTheCriteriaSolved``
+   * - R5
+     - The templates do not hold the second criterion's warm ends to the search range.
+     - low
+     - No change. The code clamps both warm ends of the second criterion to the search range
+       before it fills the template, which the reviewer could not see.
+     - ``constraint_point`` in ``src/measure/constraint.cpp``
+
+A second reviewer, again given only *Ebbage architecture* and a description of the method as it
+then stood (the ITP step, a warm centre tried first, pass-fail started from the point's own
+trials, and kept midpoints without a reference of their own), ran 224 searches on synthetic
+curves from cold and warm brackets and found no fault in the ITP narrowing. Its other findings and
+their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A kept pulse midpoint ran its ramp trial again, which overwrote the greatest failures that
+       its check had handed on, so a pass below a known failure went unflagged and pass-fail was
+       written below the check's failure.
+     - medium
+     - A kept pulse midpoint runs no ramp trial and takes ramp-limited from its check's trials.
+     - ``PointFinder.KeptPulseMidpointKeepsItsCheck``
+   * - S2
+     - The description's own count, 12,917 transients, misses the bound of 12,000.
+     - medium
+     - Kept midpoints and checks of held outputs run no reference, searches stop widening at ends
+       the point already knows, and pulses take a failing ramp trial as their failing end. The
+       count of the run that the characterisation report names stands in that report.
+     - ``reports/characterisation_tt.md``
+   * - S3
+     - A warm centre outside the search range was tried.
+     - low
+     - No change. A warm start is used only when its bracket lies inside the cold bracket, and the
+       search range is drawn around the warm starts, so the code never gives such a centre.
+     - ``plan_point`` in ``src/measure/characterise.cpp``
+   * - S4
+     - The pass-fail bracket dropped known ends. A failing end reset below a known failure, and
+       widenings stepped past a known pass or failure.
+     - low
+     - The known failure is applied after the reset, and a search stops widening at a pass or
+       failure that the point has already seen under its criterion.
+     - ``PointFinder.CheckedMidpointHandsItsTrialsToTheGridPoint``
+   * - S5
+     - A pulse searched its ramp width again after the ramp trial had failed there.
+     - low
+     - The ramp trial's failure is a known failing end of both searches.
+     - ``decks/pulse.sp``
+   * - S6
+     - A held check without a reference reports an output that is never held as a bracket whose
+       passing end fails (code 3) rather than a reference that does not show the outcome (code 1),
+       and is retried cold.
+     - low
+     - No change. The point fails either way and its table is left out, with its deck and log
+       kept. The message names the passing end rather than the reference.
+     - not covered by a test
+   * - S7
+     - No placeholder carried a kept reference delay.
+     - low
+     - No change. The code fills the reference block with the known delay, which the reviewer
+       could not see.
+     - ``constraint_point`` in ``src/measure/constraint.cpp``
+   * - S8
+     - Edge times were rounded to 1 fs while the reported offset was not, so the applied offset
+       could lie 0.5 fs below the reported one.
+     - low
+     - The search puts each offset on the 1 fs grid before its trial, and the related edge's time
+       and the half ramp are written on the same grid.
+     - ``decks/search.sp``, ``src/measure/constraint.cpp``
+
 Changes to the architecture since the plan
 ------------------------------------------
 
@@ -208,10 +399,11 @@ fails and stops.
 Midpoint checks by the second criterion
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A midpoint check of a constraint table searches only the second criterion, which gives the Liberty
-value, because a trial that passes the second criterion also passes pass-fail. Grid points search
-both criteria and report both, so a midpoint that becomes a grid point is searched again.
-``Search.MidpointCheckKeepsTheSecondCriterionOnly`` covers the reading of such a point.
+A midpoint check of a constraint table solves only the second criterion, which gives the Liberty
+value, because a trial that passes the second criterion also passes pass-fail. A checked midpoint
+that refinement adds to the grid keeps that value and runs only its pass-fail search below it.
+``Search.MidpointCheckKeepsTheSecondCriterionOnly`` and ``Search.CheckedMidpointKeepsItsValueOnTheGrid``
+cover the reading of such points.
 
 Cold retry of a warm search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -253,8 +445,9 @@ Time step
 
 Constraint and delay transients use a 5 ps time step. Against a 1 ps step, a 25 ps step moved
 setup values by several times the constraint refinement bound, while a 5 ps step kept them within
-it. ``Measure.PushOutAgreesWithADirectRun`` and ``Measure.GlitchBoundAgreesWithADirectRun`` compare
-searched values with direct runs at a 1 ps step.
+it. ``Measure.GlitchBoundAgreesWithADirectRun`` compares a searched value with direct runs at a 1 ps
+step. ``Measure.PushOutAgreesWithADirectRun`` runs its direct deck at the search's own 5 ps step and
+holds the delay at the solved offset to 0.2 ps of 1.1 times the reference delay.
 
 Integration method
 ~~~~~~~~~~~~~~~~~~
@@ -275,13 +468,58 @@ range before the search fails. Recovery of dfrtp_1 needs it: its push-out bounda
 Deck templates
 ~~~~~~~~~~~~~~
 
-The plan has one template in ``decks/`` for each measurement kind. The circuit part of every session
-is the one template ``decks/cell.sp``, and the control text of each point (delay, capacitance,
-constraint search and pulse width) is written by ``src/measure/`` from the cell template's stimulus,
-because a search's trials, its bracket checks and its widenings repeat one block of measures that
-ngspice's control language cannot call as a procedure. Every session deck is kept in ``build/runs/``
-and runs as it is with ``ngspice -b``; those of failed points are kept under ``failed/``. A template
-for each kind is not built.
+Each kind of measurement has its template in ``decks/``, as the plan asks. A search repeats one
+block of measures that ngspice's control language cannot call as a procedure, so
+``decks/search.sp`` is written as one ``while`` loop that holds its trial once and moves through
+checking the failing end, checking the passing end and narrowing. The trial is a template of its
+own, ``decks/trial_edge.sp`` or ``decks/trial_held.sp``, filled into the search's ``{{trial}}``.
+``DeckTemplate.MissingValueIsNamed`` and ``DeckTemplate.SurplusValueIsNamed`` fail every template
+with one value missing or one too many, and ``DelayDeck.RunsByHandAndPrintsItsResult`` and
+``ConstraintDeck.RunsByHandAndPrintsItsResult`` run filled templates by hand in ngspice.
+
+Constraint searches as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The searches follow *Ebbage architecture* (section "Measurements") with these additions, which the
+review of the searches as built covered.
+
+The secant step is the ITP method (interpolate, truncate and project) in place of Illinois regula
+falsi with its rule of bisecting after a step that did not halve the bracket. The Illinois rule was
+also tried inside the ITP estimate. It took fewer transients on synthetic curves, but on the
+extracted dfrtp_1 a midpoint check of setup took 8.1 to 8.3 transients with it against 7.4 to 7.6
+without it, so the estimate is plain regula falsi. On the extracted
+dfrtp_1 at tt, with the Illinois step, a midpoint check took 10.5 to 13.0 transients and the
+constraint stage 16,329, no fewer than the bisection it replaced. Convex delay curves brought
+secant trials to the root from one side, and each step that did not halve forced a bisection. ITP
+moves the regula falsi estimate towards the middle by ``kappa * width^2`` and projects it so that
+bisection could still finish within the step cap, so the cap of ``ceil(log2(bracket / 0.05 ps)) + 2``
+is never passed and a curve that defeats the estimate costs at most the two spare steps.
+
+Pass-fail starts from the trials already made. Its passing end is their least pass, which lies at
+or below the second criterion's solution, and a failure above its warm failing end replaces that
+end. A held output's glitch search then leaves pass-fail bracketed already. Where the point's
+pass-fail values vary, the least pass is an offset above which every trial passed, so the value
+written is the safe one even where a failure island lies above a pass.
+
+Within one bracketed search no trial can contradict another, since each lies between the greatest
+failure and the least pass seen so far. Every trial of a point is therefore judged by both
+criteria, and a pass below a failure under either criterion, in either search, fails the point as
+not monotonic. A checked midpoint hands its least pass and greatest failure on to its grid point, with its
+reference delay, so that the grid point runs no reference of its own, and a midpoint check of a
+held output runs none either. A warm search tries its centre first and checks only the end on the
+other side, and no search widens past a pass or failure that the point has already seen.
+
+A pulse whose ramp width passes pass-fail but not the second criterion takes the ramp width as its
+pass-fail value and searches the second criterion above it.
+
+The constrained edge's times are set through the elements of a vector, since ``$&`` in an alter
+line rounds a time to the six digits that ngspice prints, which is 0.01 ps at 1 to 10 ns. The code
+that the plan was first built with placed the edge through ``$&``, so its values carried that
+rounding. Every input breakpoint lies on a grid of 1 fs, because ngspice 45 stopped with
+``Timestep too small`` where a searched edge broke 0.37 attoseconds from another source's
+breakpoint, in setup of dfrtp_1 at ``x = 0`` with equal slews. ``Measure.PushOutAgreesWithADirectRun``
+ran into it, and it passes on the grid. Results print each time as whole picoseconds and the
+femtoseconds left, for the same six digits.
 
 Faults run through make targets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -296,8 +534,7 @@ tests read their cases from the working directory rather than from a compiled-in
 CI sample
 ~~~~~~~~~
 
-The plan's CI sample characterises dfrtp_1 on both netlist styles. A full run of every arc and
-constraint of dfrtp_1 takes 15,600 to 17,400 transients on each style, so CI characterises the
-extracted netlist only, which carries the flow. The plain dfrtp_1 misses the kit median of its
-constraints, so it is left out of the plain library, whose only corner is then dropped, and it stands
-in ``signoff/pending`` with its measured error. ``make plain`` characterises it outside CI.
+CI characterises every arc and constraint of the extracted dfrtp_1, and the delay arcs and pin
+capacitances of the plain dfrtp_1, as *Ebbage architecture* (section "Budgets") now lists. The plain
+constraint tables are left out as a class, because the plain constraint median misses its bound,
+and ``make plain-constraints`` measures them outside CI.

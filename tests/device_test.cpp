@@ -84,8 +84,8 @@ TEST(Threshold, CurrentIs100nATimesWOverL)
 {
     EXPECT_DOUBLE_EQ(device::threshold_current(w, l), target);
     EXPECT_DOUBLE_EQ(device::threshold_current(1.0, 0.15), 1e-7 / 0.15);
-    expect_error([] { device::threshold_current(0.0, l); }, {"above zero"});
-    expect_error([] { device::threshold_current(w, -0.15); }, {"above zero"});
+    expect_error([] { device::threshold_current(0.0, l); }, {"W 0 ", "above zero"});
+    expect_error([] { device::threshold_current(w, -0.15); }, {"L -0.15", "above zero"});
 }
 
 // crossing
@@ -145,7 +145,7 @@ TEST(Threshold, CurrentThatNeverArrivesFails)
     for (auto& current : flat.current) {
         current = 1e-12;
     }
-    expect_error([&] { device::threshold(flat, w, l); }, {"never reaches"});
+    expect_error([&] { device::threshold(flat, w, l); }, {"never reaches 2.8e-07 A"});
 }
 
 TEST(Threshold, UnevenSweepFails)
@@ -224,13 +224,13 @@ TEST(SweepFile, ThirdColumnMissingOrEmptyFileFails)
 {
     const fs::path folder = scratch("bad");
     std::ofstream(folder / "three.dat") << "0 1e-12\n0.001 1e-12 5\n";
-    expect_error([&] { device::read_sweep(folder / "three.dat"); }, {"line 2"});
+    expect_error([&] { device::read_sweep(folder / "three.dat"); }, {"three.dat", "line 2"});
     std::ofstream(folder / "one.dat") << "0 1e-12\n0.001\n";
-    expect_error([&] { device::read_sweep(folder / "one.dat"); }, {"line 2"});
+    expect_error([&] { device::read_sweep(folder / "one.dat"); }, {"one.dat", "line 2"});
     std::ofstream(folder / "nan.dat") << "0 1e-12\n0.001 nan\n";
-    expect_error([&] { device::read_sweep(folder / "nan.dat"); }, {"line 2"});
+    expect_error([&] { device::read_sweep(folder / "nan.dat"); }, {"nan.dat", "line 2"});
     std::ofstream(folder / "empty.dat") << "\n";
-    expect_error([&] { device::read_sweep(folder / "empty.dat"); }, {"no sweep points"});
+    expect_error([&] { device::read_sweep(folder / "empty.dat"); }, {"empty.dat", "no sweep points"});
     expect_error([&] { device::read_sweep(folder / "missing.dat"); }, {"cannot read", "missing.dat"});
 }
 
@@ -304,6 +304,7 @@ device::CheckPlan one_nfet(const fs::path& folder)
     plan.offsets = {0.0, 0.05};
     plan.models = models();
     plan.output = folder / "devices";
+    plan.decks = root / "decks";
     return plan;
 }
 
@@ -393,9 +394,9 @@ TEST(DeviceCheck, MissingModelsOrBadPlanFails)
 
     plan = one_nfet(folder);
     plan.offsets = {0.025, 0.05};
-    expect_error([&] { device::run_check(plan, run_options(folder)); }, {"must be 0"});
+    expect_error([&] { device::run_check(plan, run_options(folder)); }, {"must be 0", "0.025"});
 
     plan = one_nfet(folder);
     plan.vds = {1.9};
-    expect_error([&] { device::run_check(plan, run_options(folder)); }, {"1.9"});
+    expect_error([&] { device::run_check(plan, run_options(folder)); }, {"|Vds| 1.9 V", "supply"});
 }

@@ -3,10 +3,13 @@
 
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include <array>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <limits>
 #include <regex>
 #include <sstream>
@@ -15,6 +18,7 @@
 
 namespace fs = std::filesystem;
 using namespace ebbage::liberty;
+using ebbage::testing::expect_error;
 
 namespace {
 
@@ -120,6 +124,7 @@ protected:
 
     fs::path folder_;
 };
+
 
 // expects read_kit_header to throw a runtime_error whose text holds every part
 void expect_rejected(const fs::path& file, const std::vector<std::string>& parts)
@@ -368,8 +373,8 @@ TEST(Kit, ReadsTheWrittenCase)
     EXPECT_DOUBLE_EQ(header.number("input_threshold_pct_fall"), 55.0);
     EXPECT_EQ(header.get("capacitive_load_unit"), "1, \"pf\"");
     EXPECT_EQ(header.get("define"), "sim_note, library, string");
-    EXPECT_THROW(header.get("default_wire_load"), std::runtime_error);
-    EXPECT_THROW(header.number("time_unit"), std::runtime_error);
+    expect_error([&] { header.get("default_wire_load"); }, {"liberty_header.lib", "default_wire_load", "missing"});
+    expect_error([&] { header.number("time_unit"); }, {"liberty_header.lib", "time_unit", "not a number", "1ns"});
 
     // the default names the second of two operating_conditions groups
     EXPECT_EQ(header.operating_conditions_name, "case_85C_1v55");
@@ -542,8 +547,10 @@ TEST(Lef, AreaOfKitCells)
 {
     EXPECT_NEAR(read_lef_area(kit_lef(), "sky130_fd_sc_hd__dfrtp_1"), 9.2 * 2.72, 1e-9);
     EXPECT_NEAR(read_lef_area(kit_lef(), "sky130_fd_sc_hd__dfxtp_1"), 7.36 * 2.72, 1e-9);
-    EXPECT_THROW(read_lef_area(kit_lef(), "sky130_fd_sc_hd__dfrtp"), std::runtime_error);
-    EXPECT_THROW(read_lef_area(kit_lef(), "sky130_fd_sc_hd__nocell_1"), std::runtime_error);
+    expect_error([] { read_lef_area(kit_lef(), "sky130_fd_sc_hd__dfrtp"); },
+                 {kit_lef().string(), "no MACRO sky130_fd_sc_hd__dfrtp"});
+    expect_error([] { read_lef_area(kit_lef(), "sky130_fd_sc_hd__nocell_1"); },
+                 {kit_lef().string(), "no MACRO sky130_fd_sc_hd__nocell_1"});
 }
 
 TEST(Lef, WrittenCases)
@@ -554,11 +561,13 @@ TEST(Lef, WrittenCases)
     EXPECT_NEAR(read_lef_area(lef, "case_after"), 0.46 * 2.72, 1e-12);
 
     // a macro without SIZE must not borrow the next macro's
-    EXPECT_THROW(read_lef_area(lef, "case_nosize"), std::runtime_error);
-    EXPECT_THROW(read_lef_area(lef, "case_garbled"), std::runtime_error);
-    EXPECT_THROW(read_lef_area(lef, "case_unclosed"), std::runtime_error);
-    EXPECT_THROW(read_lef_area(lef, "case"), std::runtime_error);
-    EXPECT_THROW(read_lef_area(cases / "absent.lef", "case_ok"), std::runtime_error);
+    expect_error([&] { read_lef_area(lef, "case_nosize"); }, {"lef_cases.lef", "MACRO case_nosize has no SIZE"});
+    expect_error([&] { read_lef_area(lef, "case_garbled"); },
+                 {"lef_cases.lef:19", "SIZE of MACRO case_garbled", "SIZE 1.380 2.720 ;"});
+    expect_error([&] { read_lef_area(lef, "case_unclosed"); },
+                 {"lef_cases.lef", "MACRO case_unclosed is not closed"});
+    expect_error([&] { read_lef_area(lef, "case"); }, {"lef_cases.lef", "no MACRO case"});
+    expect_error([] { read_lef_area(cases / "absent.lef", "case_ok"); }, {"absent.lef", "no such LEF file"});
 }
 
 TEST_F(Liberty, WrittenLibraryHoldsEachTemplateOnce)
@@ -667,20 +676,16 @@ TEST(Writer, RejectsAnIncompleteHeader)
     header.simple.erase(std::remove_if(header.simple.begin(), header.simple.end(),
                                        [](const auto& entry) { return entry.first == "nom_voltage"; }),
                         header.simple.end());
-    try {
-        library_text(small_library(header));
-        ADD_FAILURE() << "a header without nom_voltage was written";
-    } catch (const std::runtime_error& error) {
-        EXPECT_NE(std::string(error.what()).find("nom_voltage"), std::string::npos) << error.what();
-    }
+    expect_error([&] { library_text(small_library(header)); }, {"nom_voltage", "missing"});
 
     Header lost_voltage = read_kit_header(tt_liberty());
     lost_voltage.voltage_map[0].second = std::numeric_limits<double>::quiet_NaN();
-    EXPECT_THROW(library_text(small_library(lost_voltage)), std::runtime_error);
+    expect_error([&] { library_text(small_library(lost_voltage)); },
+                 {tt_liberty().string(), "voltage_map entry '" + lost_voltage.voltage_map[0].first + "'", "garbled"});
 
     Header no_map = read_kit_header(tt_liberty());
     no_map.voltage_map.clear();
-    EXPECT_THROW(library_text(small_library(no_map)), std::runtime_error);
+    expect_error([&] { library_text(small_library(no_map)); }, {tt_liberty().string(), "voltage_map is missing"});
 }
 
 TEST(Writer, RejectsGarbledCells)
@@ -690,62 +695,65 @@ TEST(Writer, RejectsGarbledCells)
 
     Library mismatch = good;
     mismatch.cells[0].pins[3].timings[0].tables["cell_rise"].values.pop_back();
-    EXPECT_THROW(library_text(mismatch), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(mismatch); },
+                   {"pin Q", "rising_edge", "cell_rise", "holds 3 values, expected 4"});
 
     Library unsorted = good;
     unsorted.cells[0].pins[1].timings[0].tables["rise_constraint"].index1 = {0.25, 0.01, 0.5};
-    EXPECT_THROW(library_text(unsorted), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(unsorted); },
+                   {"pin D", "setup_rising", "rise_constraint", "index_1 is not strictly increasing at entry 1"});
 
     Library unnamed_variable = good;
     unnamed_variable.cells[0].pins[0].timings[0].tables["rise_constraint"].variable1.clear();
-    EXPECT_THROW(library_text(unnamed_variable), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(unnamed_variable); },
+                   {"pin CLK", "min_pulse_width", "rise_constraint", "variable_1"});
 
     Library misspelt = good;
     auto& tables = misspelt.cells[0].pins[3].timings[0].tables;
     tables["cell_rize"] = tables["cell_rise"];
-    EXPECT_THROW(library_text(misspelt), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(misspelt); }, {"pin Q", "rising_edge", "table named cell_rize"});
 
     Library no_tables = good;
     no_tables.cells[0].pins[3].timings[1].tables.clear();
-    EXPECT_THROW(library_text(no_tables), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(no_tables); }, {"pin Q", "timing clear from RESET_B", "holds no table"});
 
     Library stray_pin = good;
     stray_pin.cells[0].pins[1].timings[0].related_pin = "CK";
-    EXPECT_THROW(library_text(stray_pin), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(stray_pin); }, {"pin D", "relates to CK", "no pin of the cell"});
 
     Library stray_supply = good;
     stray_supply.cells[0].pg_pins[3].voltage_name = "VDDX";
-    EXPECT_THROW(library_text(stray_supply), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(stray_supply); }, {"pg_pin VPWR", "voltage VDDX", "voltage_map"});
 
     Library stray_pg = good;
     stray_pg.cells[0].pins[0].related_power_pin = "VDD";
-    EXPECT_THROW(library_text(stray_pg), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(stray_pg); }, {"pin CLK", "relates to VDD", "no pg_pin of the cell"});
 
     Library infinite_cap = good;
     infinite_cap.cells[0].pins[1].capacitance = std::numeric_limits<double>::infinity();
-    EXPECT_THROW(library_text(infinite_cap), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(infinite_cap); }, {"pin D", "not finite"});
 
     Library bad_storage = good;
     bad_storage.cells[0].storage.attributes.push_back({"next state", "D"});
-    EXPECT_THROW(library_text(bad_storage), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(bad_storage); }, {"storage group", "'next state'"});
 
     Library no_area = good;
     no_area.cells[0].area = 0.0;
-    EXPECT_THROW(library_text(no_area), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(no_area); }, {"sky130_fd_sc_hd__dfrtp_1", "no area"});
 
     Library unknown_storage = good;
     unknown_storage.cells[0].storage.group = "statetable";
-    EXPECT_THROW(library_text(unknown_storage), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(unknown_storage); }, {"sky130_fd_sc_hd__dfrtp_1", "storage group statetable"});
 
     Library quoted_function = good;
     quoted_function.cells[0].pins[3].function = "\"IQ\"";
-    EXPECT_THROW(library_text(quoted_function), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(quoted_function); }, {"function", "\"IQ\""});
 
     Library closing_comment = good;
     closing_comment.comments.push_back("ends early */ here");
-    EXPECT_THROW(library_text(closing_comment), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(closing_comment); }, {"library comment", "ends early */ here"});
 
     Library twice = good;
     twice.cells.push_back(twice.cells[0]);
-    EXPECT_THROW(library_text(twice), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { library_text(twice); }, {"sky130_fd_sc_hd__dfrtp_1 is given twice"});
 }

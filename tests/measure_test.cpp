@@ -16,6 +16,8 @@
 #include <fstream>
 #include <regex>
 
+#include <unistd.h>
+
 using namespace ebbage;
 using namespace ebbage::measure;
 namespace fs = std::filesystem;
@@ -34,7 +36,7 @@ fs::path pdk_root() {
 fs::path models() { return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"; }
 
 fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("ebbage_measure_" + name);
+    fs::path folder = fs::temp_directory_path() / ("ebbage_measure_" + std::to_string(::getpid()) + "_" + name);
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder;
@@ -111,25 +113,28 @@ std::string ns(double seconds) { return fmt::format("{:.6f}n", seconds * 1e9); }
 TEST(Measure, PushOutAgreesWithADirectRun) {
     Bench bench;
     ConstraintPoint point = bench.point(0, 0, 0.5e-9, 0.5e-9, 0.4e-9);
-    auto results = bench.run("pushout", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    auto results = bench.run("pushout", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
     EXPECT_FALSE(value.ramp_limited);
     EXPECT_GE(value.second, value.pass_fail);
 
+    // the direct deck steps as the search does, 5 ps, so that the two differ only in their text
     const double clock = 3e-9, ramp = ramp_of(0.5e-9);
     auto trial = [&](double offset, const std::string& name) {
         double data = clock - offset;
         return run_direct("direct_setup.sp",
                           {{"clock_start", ns(clock - ramp / 2)}, {"clock_end", ns(clock + ramp / 2)},
                            {"data_start", ns(data - ramp / 2)}, {"data_end", ns(data + ramp / 2)},
-                           {"stop", ns(clock + 2e-9)}, {"final", ns(clock + 1.9e-9)}},
+                           {"stop", ns(clock + 2e-9)}, {"final", ns(clock + 1.9e-9)}, {"step", "5p"}},
                           name);
     };
     auto reference = trial(2e-9, "pushout_reference");
     auto at_value = trial(value.second, "pushout_value");
     ASSERT_TRUE(reference.count("delay") && at_value.count("delay"));
     EXPECT_NEAR(reference.at("delay"), value.reference_delay, 1e-12);
-    EXPECT_NEAR(at_value.at("delay") / reference.at("delay"), 1.10, 0.02);
+    EXPECT_NEAR(at_value.at("delay"), 1.10 * reference.at("delay"), 0.2e-12)
+        << "reference " << reference.at("delay") << " at the value " << at_value.at("delay");
+    EXPECT_LE(value.second_bracket, 0.05e-12);
 
     auto below = trial(value.pass_fail - 2e-12, "pushout_below");
     EXPECT_LT(below.at("final"), 0.9);
@@ -138,7 +143,7 @@ TEST(Measure, PushOutAgreesWithADirectRun) {
 TEST(Measure, GlitchBoundAgreesWithADirectRun) {
     Bench bench;
     ConstraintPoint point = bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9);
-    auto results = bench.run("glitch", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    auto results = bench.run("glitch", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
     EXPECT_FALSE(value.pushout);
 
@@ -158,6 +163,31 @@ TEST(Measure, GlitchBoundAgreesWithADirectRun) {
     EXPECT_GT(short_of.at("peak"), 0.05 * 1.8 - 0.005);
 }
 
+// With a sharp clock and a 2.5 ns data ramp, Q can switch on time and then leave its band while D
+// is still moving, so push-out alone would pass where pass-fail fails.
+TEST(Measure, HoldWithASlowDataRampPassesPassFailAtItsValue) {
+    Bench bench;
+    for (int entry : {0, 1}) {
+        SCOPED_TRACE(entry == 0 ? "rise_constraint" : "fall_constraint");
+        ConstraintPoint point = bench.point(1, entry, 0.01e-9, 1.5e-9, 0.4e-9);
+        const std::string name = "hold" + std::to_string(entry);
+        auto results = bench.run(name, {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
+        ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+        EXPECT_FALSE(std::isnan(value.pass_fail));
+        EXPECT_GE(value.value, value.pass_fail);
+        EXPECT_DOUBLE_EQ(value.value, safer(value.pass_fail, value.second));
+
+        auto direct = bench.run(name + "_at",
+                                {offset_point(point, bench.conditions, bench.limits, 2e-15, root / "decks", value.value)});
+        // a trial in another window lands a few tenths of a picosecond off in delay, so the push-out
+        // of the written value is held to 1 ps of its limit rather than judged pass or fail
+        OffsetTrial at = read_offset(point, direct.at(0));
+        EXPECT_TRUE(at.pass_fail);
+        EXPECT_NEAR(at.reference_delay, value.reference_delay, 0.01e-12);
+        EXPECT_NEAR(at.delay, 1.1 * at.reference_delay, 1e-12);
+    }
+}
+
 TEST(Measure, BracketThatDoesNotHoldFailsInNgspice) {
     Bench bench;
     ConstraintPoint lower = bench.point(0, 0, 0.01e-9, 0.01e-9, 0.4e-9);
@@ -167,8 +197,8 @@ TEST(Measure, BracketThatDoesNotHoldFailsInNgspice) {
     upper.key = "upper";
     upper.pass_end = -0.2e-9;
     upper.fail_end = -0.6e-9;
-    auto results = bench.run("bracket", {constraint_point(lower, bench.conditions, bench.limits, 2e-15),
-                                         constraint_point(upper, bench.conditions, bench.limits, 2e-15)});
+    auto results = bench.run("bracket", {constraint_point(lower, bench.conditions, bench.limits, 2e-15, root / "decks"),
+                                         constraint_point(upper, bench.conditions, bench.limits, 2e-15, root / "decks")});
     ASSERT_EQ(results.size(), 2u);
     EXPECT_TRUE(results[0].ok) << results[0].error;
     EXPECT_FALSE(results[0].pass);
@@ -184,7 +214,7 @@ TEST(Measure, RemovalSearchHoldsAtTheSlowCorner) {
     auto first = bench.run("slow_delay", {delay_point(delay, bench.conditions)});
     DelayValue tcq = read_delay(delay, first.at(0));
     point = bench.point(3, 0, 5e-9, 5e-9, tcq.delay);
-    auto results = bench.run("slow", {constraint_point(point, bench.conditions, bench.limits, 2e-15)});
+    auto results = bench.run("slow", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
     EXPECT_GT(value.value, 0.0);
     EXPECT_LT(value.value, point.pass_end);

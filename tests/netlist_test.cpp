@@ -248,7 +248,7 @@ TEST(Parse, MissingCellThrows)
 {
     expect_error([] { netlist::parse_subckt(one_device("w=0.36 l=0.15"), "nokit_cell"); },
                  {"nokit_cell", "no .subckt"});
-    expect_error([] { netlist::parse_subckt("", "cell"); }, {"cell"});
+    expect_error([] { netlist::parse_subckt("", "cell"); }, {"no .subckt cell"});
     expect_error([] { kit_cell(dfrtp + "x"); }, {dfrtp + "x"});
 }
 
@@ -291,11 +291,11 @@ TEST(Parse, MalformedDeviceLineThrows)
     expect_error([&] { netlist::parse_subckt(body("X1 A B A B sky130_fd_pr__nfet_01v8 l=0.15"), "cell"); },
                  {"cell", "line 2", "w and l"});
     expect_error([&] { netlist::parse_subckt(body("X1 A B A B sky130_fd_pr__nfet_01v8 w=0.36 w=0.42 l=0.15"), "cell"); },
-                 {"cell", "line 2", "twice"});
+                 {"cell", "line 2", "parameter 'w' given twice"});
     expect_error([&] { netlist::parse_subckt(body("X1 A B A B sky130_fd_pr__nfet_01v8 w=0.36 l=0.15 B"), "cell"); },
-                 {"cell", "line 2"});
+                 {"cell", "line 2", "field 'B' after the parameters"});
     expect_error([&] { netlist::parse_subckt(body("X1 A B A B sky130_fd_pr__nfet_01v8 w=0 l=0.15"), "cell"); },
-                 {"cell", "line 2"});
+                 {"cell", "line 2", "not above zero"});
     expect_error(
         [&] {
             netlist::parse_subckt(body("X1 A B A B sky130_fd_pr__nfet_01v8 w=0.36 l=0.15\n"

@@ -4,12 +4,18 @@
 #include "measure/grid.h"
 #include "measure/stimulus.h"
 #include "spice/deck.h"
+#include "spice/session.h"
+#include "support.h"
+
+#include <fmt/format.h>
+#include <unistd.h>
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <optional>
 
 using namespace ebbage;
 using namespace ebbage::measure;
@@ -37,15 +43,174 @@ spice::PointResult passing_result(int transients) {
     result.ok = true;
     result.pass = true;
     result.transients = transients;
-    result.values = {{"first", 40e-12}, {"second", 52e-12}, {"dref", 180e-12}, {"limited", 0}, {"both", 1}};
+    result.values = {{"first_ps", 40},   {"first_fs", 0},      {"first_lo_ps", 39},  {"first_lo_fs", 600},
+                     {"first_steps", 6}, {"second_ps", 52},    {"second_fs", 0},     {"second_lo_ps", 51},
+                     {"second_lo_fs", 960}, {"second_steps", 5}, {"dref_ps", 180},  {"dref_fs", 0},
+                     {"least_pass1_ps", 40}, {"least_pass1_fs", 0}, {"most_fail1_ps", 39}, {"most_fail1_fs", 600},
+                     {"least_pass2_ps", 52}, {"least_pass2_fs", 0}, {"most_fail2_ps", 51}, {"most_fail2_fs", 960},
+                     {"limited", 0}, {"limited_first", 0}};
     return result;
 }
 
 std::filesystem::path write_case(const std::string& name, const std::string& text) {
-    auto path = std::filesystem::temp_directory_path() / ("ebbage_" + name + ".toml");
+    auto path = std::filesystem::temp_directory_path() /
+                ("ebbage_" + std::to_string(::getpid()) + "_" + name + ".toml");
     std::ofstream(path) << text;
     return path;
 }
+
+// A trial of the search template that judges x by formulas instead of a transient. The
+// formulas set ok1, ok2, usable and f, as the trial templates do.
+std::string synthetic_trial(const std::string& judgement, const std::string& key = "search",
+                            const std::string& tag = "b", const std::string& criterion = "ok2",
+                            const std::string& kind = "trial") {
+    const std::string name = key + "#" + tag + (kind == "trial" && tag != "ramp" ? "$&t" : "");
+    return "echo \"ebb begin " + name + "\"\n" + judgement + "\nlet ok = " + criterion + "\nif ok\n  echo \"ebb " +
+           name + " kind=" + kind + " status=pass x=$&x\"\nelse\n  echo \"ebb " + name + " kind=" + kind +
+           " status=fail x=$&x\"\nend";
+}
+
+struct Found {
+    spice::PointResult result;
+    double lo = 0.0, hi = 0.0;
+    int steps = 0, cap = 0, code = 0;
+};
+
+// Runs decks/search.sp on a synthetic trial in ngspice and reads its final bracket.
+Found run_search(const std::string& name, const std::string& judgement, double lo, double hi, bool secant,
+                 double resolution = 0.05e-12, double limit = 352e-12, std::optional<double> centre = {}) {
+    const std::string search = spice::render(spice::read_template(root / "decks" / "search.sp"),
+                                             {{"name", "b"},
+                                              {"criterion", "ok2"},
+                                              {"least_pass", "least_pass2"},
+                                              {"most_fail", "most_fail2"},
+                                              {"resolution", spice::seconds(resolution)},
+                                              {"secant", secant ? "1" : "0"},
+                                              {"reach", "16e-12"},
+                                              {"widenings", "3"},
+                                              {"lowest", "-5e-9"},
+                                              {"highest", "5e-9"},
+                                              {"trial", synthetic_trial(judgement)}});
+    std::string control = fmt::format("let go = 1\nlet code = 0\nlet limit = {}\nlet least_pass1 = 1\n"
+                                      "let most_fail1 = -1\nlet least_pass2 = 1\nlet most_fail2 = -1\n"
+                                      "let lo = {}\nlet hi = {}\nlet lo_known = 0\nlet hi_known = 0\nlet warm = {}\nlet centre = {}\n",
+                                      spice::seconds(limit), spice::seconds(lo), spice::seconds(hi),
+                                      centre ? 1 : 0, spice::seconds(centre.value_or(0.0)));
+    control += search;
+    control += "\nlet lo_ps = floor(lo * 1e12)\nlet lo_fs = (lo * 1e12 - lo_ps) * 1e3\n"
+               "let hi_ps = floor(hi * 1e12)\nlet hi_fs = (hi * 1e12 - hi_ps) * 1e3\n"
+               "if go\n  echo \"ebb search kind=result status=pass lo_ps=$&lo_ps lo_fs=$&lo_fs hi_ps=$&hi_ps "
+               "hi_fs=$&hi_fs n=$&n cap=$&cap code=0\"\n"
+               "else\n  echo \"ebb search kind=result status=fail lo_ps=$&lo_ps lo_fs=$&lo_fs hi_ps=$&hi_ps "
+               "hi_fs=$&hi_fs n=$&n cap=$&cap code=$&code\"\nend\n";
+    spice::RunOptions options;
+    options.run_root = std::filesystem::temp_directory_path() /
+                       ("ebbage_search_" + std::to_string(::getpid()) + "_" + name);
+    std::filesystem::remove_all(options.run_root);
+    options.use_cache = false;
+    spice::Runner runner(options);
+    Found found;
+    // one operating point, so that ngspice in batch mode does not call the deck empty
+    found.result = runner.run({"synthetic search\nr1 1 0 1\n", "op"}, {{"search", control}}).at(0);
+    std::filesystem::remove_all(options.run_root);
+    if (!found.result.ok)
+        throw std::runtime_error(found.result.error);
+    found.lo = found.result.values.at("lo_ps") * 1e-12 + found.result.values.at("lo_fs") * 1e-15;
+    found.hi = found.result.values.at("hi_ps") * 1e-12 + found.result.values.at("hi_fs") * 1e-15;
+    found.steps = static_cast<int>(found.result.values.at("n"));
+    found.cap = static_cast<int>(found.result.values.at("cap"));
+    found.code = static_cast<int>(found.result.values.at("code"));
+    return found;
+}
+
+// Runs decks/constraint.sp or decks/pulse.sp with every trial judged by the same formulas, and
+// reads the result as the characteriser does.
+struct SyntheticPoint {
+    std::string deck = "constraint.sp";
+    std::string judgement;
+    double second_lo = 0, second_hi = 0, first_lo = 0, lowest = -5e-9, highest = 5e-9, ramp_width = 0;
+    bool solve_second = true, solve_first = true;
+    double known_second = 0;
+    TrialBounds seen;
+};
+
+spice::PointResult run_point(const std::string& name, const SyntheticPoint& point) {
+    auto search_of = [&](const std::string& tag, const std::string& criterion, double resolution, bool secant) {
+        return spice::render(spice::read_template(root / "decks" / "search.sp"),
+                             {{"name", tag},
+                              {"criterion", criterion},
+                              {"least_pass", criterion == "ok1" ? "least_pass1" : "least_pass2"},
+                              {"most_fail", criterion == "ok1" ? "most_fail1" : "most_fail2"},
+                              {"resolution", spice::seconds(resolution)},
+                              {"secant", secant ? "1" : "0"},
+                              {"reach", "16e-12"},
+                              {"widenings", "3"},
+                              {"lowest", spice::seconds(point.lowest)},
+                              {"highest", spice::seconds(point.highest)},
+                              {"trial", synthetic_trial(point.judgement, "point", tag, criterion)}});
+    };
+    std::map<std::string, std::string> values = {
+        {"key", "point"},
+        {"load", "1e-15"},
+        {"reference_sources", "* no sources"},
+        {"reference_x", spice::seconds(point.highest)},
+        {"reference", synthetic_trial(point.judgement, "point", "ref", "ok1", "ref")},
+        {"pushout", "1.1"},
+        {"sources", "* no sources"},
+        {"second_lo", spice::seconds(point.second_lo)},
+        {"second_hi", spice::seconds(point.second_hi)},
+        {"second_known", spice::seconds(point.known_second)},
+        {"solve_second", point.solve_second ? "1" : "0"},
+        {"least_pass1", spice::seconds(point.seen.least_pass1)},
+        {"most_fail1", spice::seconds(point.seen.most_fail1)},
+        {"least_pass2", spice::seconds(point.seen.least_pass2)},
+        {"most_fail2", spice::seconds(point.seen.most_fail2)},
+        {"second_search", point.solve_second ? search_of("b", "ok2", 0.05e-12, true) : std::string()},
+        {"solve_first", point.solve_first ? "1" : "0"},
+        {"first_lo", spice::seconds(point.first_lo)},
+        {"first_warm", "0"},
+        {"first_centre", "0"},
+        {"second_warm", "0"},
+        {"second_centre", "0"},
+        {"reach", "16e-12"},
+        {"lowest", spice::seconds(point.lowest)},
+        {"first_search", point.solve_first ? search_of("a", "ok1", 0.5e-12, false) : std::string()},
+    };
+    if (point.deck == "pulse.sp") {
+        values["ramp_width"] = spice::seconds(point.ramp_width);
+        values["ramp"] = synthetic_trial(point.judgement, "point", "ramp", "ok2");
+    }
+    spice::RunOptions options;
+    options.run_root = std::filesystem::temp_directory_path() /
+                       ("ebbage_point_" + std::to_string(::getpid()) + "_" + name);
+    std::filesystem::remove_all(options.run_root);
+    options.use_cache = false;
+    spice::Runner runner(options);
+    auto result = runner.run({"synthetic point\ncload 1 0 1f\nr1 1 0 1\n", "op"},
+                             {{"point", spice::render(spice::read_template(root / "decks" / point.deck), values)}})
+                      .at(0);
+    std::filesystem::remove_all(options.run_root);
+    if (!result.ok)
+        throw std::runtime_error(result.error);
+    return result;
+}
+
+// Near a setup boundary at x0 the delay follows 320 + 25 ln(1 + 30 / (x - x0)) ps, and at or
+// below x0 the output never switches. Against 1.1 times 320 ps the crossing lies at
+// x0 + 30 / (exp(1.28) - 1) ps.
+const std::string metastable =
+    "let u = x - 100e-12\nif u gt 0\n  let delay = 320e-12 + 25e-12 * ln(1 + 30e-12 / u)\n  let ok1 = 1\n"
+    "else\n  let delay = -1\n  let ok1 = 0\nend\nlet ok2 = ok1 and (delay le limit)\nlet usable = ok1\n"
+    "let f = delay - limit";
+const double metastable_root = 100e-12 + 30e-12 / (std::exp(1.28) - 1);
+
+// the femtoseconds of a result are printed to six digits
+const double printed = 1e-18;
+
+// A held output's peak jumps from its rail to the other within no time.
+const std::string step_peak =
+    "let peak = 0.01\nif x lt 123.456e-12\n  let peak = 1.8\nend\nlet ok1 = peak le 0.18\n"
+    "let ok2 = ok1 and (peak le 0.09)\nlet usable = 0\nlet f = 0";
 
 }
 
@@ -53,6 +218,9 @@ TEST(Search, StepsFollowTheBracket) {
     EXPECT_EQ(bisection_steps(32e-12, 0.5e-12), 6);
     EXPECT_EQ(bisection_steps(33e-12, 0.5e-12), 7);
     EXPECT_EQ(bisection_steps(0.4e-12, 0.5e-12), 1);
+    EXPECT_EQ(step_cap(32e-12, 0.05e-12), 12);
+    EXPECT_EQ(step_cap(32.1e-12, 0.05e-12), 12);
+    EXPECT_EQ(step_cap(51.3e-12, 0.05e-12), 13);
     EXPECT_THROW(bisection_steps(0.0, 0.5e-12), std::invalid_argument);
     EXPECT_THROW(bisection_steps(-1e-12, 0.5e-12), std::invalid_argument);
 }
@@ -63,27 +231,55 @@ TEST(Search, StepCountJustPastItsLimitFails) {
     SearchLimits limits;
     int limit = trial_limit(point, limits);
     EXPECT_NO_THROW(read_constraint(point, passing_result(limit), limits));
-    EXPECT_THROW(read_constraint(point, passing_result(limit + 1), limits), std::runtime_error);
+    ebbage::testing::expect_error([&] { read_constraint(point, passing_result(limit + 1), limits); },
+                          {"setup", std::to_string(limit + 1) + " transients", "more than the"});
 }
 
-TEST(Search, BracketThatDoesNotHoldFails) {
+TEST(Search, TrialLimitCountsOnlyTheCriteriaSolved) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
     SearchLimits limits;
-    for (double code : {1.0, 2.0, 3.0, 4.0}) {
+    const double width = point.pass_end - point.fail_end;
+    const int ends = 2 + limits.widenings;
+    EXPECT_EQ(trial_limit(point, limits),
+              1 + 2 * ends + step_cap(width, 0.05e-12) + ends + step_cap(width, 0.5e-12));
+    point.solve = Solve::second;
+    EXPECT_EQ(trial_limit(point, limits), 1 + 2 * ends + step_cap(width, 0.05e-12));
+    point.solve = Solve::first;
+    point.known_second = 52e-12;
+    EXPECT_EQ(trial_limit(point, limits), 1 + ends + step_cap(width, 0.5e-12));
+}
+
+TEST(Search, FailedSearchesNameTheirCause) {
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    SearchLimits limits;
+    const std::map<int, std::string> causes = {{1, "reference run"},    {2, "failing end"}, {3, "passing end"},
+                                               {4, "ran out of steps"}, {5, "not monotonic"}};
+    for (const auto& [code, cause] : causes) {
         spice::PointResult result;
         result.ok = true;
         result.pass = false;
         result.values = {{"code", code}};
-        EXPECT_THROW(read_constraint(point, result, limits), std::runtime_error) << code;
+        ebbage::testing::expect_error([&] { read_constraint(point, result, limits); }, {"setup", cause});
     }
     spice::PointResult broken = passing_result(10);
     broken.ok = false;
     broken.error = "garbled line";
-    EXPECT_THROW(read_constraint(point, broken, limits), std::runtime_error);
+    ebbage::testing::expect_error([&] { read_constraint(point, broken, limits); }, {"setup", "garbled line"});
     spice::PointResult missing = passing_result(10);
-    missing.values.erase("second");
-    EXPECT_THROW(read_constraint(point, missing, limits), std::runtime_error);
+    missing.values.erase("second_lo_fs");
+    ebbage::testing::expect_error([&] { read_constraint(point, missing, limits); }, {"setup", "no second_lo"});
+    spice::PointResult rounded = passing_result(10);
+    rounded.values["second_ps"] = 51;
+    rounded.values["second_fs"] = 1000;
+    EXPECT_DOUBLE_EQ(read_constraint(point, rounded, limits).second, 52e-12);
+    spice::PointResult garbled = passing_result(10);
+    garbled.values["second_fs"] = 1000.01;
+    ebbage::testing::expect_error([&] { read_constraint(point, garbled, limits); }, {"setup", "second", "femtoseconds"});
+    garbled.values["second_fs"] = 0;
+    garbled.values["second_ps"] = 52.5;
+    ebbage::testing::expect_error([&] { read_constraint(point, garbled, limits); }, {"setup", "second", "femtoseconds"});
 }
 
 TEST(Search, LargerCriterionIsKeptInBothOrders) {
@@ -96,8 +292,12 @@ TEST(Search, LargerCriterionIsKeptInBothOrders) {
     ConstraintPoint point = setup_point(cell);
     SearchLimits limits;
     auto result = passing_result(10);
-    EXPECT_DOUBLE_EQ(read_constraint(point, result, limits).value, 52e-12);
-    std::swap(result.values["first"], result.values["second"]);
+    ConstraintValue value = read_constraint(point, result, limits);
+    EXPECT_DOUBLE_EQ(value.value, 52e-12);
+    EXPECT_NEAR(value.second_bracket, 0.04e-12, 1e-18);
+    EXPECT_NEAR(value.pass_fail_bracket, 0.4e-12, 1e-18);
+    std::swap(result.values["first_ps"], result.values["second_ps"]);
+    std::swap(result.values["first_lo_ps"], result.values["second_lo_ps"]);
     EXPECT_DOUBLE_EQ(read_constraint(point, result, limits).value, 52e-12);
 }
 
@@ -110,18 +310,44 @@ TEST(Search, SlowestSideStateIsKeptInBothOrders) {
     EXPECT_THROW(slowest({}), std::invalid_argument);
 }
 
+TEST(Search, WidestSideStateIsKeptInBothOrders) {
+    EXPECT_DOUBLE_EQ(widest({310e-12, 342e-12}), 342e-12);
+    EXPECT_DOUBLE_EQ(widest({342e-12, 310e-12}), 342e-12);
+    EXPECT_DOUBLE_EQ(widest({-20e-12, -35e-12, -12e-12, -40e-12}), -12e-12);
+    EXPECT_DOUBLE_EQ(widest({-40e-12, -12e-12, -35e-12, -20e-12}), -12e-12);
+    EXPECT_THROW(widest({}), std::invalid_argument);
+}
+
+TEST(Search, MidpointBoundJustPastItsEdge) {
+    EXPECT_FALSE(misses_midpoint_bound(2.99e-12, 3e-12));
+    EXPECT_TRUE(misses_midpoint_bound(3.01e-12, 3e-12));
+    EXPECT_FALSE(misses_midpoint_bound(-2.99e-12, 3e-12));
+    EXPECT_TRUE(misses_midpoint_bound(-3.01e-12, 3e-12));
+}
+
 TEST(Search, MidpointCheckKeepsTheSecondCriterionOnly) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
-    point.both = false;
+    point.solve = Solve::second;
     SearchLimits limits;
-    auto result = passing_result(10);
-    result.values["both"] = 0;
-    ConstraintValue value = read_constraint(point, result, limits);
+    ConstraintValue value = read_constraint(point, passing_result(10), limits);
     EXPECT_DOUBLE_EQ(value.value, 52e-12);
     EXPECT_TRUE(std::isnan(value.pass_fail));
-    result.values["both"] = 1;
-    EXPECT_THROW(read_constraint(point, result, limits), std::runtime_error);
+}
+
+TEST(Search, CheckedMidpointKeepsItsValueOnTheGrid) {
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    point.solve = Solve::first;
+    point.known_second = 52e-12;
+    SearchLimits limits;
+    ConstraintValue value = read_constraint(point, passing_result(10), limits);
+    EXPECT_DOUBLE_EQ(value.value, 52e-12);
+    EXPECT_DOUBLE_EQ(value.pass_fail, 40e-12);
+    point.known_second = 53e-12;
+    ebbage::testing::expect_error([&] { read_constraint(point, passing_result(10), limits); }, {"setup", "checked value"});
+    point.known_second.reset();
+    EXPECT_THROW(constraint_point(point, Conditions{}, limits, 2e-15, root / "decks"), std::invalid_argument);
 }
 
 TEST(Search, ColdBracketScalesWithSlewAndDelay) {
@@ -136,8 +362,86 @@ TEST(Search, ColdBracketScalesWithSlewAndDelay) {
     pulse.entry = &cell.constraints.at(4).cases.at(0);
     pulse.related_slew = pulse.constrained_slew = 1.5e-9;
     size_bracket(pulse, 0.35e-9);
-    EXPECT_GT(pulse.fail_end, ramp_of(1.5e-9));
-    EXPECT_LT(pulse.fail_end, ramp_of(1.5e-9) + 1e-12);
+    EXPECT_DOUBLE_EQ(pulse.fail_end, ramp_of(1.5e-9));
+    EXPECT_GT(pulse.pass_end, pulse.fail_end + 2 * 0.35e-9);
+}
+
+TEST(RootFinder, MetastableDelayConvergesFromAWarmBracket) {
+    Found found = run_search("warm", metastable, metastable_root - 16e-12, metastable_root + 16e-12, true);
+    EXPECT_EQ(found.code, 0);
+    EXPECT_LE(found.hi - found.lo, 0.05e-12);
+    EXPECT_LE(found.lo, metastable_root + printed);
+    EXPECT_GE(found.hi, metastable_root - printed);
+    EXPECT_NEAR(found.hi, metastable_root, 0.05e-12);
+    EXPECT_LE(found.steps, found.cap);
+    // the secant needs fewer steps than bisection from 32 ps to 0.05 ps
+    EXPECT_LT(found.steps, bisection_steps(32e-12, 0.05e-12));
+}
+
+TEST(RootFinder, MetastableDelayConvergesWithNoValueOnTheFailingSide) {
+    // the warm bracket starts above the crossing, so the failing end is widened into the region
+    // where the output never switches and has no delay
+    Found found = run_search("nodelay", metastable, metastable_root + 0.4e-12, metastable_root + 30e-12, true);
+    EXPECT_EQ(found.code, 0);
+    EXPECT_NEAR(found.hi, metastable_root, 0.05e-12);
+    EXPECT_LE(found.lo, metastable_root + printed);
+    EXPECT_LE(found.steps, found.cap);
+
+    Found cold = run_search("cold", metastable, -5e-9, 5e-9, true);
+    EXPECT_EQ(cold.code, 0);
+    EXPECT_NEAR(cold.hi, metastable_root, 0.05e-12);
+    EXPECT_LE(cold.steps, step_cap(10e-9, 0.05e-12));
+}
+
+TEST(RootFinder, WarmSearchTriesItsCentreFirst) {
+    // the centre lies 3 ps below the crossing, so it fails and the bracket starts 16 ps wide above it
+    const double centre = metastable_root - 3e-12;
+    Found found = run_search("centre", metastable, centre - 16e-12, centre + 16e-12, true, 0.05e-12, 352e-12, centre);
+    EXPECT_EQ(found.code, 0);
+    EXPECT_NEAR(found.hi, metastable_root, 0.05e-12);
+    EXPECT_LE(found.lo, metastable_root + printed);
+    ASSERT_GE(found.result.trials.size(), 2u);
+    EXPECT_NEAR(found.result.trials.at(0).values.at("x"), centre, 0.01e-12);
+    EXPECT_FALSE(found.result.trials.at(0).pass);
+    EXPECT_NEAR(found.result.trials.at(1).values.at("x"), centre + 16e-12, 0.01e-12);
+    EXPECT_LE(found.cap, step_cap(16e-12, 0.05e-12));
+
+    // a centre above the crossing passes, and the failing end lies 16 ps below it
+    const double above = metastable_root + 5e-12;
+    Found high = run_search("centre_above", metastable, above - 16e-12, above + 16e-12, true, 0.05e-12, 352e-12, above);
+    EXPECT_EQ(high.code, 0);
+    EXPECT_NEAR(high.hi, metastable_root, 0.05e-12);
+    EXPECT_TRUE(high.result.trials.at(0).pass);
+    EXPECT_NEAR(high.result.trials.at(1).values.at("x"), above - 16e-12, 0.01e-12);
+}
+
+TEST(RootFinder, HeldOutputStepIsBisected) {
+    Found found = run_search("step", step_peak, 100e-12, 132e-12, false);
+    EXPECT_EQ(found.code, 0);
+    EXPECT_LE(found.lo, 123.456e-12 + printed);
+    EXPECT_GE(found.hi, 123.456e-12 - printed);
+    EXPECT_NEAR(found.hi, 123.456e-12, 0.05e-12);
+    EXPECT_EQ(found.steps, bisection_steps(32e-12, 0.05e-12));
+}
+
+TEST(RootFinder, BracketThatDoesNotStraddleFails) {
+    // both ends pass, and the failing end is widened to the range's edge, where it still passes
+    const std::string always = "let ok1 = 1\nlet ok2 = 1\nlet usable = 0\nlet f = 0";
+    Found passing = run_search("passing", always, 100e-12, 132e-12, false);
+    EXPECT_EQ(passing.code, 2);
+    EXPECT_FALSE(passing.result.pass);
+    const std::string never = "let ok1 = 0\nlet ok2 = 0\nlet usable = 0\nlet f = 0";
+    Found failing = run_search("failing", never, 100e-12, 132e-12, false);
+    EXPECT_EQ(failing.code, 3);
+}
+
+TEST(RootFinder, NonMonotonicTrialsAreReported) {
+    // pass-fail fails in a window above a pass, which the second criterion's bisection lands in
+    const std::string judgement = "let ok1 = (x gt 100e-12) and not ((x gt 118e-12) and (x lt 122e-12))\n"
+                                  "let ok2 = ok1 and (x gt 111.55e-12)\nlet usable = 0\nlet f = 0";
+    Found found = run_search("monotonic", judgement, 95e-12, 127e-12, false);
+    EXPECT_EQ(found.code, 5);
+    EXPECT_FALSE(found.result.pass);
 }
 
 TEST(Refine, MissJustPastEachBound) {
@@ -286,4 +590,89 @@ TEST(Deck, RenderRefusesMissingAndUnusedValues) {
     EXPECT_THROW(spice::render("a {{x}} b", {}), std::runtime_error);
     EXPECT_THROW(spice::render("a b", {{"x", "1"}}), std::runtime_error);
     EXPECT_THROW(spice::render("a {{x b", {{"x", "1"}}), std::runtime_error);
+}
+
+// Pass-fail passes as narrow as the ramps and fails just wider, up to 140 ps. The delay falls to
+// 300 ps far from the edge and crosses its limit, 1.1 times that, at 142.9 ps.
+TEST(PointFinder, PulseRampTrialTakesPartInTheMonotonicCheck) {
+    SyntheticPoint point;
+    point.deck = "pulse.sp";
+    point.judgement = "let ok1 = (x le 100.01e-12) or (x ge 140e-12)\nlet delay = 300e-12 + 30e-12 * exp((142.9e-12 - x) / 5e-12)\n"
+                      "let ok2 = ok1 and (delay le limit)\nlet usable = ok1\nlet f = delay - limit";
+    point.ramp_width = 100e-12;
+    point.lowest = 100e-12;
+    point.highest = 3e-9;
+    point.second_lo = 128e-12;
+    point.second_hi = 160e-12;
+    point.first_lo = 100e-12;
+    auto result = run_point("pulse_ramp", point);
+    EXPECT_FALSE(result.pass);
+    EXPECT_EQ(result.values.at("code"), 5);
+}
+
+// Pass-fail fails below 105 ps and on an island from 123 to 126 ps, and push-out crosses its
+// limit at 122.5 ps. The second criterion's trials see the island, so pass-fail starts above it
+// and every offset above the written value passes. A checked midpoint must hand its trials on to
+// its grid point for the same result.
+TEST(PointFinder, CheckedMidpointHandsItsTrialsToTheGridPoint) {
+    SyntheticPoint point;
+    point.judgement = "let ok1 = (x gt 105e-12) and not ((x ge 123e-12) and (x le 126e-12))\n"
+                      "let delay = 300e-12 + 30e-12 * exp((122.5e-12 - x) / 5e-12)\nlet ok2 = ok1 and (delay le limit)\n"
+                      "let usable = ok1\nlet f = delay - limit";
+    point.second_lo = 124e-12;
+    point.second_hi = 156e-12;
+    point.first_lo = 100e-12;
+    point.highest = 300e-12;
+    auto split = [](const spice::PointResult& result, const std::string& name) {
+        return result.values.at(name + "_ps") * 1e-12 + result.values.at(name + "_fs") * 1e-15;
+    };
+    auto both = run_point("both", point);
+    ASSERT_TRUE(both.pass);
+    EXPECT_GE(split(both, "first"), 126e-12 - printed);
+
+    point.solve_first = false;
+    auto check = run_point("check", point);
+    ASSERT_TRUE(check.pass);
+    point.solve_first = true;
+    point.solve_second = false;
+    point.known_second = split(check, "second");
+    point.seen = {split(check, "least_pass1"), split(check, "most_fail1"), split(check, "least_pass2"),
+                  split(check, "most_fail2")};
+    auto grid = run_point("grid", point);
+    ASSERT_TRUE(grid.pass);
+    EXPECT_GE(split(grid, "first"), 126e-12 - printed);
+    EXPECT_NEAR(split(grid, "first"), split(both, "first"), 0.5e-12);
+
+    // without the check's trials the grid point bisects below the island
+    point.seen = TrialBounds{};
+    auto unaware = run_point("unaware", point);
+    ASSERT_TRUE(unaware.pass);
+    EXPECT_LT(split(unaware, "first"), 123e-12);
+}
+
+// A kept pulse midpoint knows from its check that pass-fail fails at 134 ps and passes at 140.5 ps,
+// while a pulse between 118 and 128 ps would pass again. It must run no ramp trial, keep the
+// check's failure and write a pass-fail value above it.
+TEST(PointFinder, KeptPulseMidpointKeepsItsCheck) {
+    SyntheticPoint point;
+    point.deck = "pulse.sp";
+    point.judgement = "let ok1 = ((x ge 118e-12) and (x le 128e-12)) or (x ge 140e-12)\n"
+                      "let delay = 300e-12 + 30e-12 * exp((149.97e-12 - x) / 5e-12)\n"
+                      "let ok2 = ok1 and (delay le limit)\nlet usable = ok1\nlet f = delay - limit";
+    point.ramp_width = 100e-12;
+    point.lowest = 100e-12;
+    point.highest = 3e-9;
+    point.second_lo = 134e-12;
+    point.second_hi = 166e-12;
+    point.first_lo = 106e-12;
+    point.solve_second = false;
+    point.known_second = 150e-12;
+    point.seen = {140.5e-12, 134e-12, 150e-12, 149.95e-12};
+    auto result = run_point("kept_pulse", point);
+    ASSERT_TRUE(result.pass) << result.error;
+    for (const auto& trial : result.trials)
+        EXPECT_NE(trial.tag, "ramp");
+    const double first = result.values.at("first_ps") * 1e-12 + result.values.at("first_fs") * 1e-15;
+    EXPECT_GT(first, 134e-12);
+    EXPECT_LE(first, 140.5e-12 + printed);
 }

@@ -1,6 +1,8 @@
 #include "spice/cache.h"
 #include "spice/session.h"
 
+#include "support.h"
+
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
@@ -8,12 +10,16 @@
 
 #include <cstdlib>
 #include <fstream>
+#include <functional>
+#include <map>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace fs = std::filesystem;
 using namespace ebbage::spice;
+using ebbage::testing::expect_error;
 
 namespace {
 
@@ -358,6 +364,7 @@ public:
 
 testing::Environment* const cleanup = testing::AddGlobalTestEnvironment(new RemoveWhenPassed);
 
+
 fs::path fresh_folder(const std::string& name) {
     fs::path folder = test_root / name;
     fs::remove_all(folder);
@@ -377,6 +384,11 @@ std::string read(const fs::path& file) {
     std::ostringstream buffer;
     buffer << in.rdbuf();
     return buffer.str();
+}
+
+void write(const fs::path& file, const std::string& text) {
+    fs::create_directories(file.parent_path());
+    std::ofstream(file, std::ios::binary | std::ios::trunc) << text;
 }
 
 TEST(Runner, NamesNgspiceVersion) {
@@ -442,8 +454,10 @@ TEST(Runner, ErrorBetweenPointsFailsTheWholeSession) {
     }
 }
 
-TEST(Runner, MissingIncludeExitsNonZeroAndFailsEveryPoint) {
-    Runner runner(options_in(fresh_folder("include")));
+TEST(Runner, MissingIncludeWithoutTheCacheFailsEveryPoint) {
+    RunOptions options = options_in(fresh_folder("include"));
+    options.use_cache = false;
+    Runner runner(options);
     auto results = runner.run({rc_head + ".include nosuchfile.spice\n", ""}, {search_point("p0"), search_point("p1")});
     for (const auto& result : results) {
         EXPECT_FALSE(result.ok) << result.key;
@@ -461,6 +475,20 @@ TEST(Runner, NonZeroExitAloneFailsACleanPoint) {
     EXPECT_FALSE(results[0].ok);
     EXPECT_EQ(results[0].transients, 3);
     EXPECT_NE(results[0].error.find("status 3"), std::string::npos) << results[0].error;
+}
+
+TEST(Runner, PointThatGaveNoValueKeepsItsDeckAndLog) {
+    const fs::path folder = fresh_folder("no_value");
+    Runner runner(options_in(folder));
+    Point refused{"p1", "echo \"ebb begin p1#run\"\ntran 1n 10n\necho \"ebb p1#run kind=run status=fail\"\n"
+                        "echo \"ebb p1 kind=result status=fail code=5\"\n"};
+    auto results = runner.run({rc_head, ""}, {search_point("p2"), refused});
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[1].ok) << results[1].error;
+    EXPECT_FALSE(results[1].pass);
+    EXPECT_TRUE(fs::exists(folder / "runs" / "failed" / "p1" / "session.sp"));
+    EXPECT_TRUE(fs::exists(folder / "runs" / "failed" / "p1" / "session.log"));
+    EXPECT_FALSE(fs::exists(folder / "runs" / "failed" / "p2"));
 }
 
 TEST(Runner, NonConvergingTransientFailsItsPointAndTheExitFailsTheRest) {
@@ -624,27 +652,163 @@ TEST(Runner, TornCacheEntriesRunAgain) {
     EXPECT_EQ(read(rekeyed), other);
 }
 
+// runs of the RC testbench with its resistor in a model library and its capacitor in a netlist
+
+const std::string rc_driver = "* rc testbench\n"
+                              "vin in 0 pulse(0 1 100p 10p 10p 1n 2n)\n"
+                              "r1 in out {rload}\n";
+
+void write_models(const fs::path& folder) {
+    write(folder / "models.lib.spice", ".lib tt\n.include \"parameters/tt.spice\"\n.endl tt\n");
+    write(folder / "parameters" / "tt.spice", ".include ../resistors.spice\n");
+    write(folder / "resistors.spice", ".param rload = 1k\n");
+}
+
+Deck deck_with(const fs::path& models, const fs::path& load) {
+    return {rc_driver + ".lib \"" + (models / "models.lib.spice").string() + "\" tt\n.include \"" + load.string() + "\"\n",
+            ""};
+}
+
+TEST(Runner, IncludedTextChangedUnderTheSamePathRunsAgain) {
+    fs::path folder = fresh_folder("rewritten");
+    write_models(folder / "pdk");
+    write(folder / "load.spice", "c1 out 0 100f\n");
+    const Deck deck = deck_with(folder / "pdk", folder / "load.spice");
+
+    Runner first(options_in(folder));
+    auto fresh = first.run(deck, {search_point("p0")});
+    ASSERT_TRUE(fresh[0].ok) << fresh[0].error;
+    EXPECT_EQ(fresh[0].transients, 3);
+
+    write(folder / "load.spice", "c1 out 0 200f\n");
+    Runner second(options_in(folder));
+    auto again = second.run(deck, {search_point("p0")});
+    ASSERT_TRUE(again[0].ok) << again[0].error;
+    EXPECT_FALSE(again[0].cached);
+    EXPECT_EQ(again[0].transients, 3);
+    EXPECT_EQ(second.stats().cached_points, 0);
+    EXPECT_EQ(second.stats().transients, 3);
+    EXPECT_GT(again[0].trials[0].values.at("tcq"), 1.5 * fresh[0].trials[0].values.at("tcq"));
+}
+
+TEST(Runner, SameTextUnderAnotherPathReplaysFromTheCache) {
+    fs::path folder = fresh_folder("moved_netlist");
+    write_models(folder / "pdk");
+    write(folder / "extracted" / "load.spice", "c1 out 0 100f\n");
+    Runner first(options_in(folder));
+    auto fresh = first.run(deck_with(folder / "pdk", folder / "extracted" / "load.spice"), {search_point("p0")});
+    ASSERT_TRUE(fresh[0].ok) << fresh[0].error;
+
+    fs::create_directories(folder / "copy");
+    fs::copy(folder / "pdk", folder / "copy" / "pdk", fs::copy_options::recursive);
+    fs::copy(folder / "extracted", folder / "copy" / "aged", fs::copy_options::recursive);
+    Runner second(options_in(folder));
+    auto again = second.run(deck_with(folder / "copy" / "pdk", folder / "copy" / "aged" / "load.spice"), {search_point("p0")});
+    ASSERT_TRUE(again[0].ok) << again[0].error;
+    EXPECT_TRUE(again[0].cached);
+    EXPECT_EQ(again[0].transients, 0);
+    EXPECT_EQ(again[0].trials[0].values, fresh[0].trials[0].values);
+    EXPECT_EQ(second.stats().transients, 0);
+    EXPECT_EQ(second.stats().sessions, 0);
+}
+
+TEST(Runner, MissingIncludeFailsNamingIt) {
+    fs::path folder = fresh_folder("absent");
+    write_models(folder / "pdk");
+    const fs::path absent = folder / "extracted" / "load.spice";
+    Runner runner(options_in(folder));
+    expect_error([&] { runner.run(deck_with(folder / "pdk", absent), {search_point("p0")}); }, {absent.string()});
+    EXPECT_FALSE(fs::exists(folder / "runs"));
+
+    // the first Runner has taken the library's hash already, so a fresh one reads it
+    fs::remove(folder / "pdk" / "resistors.spice");
+    write(absent, "c1 out 0 100f\n");
+    expect_error([&] { Runner(options_in(folder)).run(deck_with(folder / "pdk", absent), {search_point("p0")}); },
+                 {(folder / "pdk" / "parameters" / "../resistors.spice").string()});
+    EXPECT_FALSE(fs::exists(folder / "runs"));
+}
+
+TEST(Runner, HashesTheModelLibraryOncePerRunner) {
+    fs::path folder = fresh_folder("library_once");
+    write_models(folder / "pdk");
+    write(folder / "load.spice", "c1 out 0 100f\n");
+    std::map<fs::path, int> reads;
+    auto counting = [&](const fs::path& file) {
+        ++reads[fs::absolute(file).lexically_normal()];
+        return read_whole_file(file);
+    };
+    const Deck deck = deck_with(folder / "pdk", folder / "load.spice");
+
+    Runner runner(options_in(folder), counting);
+    for (const auto& batch : {std::vector<Point>{search_point("p0")}, {search_point("p1"), search_point("p2")}}) {
+        for (const auto& result : runner.run(deck, batch))
+            EXPECT_TRUE(result.ok) << result.error;
+    }
+    const fs::path models = fs::absolute(folder / "pdk").lexically_normal();
+    EXPECT_EQ(reads, (std::map<fs::path, int>{{fs::absolute(folder / "load.spice").lexically_normal(), 2},
+                                              {models / "models.lib.spice", 1},
+                                              {models / "parameters" / "tt.spice", 1},
+                                              {models / "resistors.spice", 1}}));
+
+    // another Runner takes the library's hash again
+    Runner other(options_in(folder), counting);
+    other.run(deck, {search_point("p0")});
+    EXPECT_EQ(reads.at(models / "resistors.spice"), 2);
+}
+
+TEST(Runner, SpiceinitTextKeysTheResult) {
+    fs::path folder = fresh_folder("spiceinit");
+    RunOptions options = options_in(folder);
+    options.spiceinit = folder / "spinit";
+    auto marked = [] {
+        Point point = search_point("p0");
+        point.control = "echo \"ebb begin p0#env\"\necho \"ebb p0#env kind=run status=pass mark=$ebbmark\"\n" + point.control;
+        return point;
+    };
+
+    write(options.spiceinit, "set ebbmark=7\n");
+    auto first = Runner(options).run({rc_head, ""}, {marked()});
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    EXPECT_DOUBLE_EQ(first[0].trials[0].values.at("mark"), 7);
+
+    write(options.spiceinit, "set ebbmark=8\n");
+    auto second = Runner(options).run({rc_head, ""}, {marked()});
+    ASSERT_TRUE(second[0].ok) << second[0].error;
+    EXPECT_FALSE(second[0].cached);
+    EXPECT_DOUBLE_EQ(second[0].trials[0].values.at("mark"), 8);
+
+    auto third = Runner(options).run({rc_head, ""}, {marked()});
+    EXPECT_TRUE(third[0].cached);
+
+    fs::remove(options.spiceinit);
+    expect_error([&] { Runner(options).run({rc_head, ""}, {marked()}); }, {options.spiceinit.string()});
+}
+
 TEST(Runner, MissingNgspiceFails) {
     for (bool use_cache : {true, false}) {
         RunOptions options = options_in(fresh_folder("missing"));
         options.ngspice = "nokit-ngspice";
         options.use_cache = use_cache;
         Runner runner(options);
-        EXPECT_THROW(runner.run({rc_head, ""}, {search_point("p0")}), std::runtime_error) << use_cache;
+        SCOPED_TRACE(use_cache ? "cache on" : "cache off");
+        expect_error([&] { runner.run({rc_head, ""}, {search_point("p0")}); }, {"nokit-ngspice", "not on PATH"});
     }
 }
 
 TEST(Runner, RefusesBadLimitsAndKeys) {
     RunOptions options = options_in(fresh_folder("limits"));
     options.jobs = 0;
-    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0")}), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"jobs is 0"});
     options.jobs = 1;
     options.points_per_session = 0;
-    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0")}), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"points_per_session is 0"});
     options.points_per_session = 1;
-    EXPECT_THROW(Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}), std::invalid_argument);
-    for (const char* key : {"", "a b", "a#b", "a=b"})
-        EXPECT_THROW(Runner(options).run({rc_head, ""}, {{key, "echo x\n"}}), std::invalid_argument) << key;
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}); },
+                   {"point key p0 is given twice"});
+    for (const std::string key : {"", "a b", "a#b", "a=b"}) {
+        SCOPED_TRACE("key '" + key + "'");
+        expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{key, "echo x\n"}}); }, {"point key '" + key + "'"});
+    }
 }
 
 TEST(Runner, NoPointsRunsNothing) {

@@ -16,12 +16,13 @@ inline std::filesystem::path fixture(const std::string& name)
     return std::filesystem::current_path() / "tests" / "fixtures" / name;
 }
 
-// The call must throw std::runtime_error with every piece in its message.
-inline void expect_error(const std::function<void()>& call, const std::vector<std::string>& pieces)
+// The call must throw Error, std::runtime_error unless named, with every piece in its message.
+template <typename Error = std::runtime_error>
+void expect_error(const std::function<void()>& call, const std::vector<std::string>& pieces)
 {
     try {
         call();
-    } catch (const std::runtime_error& error) {
+    } catch (const Error& error) {
         const std::string message = error.what();
         for (const auto& piece : pieces) {
             EXPECT_NE(message.find(piece), std::string::npos) << "message lacks '" << piece << "': " << message;

@@ -1,12 +1,18 @@
 #include "liberty/table.h"
 
+#include "support.h"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 using namespace ebbage::liberty;
+using ebbage::testing::expect_error;
 
 namespace {
 
@@ -34,6 +40,7 @@ Table line_table()
     table.values = {0.2, 0.3, 0.7};
     return table;
 }
+
 
 }
 
@@ -167,43 +174,44 @@ TEST(Table, GarbledTablesThrow)
 {
     Table unsorted = quadratic_table();
     unsorted.index1 = {1.0, 4.0, 2.0};
-    EXPECT_THROW(check(unsorted), std::invalid_argument);
-    EXPECT_THROW(interpolate(unsorted, 1.5, 1.5), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { check(unsorted); }, {"index_1 is not strictly increasing at entry 2", "(2 after 4)"});
+    expect_error<std::invalid_argument>([&] { interpolate(unsorted, 1.5, 1.5); }, {"index_1", "entry 2"});
 
     Table descending = quadratic_table();
     descending.index2 = {4.0, 3.0, 1.0};
-    EXPECT_THROW(interpolate(descending, 1.5, 1.5), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { interpolate(descending, 1.5, 1.5); }, {"index_2 is not strictly increasing at entry 1"});
 
     Table repeated = line_table();
     repeated.index1 = {0.1, 0.5, 0.5};
-    EXPECT_THROW(interpolate(repeated, 0.3), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { interpolate(repeated, 0.3); },
+                   {"index_1 is not strictly increasing at entry 2", "(0.5 after 0.5)"});
 
     Table short_values = quadratic_table();
     short_values.values.pop_back();
-    EXPECT_THROW(interpolate(short_values, 1.5, 1.5), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { interpolate(short_values, 1.5, 1.5); }, {"3x3", "holds 8 values, expected 9"});
 
     Table long_values = quadratic_table();
     long_values.values.push_back(1.0);
-    EXPECT_THROW(interpolate(long_values, 1.5, 1.5), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { interpolate(long_values, 1.5, 1.5); }, {"3x3", "holds 10 values, expected 9"});
 
     // a one-axis table holds one value per point
     Table line_mismatch = line_table();
     line_mismatch.values = {0.2, 0.3};
-    EXPECT_THROW(interpolate(line_mismatch, 0.3), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { interpolate(line_mismatch, 0.3); }, {"holds 2 values, expected 3"});
 
     Table empty;
-    EXPECT_THROW(check(empty), std::invalid_argument);
-    EXPECT_THROW(interpolate(empty, 0.0), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { check(empty); }, {"empty index_1"});
+    expect_error<std::invalid_argument>([&] { interpolate(empty, 0.0); }, {"empty index_1"});
 
     Table empty_first = quadratic_table();
     empty_first.index1.clear();
-    EXPECT_THROW(check(empty_first), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { check(empty_first); }, {"empty index_1"});
 
     Table not_a_number = line_table();
     not_a_number.values[1] = std::numeric_limits<double>::quiet_NaN();
-    EXPECT_THROW(check(not_a_number), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { check(not_a_number); }, {"table value 1 is not a finite number"});
 
     Table infinite_axis = line_table();
     infinite_axis.index1[2] = std::numeric_limits<double>::infinity();
-    EXPECT_THROW(check(infinite_axis), std::invalid_argument);
+    expect_error<std::invalid_argument>([&] { check(infinite_axis); }, {"index_1 entry 2 is not a finite number"});
 }

@@ -2,6 +2,7 @@
 
 #include "device/threshold.h"
 #include "netlist/degrade.h"
+#include "spice/deck.h"
 
 #include <fmt/format.h>
 
@@ -73,12 +74,9 @@ std::string file_name(const CheckPlan& plan, std::size_t transistor, std::size_t
 
 // Each transistor is the one device of its own subcircuit, degraded by the netlist writer, so the
 // offsets reach it through the same source as in a characterised cell.
-std::string testbench(const CheckPlan& plan)
+std::string testbench(const CheckPlan& plan, const std::string& text)
 {
-    std::string text = fmt::format("* ebbage device check at {}\n.lib \"{}\" {}\n\n", plan.process,
-                                   plan.models.string(), plan.process);
-    text += fmt::format("vsupply rail 0 {}\nvgsn gn 0 0\nvdsn dn 0 0\nvgsp gp rail 0\nvdsp dp rail 0\n",
-                        number(plan.vdd));
+    std::string devices;
     for (std::size_t k = 0; k < plan.transistors.size(); ++k) {
         const auto& transistor = plan.transistors[k];
         const auto kind = netlist::classify(transistor.model);
@@ -88,38 +86,40 @@ std::string testbench(const CheckPlan& plan)
                                                               name, k, transistor.model, number(transistor.w),
                                                               number(plan.l)),
                                                   name);
-        text += fmt::format("\n* {} W {}\n", transistor.model, number(transistor.w));
-        text += netlist::write_degraded(subckt);
+        devices += fmt::format("\n* {} W {}\n", transistor.model, number(transistor.w));
+        devices += netlist::write_degraded(subckt);
         if (kind == netlist::DeviceClass::nmos) {
-            text += fmt::format("vid{0} dn d{0} 0\nx{1} d{0} gn 0 0 {1}\n", k, name);
+            devices += fmt::format("vid{0} dn d{0} 0\nx{1} d{0} gn 0 0 {1}\n", k, name);
         } else {
-            text += fmt::format("vid{0} dp d{0} 0\nx{1} d{0} gp rail rail {1}\n", k, name);
+            devices += fmt::format("vid{0} dp d{0} 0\nx{1} d{0} gp rail rail {1}\n", k, name);
         }
     }
-    return text;
+    return spice::render(text, {{"process", plan.process},
+                                {"models", plan.models.string()},
+                                {"vdd", number(plan.vdd)},
+                                {"devices", spice::without_final_newline(devices)}});
 }
 
-// Vgs runs from 0 to the rail in the direction that turns the device on, with the source at its rail.
-std::string sweep_control(const CheckPlan& plan, const SweepPoint& point, const std::string& key,
-                          const std::vector<std::pair<std::size_t, fs::path>>& files)
+std::string sweep_control(const CheckPlan& plan, const std::string& text, const SweepPoint& point,
+                          const std::string& key, const std::vector<std::pair<std::size_t, fs::path>>& files)
 {
     const bool nmos = point.kind == netlist::DeviceClass::nmos;
     const double sign = nmos ? 1.0 : -1.0;
-    std::string text = fmt::format("echo \"ebb begin {}#sweep\"\n", key);
-    text += fmt::format("option temp={}\n", number(plan.temperatures[point.temperature]));
-    text += fmt::format("alter {} dc={}\n", nmos ? "vdsn" : "vdsp", number(sign * plan.vds[point.vds]));
+    std::string shifts, writes;
     for (const auto& [k, file] : files) {
-        text += netlist::alter_shift(fmt::format("xdut{}", k), fmt::format("X{}", k), plan.offsets[point.offset]) +
-                "\n";
+        shifts += netlist::alter_shift(fmt::format("xdut{}", k), fmt::format("X{}", k), plan.offsets[point.offset]) +
+                  "\n";
+        writes += fmt::format("wrdata {} i(vid{})\n", file.string(), k);
     }
-    text += fmt::format("dc {} 0 {} {}\n", nmos ? "vgsn" : "vgsp", number(sign * plan.vdd),
-                        number(sign * sweep_step));
-    for (const auto& [k, file] : files) {
-        text += fmt::format("wrdata {} i(vid{})\n", file.string(), k);
-    }
-    text += fmt::format("echo \"ebb {}#sweep kind=run status=pass\"\n", key);
-    text += fmt::format("echo \"ebb {} kind=result status=pass\"\n", key);
-    return text;
+    return spice::render(text, {{"key", key},
+                                {"temperature", number(plan.temperatures[point.temperature])},
+                                {"drain_source", nmos ? "vdsn" : "vdsp"},
+                                {"vds", number(sign * plan.vds[point.vds])},
+                                {"shifts", spice::without_final_newline(shifts)},
+                                {"gate_source", nmos ? "vgsn" : "vgsp"},
+                                {"rail", number(sign * plan.vdd)},
+                                {"step", number(sign * sweep_step)},
+                                {"writes", spice::without_final_newline(writes)}});
 }
 
 void require_full_rail(const Sweep& sweep, double vdd, netlist::DeviceClass kind)
@@ -217,6 +217,8 @@ bool CheckResult::passed() const
 CheckResult run_check(const CheckPlan& plan, spice::RunOptions options)
 {
     require_plan(plan);
+    const std::string testbench_text = spice::read_template(plan.decks / "device.sp");
+    const std::string sweep_text = spice::read_template(plan.decks / "device_sweep.sp");
     fs::create_directories(plan.output);
     const fs::path output = fs::absolute(plan.output);
     if (output.string().find_first_of(" \t") != std::string::npos) {
@@ -245,7 +247,7 @@ CheckResult run_check(const CheckPlan& plan, spice::RunOptions options)
                         fs::remove(files.back().second);
                     }
                     point_of[{kind, v, t, o}] = points.size();
-                    points.push_back({key, sweep_control(plan, sweep, key, files)});
+                    points.push_back({key, sweep_control(plan, sweep_text, sweep, key, files)});
                 }
             }
         }
@@ -259,7 +261,7 @@ CheckResult run_check(const CheckPlan& plan, spice::RunOptions options)
     options.jobs = std::clamp(options.jobs, 1, temperatures);
     options.points_per_session = per_temperature * ((temperatures + options.jobs - 1) / options.jobs);
     spice::Runner runner(options);
-    const auto results = runner.run({testbench(plan), ""}, points);
+    const auto results = runner.run({testbench(plan, testbench_text), ""}, points);
 
     CheckResult result;
     result.ngspice = runner.ngspice_version();

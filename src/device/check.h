@@ -33,6 +33,8 @@ struct CheckPlan {
     std::filesystem::path models;
     std::string process = "tt";
     std::filesystem::path output = "build/devices";
+    // holds device.sp, the testbench, and device_sweep.sp, one sweep
+    std::filesystem::path decks = "decks";
 };
 
 struct Row {

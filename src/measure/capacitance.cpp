@@ -10,7 +10,8 @@ namespace ebbage::measure {
 
 using spice::seconds;
 
-spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& conditions) {
+spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& conditions,
+                               const std::filesystem::path& decks) {
     const std::string& pin = point.entry->pin;
     Stimulus stimulus;
     stimulus.start = point.entry->start;
@@ -24,23 +25,22 @@ spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& 
     sized.sharp_slew = point.slew;
     Layout layout = lay_out(stimulus, sized, point.slew, point.slew);
     const double ramp = ramp_of(point.slew);
-    auto window = [&](const PlacedStep& step) {
-        return fmt::format("from={} to={}", seconds(step.time - ramp / 2 - 1e-12),
-                           seconds(step.time + ramp / 2 + conditions.gap / 2));
-    };
+    auto from = [&](const PlacedStep& step) { return seconds(step.time - ramp / 2 - 1e-12); };
+    auto to = [&](const PlacedStep& step) { return seconds(step.time + ramp / 2 + conditions.gap / 2); };
 
-    std::string text = fmt::format("* capacitance {}\n", point.key);
-    text += alter_sources(layout, conditions);
-    text += fmt::format("echo \"ebb begin {}#run\"\n", point.key);
-    text += fmt::format("tran {} {}\n", seconds(conditions.step), seconds(layout.tstop));
-    text += "let s_first = -1\nlet s_second = -1\n";
-    text += fmt::format("meas tran s_first integ i({}) {}\n", source_name(pin), window(layout.steps[0]));
-    text += fmt::format("meas tran s_second integ i({}) {}\n", source_name(pin), window(layout.steps[1]));
-    text += "setplot const\nlet first = tran1.s_first\nlet second = tran1.s_second\ndestroy all\n";
-    text += fmt::format("let c_first = abs(first) / {0:g}\nlet c_second = abs(second) / {0:g}\n", conditions.vdd);
-    text += "let ok = (abs(first) lt 1e-6) and (abs(second) lt 1e-6)\n";
-    const std::string values = level ? "fall=$&c_first rise=$&c_second" : "rise=$&c_first fall=$&c_second";
-    text += single_run_verdict(point.key, values);
+    std::string text = spice::render(spice::read_template(decks / "capacitance.sp"),
+                                     {{"key", point.key},
+                                      {"sources", spice::without_final_newline(alter_sources(layout, conditions))},
+                                      {"step", seconds(conditions.step)},
+                                      {"stop", seconds(layout.tstop)},
+                                      {"source", source_name(pin)},
+                                      {"first_from", from(layout.steps[0])},
+                                      {"first_to", to(layout.steps[0])},
+                                      {"second_from", from(layout.steps[1])},
+                                      {"second_to", to(layout.steps[1])},
+                                      {"vdd", fmt::format("{:g}", conditions.vdd)},
+                                      {"first_edge", edge_name(first)},
+                                      {"second_edge", edge_name(second)}});
     return {point.key, text};
 }
 

@@ -4,6 +4,8 @@
 #include "measure/stimulus.h"
 #include "spice/session.h"
 
+#include <filesystem>
+
 namespace ebbage::measure {
 
 struct CapacitancePoint {
@@ -12,8 +14,10 @@ struct CapacitancePoint {
     double slew = 0.1e-9;
 };
 
-// The pin is ramped up and then down; each edge's charge over the swing is a capacitance.
-spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& conditions);
+// Fills the template capacitance.sp in decks for one point. The pin is ramped from its start
+// level and back; each edge's charge over the swing is a capacitance.
+spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& conditions,
+                               const std::filesystem::path& decks);
 
 struct CapacitanceValue {
     double rise = 0.0;

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace ebbage::measure {
@@ -49,6 +50,7 @@ struct Arc {
 
 struct ConstraintCase {
     std::string table;
+    std::string side;
     Stimulus stimulus;
     Outcome outcome;
     bool delay_from_constrained = false;
@@ -81,7 +83,15 @@ struct CellTemplate {
 
 // Reads cells/CELL.toml. Every pin named by an arc, constraint or stimulus must be a pin of
 // the cell, and each constraint case must hold exactly one related and one constrained step.
+// Unknown keys, values of the wrong type and anything the Liberty writer would refuse are
+// refused here, before any simulation, with the file and the key in the message. [grid] is
+// optional here and checked when present.
 CellTemplate read_cell_template(const std::filesystem::path& file);
+
+// [grid] of the cell template as delay slews, delay loads and constraint slews, converted
+// from ns and pF to seconds and farads.
+std::tuple<std::vector<double>, std::vector<double>, std::vector<double>>
+read_grid_values(const std::filesystem::path& file);
 
 Edge parse_edge(const std::string& word);
 std::string edge_name(Edge edge);

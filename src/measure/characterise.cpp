@@ -8,7 +8,6 @@
 #include "spice/deck.h"
 
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include <algorithm>
 #include <chrono>
@@ -23,24 +22,6 @@ namespace {
 
 constexpr double ns = 1e-9;
 constexpr double pf = 1e-12;
-
-std::vector<double> numbers(const toml::table& table, const std::string& key, double unit,
-                            const std::string& file) {
-    auto* array = table[key].as_array();
-    if (!array || array->size() < 2)
-        throw std::runtime_error(file + ": [grid] " + key + " needs at least two values");
-    std::vector<double> values;
-    for (const auto& node : *array) {
-        auto value = node.value<double>();
-        if (!value)
-            throw std::runtime_error(file + ": [grid] " + key + " holds a value that is not a number");
-        values.push_back(*value * unit);
-    }
-    if (!std::is_sorted(values.begin(), values.end()) ||
-        std::adjacent_find(values.begin(), values.end()) != values.end())
-        throw std::runtime_error(file + ": [grid] " + key + " is not strictly increasing");
-    return values;
-}
 
 std::string key_of(const std::string& prefix, double x1, double x2, double unit2) {
     return fmt::format("{}/{:.6g}/{:.6g}", prefix, x1 / ns, x2 / unit2);
@@ -137,19 +118,7 @@ nlohmann::json refinement_report(const Refinement& refinement, const std::vector
 }
 
 void read_grid(const std::filesystem::path& cell_template, Plan& plan) {
-    const std::string file = cell_template.string();
-    toml::table root;
-    try {
-        root = toml::parse_file(file);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(file + ": does not parse: " + std::string(error.description()));
-    }
-    auto* grid = root["grid"].as_table();
-    if (!grid)
-        throw std::runtime_error(file + ": missing [grid]");
-    plan.delay_slews = numbers(*grid, "delay_slews", ns, file);
-    plan.delay_loads = numbers(*grid, "delay_loads", pf, file);
-    plan.constraint_slews = numbers(*grid, "constraint_slews", ns, file);
+    std::tie(plan.delay_slews, plan.delay_loads, plan.constraint_slews) = read_grid_values(cell_template);
 }
 
 spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
@@ -182,14 +151,442 @@ spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
                                       {"sources", sources},
                                       {"loads", loads},
                                       {"connections", connections}});
-    return {head, ""};
+    // A point whose outcome its check already holds runs no transient, and ngspice in batch mode
+    // calls a session without any analysis an empty netlist, so each session starts with one
+    // operating point. Its plot is destroyed at once, since the points keep their vectors in
+    // the constant plot.
+    return {head, "op\nsetplot const\ndestroy all"};
+}
+
+namespace {
+
+// What every stage of one cell shares.
+struct Work {
+    const Plan& plan;
+    const CellTemplate& cell;
+    spice::Runner& runner;
+    const spice::Deck& deck;
+    Conditions conditions;
+    nlohmann::json& report;
+    liberty::Cell& out;
+
+    liberty::Pin& pin(const std::string& name) {
+        for (auto& pin : out.pins)
+            if (pin.name == name)
+                return pin;
+        throw std::runtime_error("no pin " + name);
+    }
+};
+
+void capacitance_stage(Work& work) {
+    Stage stage("capacitance", work.runner, work.report);
+    std::vector<CapacitancePoint> points;
+    std::vector<spice::Point> decks;
+    points.reserve(work.cell.capacitance.size());
+    for (const auto& entry : work.cell.capacitance) {
+        points.push_back({"capacitance/" + entry.pin, &entry, work.plan.capacitance_slew});
+        decks.push_back(capacitance_point(points.back(), work.conditions, work.plan.decks));
+    }
+    auto results = work.runner.run(work.deck, decks);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        CapacitanceValue value = read_capacitance(points[i], results[i]);
+        auto& pin = work.pin(points[i].entry->pin);
+        pin.rise_capacitance = value.rise / pf;
+        pin.fall_capacitance = value.fall / pf;
+        pin.capacitance = value.mean() / pf;
+        work.report["capacitance"][pin.name] = {{"rise_pf", value.rise / pf}, {"fall_pf", value.fall / pf}};
+    }
+}
+
+// Delay and transition tables, every arc refined in the same rounds. Returns the slowest
+// clock-to-output delay at the constraint load, which sizes the constraint windows.
+double delay_stage(Work& work) {
+    const Plan& plan = work.plan;
+    const CellTemplate& cell = work.cell;
+    std::vector<std::vector<Edge>> edges_of(cell.arcs.size());
+    std::vector<std::vector<std::string>> names_of(cell.arcs.size());
+    std::vector<Grid> grids;
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        for (const auto& entry : cell.arcs[a].cases)
+            if (std::find(edges_of[a].begin(), edges_of[a].end(), entry.output_edge) == edges_of[a].end())
+                edges_of[a].push_back(entry.output_edge);
+        for (Edge edge : edges_of[a]) {
+            names_of[a].push_back(edge == Edge::rise ? "cell_rise" : "cell_fall");
+            names_of[a].push_back(edge == Edge::rise ? "rise_transition" : "fall_transition");
+        }
+        grids.push_back(Grid{plan.delay_slews, plan.delay_loads, {}, {}});
+    }
+    std::vector<std::string> failures(cell.arcs.size());
+
+    Stage stage("delay", work.runner, work.report);
+    Measure measure = [&](const std::vector<Request>& requests) {
+        std::vector<DelayPoint> points;
+        std::vector<spice::Point> decks;
+        for (const auto& request : requests) {
+            const Arc& arc = cell.arcs[request.grid];
+            for (std::size_t c = 0; c < arc.cases.size(); ++c) {
+                DelayPoint point{key_of(fmt::format("delay/{}/{}/{}", arc.related_pin, arc.pin, c), request.at.first,
+                                        request.at.second, pf),
+                                 &arc, &arc.cases[c], request.at.first, request.at.second};
+                points.push_back(point);
+                decks.push_back(delay_point(point, work.conditions, plan.decks));
+            }
+        }
+        auto results = work.runner.run(work.deck, decks);
+        std::vector<std::vector<double>> values;
+        std::size_t index = 0;
+        for (const auto& request : requests) {
+            const Arc& arc = cell.arcs[request.grid];
+            std::map<Edge, std::vector<DelayValue>> by_edge;
+            bool failed = false;
+            for (std::size_t c = 0; c < arc.cases.size(); ++c, ++index) {
+                try {
+                    by_edge[arc.cases[c].output_edge].push_back(read_delay(points[index], results[index]));
+                } catch (const std::exception& error) {
+                    if (failures[request.grid].empty())
+                        failures[request.grid] = error.what();
+                    grids[request.grid].failed = true;
+                    failed = true;
+                }
+            }
+            std::vector<double> row;
+            for (Edge edge : edges_of[request.grid]) {
+                DelayValue value = failed ? DelayValue{} : slowest(by_edge[edge]);
+                row.push_back(value.delay);
+                row.push_back(value.transition);
+            }
+            values.push_back(row);
+        }
+        return values;
+    };
+    auto refinements = refine(grids, measure, plan.delay_rule);
+
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        const Arc& arc = cell.arcs[a];
+        const Grid& grid = grids[a];
+        const std::string name = arc.related_pin + "->" + arc.pin + " " + arc.timing_type;
+        work.report["arcs"][name] = refinement_report(refinements[a], names_of[a], grid);
+        std::cout << fmt::format("arc {}: grid {}x{}, {} points and {} midpoints in {} rounds{}", name,
+                                 grid.axis1.size(), grid.axis2.size(), refinements[a].points, refinements[a].checks,
+                                 refinements[a].rounds, refinements[a].capped ? ", capped" : "")
+                  << std::endl;
+        if (!failures[a].empty()) {
+            work.report["missing"].push_back(
+                {{"arc", name},
+                 {"key", missing_key("arc", cell.name, plan.style,
+                                     fmt::format("{}/{}/{}", arc.related_pin, arc.pin, arc.timing_type))},
+                 {"error", failures[a]}});
+            std::cerr << "arc " << name << " left out: " << failures[a] << std::endl;
+            continue;
+        }
+        liberty::Timing timing;
+        timing.related_pin = arc.related_pin;
+        timing.timing_type = arc.timing_type;
+        timing.timing_sense = arc.timing_sense;
+        for (std::size_t t = 0; t < names_of[a].size(); ++t)
+            timing.tables[names_of[a][t]] =
+                to_table(grid, t, true, "input_net_transition", "total_output_net_capacitance", ns, pf, ns);
+        work.pin(arc.pin).timings.push_back(timing);
+    }
+
+    double clock_to_output = 0.0;
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        if (!work.pin(cell.arcs[a].related_pin).clock || !failures[a].empty())
+            continue;
+        for (std::size_t t = 0; t < names_of[a].size(); t += 2) {
+            liberty::Table table = to_table(grids[a], t, true, "", "", 1.0, 1.0, 1.0);
+            for (double slew : grids[a].axis1)
+                clock_to_output = std::max(clock_to_output, liberty::interpolate(table, slew, plan.constraint_load));
+        }
+    }
+    return clock_to_output;
+}
+
+const char* solve_name(Solve solve) {
+    return solve == Solve::both ? "both" : solve == Solve::second ? "second" : "pass-fail";
+}
+
+// A constraint table with every side state that it is measured in; the largest value is kept.
+struct ConstraintTable {
+    const Constraint* constraint = nullptr;
+    std::vector<const ConstraintCase*> cases;
+    std::string name;
+};
+
+struct TableRecord {
+    std::vector<std::map<Coordinate, double>> first_of;
+    std::vector<std::map<Coordinate, double>> second_of;
+    std::vector<std::map<Coordinate, TrialBounds>> seen_of;
+    std::vector<std::map<Coordinate, double>> reference_of;
+    nlohmann::json searches = nlohmann::json::array();
+    std::string failure;
+    int transients = 0;
+    int grid_transients = 0;
+    int grid_searches = 0;
+    int check_transients = 0;
+    int check_searches = 0;
+    double widest_second_bracket = 0.0;
+    double widest_pass_fail_bracket = 0.0;
+};
+
+ConstraintPoint plan_point(const ConstraintTable& table, std::size_t side, const TableRecord& record,
+                           const Request& request, const Plan& plan, double clock_to_output) {
+    const bool pulse = table.constraint->pulse();
+    auto [related, constrained] = request.at;
+    const ConstraintCase* entry = table.cases[side];
+    ConstraintPoint point;
+    point.key = key_of(fmt::format("constraint/{}/{}/{}{}{}", table.constraint->pin, table.constraint->timing_type,
+                                   entry->table, table.cases.size() > 1 ? "/" + std::to_string(side) : "",
+                                   request.check ? "/check" : ""),
+                       related, constrained, ns);
+    point.constraint = table.constraint;
+    point.entry = entry;
+    point.related_slew = related;
+    point.constrained_slew = pulse ? related : constrained;
+    size_bracket(point, clock_to_output);
+
+    const auto& seconds_known = record.second_of[side];
+    auto kept = seconds_known.find(request.at);
+    if (request.check)
+        point.solve = Solve::second;
+    else if (kept != seconds_known.end())
+        point.solve = Solve::first;
+
+    const double reach = plan.limits.warm_half_width;
+    auto inside = [&](const std::optional<double>& guess) {
+        return guess && *guess - reach > point.fail_end && *guess + reach < point.pass_end ? guess : std::nullopt;
+    };
+    if (point.solve != Solve::first)
+        point.second_guess = inside(along_line(seconds_known, request.at));
+    if (point.solve != Solve::second)
+        point.guess = inside(along_line(record.first_of[side], request.at));
+    if (point.solve == Solve::first) {
+        point.known_second = kept->second;
+        point.seen = record.seen_of[side].at(request.at);
+        point.known_reference = record.reference_of[side].at(request.at);
+    }
+    if (point.solve == Solve::second && entry->outcome.held)
+        point.known_reference = 0.0;
+    return point;
+}
+
+void constraint_stage(Work& work, double clock_to_output) {
+    const Plan& plan = work.plan;
+    std::vector<ConstraintTable> tables;
+    for (const auto& constraint : work.cell.constraints)
+        for (const auto& entry : constraint.cases) {
+            auto found = std::find_if(tables.begin(), tables.end(), [&](const ConstraintTable& table) {
+                return table.constraint == &constraint && table.cases.front()->table == entry.table;
+            });
+            if (found == tables.end())
+                tables.push_back({&constraint, {&entry}, constraint.pin + " " + constraint.timing_type + " " + entry.table});
+            else
+                found->cases.push_back(&entry);
+        }
+
+    std::vector<Grid> grids;
+    std::vector<TableRecord> records(tables.size());
+    for (std::size_t t = 0; t < tables.size(); ++t) {
+        const bool pulse = tables[t].constraint->pulse();
+        Grid grid{plan.constraint_slews, pulse ? std::vector<double>{0.0} : plan.constraint_slews, {}, {}};
+        grid.most_points = pulse ? plan.pulse_points : plan.constraint_rule.most_points;
+        grids.push_back(grid);
+        records[t].first_of.resize(tables[t].cases.size());
+        records[t].second_of.resize(tables[t].cases.size());
+        records[t].seen_of.resize(tables[t].cases.size());
+        records[t].reference_of.resize(tables[t].cases.size());
+    }
+
+    Stage stage("constraint", work.runner, work.report);
+    Measure measure = [&](const std::vector<Request>& requests) {
+        struct Planned {
+            std::size_t request;
+            std::size_t side;
+            ConstraintPoint point;
+        };
+        std::vector<Planned> planned;
+        std::vector<spice::Point> decks;
+        for (std::size_t r = 0; r < requests.size(); ++r) {
+            const Request& request = requests[r];
+            for (std::size_t side = 0; side < tables[request.grid].cases.size(); ++side) {
+                planned.push_back({r, side,
+                                   plan_point(tables[request.grid], side, records[request.grid], request, plan,
+                                              clock_to_output)});
+                decks.push_back(
+                    constraint_point(planned.back().point, work.conditions, plan.limits, plan.constraint_load, plan.decks));
+            }
+        }
+        auto results = work.runner.run(work.deck, decks);
+        std::vector<int> spent(planned.size(), 0);
+        for (std::size_t i = 0; i < planned.size(); ++i)
+            spent[i] = results[i].transients;
+
+        // a warm search whose bracket did not hold is searched again from the cold bracket
+        std::vector<std::size_t> again;
+        std::vector<spice::Point> cold;
+        for (std::size_t i = 0; i < planned.size(); ++i) {
+            ConstraintPoint& point = planned[i].point;
+            const auto code = results[i].values.count("code") ? static_cast<int>(results[i].values.at("code")) : 0;
+            if (results[i].ok && !results[i].pass && (code == 2 || code == 3) && (point.guess || point.second_guess)) {
+                point.guess.reset();
+                point.second_guess.reset();
+                point.key += "/cold";
+                again.push_back(i);
+                cold.push_back(constraint_point(point, work.conditions, plan.limits, plan.constraint_load, plan.decks));
+            }
+        }
+        std::vector<bool> retried(planned.size(), false);
+        if (!cold.empty()) {
+            auto rerun = work.runner.run(work.deck, cold);
+            for (std::size_t k = 0; k < again.size(); ++k) {
+                results[again[k]] = rerun[k];
+                spent[again[k]] += rerun[k].transients;
+                retried[again[k]] = true;
+            }
+        }
+
+        std::vector<std::vector<double>> sides(requests.size());
+        for (std::size_t i = 0; i < planned.size(); ++i) {
+            const Request& request = requests[planned[i].request];
+            TableRecord& record = records[request.grid];
+            const ConstraintPoint& point = planned[i].point;
+            record.transients += spent[i];
+            (request.check ? record.check_transients : record.grid_transients) += spent[i];
+            ++(request.check ? record.check_searches : record.grid_searches);
+            try {
+                ConstraintValue value = read_constraint(point, results[i], plan.limits);
+                if (point.solve != Solve::second)
+                    record.first_of[planned[i].side][request.at] = value.pass_fail;
+                record.second_of[planned[i].side][request.at] = value.second;
+                record.seen_of[planned[i].side][request.at] = value.seen;
+                record.reference_of[planned[i].side][request.at] = value.reference_delay;
+                record.widest_second_bracket = std::max(record.widest_second_bracket,
+                                                        point.solve == Solve::first ? 0.0 : value.second_bracket);
+                record.widest_pass_fail_bracket = std::max(record.widest_pass_fail_bracket, value.pass_fail_bracket);
+                nlohmann::json entry = {{"related_slew_ns", request.at.first / ns},
+                                        {"constrained_slew_ns", point.constrained_slew / ns},
+                                        {"side", point.entry->side},
+                                        {"midpoint_check", request.check},
+                                        {"solved", solve_name(point.solve)},
+                                        {"second_ns", value.second / ns},
+                                        {"second_criterion", value.pushout ? "push-out" : "glitch"},
+                                        {"second_bracket_ps", value.second_bracket / 1e-12},
+                                        {"second_steps", value.second_steps},
+                                        {"value_ns", value.value / ns},
+                                        {"reference_delay_ns", value.reference_delay / ns},
+                                        {"ramp_limited", value.ramp_limited},
+                                        {"pass_fail_ramp_limited", value.pass_fail_ramp_limited},
+                                        {"warm", point.guess.has_value() || point.second_guess.has_value()},
+                                        {"retried_cold", retried[i]},
+                                        {"transients", spent[i]}};
+                entry["pass_fail_ns"] = std::isnan(value.pass_fail) ? nlohmann::json() : nlohmann::json(value.pass_fail / ns);
+                entry["pass_fail_bracket_ps"] = value.pass_fail_bracket / 1e-12;
+                entry["pass_fail_steps"] = value.pass_fail_steps;
+                record.searches.push_back(entry);
+                sides[planned[i].request].push_back(value.value);
+            } catch (const std::exception& error) {
+                if (record.failure.empty())
+                    record.failure = error.what();
+                grids[request.grid].failed = true;
+            }
+        }
+        std::vector<std::vector<double>> values;
+        for (const auto& measured : sides)
+            values.push_back({measured.empty() ? 0.0 : widest(measured)});
+        return values;
+    };
+    auto refinements = refine(grids, measure, plan.constraint_rule);
+
+    for (std::size_t t = 0; t < tables.size(); ++t) {
+        const ConstraintTable& table = tables[t];
+        const Grid& grid = grids[t];
+        const Refinement& refinement = refinements[t];
+        const TableRecord& record = records[t];
+        nlohmann::json table_report = refinement_report(refinement, {table.cases.front()->table}, grid);
+        double remaining = refinement.worst.empty()
+                               ? 0.0
+                               : std::fabs(refinement.worst[0].simulated - refinement.worst[0].interpolated);
+        auto per = [](int transients, int searches) { return searches ? double(transients) / searches : 0.0; };
+        table_report["searches"] = record.searches;
+        table_report["sides"] = table.cases.size();
+        table_report["transients"] = record.transients;
+        table_report["grid_point_searches"] = record.grid_searches;
+        table_report["transients_per_grid_point"] = per(record.grid_transients, record.grid_searches);
+        table_report["midpoint_checks"] = record.check_searches;
+        table_report["transients_per_midpoint_check"] = per(record.check_transients, record.check_searches);
+        table_report["widest_second_bracket_ps"] = record.widest_second_bracket / 1e-12;
+        table_report["widest_pass_fail_bracket_ps"] = record.widest_pass_fail_bracket / 1e-12;
+        table_report["worst_midpoint_error_ps"] = remaining / 1e-12;
+        work.report["constraints"][table.name] = table_report;
+        std::cout << fmt::format("constraint {}: grid {}x{}, {} transients, {:.1f} a grid point and {:.1f} a midpoint "
+                                 "check, brackets within {:.3f} and {:.2f} ps, worst midpoint {:.2f} ps{}",
+                                 table.name, grid.axis1.size(), grid.axis2.size(), record.transients,
+                                 per(record.grid_transients, record.grid_searches),
+                                 per(record.check_transients, record.check_searches),
+                                 record.widest_second_bracket / 1e-12, record.widest_pass_fail_bracket / 1e-12,
+                                 remaining / 1e-12, refinement.capped ? ", capped" : "")
+                  << std::endl;
+
+        std::string failure = record.failure;
+        if (failure.empty() && misses_midpoint_bound(remaining, plan.midpoint_bound))
+            failure = fmt::format("a midpoint lies {:.2f} ps from the table, over the {:.1f} ps bound",
+                                  remaining / 1e-12, plan.midpoint_bound / 1e-12);
+        if (!failure.empty()) {
+            work.report["missing"].push_back(
+                {{"constraint", table.name},
+                 {"key", missing_key("table", work.cell.name, plan.style,
+                                     fmt::format("{}/{}/{}", table.constraint->pin, table.constraint->timing_type,
+                                                 table.cases.front()->table))},
+                 {"error", failure}});
+            std::cerr << "constraint " << table.name << " left out: " << failure << std::endl;
+            continue;
+        }
+        const bool pulse = table.constraint->pulse();
+        liberty::Table lookup =
+            to_table(grid, 0, !pulse, "related_pin_transition", "constrained_pin_transition", ns, ns, ns);
+        auto& pin = work.pin(table.constraint->pin);
+        auto found = std::find_if(pin.timings.begin(), pin.timings.end(), [&](const liberty::Timing& timing) {
+            return timing.timing_type == table.constraint->timing_type &&
+                   timing.related_pin == table.constraint->related_pin;
+        });
+        if (found == pin.timings.end()) {
+            liberty::Timing timing;
+            timing.related_pin = table.constraint->related_pin;
+            timing.timing_type = table.constraint->timing_type;
+            pin.timings.push_back(timing);
+            found = std::prev(pin.timings.end());
+        }
+        found->tables[table.cases.front()->table] = lookup;
+    }
+}
+
+}
+
+liberty::Cell cell_outline(const Plan& plan, const CellTemplate& cell) {
+    liberty::Cell out;
+    out.name = cell.name;
+    out.area = liberty::read_lef_area(plan.lef, cell.name);
+    out.pg_pins = cell.pg_pins;
+    out.storage = cell.storage;
+    out.pins = cell.pins;
+    double largest_slew = std::max(plan.delay_slews.back(), plan.constraint_slews.back());
+    for (auto& pin : out.pins) {
+        if (pin.direction == "input")
+            pin.max_transition = largest_slew / ns;
+        else
+            pin.max_capacitance = plan.delay_loads.back() / pf;
+    }
+    return out;
+}
+
+std::string missing_key(const std::string& kind, const std::string& cell, const std::string& style,
+                        const std::string& item) {
+    return fmt::format("ebbage:{}:{}/{}{}", kind, cell, style, item.empty() ? "" : "/" + item);
 }
 
 Characterised characterise(const Plan& plan, spice::Runner& runner) {
     CellTemplate cell = read_cell_template(plan.cell_template);
     spice::Deck deck = cell_deck(plan, cell);
-    Conditions conditions = plan.conditions;
-    conditions.vdd = plan.corner.vdd;
 
     Characterised result;
     nlohmann::json& report = result.report;
@@ -200,302 +597,27 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
     report["missing"] = nlohmann::json::array();
 
     liberty::Cell& out = result.cell;
-    out.name = cell.name;
-    out.area = liberty::read_lef_area(plan.lef, cell.name);
-    out.pg_pins = cell.pg_pins;
-    out.storage = cell.storage;
-    out.pins = cell.pins;
-    auto pin_of = [&](const std::string& name) -> liberty::Pin& {
-        for (auto& pin : out.pins)
-            if (pin.name == name)
-                return pin;
-        throw std::runtime_error("no pin " + name);
-    };
-    double largest_slew = std::max(plan.delay_slews.back(), plan.constraint_slews.back());
-    for (auto& pin : out.pins) {
-        if (pin.direction == "input")
-            pin.max_transition = largest_slew / ns;
-        else
-            pin.max_capacitance = plan.delay_loads.back() / pf;
-    }
+    out = cell_outline(plan, cell);
 
-    // pin capacitance
-    {
-        Stage stage("capacitance", runner, report);
-        std::vector<CapacitancePoint> points;
-        std::vector<spice::Point> decks;
-        for (const auto& entry : cell.capacitance) {
-            points.push_back({"capacitance/" + entry.pin, &entry, plan.capacitance_slew});
-            decks.push_back(capacitance_point(points.back(), conditions));
-        }
-        auto results = runner.run(deck, decks);
-        for (std::size_t i = 0; i < points.size(); ++i) {
-            CapacitanceValue value = read_capacitance(points[i], results[i]);
-            auto& pin = pin_of(points[i].entry->pin);
-            pin.rise_capacitance = value.rise / pf;
-            pin.fall_capacitance = value.fall / pf;
-            pin.capacitance = value.mean() / pf;
-            report["capacitance"][pin.name] = {{"rise_pf", value.rise / pf}, {"fall_pf", value.fall / pf}};
-        }
-    }
+    Work work{plan, cell, runner, deck, plan.conditions, report, out};
+    work.conditions.vdd = plan.corner.vdd;
 
-    // delay and transition tables, every arc refined in the same rounds
-    std::vector<std::vector<Edge>> edges_of(cell.arcs.size());
-    std::vector<std::vector<std::string>> names_of(cell.arcs.size());
-    std::vector<Grid> delay_grids;
-    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
-        for (const auto& entry : cell.arcs[a].cases)
-            if (std::find(edges_of[a].begin(), edges_of[a].end(), entry.output_edge) == edges_of[a].end())
-                edges_of[a].push_back(entry.output_edge);
-        for (Edge edge : edges_of[a]) {
-            names_of[a].push_back(edge == Edge::rise ? "cell_rise" : "cell_fall");
-            names_of[a].push_back(edge == Edge::rise ? "rise_transition" : "fall_transition");
-        }
-        delay_grids.push_back(Grid{plan.delay_slews, plan.delay_loads, {}, {}});
-    }
-    std::vector<std::string> delay_failures(cell.arcs.size());
-    {
-        Stage stage("delay", runner, report);
-        Measure measure = [&](const std::vector<Request>& requests) {
-            std::vector<DelayPoint> points;
-            std::vector<spice::Point> decks;
-            for (const auto& request : requests) {
-                const Arc& arc = cell.arcs[request.grid];
-                for (std::size_t c = 0; c < arc.cases.size(); ++c) {
-                    DelayPoint point{key_of(fmt::format("delay/{}/{}/{}", arc.related_pin, arc.pin, c),
-                                            request.at.first, request.at.second, pf),
-                                     &arc, &arc.cases[c], request.at.first, request.at.second};
-                    points.push_back(point);
-                    decks.push_back(delay_point(point, conditions));
-                }
-            }
-            auto results = runner.run(deck, decks);
-            std::vector<std::vector<double>> values;
-            std::size_t index = 0;
-            for (const auto& request : requests) {
-                const Arc& arc = cell.arcs[request.grid];
-                std::map<Edge, std::vector<DelayValue>> by_edge;
-                bool failed = false;
-                for (std::size_t c = 0; c < arc.cases.size(); ++c, ++index) {
-                    try {
-                        by_edge[arc.cases[c].output_edge].push_back(read_delay(points[index], results[index]));
-                    } catch (const std::exception& error) {
-                        if (delay_failures[request.grid].empty())
-                            delay_failures[request.grid] = error.what();
-                        delay_grids[request.grid].failed = true;
-                        failed = true;
-                    }
-                }
-                std::vector<double> row;
-                for (Edge edge : edges_of[request.grid]) {
-                    DelayValue value = failed ? DelayValue{} : slowest(by_edge[edge]);
-                    row.push_back(value.delay);
-                    row.push_back(value.transition);
-                }
-                values.push_back(row);
-            }
-            return values;
-        };
-        auto refinements = refine(delay_grids, measure, plan.delay_rule);
+    capacitance_stage(work);
+    double clock_to_output = delay_stage(work);
 
-        for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
-            const Arc& arc = cell.arcs[a];
-            const Grid& grid = delay_grids[a];
-            const std::string name = arc.related_pin + "->" + arc.pin + " " + arc.timing_type;
-            report["arcs"][name] = refinement_report(refinements[a], names_of[a], grid);
-            std::cout << fmt::format("arc {}: grid {}x{}, {} points and {} midpoints in {} rounds{}", name,
-                                     grid.axis1.size(), grid.axis2.size(), refinements[a].points,
-                                     refinements[a].checks, refinements[a].rounds,
-                                     refinements[a].capped ? ", capped" : "")
-                      << std::endl;
-            if (!delay_failures[a].empty()) {
-                report["missing"].push_back({{"arc", name}, {"error", delay_failures[a]}});
-                std::cerr << "arc " << name << " left out: " << delay_failures[a] << std::endl;
-                continue;
-            }
-            liberty::Timing timing;
-            timing.related_pin = arc.related_pin;
-            timing.timing_type = arc.timing_type;
-            timing.timing_sense = arc.timing_sense;
-            for (std::size_t t = 0; t < names_of[a].size(); ++t)
-                timing.tables[names_of[a][t]] = to_table(grid, t, true, "input_net_transition",
-                                                         "total_output_net_capacitance", ns, pf, ns);
-            pin_of(arc.pin).timings.push_back(timing);
-        }
-    }
-
-    // constraint windows and brackets, sized from the slowest clock-to-output delay at their load
-    double clock_to_output = 0.0;
-    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
-        if (!pin_of(cell.arcs[a].related_pin).clock || !delay_failures[a].empty())
-            continue;
-        for (std::size_t t = 0; t < names_of[a].size(); t += 2) {
-            liberty::Table table = to_table(delay_grids[a], t, true, "", "", 1.0, 1.0, 1.0);
-            for (double slew : delay_grids[a].axis1)
-                clock_to_output = std::max(clock_to_output, liberty::interpolate(table, slew, plan.constraint_load));
-        }
-    }
     if (!cell.constraints.empty() && !(clock_to_output > 0))
         throw std::runtime_error(cell.name + ": constraints need a measured clock-to-output delay");
     report["clock_to_output_ns"] = clock_to_output / ns;
-    conditions.gap = std::max(plan.conditions.gap, clock_to_output);
-    conditions.settle = 2 * clock_to_output;
-
-    // constraint tables, every table refined in the same rounds
-    struct TableOf {
-        const Constraint* constraint;
-        const ConstraintCase* entry;
-        std::string name;
-    };
-    std::vector<TableOf> tables;
-    std::vector<Grid> constraint_grids;
-    for (const auto& constraint : cell.constraints)
-        for (const auto& entry : constraint.cases) {
-            tables.push_back({&constraint, &entry, constraint.pin + " " + constraint.timing_type + " " + entry.table});
-            Grid grid{plan.constraint_slews, constraint.pulse() ? std::vector<double>{0.0} : plan.constraint_slews,
-                      {}, {}};
-            if (constraint.pulse())
-                grid.most_points = plan.pulse_points;
-            constraint_grids.push_back(grid);
-        }
-    std::vector<std::map<Coordinate, double>> first_of(tables.size()), second_of(tables.size());
-    std::vector<nlohmann::json> points_report(tables.size(), nlohmann::json::array());
-    std::vector<std::string> constraint_failures(tables.size());
-    std::vector<int> transients_of(tables.size(), 0);
-    {
-        Stage stage("constraint", runner, report);
-        Measure measure = [&](const std::vector<Request>& requests) {
-            std::vector<ConstraintPoint> points;
-            std::vector<spice::Point> decks;
-            for (const auto& request : requests) {
-                const TableOf& table = tables[request.grid];
-                const bool pulse = table.constraint->pulse();
-                auto [related, constrained] = request.at;
-                ConstraintPoint point;
-                point.key = key_of(fmt::format("constraint/{}/{}/{}{}", table.constraint->pin,
-                                               table.constraint->timing_type, table.entry->table,
-                                               request.check ? "/check" : ""),
-                                   related, constrained, ns);
-                point.constraint = table.constraint;
-                point.entry = table.entry;
-                point.related_slew = related;
-                point.constrained_slew = pulse ? related : constrained;
-                point.both = !request.check;
-                size_bracket(point, clock_to_output);
-                if (auto guess = along_line(point.both ? first_of[request.grid] : second_of[request.grid], request.at);
-                    guess && *guess - plan.limits.warm_half_width > point.fail_end &&
-                    *guess + plan.limits.warm_half_width < point.pass_end)
-                    point.guess = guess;
-                if (auto second = along_line(second_of[request.grid], request.at); point.guess && point.both && second &&
-                                                                                  *second + plan.limits.warm_half_width < point.pass_end)
-                    point.second_guess = second;
-                points.push_back(point);
-                decks.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load));
-            }
-            auto results = runner.run(deck, decks);
-
-            // a warm start that did not bracket is searched again from the cold bracket
-            std::vector<std::size_t> again;
-            std::vector<spice::Point> cold;
-            for (std::size_t i = 0; i < points.size(); ++i)
-                if (results[i].ok && !results[i].pass && points[i].guess) {
-                    points[i].guess.reset();
-                    points[i].second_guess.reset();
-                    points[i].key += "/cold";
-                    again.push_back(i);
-                    cold.push_back(constraint_point(points[i], conditions, plan.limits, plan.constraint_load));
-                }
-            std::vector<bool> retried(points.size(), false);
-            if (!cold.empty()) {
-                auto rerun = runner.run(deck, cold);
-                for (std::size_t k = 0; k < again.size(); ++k) {
-                    // the warm attempt's transients count towards its table too
-                    transients_of[requests[again[k]].grid] += results[again[k]].transients;
-                    results[again[k]] = rerun[k];
-                    retried[again[k]] = true;
-                }
-            }
-
-            std::vector<std::vector<double>> values;
-            for (std::size_t i = 0; i < points.size(); ++i) {
-                const Request& request = requests[i];
-                transients_of[request.grid] += results[i].transients;
-                try {
-                    ConstraintValue value = read_constraint(points[i], results[i], plan.limits);
-                    if (value.both)
-                        first_of[request.grid][request.at] = value.pass_fail;
-                    second_of[request.grid][request.at] = value.second;
-                    nlohmann::json entry = {{"related_slew_ns", request.at.first / ns},
-                                            {"constrained_slew_ns", points[i].constrained_slew / ns},
-                                            {"midpoint_check", request.check},
-                                            {"second_ns", value.second / ns},
-                                            {"second_criterion", value.pushout ? "push-out" : "glitch"},
-                                            {"value_ns", value.value / ns},
-                                            {"reference_delay_ns", value.reference_delay / ns},
-                                            {"ramp_limited", value.ramp_limited},
-                                            {"warm", points[i].guess.has_value()},
-                                            {"retried_cold", retried[i]},
-                                            {"transients", value.trials}};
-                    entry["pass_fail_ns"] = value.both ? nlohmann::json(value.pass_fail / ns) : nlohmann::json();
-                    points_report[request.grid].push_back(entry);
-                    values.push_back({value.value});
-                } catch (const std::exception& error) {
-                    if (constraint_failures[request.grid].empty())
-                        constraint_failures[request.grid] = error.what();
-                    constraint_grids[request.grid].failed = true;
-                    values.push_back({0.0});
-                }
-            }
-            return values;
-        };
-        auto refinements = refine(constraint_grids, measure, plan.constraint_rule);
-
-        for (std::size_t t = 0; t < tables.size(); ++t) {
-            const TableOf& table = tables[t];
-            const Grid& grid = constraint_grids[t];
-            const Refinement& refinement = refinements[t];
-            nlohmann::json table_report = refinement_report(refinement, {table.entry->table}, grid);
-            table_report["searches"] = points_report[t];
-            table_report["transients"] = transients_of[t];
-            double remaining = refinement.worst.empty()
-                                   ? 0.0
-                                   : std::fabs(refinement.worst[0].simulated - refinement.worst[0].interpolated);
-            table_report["worst_midpoint_error_ps"] = remaining / 1e-12;
-            report["constraints"][table.name] = table_report;
-            std::cout << fmt::format("constraint {}: grid {}x{}, {} points and {} midpoints, {} transients, "
-                                     "worst midpoint {:.2f} ps{}",
-                                     table.name, grid.axis1.size(), grid.axis2.size(), refinement.points,
-                                     refinement.checks, transients_of[t], remaining / 1e-12,
-                                     refinement.capped ? ", capped" : "")
-                      << std::endl;
-
-            std::string failure = constraint_failures[t];
-            if (failure.empty() && remaining > plan.midpoint_bound)
-                failure = fmt::format("a midpoint lies {:.2f} ps from the table, over the {:.1f} ps bound",
-                                      remaining / 1e-12, plan.midpoint_bound / 1e-12);
-            if (!failure.empty()) {
-                report["missing"].push_back({{"constraint", table.name}, {"error", failure}});
-                std::cerr << "constraint " << table.name << " left out: " << failure << std::endl;
-                continue;
-            }
-            const bool pulse = table.constraint->pulse();
-            liberty::Table lookup = to_table(grid, 0, !pulse, "related_pin_transition", "constrained_pin_transition",
-                                             ns, ns, ns);
-            auto& pin = pin_of(table.constraint->pin);
-            auto found = std::find_if(pin.timings.begin(), pin.timings.end(), [&](const liberty::Timing& timing) {
-                return timing.timing_type == table.constraint->timing_type &&
-                       timing.related_pin == table.constraint->related_pin;
-            });
-            if (found == pin.timings.end()) {
-                liberty::Timing timing;
-                timing.related_pin = table.constraint->related_pin;
-                timing.timing_type = table.constraint->timing_type;
-                pin.timings.push_back(timing);
-                found = std::prev(pin.timings.end());
-            }
-            found->tables[table.entry->table] = lookup;
-        }
+    if (!plan.constraints_left_out.empty()) {
+        if (!cell.constraints.empty())
+            report["missing"].push_back({{"constraints", "all"},
+                                         {"key", missing_key("constraints", cell.name, plan.style, "")},
+                                         {"error", plan.constraints_left_out}});
+        return result;
     }
+    work.conditions.gap = std::max(plan.conditions.gap, clock_to_output);
+    work.conditions.settle = 2 * clock_to_output;
+    constraint_stage(work, clock_to_output);
     return result;
 }
 

@@ -41,6 +41,9 @@ struct Plan {
     std::vector<double> delay_slews;
     std::vector<double> delay_loads;
     std::vector<double> constraint_slews;
+    // When set, the constraint stage is not run and the cell's constraint tables are left out as
+    // a class, for this reason.
+    std::string constraints_left_out;
 };
 
 // Reads [grid] of the cell template: index values in ns and pF.
@@ -53,7 +56,16 @@ struct Characterised {
     nlohmann::json report;
 };
 
-// Every table that fails to measure is left out of the cell and named in report["missing"].
+// The cell as its template and the kit's LEF give it, with no tables.
+liberty::Cell cell_outline(const Plan& plan, const CellTemplate& cell);
+
+// The row key under which signoff/pending must list an item that a characterisation left out.
+// It reads ebbage:KIND:CELL/STYLE/ITEM, as ebbage:table:CELL/extracted/RESET_B/recovery_rising/rise_constraint.
+std::string missing_key(const std::string& kind, const std::string& cell, const std::string& style,
+                        const std::string& item);
+
+// Every table that fails to measure is left out of the cell and named in report["missing"] with
+// its pending key.
 Characterised characterise(const Plan& plan, spice::Runner& runner);
 
 }

@@ -4,18 +4,35 @@
 #include "measure/stimulus.h"
 #include "spice/session.h"
 
+#include <filesystem>
 #include <optional>
 #include <string>
+#include <vector>
 
 namespace ebbage::measure {
 
 struct SearchLimits {
     double resolution = 0.5e-12;
+    double root_resolution = 0.05e-12;
     double warm_half_width = 16e-12;
     int widenings = 3;
     double pushout = 0.10;
     double glitch = 0.05;
     double rail = 0.10;
+};
+
+// What a point searches. A grid point solves both criteria. A midpoint check solves only the
+// second criterion, which gives the Liberty value, and a checked midpoint that joins the grid
+// keeps that value and solves only pass-fail below it.
+enum class Solve { both, second, first };
+
+// The least passing and greatest failing offsets of a point's trials under each criterion.
+// Seconds of +1 and -1 stand for none.
+struct TrialBounds {
+    double least_pass1 = 1.0;
+    double most_fail1 = -1.0;
+    double least_pass2 = 1.0;
+    double most_fail2 = -1.0;
 };
 
 // One entry of a constraint table. x is the constrained edge's offset from the related edge
@@ -28,43 +45,82 @@ struct ConstraintPoint {
     double constrained_slew = 0.0;
     double fail_end = 0.0;
     double pass_end = 0.0;
+    Solve solve = Solve::both;
     std::optional<double> guess;
     std::optional<double> second_guess;
-    bool both = true;
+    std::optional<double> known_second;
+    // The reference delay where a run at this point already gave it, or 0 for a held output,
+    // whose reference gives no value; the point then runs no reference of its own.
+    std::optional<double> known_reference;
+    TrialBounds seen;
 };
 
-// The cold bracket for a table point, from the corner's own fresh clock-to-output delay.
+// The cold bracket for a table point, from the corner's own fresh clock-to-output delay. A
+// pulse's failing end is the width of its ramps.
 void size_bracket(ConstraintPoint& point, double clock_to_output);
 
 int bisection_steps(double width, double resolution);
 
-// The x that the trials may reach: the cold bracket, or around a warm start as far as its
+// The most narrowing steps of a search over a bracket: its bisection steps and two more.
+int step_cap(double width, double resolution);
+
+// The x that the trials may reach: the cold bracket, or around the warm starts as far as their
 // widenings go. A warm search that cannot bracket within it is run again cold.
 std::pair<double, double> search_range(const ConstraintPoint& point, const SearchLimits& limits);
 
-// The most transients that a point may take: reference, both ends of each bracket with their
-// widenings, and the bisection steps of both criteria.
+// The most transients that a point may take: the reference, a pulse's ramp trial, both ends of
+// each bracket with their widenings, and the capped steps of each criterion that it solves.
 int trial_limit(const ConstraintPoint& point, const SearchLimits& limits);
 
 spice::Point constraint_point(const ConstraintPoint& point, const Conditions& conditions,
-                              const SearchLimits& limits, double load);
+                              const SearchLimits& limits, double load, const std::filesystem::path& decks);
+
+// A reference and one trial with the constrained edge at x, judged by both criteria.
+spice::Point offset_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,
+                          double load, const std::filesystem::path& decks, double x);
+
+struct OffsetTrial {
+    bool pass_fail = false;
+    bool second = false;
+    double delay = 0.0;
+    double peak = 0.0;
+    double reference_delay = 0.0;
+};
+
+OffsetTrial read_offset(const ConstraintPoint& point, const spice::PointResult& result);
 
 struct ConstraintValue {
     double pass_fail = 0.0;
     double second = 0.0;
     double value = 0.0;
     double reference_delay = 0.0;
+    double pass_fail_bracket = 0.0;
+    double second_bracket = 0.0;
+    int pass_fail_steps = 0;
+    int second_steps = 0;
     bool ramp_limited = false;
+    bool pass_fail_ramp_limited = false;
     bool pushout = true;
-    bool both = true;
+    TrialBounds seen;
+    Solve solve = Solve::both;
     int trials = 0;
 };
+
+// A time that the deck printed as NAME_ps, whole picoseconds, and NAME_fs, the femtoseconds
+// left, because ngspice's echo gives six digits.
+double split_time(const ConstraintPoint& point, const spice::PointResult& result, const std::string& name);
+
+// Of a table point measured in several side states, the widest value is kept.
+double widest(const std::vector<double>& values);
+
+// A table whose worst remaining midpoint lies further than the bound from it is left out.
+bool misses_midpoint_bound(double worst, double bound);
 
 // The Liberty value is the larger, safer, of the two criteria.
 double safer(double pass_fail, double second);
 
-// Throws when the point failed, when a bracket did not hold, or when the deck ran more
-// transients than the point allows.
+// Throws when the point failed, when a bracket did not hold, when a trial passed below one that
+// failed, or when the deck ran more transients than the point allows.
 ConstraintValue read_constraint(const ConstraintPoint& point, const spice::PointResult& result,
                                 const SearchLimits& limits);
 

@@ -13,7 +13,7 @@ using spice::seconds;
 
 double settle_for_load(double load_farad) { return 0.6e-9 + 25e3 * load_farad; }
 
-spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) {
+spice::Point delay_point(const DelayPoint& point, const Conditions& conditions, const std::filesystem::path& decks) {
     // every edge before the related one waits for the loaded output to settle
     Conditions sized = conditions;
     sized.settle = settle_for_load(point.load);
@@ -21,31 +21,25 @@ spice::Point delay_point(const DelayPoint& point, const Conditions& conditions) 
     Layout layout = lay_out(point.entry->stimulus, sized, point.slew, point.slew);
     const PlacedStep& related = layout.steps.at(layout.related);
     const double vdd = conditions.vdd;
-    const std::string in = "v(" + node_name(related.step.pin) + ")";
-    const std::string out = "v(" + node_name(point.arc->pin) + ")";
-    const std::string in_edge = edge_name(related.step.edge);
-    const std::string out_edge = edge_name(point.entry->output_edge);
-    const std::string td = seconds(related.time - related.ramp / 2);
     const bool rise = point.entry->output_edge == Edge::rise;
 
-    std::string text = fmt::format("* delay {}\n", point.key);
-    text += alter_sources(layout, conditions);
-    text += fmt::format("alter @cload[capacitance] = {:g}\n", point.load);
-    text += fmt::format("echo \"ebb begin {}#run\"\n", point.key);
-    text += fmt::format("tran {} {}\n", seconds(conditions.step), seconds(layout.tstop));
-    text += "let s_delay = -1\nlet s_low = -1\nlet s_high = -1\nlet s_end = -1\n";
-    text += fmt::format("meas tran s_delay trig {} val={:g} td={} {}=1 targ {} val={:g} td={} {}=1\n", in, vdd / 2,
-                        td, in_edge, out, vdd / 2, td, out_edge);
-    text += fmt::format("meas tran s_low when {}={:g} td={} {}=1\n", out, 0.2 * vdd, td, out_edge);
-    text += fmt::format("meas tran s_high when {}={:g} td={} {}=1\n", out, 0.8 * vdd, td, out_edge);
-    text += fmt::format("meas tran s_end find {} at={}\n", out, seconds(layout.tstop - conditions.step));
-    text += "setplot const\nlet delay = tran1.s_delay\nlet low = tran1.s_low\nlet high = tran1.s_high\n"
-            "let end = tran1.s_end\ndestroy all\n";
-    text += "let slew = abs(high - low)\n";
-    text += fmt::format("let ok = (delay gt -0.5) and (low gt 0) and (high gt 0) and (end gt -0.5) and (end {} {:g})\n",
-                        rise ? "ge" : "le", rise ? 0.9 * vdd : 0.1 * vdd);
-    const std::string values = "delay=$&delay slew=$&slew";
-    text += single_run_verdict(point.key, values);
+    std::string text = spice::render(
+        spice::read_template(decks / "delay.sp"),
+        {{"key", point.key},
+         {"sources", spice::without_final_newline(alter_sources(layout, conditions))},
+         {"load", fmt::format("{:g}", point.load)},
+         {"step", seconds(conditions.step)},
+         {"stop", seconds(layout.tstop)},
+         {"input", node_name(related.step.pin)},
+         {"output", node_name(point.arc->pin)},
+         {"input_edge", edge_name(related.step.edge)},
+         {"output_edge", edge_name(point.entry->output_edge)},
+         {"td", seconds(related.time - related.ramp / 2)},
+         {"level_50", fmt::format("{:g}", vdd / 2)},
+         {"level_20", fmt::format("{:g}", 0.2 * vdd)},
+         {"level_80", fmt::format("{:g}", 0.8 * vdd)},
+         {"end_at", seconds(layout.tstop - conditions.step)},
+         {"settled", rise ? fmt::format("ge {:g}", 0.9 * vdd) : fmt::format("le {:g}", 0.1 * vdd)}});
     return {point.key, text};
 }
 

@@ -4,6 +4,7 @@
 #include "measure/stimulus.h"
 #include "spice/session.h"
 
+#include <filesystem>
 #include <string>
 
 namespace ebbage::measure {
@@ -19,7 +20,9 @@ struct DelayPoint {
 // Time allowed after the related edge for the output to settle at a load, in seconds.
 double settle_for_load(double load_farad);
 
-spice::Point delay_point(const DelayPoint& point, const Conditions& conditions);
+// Fills the template delay.sp in decks for one point.
+spice::Point delay_point(const DelayPoint& point, const Conditions& conditions,
+                         const std::filesystem::path& decks = "decks");
 
 struct DelayValue {
     double delay = 0.0;

@@ -5,6 +5,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cmath>
 #include <stdexcept>
 
 namespace ebbage::measure {
@@ -13,6 +14,8 @@ using spice::seconds;
 
 double ramp_of(double slew) { return slew / 0.6; }
 
+double on_femtoseconds(double time) { return std::round(time * 1e15) / 1e15; }
+
 std::string node_name(const std::string& pin) {
     std::string name = pin;
     std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
@@ -20,14 +23,6 @@ std::string node_name(const std::string& pin) {
 }
 
 std::string source_name(const std::string& pin) { return "vin_" + node_name(pin); }
-
-std::string single_run_verdict(const std::string& key, const std::string& values) {
-    return fmt::format("if ok\n  echo \"ebb {0}#run kind=run status=pass {1}\"\n"
-                       "  echo \"ebb {0} kind=result status=pass {1}\"\nelse\n"
-                       "  echo \"ebb {0}#run kind=run status=fail {1}\"\n"
-                       "  echo \"ebb {0} kind=result status=fail {1}\"\nend\n",
-                       key, values);
-}
 
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,
                double constrained_slew, double lowest, double highest) {
@@ -109,18 +104,37 @@ std::string alter_sources(const Layout& layout, const Conditions& conditions, bo
         std::sort(edges.begin(), edges.end(),
                   [](const PlacedStep* a, const PlacedStep* b) { return a->order < b->order; });
 
+        // the constrained edge's times are set as elements of a vector, because $& would round
+        // them to the six digits that ngspice prints
         double value = level ? conditions.vdd : 0.0;
-        std::string points = fmt::format("0 {:g}", value);
+        std::vector<std::string> points{"0", fmt::format("{:g}", value)};
+        std::vector<std::pair<std::size_t, std::string>> slots;
         for (const PlacedStep* edge : edges) {
             double to = edge->step.edge == Edge::rise ? conditions.vdd : 0.0;
-            if (edge->step.constrained)
-                points += fmt::format(" $&te0 {:g} $&te1 {:g}", value, to);
-            else
-                points += fmt::format(" {} {:g} {} {:g}", seconds(edge->time - edge->ramp / 2), value,
-                                      seconds(edge->time + edge->ramp / 2), to);
+            if (edge->step.constrained) {
+                slots.emplace_back(points.size(), "te0");
+                slots.emplace_back(points.size() + 2, "te1");
+                points.insert(points.end(), {"0", fmt::format("{:g}", value), "0", fmt::format("{:g}", to)});
+            } else {
+                points.insert(points.end(), {seconds(on_femtoseconds(edge->time - edge->ramp / 2)),
+                                             fmt::format("{:g}", value),
+                                             seconds(on_femtoseconds(edge->time + edge->ramp / 2)),
+                                             fmt::format("{:g}", to)});
+            }
             value = to;
         }
-        out += fmt::format("alter @{}[pwl] = [ {} ]\n", source_name(pin), points);
+        std::string joined;
+        for (const auto& point : points)
+            joined += (joined.empty() ? "" : " ") + point;
+        if (slots.empty()) {
+            out += fmt::format("alter @{}[pwl] = [ {} ]\n", source_name(pin), joined);
+            continue;
+        }
+        const std::string vector = "pwl_" + node_name(pin);
+        out += fmt::format("compose {} values {}\n", vector, joined);
+        for (const auto& [index, name] : slots)
+            out += fmt::format("let {}[{}] = {}\n", vector, index, name);
+        out += fmt::format("alter @{}[pwl] = {}\n", source_name(pin), vector);
     }
     return out;
 }

@@ -19,6 +19,10 @@ struct Conditions {
 // Full rail-to-rail ramp of a straight input whose 20 % to 80 % slew is slew.
 double ramp_of(double slew);
 
+// Input breakpoints lie on a grid of 1 fs. ngspice stops with "Timestep too small" where two
+// sources break a fraction of a femtosecond apart, which a searched edge can otherwise do.
+double on_femtoseconds(double time);
+
 struct PlacedStep {
     Step step;
     double time = 0.0;
@@ -45,9 +49,6 @@ std::string source_name(const std::string& pin);
 
 // The ngspice node of a pin: its name in lower case.
 std::string node_name(const std::string& pin);
-
-// The verdict lines of a point made of one transient, judged by the vector ok.
-std::string single_run_verdict(const std::string& key, const std::string& values);
 
 // Control lines that set every input source to its waveform. With a constrained edge, the
 // source of its pin takes its edge times from the vectors te0 and te1.

@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include <atomic>
+#include <cstdint>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -37,22 +38,33 @@ std::string hex(const unsigned char* bytes, std::size_t size) {
 
 }
 
-std::string cache_key(const Deck& deck, const Point& point, const std::string& ngspice_version) {
+std::string cache_key(const SessionKey& session, const Point& point) {
     XXH3_state_t* state = XXH3_createState();
     if (!state)
         throw std::bad_alloc();
     XXH3_128bits_reset(state);
-    const char separator = '\0';
-    for (const std::string* part : {&deck.head, &deck.setup, &point.control, &ngspice_version}) {
-        XXH3_128bits_update(state, part->data(), part->size());
-        XXH3_128bits_update(state, &separator, 1);
-    }
+    auto add = [state](const std::string& part) {
+        const std::uint64_t size = part.size();
+        XXH3_128bits_update(state, &size, sizeof size);
+        XXH3_128bits_update(state, part.data(), part.size());
+    };
+    add(session.head);
+    add(session.setup);
+    add(session.spiceinit ? "spiceinit" : "");
+    add(session.spiceinit.value_or(""));
+    add(point.control);
+    add(session.ngspice_version);
     XXH128_hash_t hash = XXH3_128bits_digest(state);
     XXH3_freeState(state);
 
     XXH128_canonical_t canonical;
     XXH128_canonicalFromHash(&canonical, hash);
     return hex(canonical.digest, sizeof canonical.digest);
+}
+
+std::string cache_key(const Deck& deck, const Point& point, const std::string& ngspice_version) {
+    IncludeHasher includes;
+    return cache_key(SessionKey{includes.keyed_head(deck.head), deck.setup, std::nullopt, ngspice_version}, point);
 }
 
 Cache::Cache(fs::path dir) : dir_(std::move(dir)) {}

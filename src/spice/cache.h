@@ -9,9 +9,22 @@
 
 namespace ebbage::spice {
 
-// 32 hex digits of the XXH3 128-bit hash of the deck head, the session setup, the point's
-// control text and the ngspice version string. The parts are hashed with a NUL after each, so
-// that text moved from one part to the next gives another key.
+// What a point's result depends on besides its control text. The head has each included file
+// named by the hash of its text, and spiceinit holds the text of the session's .spiceinit when
+// it has one.
+struct SessionKey {
+    std::string head;
+    std::string setup;
+    std::optional<std::string> spiceinit;
+    std::string ngspice_version;
+};
+
+// 32 hex digits of the XXH3 128-bit hash of the session's key parts and the point's control text.
+// Each part is hashed after its length, so that text moved from one part to the next gives
+// another key.
+std::string cache_key(const SessionKey& session, const Point& point);
+
+// The key of a point of a session with no .spiceinit, reading every file that the head includes.
 std::string cache_key(const Deck& deck, const Point& point, const std::string& ngspice_version);
 
 // Point results stored as their raw session lines, one file per key at DIR/AB/KEY. A file holds

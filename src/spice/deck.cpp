@@ -46,6 +46,12 @@ std::string read_template(const std::filesystem::path& file) {
     return text.str();
 }
 
+std::string without_final_newline(std::string lines) {
+    if (!lines.empty() && lines.back() == '\n')
+        lines.pop_back();
+    return lines;
+}
+
 std::string seconds(double value) {
     return fmt::format("{:.10g}", value);
 }

@@ -12,6 +12,9 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 
 std::string read_template(const std::filesystem::path& file);
 
+// Lines for a placeholder that stands on a line of its own, whose newline the template gives.
+std::string without_final_newline(std::string lines);
+
 // Seconds as ngspice reads them, with enough digits for a 0.01 ps grid.
 std::string seconds(double value);
 

@@ -16,6 +16,7 @@
 #include <charconv>
 #include <chrono>
 #include <cmath>
+#include <cstdint>
 #include <cstdlib>
 #include <cstring>
 #include <exception>
@@ -224,15 +225,6 @@ std::string sanitised(const std::string& key) {
     return out;
 }
 
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw std::runtime_error("cannot read " + file.string());
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    return buffer.str();
-}
-
 void write_text(const fs::path& file, const std::string& text) {
     std::ofstream out(file, std::ios::binary | std::ios::trunc);
     out << text;
@@ -328,6 +320,192 @@ void append_line(std::string& text, const std::string& part) {
         text += '\n';
 }
 
+struct IncludeLine {
+    std::string directive;
+    std::string path;
+    std::string section;
+};
+
+// Reads a .include or .lib line that names a file, with the path quoted or bare. Returns nothing
+// for any other line, and for a .lib line that opens a section of a library.
+std::optional<IncludeLine> include_line(const std::string& line, const std::string& where) {
+    const std::size_t start = line.find_first_not_of(" \t");
+    if (start == std::string::npos || line[start] != '.')
+        return std::nullopt;
+    std::size_t at = line.find_first_of(" \t\r\"'", start);
+    if (at == std::string::npos)
+        at = line.size();
+    IncludeLine include;
+    include.directive = line.substr(start, at - start);
+    const std::string folded = lower(include.directive);
+    const bool library = folded == ".lib";
+    if (!library && folded != ".include" && folded != ".inc")
+        return std::nullopt;
+
+    // words
+    std::vector<std::string> words;
+    bool first_quoted = false;
+    while (true) {
+        at = line.find_first_not_of(" \t\r", at);
+        if (at == std::string::npos)
+            break;
+        const char quote = line[at];
+        if (quote == '"' || quote == '\'') {
+            const std::size_t close = line.find(quote, at + 1);
+            if (close == std::string::npos)
+                throw std::runtime_error(where + " has an unclosed quote: " + line);
+            first_quoted = first_quoted || words.empty();
+            words.push_back(line.substr(at + 1, close - at - 1));
+            at = close + 1;
+        } else {
+            const std::size_t end = std::min(line.find_first_of(" \t\r", at), line.size());
+            words.push_back(line.substr(at, end - at));
+            at = end;
+        }
+    }
+
+    if (library && words.size() == 1 && !first_quoted)
+        return std::nullopt;
+    if (words.size() != (library ? 2u : 1u) || words[0].empty())
+        throw std::runtime_error(where + (library ? " must name one library and its section: "
+                                                  : " must name one file: ") + line);
+    include.path = words[0];
+    if (library)
+        include.section = words[1];
+    return include;
+}
+
+// Every line of a large library is looked at, so only a line that starts with a dot is copied
+// out and parsed.
+template <typename Visit>
+void for_each_directive(const std::string& text, Visit visit) {
+    std::size_t at = 0;
+    int number = 0;
+    while (at < text.size()) {
+        std::size_t end = text.find('\n', at);
+        if (end == std::string::npos)
+            end = text.size();
+        ++number;
+        const std::size_t first = text.find_first_not_of(" \t", at);
+        if (first < end && text[first] == '.')
+            visit(text.substr(at, end - at), number);
+        at = end + 1;
+    }
+}
+
+std::string with_origin(const std::runtime_error& error, const std::string& where) {
+    return std::string(error.what()) + ", named on " + where;
+}
+
+// Hashes the length and text of FILE, then of each file that it includes in turn that this
+// walk has not yet visited.
+void hash_tree(const FileReader& read, const fs::path& file, std::set<fs::path>& visited, XXH3_state_t* state) {
+    const std::string text = read(file);
+    const std::uint64_t size = text.size();
+    XXH3_128bits_update(state, &size, sizeof size);
+    XXH3_128bits_update(state, text.data(), text.size());
+
+    for_each_directive(text, [&](const std::string& line, int number) {
+        const std::string where = fmt::format("line {} of {}", number, file.string());
+        const std::optional<IncludeLine> include = include_line(line, where);
+        if (!include)
+            return;
+        fs::path named(include->path);
+        if (named.is_relative())
+            named = file.parent_path() / named;
+        if (!visited.insert(fs::absolute(named).lexically_normal()).second)
+            return;
+        try {
+            hash_tree(read, named, visited, state);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(with_origin(error, where));
+        }
+    });
+}
+
+}
+
+std::string read_whole_file(const fs::path& file) {
+    std::error_code error;
+    const fs::file_status status = fs::status(file, error);
+    if (error)
+        throw std::runtime_error("cannot read " + file.string() + ": " + error.message());
+    if (!fs::is_regular_file(status))
+        throw std::runtime_error("cannot read " + file.string() + ": not a regular file");
+    std::ifstream in(file, std::ios::binary);
+    if (!in)
+        throw std::runtime_error("cannot read " + file.string() + ": " + std::strerror(errno));
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    if (in.bad())
+        throw std::runtime_error("cannot read " + file.string() + ": read failed");
+    return buffer.str();
+}
+
+IncludeHasher::IncludeHasher(FileReader read) : read_(std::move(read)) {}
+
+std::string IncludeHasher::tree_hash(const fs::path& file) {
+    XXH3_state_t* state = XXH3_createState();
+    if (!state)
+        throw std::bad_alloc();
+    XXH3_128bits_reset(state);
+    std::set<fs::path> visited{fs::absolute(file).lexically_normal()};
+    try {
+        hash_tree(read_, file, visited, state);
+    } catch (...) {
+        XXH3_freeState(state);
+        throw;
+    }
+    const XXH128_hash_t hash = XXH3_128bits_digest(state);
+    XXH3_freeState(state);
+    return fmt::format("{:016x}{:016x}", hash.high64, hash.low64);
+}
+
+const std::string& IncludeHasher::library_hash(const fs::path& library) {
+    const fs::path absolute = fs::absolute(library).lexically_normal();
+    auto found = libraries_.find(absolute);
+    if (found == libraries_.end())
+        found = libraries_.emplace(absolute, tree_hash(library)).first;
+    return found->second;
+}
+
+std::string IncludeHasher::keyed_head(const std::string& head) {
+    std::string keyed;
+    std::size_t at = 0;
+    int number = 0;
+    while (at < head.size()) {
+        std::size_t end = head.find('\n', at);
+        const bool ended = end != std::string::npos;
+        if (!ended)
+            end = head.size();
+        const std::string line = head.substr(at, end - at);
+        at = end + 1;
+        ++number;
+
+        const std::string where = fmt::format("line {} of the deck head", number);
+        const std::optional<IncludeLine> include = include_line(line, where);
+        if (!include) {
+            keyed += line;
+        } else {
+            const fs::path file(include->path);
+            if (file.is_relative())
+                throw std::runtime_error(where + " names " + include->path +
+                                         " by a relative path, which each session would take from its own run "
+                                         "folder; name it by an absolute path");
+            std::string hash;
+            try {
+                hash = include->section.empty() ? tree_hash(file) : library_hash(file);
+            } catch (const std::runtime_error& error) {
+                throw std::runtime_error(with_origin(error, where));
+            }
+            keyed += include->directive + " " + hash;
+            if (!include->section.empty())
+                keyed += " " + include->section;
+        }
+        if (ended)
+            keyed += '\n';
+    }
+    return keyed;
 }
 
 std::vector<PointResult> parse_session(const std::string& output, const std::vector<std::string>& keys,
@@ -500,7 +678,7 @@ std::string session_text(const Deck& deck, const std::vector<Point>& points) {
     return text;
 }
 
-Runner::Runner(RunOptions options) : options_(std::move(options)) {}
+Runner::Runner(RunOptions options, FileReader read) : options_(std::move(options)), includes_(std::move(read)) {}
 
 const std::string& Runner::ngspice_version() {
     if (!version_.empty())
@@ -567,16 +745,24 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     for (std::size_t i = 0; i < points.size(); ++i)
         results[i].key = points[i].key;
 
+    // read .spiceinit once, so that each worker gets the text that keys its results
+    std::optional<std::string> spiceinit;
+    if (!points.empty() && !options_.spiceinit.empty())
+        spiceinit = read_whole_file(options_.spiceinit);
+
     // cached points
     std::optional<Cache> cache;
+    SessionKey session;
     std::vector<std::string> cache_keys(points.size());
     std::vector<std::size_t> pending;
     int cached = 0;
-    if (options_.use_cache)
+    if (options_.use_cache && !points.empty()) {
         cache.emplace(options_.cache_dir);
+        session = SessionKey{includes_.keyed_head(deck.head), deck.setup, spiceinit, ngspice_version()};
+    }
     for (std::size_t i = 0; i < points.size(); ++i) {
         if (cache) {
-            cache_keys[i] = cache_key(deck, points[i], ngspice_version());
+            cache_keys[i] = cache_key(session, points[i]);
             if (auto lines = cache->load(cache_keys[i])) {
                 PointResult replay = parse_session(joined(*lines), {points[i].key}, 0).front();
                 if (replay.ok) {
@@ -615,11 +801,11 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
         try {
             const fs::path folder = options_.run_root / ("w" + std::to_string(worker));
             fs::create_directories(folder);
-            const fs::path spiceinit = folder / ".spiceinit";
-            if (!options_.spiceinit.empty())
-                fs::copy_file(options_.spiceinit, spiceinit, fs::copy_options::overwrite_existing);
+            const fs::path spiceinit_file = folder / ".spiceinit";
+            if (spiceinit)
+                write_text(spiceinit_file, *spiceinit);
             else
-                fs::remove(spiceinit);
+                fs::remove(spiceinit_file);
             const fs::path deck_file = fs::absolute(folder / "session.sp");
             const fs::path log_file = fs::absolute(folder / "session.log");
 
@@ -649,16 +835,17 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                 const int status =
                     wait_for(spawn(line_buffer, {"-oL", program, "-b", "session.sp"}, environment, actions));
 
-                std::vector<PointResult> session = parse_session(read_text(log_file), keys, status);
+                std::vector<PointResult> session = parse_session(read_whole_file(log_file), keys, status);
                 int session_transients = 0;
                 for (std::size_t k = 0; k < chunk.size(); ++k) {
                     PointResult& result = session[k];
                     session_transients += result.transients;
-                    if (result.ok) {
-                        if (cache)
-                            cache->store(cache_keys[chunk[k]], result.lines);
+                    if (result.ok && cache)
+                        cache->store(cache_keys[chunk[k]], result.lines);
+                    // a point that ran and gave no value, a search that did not bracket or was
+                    // not monotonic, keeps its deck and log as a failed one does
+                    if (result.ok && result.pass)
                         continue;
-                    }
                     const fs::path kept = options_.run_root / "failed" / sanitised(result.key);
                     fs::create_directories(kept);
                     fs::copy_file(deck_file, kept / "session.sp", fs::copy_options::overwrite_existing);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -41,6 +42,34 @@ struct Deck {
     std::string setup;
 };
 
+using FileReader = std::function<std::string(const std::filesystem::path&)>;
+
+// The whole text of a regular file. Throws naming the file when it is absent or cannot be read.
+std::string read_whole_file(const std::filesystem::path& file);
+
+// Hashes what a deck head includes, so that a cache key follows the text of a file and never its
+// path. A file named on a .include or .lib line is hashed together with every file that it
+// includes in turn, a relative path being taken from the folder of the file that names it. A
+// model library named on a .lib line is hashed once for each absolute path over the hasher's life.
+class IncludeHasher {
+public:
+    explicit IncludeHasher(FileReader read = read_whole_file);
+
+    // The head with the path on each .include and .lib line replaced by the hash of what it names.
+    // A path in the head must be absolute, since the session resolves it from its own run folder.
+    std::string keyed_head(const std::string& head);
+
+    // 32 hex digits over FILE and the files that it includes in turn, read again on every call.
+    std::string tree_hash(const std::filesystem::path& file);
+
+    // tree_hash() of a model library, taken at the first call for its absolute path and kept.
+    const std::string& library_hash(const std::filesystem::path& library);
+
+private:
+    FileReader read_;
+    std::map<std::filesystem::path, std::string> libraries_;
+};
+
 struct RunOptions {
     std::filesystem::path run_root = "build/runs";
     std::filesystem::path cache_dir = "build/cache";
@@ -71,17 +100,20 @@ std::vector<PointResult> parse_session(const std::string& output, const std::vec
 std::string session_text(const Deck& deck, const std::vector<Point>& points);
 
 // Runs points in sessions of at most points_per_session points, options.jobs sessions at once,
-// each worker in its own folder run_root/wN. A failed point's deck and log are copied to
-// run_root/failed/KEY. A missing ngspice or a file that cannot be written throws.
+// each worker in its own folder run_root/wN. The deck and log of a point that failed, or whose
+// result did not pass, are copied to run_root/failed/KEY. A missing ngspice, a .spiceinit that cannot be read, a file that cannot be
+// written, or, with the cache on, a file that the deck head includes and that cannot be read
+// throws. read takes the text of every included file for the cache keys.
 class Runner {
 public:
-    explicit Runner(RunOptions options);
+    explicit Runner(RunOptions options, FileReader read = read_whole_file);
     std::vector<PointResult> run(const Deck& deck, const std::vector<Point>& points);
     const Stats& stats() const { return stats_; }
     const std::string& ngspice_version();
 
 private:
     RunOptions options_;
+    IncludeHasher includes_;
     Stats stats_;
     std::string version_;
 };

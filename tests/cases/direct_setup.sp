@@ -12,7 +12,7 @@ cload q 0 2f
 xcell clk d reset_b 0 0 vpwr vpwr q sky130_fd_sc_hd__dfrtp_1
 
 .control
-tran 1p {{stop}}
+tran {{step}} {{stop}}
 meas tran delay trig v(clk) val=0.9 rise=1 targ v(q) val=0.9 rise=1
 meas tran final find v(q) at={{final}}
 .endc

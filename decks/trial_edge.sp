@@ -1,0 +1,40 @@
+* trial {{key}}#{{tag}}: {{out}} {{out_edge}} from {{in}} {{in_edge}}, with {{constrained}} at x from the related edge
+let te = {{related_time}} + {{sign}} * x
+let te0 = te - {{half_ramp}}
+let te1 = te + {{half_ramp}}
+* on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
+* the transient
+let te0 = floor(te0 * 1e15 + 0.5) / 1e15
+let te1 = floor(te1 * 1e15 + 0.5) / 1e15
+let tdc = te0 - 1e-12
+{{constrained_source}}
+echo "ebb begin {{key}}#{{tag}}"
+tran {{step}} {{stop}}
+let s_delay = -1
+let s_level = -1
+let s_hold = -1
+let s_end = -1
+meas tran s_delay trig v({{in}}) val={{half_vdd}} td={{td}} {{in_edge}}=1 targ v({{out}}) val={{half_vdd}} td={{td}} {{out_edge}}=1
+meas tran s_level when v({{out}})={{level}} td={{td}} {{out_edge}}=1
+if s_level gt 0
+  meas tran s_hold {{extreme}} v({{out}}) from=$&s_level to={{stop}}
+end
+meas tran s_end find v({{out}}) at={{end_at}}
+setplot const
+let delay = tran1.s_delay
+let reached = tran1.s_level
+let peak = tran1.s_hold
+let final = tran1.s_end
+destroy all
+* once in its band the output must not fall back across half the swing, and it must end in the
+* band; a coupling dip of a few millivolts just after the crossing is no failure
+let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak {{compare}} {{half_vdd}}) and (final {{compare}} {{level}})
+let ok2 = ok1 and (delay le limit)
+let usable = ok1
+let f = delay - limit
+let ok = {{criterion}}
+if ok
+  echo "ebb {{key}}#{{tag}} kind={{kind}} status=pass x=$&x delay=$&delay peak=$&peak"
+else
+  echo "ebb {{key}}#{{tag}} kind={{kind}} status=fail x=$&x delay=$&delay peak=$&peak"
+end

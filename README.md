@@ -18,10 +18,17 @@ installs Debian packages.
 | `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, and characterises it at tt_025C_1v80 on the extracted netlist |
 | `make test` | builds and runs the unit and integration tests through ctest |
 
-`make signoff` then runs the sign-off on both configurations, `make plain` characterises the plain
-netlist, and `bash .ci/run` does what CI does. On two cores `.ci/run` took 38.9 minutes with the
-packages already installed, in the run of commit 5c1885e that reports/characterisation_tt.md
-describes.
+Further targets serve the rest of the flow, and `bash .ci/run` does what CI does. The CI time on
+two cores is given in reports/characterisation_tt.md with the run that measured it.
+
+| command | what it does |
+|---|---|
+| `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
+| `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
+| `make devices` | the device check of the gate-offset source |
+| `make sta-checks` | has OpenSTA read the extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
+| `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when the plain library and `signoff/hd_seq.toml` do not pair their constraint tables and goal |
+| `make signoff` | `signoff run` on both configurations |
 
 ## Sign-off
 
@@ -35,7 +42,16 @@ list of unmet figures and unbuilt parts, which CI prints.
 | `signoff/hd_seq.toml` | the kit's plain subcircuit | `signoff/hd_seq.limits.toml` |
 | `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only | `signoff/hd_seq_rc.limits.toml` |
 
-The limits files are locked copies and are not edited here.
+The limits files are locked copies and are not edited here. Each configuration holds its committed
+Liberty sample in `samples/` to the library that the run has just written, through `[[rebuilt]]`.
+
+The plain library holds the delay arcs and pin capacitances of dfrtp_1, and no constraint table.
+The kit's plain subcircuit has no wiring capacitance and no junction geometry, so its internal
+nodes switch about 40 % faster than the extracted cell's, and its constraints lie further from the
+kit's tables than the specification's 25 % at the median. `signoff/pending` gives the measured
+median and the run that made it. Its delays and slews meet their bound, so the plain corner is
+signed off on them. The plain configuration carries a goal on its constraint median exactly when
+the plain library holds a constraint table, and `make lists` fails CI otherwise.
 
 ## Characterising a cell
 
@@ -82,10 +98,11 @@ checks catch a wrong class and a wrong sign on value.
 | folder | contents |
 |---|---|
 | `src/` | the netlist reader, session runner, measurements, Liberty writer and the command |
-| `decks/` | the session deck template |
+| `decks/` | deck templates: the head of a session and the control text of each kind of point |
 | `cells/` | cell templates |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
 | `doc/` | reference manual and design review |
 | `reports/` | short reports, each naming the run that made it |
-| `samples/` | a Liberty written by `ebbage characterise`, from the run that reports/characterisation_tt.md names |
+| `scripts/sta/` | Tcl for OpenSTA |
+| `samples/` | the Liberty that `ebbage characterise` writes for each netlist style, from the run that reports/characterisation_tt.md names |
