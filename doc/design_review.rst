@@ -335,7 +335,8 @@ their fixes follow.
      - medium
      - Kept midpoints and checks of held outputs run no reference, searches stop widening at ends
        the point already knows, and pulses take a failing ramp trial as their failing end. The
-       count of the run that the characterisation report names stands in that report.
+       count still misses the bound, at 12,784 transients in the run that the characterisation
+       report names, and the miss stands in ``signoff/pending``.
      - ``reports/characterisation_tt.md``
    * - S3
      - A warm centre outside the search range was tried.

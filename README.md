@@ -100,6 +100,7 @@ checks catch a wrong class and a wrong sign on value.
 | `src/` | the netlist reader, session runner, measurements, Liberty writer and the command |
 | `decks/` | deck templates: the head of a session and the control text of each kind of point |
 | `cells/` | cell templates |
+| `scenarios/` | mission scenarios, in the format of doc/scenario.rst |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
 | `doc/` | reference manual and design review |

@@ -2,75 +2,91 @@
 
 ## Run
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 5c1885e, made with
-`taskset -c 2,3 env -u HOME bash .ci/run` on 2026-12-19 from 23:43 to 00:22 UTC, on two cores of an
-eight-core machine whose other cores ran other jobs. The Debian packages were already installed, so
-the dependency step took no time; on a new machine it adds the time of `apt-get install`. The plain
-figures come from `ebbage characterise --netlist plain`, the command of `make plain`, built from the
-same commit, and a `signoff run` of `signoff/hd_seq.toml` with that library as its corner. The Liberty written by this run is committed as
-`samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib`, and the device check's output as
-`reports/device_check.md`.
+The figures below come from one run of `.ci/run` on a clean clone of commit e9735d2, with a copy of
+`shared/` beside it, made as `taskset -c 0,1 env -u HOME CI=true bash .ci/run` on 2026-12-20 from
+06:42 to 07:31 UTC on two cores of an eight-core machine. The other six cores ran two more
+characterisations for most of that time, the earlier method below and `make plain-constraints`, so
+the times are those of a loaded machine. The Debian packages were already installed, so the
+dependency step took no time. The Liberty files written by this run are committed as
+`samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib` and `samples/ebbage_hd_seq__tt_025C_1v80.plain.lib`.
+
+The earlier method is that of commit fb8d22a, which bisected both criteria to 0.5 ps. Its figures
+come from `ebbage characterise --netlist extracted --jobs 6` built from that commit, on the same
+machine and extraction. It ran 16,331 constraint transients, the same count as the CI run of that
+commit.
 
 ## Time on two cores
 
 | step | end of step (s) |
 |---|---|
 | dependencies | 0 |
-| build and 240 tests | 342 |
-| device check | 351 |
-| characterisation of the extracted dfrtp_1 | 2267 |
-| signoff of the plain configuration | 2268 |
-| signoff of the extracted configuration, with its two faults | 2335 |
+| build and 306 tests | 338 |
+| device check | 354 |
+| characterisation of the extracted dfrtp_1 | 2708 |
+| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 2851 |
+| left-out items against `signoff/pending`, and the plain goal pairing | 2852 |
+| recovery and removal in OpenSTA | 2852 |
+| signoff of the plain configuration | 2857 |
+| signoff of the extracted configuration, with its two faults | 2926 |
 
-The whole run took 2335 s, or 38.9 minutes, against the budget of 45.
+The whole run took 2926 s, or 48.8 minutes, against the budget of 45 minutes. The specification's
+ceiling is 60 minutes. The miss stands in `signoff/pending`.
 
-| stage | transients | time (s) |
-|---|---|---|
-| capacitance | 3 | 5.5 |
-| delay and transition | 1062 | 178.8 |
-| constraints | 16331 | 1729.8 |
+| stage | netlist | transients | time (s) |
+|---|---|---|---|
+| capacitance | extracted | 3 | 7.0 |
+| delay and transition | extracted | 1062 | 248.7 |
+| constraints | extracted | 12,784 | 2096.5 |
+| capacitance | plain | 3 | 5.8 |
+| delay and transition | plain | 798 | 137.3 |
+
+The constraint stage ran 12,784 transients against the bound of 12,000, and 16,331 with the earlier
+method. The miss stands in `signoff/pending`.
+
+## Constraint tables of the extracted dfrtp_1
+
+Each grid point and midpoint check is one search of one point. A table's transients are those of
+all its searches, including the cold retries of warm searches. The grid point and midpoint columns
+give the transients of one search on average, with the earlier method first.
+
+| table | grid | transients | a grid point | a midpoint check | worst midpoint (ps) |
+|---|---|---|---|---|---|
+| setup_rising, rise_constraint | 8 x 8 | 2692, now 2067 | 18.9, now 10.6 | 9.1, now 8.6 | 2.50, now 2.77 |
+| setup_rising, fall_constraint | 8 x 8 | 2681, now 1946 | 18.7, now 10.1 | 9.2, now 8.0 | 2.00, now 1.98 |
+| hold_rising, rise_constraint | 8 x 8 | 2636, now 2053 | 18.0, now 7.9 | 9.2, now 9.6 | 2.00, now 2.07 |
+| hold_rising, fall_constraint | 8 x 8 | 2717, now 2065 | 19.4, now 11.6 | 9.1, now 8.2 | 2.50, now 2.33 |
+| recovery_rising, rise_constraint | 8 x 6 | 2195, now 1570 | 23.3, now 11.9 | 9.1, now 8.5 | 3.00 (left out), now 2.97 |
+| removal_rising, rise_constraint | 8 x 8 | 2670, now 2040 | 17.9, now 4.0 | 9.4, now 11.0 | 2.62, now 2.41 |
+| min_pulse_width CLK, rise_constraint | 10 | 157, now 133 | 7.8, now 3.7 | 4.9, now 6.0 | 1.00, now 1.07 |
+| min_pulse_width CLK, fall_constraint | 12, now 11 | 267, now 179 | 11.4, now 4.5 | 6.5, now 7.2 | 1.00, now 1.44 |
+| min_pulse_width RESET_B, fall_constraint | 12 | 316, now 731 | 13.0, now 2.0 | 8.0, now 7.9 | 1.10, now 1.09 |
+
+The earlier method bisected both criteria to 0.5 ps and searched a checked midpoint again when it
+joined the grid. The second criterion is now solved to a bracket of 0.05 ps, and every search's
+final bracket lies within it (0.050 ps at the widest). A checked midpoint that joins the grid keeps
+its value and its check's trials and reference, so it needs only the pass-fail search, which often
+needs no trial at all. Removal's midpoint checks take more transients than before, because a held
+output's glitch bound is bisected ten times finer. The RESET_B pulse table is now measured in four
+side states, CLK and D each at 0 and 1, where the earlier method measured one, so it takes more
+transients.
+
+Every two-axis table reached its cap of 8 points an axis, as before. At every midpoint of its final
+grid, each constraint table lies within 3 ps of the searched value, and recovery_rising is in the
+library again, at 2.97 ps. The clock-to-output delay that sized the constraint windows was 0.575 ns.
 
 ## Sign-off
 
-| configuration | verdict | figure | value | bound |
+| configuration | verdict of this run | figure | value | bound |
 |---|---|---|---|---|
-| `hd_seq_rc` (extracted) | PASS | kit median of delays and slews | 3.91 % | 10 % |
-| `hd_seq_rc` (extracted) | PASS | kit median of constraints | 9.33 % | 10 % |
-| `hd_seq` (plain) | OPEN | kit median of delays and slews | 22.5 % | 25 % |
-| `hd_seq` (plain) | OPEN | kit median of constraints | 29.8 % | 25 % |
+| `hd_seq_rc` (extracted) | FAIL on `rebuilt` only | kit median of delays and slews | 3.91 % | 10 % |
+| `hd_seq_rc` (extracted) | | kit median of constraints | 9.76 % | 10 % |
+| `hd_seq` (plain) | FAIL on `rebuilt` only | kit median of delays and slews | 22.55 % | 25 % |
 
-The lock check had nothing to compare in the clone, which has no `shared/` beside it. The plain
-dfrtp_1 misses its constraint median, so it is left out of the plain library, whose only corner is
-dropped, and the plain configuration stays open on the rows of `signoff/pending`. Both planted faults
-of the extracted configuration were caught.
+The run failed only its `[[rebuilt]]` checks, because the samples in `samples/` were still those of
+the earlier method. Its libraries are the samples now committed. Every other check of both
+configurations passed, both planted faults were caught, and OpenSTA reported a recovery and a
+removal check at `f1/RESET_B` of `tests/cases/reset_from_flop.v`.
 
-## Tables of the extracted dfrtp_1
-
-Delay tables start from the kit's seven slews and seven loads, and constraint tables from three
-slews an axis. The worst midpoint is the checked midpoint furthest from the final table.
-
-| table | grid | worst midpoint |
-|---|---|---|
-| CLK to Q, rising_edge | 7 x 7 | 7.4 ps on cell_rise (1.1 %) |
-| RESET_B to Q, clear | 9 x 8 | 11.9 ps on cell_fall (1.5 %) |
-| setup_rising, rise_constraint | 8 x 8 | 2.50 ps |
-| setup_rising, fall_constraint | 8 x 8 | 2.00 ps |
-| hold_rising, rise_constraint | 8 x 8 | 2.00 ps |
-| hold_rising, fall_constraint | 8 x 8 | 2.50 ps |
-| recovery_rising, rise_constraint | 8 x 6 | 3.000 ps, left out |
-| removal_rising, rise_constraint | 8 x 8 | 2.62 ps |
-| min_pulse_width CLK, rise_constraint | 10 | 1.00 ps |
-| min_pulse_width CLK, fall_constraint | 12 | 1.00 ps |
-| min_pulse_width RESET_B, fall_constraint | 12 | 1.10 ps |
-
-The recovery table's worst midpoint lies 3.000 ps from the table, which in double precision is
-9e-27 s over the 3 ps bound, so the table is left out of the Liberty and listed. Every two-axis
-constraint table reached the cap of 8 points an axis. The clock-to-output delay that sized the
-constraint windows was 0.575 ns, and the pin capacitances were 1.90 to 2.07 fF on CLK, 2.06 to
-2.15 fF on D and 3.78 to 3.98 fF on RESET_B.
-
-## Not built
-
-Aged corners, the five other sequential cells, the combinational cells, ss and ff corners, the mission
-scenario and shift assignment, the plug-in, the fits, the degraded SDF and path timing, the two SDF
-faults and the error histograms are not built. Each stands in `signoff/pending`.
+The plain constraint median, measured by `make plain-constraints` built from the same commit, is
+29.80 % against the bound of 25 %, and its recovery table misses the 3 ps midpoint bound at 4.18 ps.
+The plain library therefore holds no constraint table.
