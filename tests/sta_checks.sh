@@ -14,8 +14,9 @@ fi
 mkdir -p "$scratch"
 trap 'rm -rf "$scratch"' EXIT
 
-# Each timing group is held until its braces close, then written, dropped or written twice. The
-# copies do not depend on which of the two checks the committed sample holds.
+# Each timing group is held until its braces close, then written, dropped or written again. The
+# sample's own recovery group is always dropped and the removal group written in its place as
+# recovery, so the copies do not depend on which of the two checks the sample holds.
 doctor() {
     awk -v mode="$1" '
         /^ *timing \(\) \{$/ { group = $0 "\n"; depth = 1; next }
@@ -25,12 +26,11 @@ doctor() {
             if (depth == 0) {
                 recovery = group ~ /timing_type : "recovery_rising";/
                 removal = group ~ /timing_type : "removal_rising";/
-                if (recovery && mode != "no_removal")
+                if (recovery)
                     next
-                if (removal && mode == "no_removal")
-                    next
-                printf "%s", group
-                if (removal && mode == "both") {
+                if (!removal || mode != "no_removal")
+                    printf "%s", group
+                if (removal && mode != "no_recovery") {
                     sub(/removal_rising/, "recovery_rising", group)
                     printf "%s", group
                 }
@@ -45,7 +45,7 @@ doctor both > "$scratch/both.lib"
 doctor no_recovery > "$scratch/no_recovery.lib"
 doctor no_removal > "$scratch/no_removal.lib"
 
-for pair in "both 1 1" "no_recovery 0 1" "no_removal 0 0"; do
+for pair in "both 1 1" "no_recovery 0 1" "no_removal 1 0"; do
     read -r name recoveries removals <<< "$pair"
     if [ "$(grep -c 'timing_type : "recovery_rising";' "$scratch/$name.lib")" -ne "$recoveries" ] ||
        [ "$(grep -c 'timing_type : "removal_rising";' "$scratch/$name.lib")" -ne "$removals" ]; then
