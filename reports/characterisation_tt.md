@@ -2,13 +2,21 @@
 
 ## Run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e9735d2, with a copy of
-`shared/` beside it, made as `taskset -c 0,1 env -u HOME CI=true bash .ci/run` on 2026-12-20 from
-06:42 to 07:31 UTC on two cores of an eight-core machine. The other six cores ran two more
-characterisations for most of that time, the earlier method below and `make plain-constraints`, so
-the times are those of a loaded machine. The Debian packages were already installed, so the
-dependency step took no time. The Liberty files written by this run are committed as
-`samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib` and `samples/ebbage_hd_seq__tt_025C_1v80.plain.lib`.
+The figures below come from two runs of `.ci/run` on clean clones with a copy of `shared/` beside
+them, each made as `taskset -c 0,1 env -u HOME CI=true bash .ci/run` on two cores of an eight-core
+machine on 2026-12-20, with the Debian packages already installed, so that the dependency step took
+no time.
+
+| run | commit | machine | whole run |
+|---|---|---|---|
+| first | e9735d2 | the other six cores ran two more characterisations for most of the run | 2926 s |
+| second | 04fe602 | nothing else ran | 2966 s |
+
+Both ran the same decks and measurement code and gave the same transient counts, tables and
+Liberty, as did a run of 04fe602 on all eight cores. The Liberty files that the first run wrote are
+committed as `samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib` and
+`samples/ebbage_hd_seq__tt_025C_1v80.plain.lib`, and the second run's `[[rebuilt]]` checks held them
+to its own libraries.
 
 The earlier method is that of commit fb8d22a, which bisected both criteria to 0.5 ps. Its figures
 come from `ebbage characterise --netlist extracted --jobs 6` built from that commit, on the same
@@ -17,28 +25,30 @@ commit.
 
 ## Time on two cores
 
+These are the times of the second run.
+
 | step | end of step (s) |
 |---|---|
 | dependencies | 0 |
-| build and 306 tests | 338 |
-| device check | 354 |
-| characterisation of the extracted dfrtp_1 | 2708 |
-| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 2851 |
-| left-out items against `signoff/pending`, and the plain goal pairing | 2852 |
-| recovery and removal in OpenSTA | 2852 |
-| signoff of the plain configuration | 2857 |
-| signoff of the extracted configuration, with its two faults | 2926 |
+| build and 329 tests | 308 |
+| device check | 321 |
+| characterisation of the extracted dfrtp_1 | 2677 |
+| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 2877 |
+| left-out items against `signoff/pending`, and the plain goal pairing | 2877 |
+| recovery and removal in OpenSTA | 2877 |
+| signoff of the plain configuration | 2883 |
+| signoff of the extracted configuration, with its two faults | 2965 |
 
-The whole run took 2926 s, or 48.8 minutes, against the budget of 45 minutes. The specification's
+The whole run took 2966 s, or 49.4 minutes, against the budget of 45 minutes. The specification's
 ceiling is 60 minutes. The miss stands in `signoff/pending`.
 
 | stage | netlist | transients | time (s) |
 |---|---|---|---|
-| capacitance | extracted | 3 | 7.0 |
-| delay and transition | extracted | 1062 | 248.7 |
-| constraints | extracted | 12,784 | 2096.5 |
-| capacitance | plain | 3 | 5.8 |
-| delay and transition | plain | 798 | 137.3 |
+| capacitance | extracted | 3 | 6.3 |
+| delay and transition | extracted | 1062 | 262.8 |
+| constraints | extracted | 12,784 | 2085.1 |
+| capacitance | plain | 3 | 6.7 |
+| delay and transition | plain | 798 | 193.2 |
 
 The constraint stage ran 12,784 transients against the bound of 12,000, and 16,331 with the earlier
 method. The miss stands in `signoff/pending`.
@@ -76,16 +86,16 @@ library again, at 2.97 ps. The clock-to-output delay that sized the constraint w
 
 ## Sign-off
 
-| configuration | verdict of this run | figure | value | bound |
+| configuration | verdict | figure | value | bound |
 |---|---|---|---|---|
-| `hd_seq_rc` (extracted) | FAIL on `rebuilt` only | kit median of delays and slews | 3.91 % | 10 % |
+| `hd_seq_rc` (extracted) | SIGNOFF PASS | kit median of delays and slews | 3.91 % | 10 % |
 | `hd_seq_rc` (extracted) | | kit median of constraints | 9.76 % | 10 % |
-| `hd_seq` (plain) | FAIL on `rebuilt` only | kit median of delays and slews | 22.55 % | 25 % |
+| `hd_seq` (plain) | SIGNOFF PASS | kit median of delays and slews | 22.55 % | 25 % |
 
-The run failed only its `[[rebuilt]]` checks, because the samples in `samples/` were still those of
-the earlier method. Its libraries are the samples now committed. Every other check of both
-configurations passed, both planted faults were caught, and OpenSTA reported a recovery and a
-removal check at `f1/RESET_B` of `tests/cases/reset_from_flop.v`.
+Both configurations were signed off in the second run, with both planted faults caught. The first
+run failed only its `[[rebuilt]]` checks, because the samples were still those of the earlier
+method. OpenSTA reported a recovery and a removal check at `f1/RESET_B` of
+`tests/cases/reset_from_flop.v` in both runs.
 
 The plain constraint median, measured by `make plain-constraints` built from the same commit, is
 29.80 % against the bound of 25 %, and its recovery table misses the 3 ps midpoint bound at 4.18 ps.
