@@ -152,24 +152,15 @@ int characterise(const std::vector<std::string>& cells, const std::string& corne
     return 0;
 }
 
-std::string read_whole(const fs::path& file) {
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw std::runtime_error("cannot read " + file.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 int check_pending(const fs::path& pending, const std::vector<std::string>& reports) {
     if (reports.empty())
         throw std::runtime_error("no report to compare with " + pending.string());
-    const auto keys = check::pending_keys(read_whole(pending), pending.string());
+    const auto keys = check::pending_keys(spice::read_whole_file(pending), pending.string());
     int unlisted = 0;
     for (const auto& report : reports) {
         nlohmann::json json;
         try {
-            json = nlohmann::json::parse(read_whole(report));
+            json = nlohmann::json::parse(spice::read_whole_file(report));
         } catch (const nlohmann::json::parse_error& error) {
             throw std::runtime_error(report + ": does not parse: " + error.what());
         }
@@ -189,7 +180,7 @@ int check_goals(const fs::path& configuration, const std::vector<std::string>& l
     const auto goals = check::constraint_goals(configuration);
     bool table = false;
     for (const auto& library : libraries)
-        table = check::holds_constraint_table(read_whole(library)) || table;
+        table = check::holds_constraint_table(spice::read_whole_file(library)) || table;
     const std::string why = check::goal_pairing(table, goals);
     if (!why.empty()) {
         std::cout << configuration.string() << ": " << why << "\n";
