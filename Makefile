@@ -5,6 +5,7 @@ SAMPLE_CELLS ?= sky130_fd_sc_hd__dfrtp_1
 LIB ?= build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
 PLAIN_LIB = build/lib/plain/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
 PLAIN_LEFT_OUT = the plain constraint median misses its bound of 25 %, as signoff/pending records
+SCENARIO ?= scenarios/ten_year.xml
 EBBAGE = $(BUILD)/ebbage
 
 PACKAGES = build-essential cmake ninja-build ccache libeigen3-dev libgtest-dev libgmock-dev \
@@ -16,8 +17,8 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
-.PHONY: all deps configure build test sense sample plain plain-constraints devices extract signoff sta-checks \
-	lists clean
+.PHONY: all deps configure build test sense sample aged plain plain-constraints devices extract signoff sta-checks \
+	lists aged-report clean
 
 all: deps build sample
 
@@ -42,6 +43,11 @@ extract:
 
 sample: build extract
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# the final state of the scenario, on the degraded extracted netlists, started from the fresh sample
+aged: build
+	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \
+		--jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 
 sense: configure
 	cmake --build $(BUILD) -j $(JOBS) --target measure_tests
@@ -80,6 +86,19 @@ signoff:
 
 sta-checks:
 	LIBERTY=$(LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
+
+# fresh and aged values side by side, for reports/; RUN names the run in Markdown
+AGED_CORNER ?= ten_year_tt_125C_1v62
+aged-report:
+	python3 scripts/report/aged.py \
+		--fresh build/reports/extracted/$(CORNER)/sky130_fd_sc_hd__dfrtp_1.json \
+		--aged build/reports/extracted/$(AGED_CORNER)/sky130_fd_sc_hd__dfrtp_1.json \
+		--fresh-lib build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib \
+		--aged-lib build/lib/extracted/$(AGED_CORNER)/ebbage_hd_seq__$(AGED_CORNER).lib \
+		--shifts build/reports/extracted/$(AGED_CORNER)/sky130_fd_sc_hd__dfrtp_1.shifts.md \
+		$(if $(UNSHIFTED),--unshifted build/reports/extracted/$(UNSHIFTED)/sky130_fd_sc_hd__dfrtp_1.json \
+			--unshifted-lib build/lib/extracted/$(UNSHIFTED)/ebbage_hd_seq__$(UNSHIFTED).lib) \
+		--run "$(RUN)"
 
 clean:
 	rm -rf build

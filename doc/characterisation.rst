@@ -510,7 +510,8 @@ still written with every other table.
 
 Each table left out stands under ``missing`` in the cell's report with the first error that stopped
 it and the key of the row that ``signoff/pending`` must hold for it, and is named on standard
-error. Keys read ``ebbage:table:CELL/STYLE/PIN/TIMING_TYPE/TABLE``,
+error. Keys read ``ebbage:table:CELL/STYLE/PIN/TIMING_TYPE/TABLE``, with ``STYLE/CORNER`` in
+place of ``STYLE`` at an aged corner,
 ``ebbage:arc:CELL/STYLE/RELATED_PIN/PIN/TIMING_TYPE`` and ``ebbage:constraints:CELL/STYLE``.
 ``ebbage pending REPORT...`` exits with status 1, naming each key, when a report leaves out an item
 that ``signoff/pending`` does not list, and fails on a report or pending list that does not read. The command ends by printing how many tables were left out. As
@@ -571,6 +572,13 @@ be on ``PATH``. ::
    * - ``--leave-out-constraints REASON``
      - not given
      - run no constraint stage and leave every constraint table out as a class, for this reason
+   * - ``--scenario FILE``
+     - not given
+     - characterise the final state of a mission scenario on the degraded netlist, as *Ageing a
+       cell* describes, in place of ``--corner``
+   * - ``--fresh DIR``
+     - ``build/reports/extracted/tt_025C_1v80``
+     - the fresh reports from which an aged corner starts
 
 .. list-table::
    :header-rows: 1
@@ -606,13 +614,14 @@ The report of a cell holds the following.
    * - ``capacitance``
      - rise and fall capacitance of each pin, in pF
    * - ``arcs``
-     - for each arc, its refinement rounds, simulated grid points, axis lengths, whether it was
-       capped, and the worst checked midpoint of each table in SI units
+     - for each arc, its refinement rounds, simulated grid points, axis lengths and index values
+       in SI units (``index1``, ``index2``), whether it was capped, and the worst checked
+       midpoint of each table
    * - ``clock_to_output_ns``
      - the delay that sized the constraint windows and brackets
    * - ``constraints``
-     - for each table, its refinement rounds, counts of grid points and midpoints, axis lengths,
-       cap flag and worst checked midpoint, ``worst_midpoint_error_ps``, its side states and
+     - for each table, its refinement rounds, counts of grid points and midpoints, axis lengths
+       and index values, cap flag and worst checked midpoint, ``worst_midpoint_error_ps``, its side states and
        transients, the transients for each grid-point search and each midpoint check, and the
        widest final bracket of each criterion. Under ``searches`` it lists every searched point
        with its side state, what it solved (``both``, ``second`` or ``pass-fail``), both criteria
@@ -621,6 +630,10 @@ The report of a cell holds the following.
        flags ``midpoint_check``, ``warm``, ``retried_cold`` and ``ramp_limited``.
    * - ``missing``
      - every arc and constraint table left out, with its first error
+   * - ``scenario``, ``fresh_report``
+     - of an aged corner only: the scenario, its phases, shift source and extrapolated
+       temperatures, every device's signal, duty and shift, the duty cross-check of each state,
+       and the fresh report it started from
 
 Limits
 ------

@@ -6,8 +6,9 @@ with the fix made to the plan, and asks for a test or run in this repository tha
 document gives that test or run for each finding, or says which part of Ebbage will build it.
 A later review of the plan found four more cases, given in the second table. A review of the
 changed measurements gave five more findings, numbered 13 to 17, in the third table, and a review
-of the constraint searches as built gave five, in the fourth. The last section records the changes
-made to the architecture since the plan, for the same review as the plan.
+of the constraint searches as built gave five, in the fourth. A review of the shift assignment and
+the aged corner as built gave six, in the fifth. The last section records the changes made to the
+architecture since the plan, for the same review as the plan.
 
 Tests are GoogleTest cases named ``Suite.Case``, in ``tests/NAME_test.cpp`` and run by ctest. A
 characterisation report is the JSON report that ``ebbage characterise`` writes for each cell, as
@@ -80,16 +81,21 @@ Findings of the design review
      - Nets inside a storage loop, such as the latched GATE of dlclkp_1, do not follow the output
        pin that tracing reaches, so their duty comes out wrong.
      - medium
-     - Storage duty is taken from the template's storage group in each system state.
-     - Not built yet (shift assignment).
+     - Storage duty is taken from the template's storage group in each system state. As built,
+       the netlist's own switch-level behaviour gives it, as "Shift assignment as built" below
+       records.
+     - ``Duty.LatchedGateOfDlclkpByHand`` and ``Duty.ClockStoppedMasterFollowsDAndSlaveHolds`` in
+       ``tests/assign_test.cpp`` hold ``a_476_413`` of dlclkp_1 and ``a_761_289`` and
+       ``a_1108_47`` of dfrtp_1 to hand calculations.
    * - 6
      - An aged corner whose final state is not a kit corner keeps the tt values of ``nom_*`` and
        ``voltage_map`` in its header, and signoff refuses it.
      - medium
      - ``nom_*``, ``voltage_map`` and the operating conditions are written from the final state.
-     - Not built yet (aged corner). ``Liberty.AgedHeaderIsWrittenFromTheFinalState`` in
-       ``tests/liberty_test.cpp`` writes a header for 1.62 V and 125 °C, reads it back and has
-       OpenSTA read the library.
+     - ``Liberty.HeaderForACornerTheKitLacksTakesTheOperatingPoint`` in
+       ``tests/liberty_test.cpp`` writes the header of ``ten_year_tt_125C_1v62`` from the tt header,
+       reads it back and has OpenSTA read the library. CI signs off that corner in
+       ``signoff/hd_seq_rc.toml``.
    * - 7
      - Counted transients put the first CI sample at the whole CI budget on 2 cores before builds,
        fits, SDF and signoff.
@@ -126,7 +132,13 @@ Findings of the design review
      - medium
      - The rule is applied to the realised frequencies of the random streams, which cancels the
        sampling error, and the two estimates are held to 0.02.
-     - Not built yet (duty cross-check).
+     - ``DutyCompare.JustPastTheBoundFailsNamingNetStateAndValues`` and
+       ``DutyCompare.JustInsideTheBoundPasses`` in
+       ``tests/crosscheck_test.cpp`` take values 0.0201 and 0.0199 apart in both orders, and
+       ``DutyTransient.ExtractedDfrtpAgreesWithTheSwitchModel`` runs the extracted dfrtp_1 with a
+       running and a stopped clock. ``ebbage characterise --scenario`` runs the check for every
+       state of the scenario before it simulates the aged corner, and the report keeps each
+       net's two values.
    * - 12
      - The plain netlist lies close to the 25 % bound on its median error against the kit's
        tables.
@@ -166,8 +178,12 @@ Later review of the plan
      - medium
      - Compare such a node with its stored value, and keep the inherited probability for the
        stress duty only.
-     - Not built yet (duty cross-check). The rule stands in the row ``ebbage:duty_crosscheck``.
-     - not built yet
+     - The transient starts with a preamble in the preceding state, and the switch model walks
+       the same streams from it, so a node that the checked state never enables is compared with
+       the value that the preamble stored. ``DutyTransient.ExtractedDfrtpAgreesWithTheSwitchModel``
+       runs a stopped clock, in which the slave ``a_1108_47`` holds one level, and
+       ``DutySwitch.SlaveThatNoStepEnablesIsRefused`` refuses a window whose slave was never set.
+     - fixed
    * - 3
      - Constraint fits take the slopes of weak devices from the clock-to-output delay, which is
        not the constraint, and removal has no push-out quantity to screen by.
@@ -378,6 +394,79 @@ their fixes follow.
        and the half ramp are written on the same grid.
      - ``decks/search.sp``, ``src/measure/constraint.cpp``
 
+Review of the shift assignment as built
+---------------------------------------
+
+One reviewer, given *Ebbage architecture*, its review, the manual of the method as built
+(doc/ageing.rst) and its code, worked cases on the kit's sequential cells with the switch model and
+with ngspice runs of the plain dfrtp_1. It found the switch model sound on every cell it tried,
+and the duties of dfrtp_1, dlclkp_1, a held reset and mux2_1 equal to hand calculations. Its
+findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 26 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 18
+     - The first pattern of a phase changed clock and data together, so the order in which nodes
+       were visited decided the race. dfrtp_1 with its clock stopped high after D at 0.8 gave the
+       slave 0.752, and a dlrtp_4 latch 0.44 where 0.80 is right.
+     - high
+     - The joint of pin pattern and node state is carried across phases, and a phase is entered
+       with its clocks changed first, as every step is.
+     - ``Duty.ClockStoppedHighHoldsTheLastData`` holds master and slave to 0.8.
+     - fixed
+   * - 19
+     - A walk of 2,048 steps does not settle a phase whose enable is rare. A clock at sp 0.0005
+       gave the slave 0.534 where D's 0.3 is right.
+     - high
+     - Each phase is walked until two steps change no probability by more than 1e-12, within
+       10^6 steps, and a phase that does not settle within them is an error.
+     - ``Duty.ARareClockSettlesOnItsData``.
+     - fixed
+   * - 20
+     - The aged corner is started from, and compared with, a fresh corner at another operating
+       point, so most warm brackets fail and the report's change holds the operating point as well
+       as the ageing. The fresh report was not checked.
+     - medium
+     - The fresh report must be of the same cell, netlist style and netlist hash. Grid points at
+       the kit's slews are solved first and the others start from their fresh values moved by the
+       ageing seen there. The report says that its change holds the move of the operating point,
+       and gives an unshifted run at the final state beside it where one was made.
+     - ``tests/outputs_test.sh`` refuses a fresh report of another netlist before any
+       simulation. The aged report names the runs.
+     - fixed
+   * - 21
+     - A storage node that no state sets took its level from a uniform start over the model's
+       states, and a state after ``off`` kept what was stored before it.
+     - low
+     - The mission is walked from all nodes low and from all nodes high, and a net whose stress
+       differs between the two is an error naming it. An ``off`` phase loses the stored levels.
+     - ``Duty.ANodeThatNoStateSetsFails`` and ``Duty.StoredLevelsDoNotOutliveAnOffPhase``.
+     - fixed
+   * - 22
+     - A pin that never changes in a phase while its sp lies between 0 and 1 gives a mean duty
+       that no register sees, since each holds one level. The same holds for a data pin locked to
+       the clock at its tp limit.
+     - medium
+     - For a frozen pin, each device takes the level of the frozen pins that stresses it most.
+       A pin locked to the clock is not handled yet.
+     - ``Duty.ClockStoppedMasterFollowsDAndSlaveHolds`` and ``Duty.StressIsWeightedByHours``. The
+       locked pin stands in ``signoff/pending`` as ``ebbage:duty_locked_pins``.
+     - frozen pins fixed, locked pins open
+   * - 23
+     - The method departs from the plan's wording without saying so.
+     - low
+     - The section below records the departures.
+     - This document.
+     - fixed
+
 Changes to the architecture since the plan
 ------------------------------------------
 
@@ -539,3 +628,30 @@ CI characterises every arc and constraint of the extracted dfrtp_1, and the dela
 capacitances of the plain dfrtp_1, as *Ebbage architecture* (section "Budgets") now lists. The plain
 constraint tables are left out as a class, because the plain constraint median misses its bound,
 and ``make plain-constraints`` measures them outside CI.
+
+Shift assignment and the aged corner as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan takes storage duty from the template's storage group and gives a stage of several inputs
+the function of its inputs' probabilities, taken as independent. As built, both come from the
+netlist itself. A switch-level model of the kit netlist settles each node to the rail it reaches
+through conducting channels, or keeps its level, and the probabilities of the joint pin and node
+states are carried forward one half clock period at a time, with the clocks changing before the
+other pins. A latch node then follows its data while enabled and holds otherwise, as the plan
+says, and a held value keeps the probability that it had when last enabled, without the template
+naming the nodes. Correlated stage inputs are taken jointly, not as independent. doc/ageing.rst
+gives the method.
+
+Each phase of the mission is walked on its own, and the final state counts as the last phase, so a
+state's duty may differ between two phases that follow different states. The plug-in receives the
+duty and transitions of each phase.
+
+An aged table starts from the fresh corner's final grid rather than from the kit's three slews, so
+it needs no refinement where the fresh table had none, and its grid points at the kit's slews are
+solved before the others, which start from the fresh values moved by the ageing seen there. The
+netlist key of ``signoff/hd_seq_rc.toml`` applies to every corner, so the fresh corner's netlist is
+also written to ``build/netlists/tt_025C_1v80/``, as a copy of the extraction.
+
+The duty cross-check runs at the kit's tt corner, 25 °C and 1.8 V, for each system state, on the
+characterised netlist before it is degraded, with a half period of 2 ns and 200 steps after a
+preamble of 8 steps in the preceding state.

@@ -670,6 +670,30 @@ TEST_F(Liberty, AgedHeaderIsWrittenFromTheFinalState)
     expect_sta_reads(file, "ebbage_hd_seq__tt_025C_1v80", folder_);
 }
 
+TEST_F(Liberty, HeaderForACornerTheKitLacksTakesTheOperatingPoint)
+{
+    const Header kit = read_kit_header(tt_liberty());
+    const Header header = header_for(kit, {"ten_year_tt_125C_1v62", "tt", 125.0, 1.62});
+    fs::path file = write("aged_point.lib", library_text(small_library(header)));
+    Header written = read_kit_header(file);
+    EXPECT_DOUBLE_EQ(written.number("nom_voltage"), 1.62);
+    EXPECT_DOUBLE_EQ(written.number("nom_temperature"), 125.0);
+    EXPECT_DOUBLE_EQ(written.number("nom_process"), 1.0);
+    EXPECT_EQ(written.operating_conditions_name, "ten_year_tt_125C_1v62");
+    EXPECT_EQ(written.get("default_operating_conditions"), "ten_year_tt_125C_1v62");
+    std::map<std::string, std::string> conditions(written.operating_conditions.begin(),
+                                                  written.operating_conditions.end());
+    EXPECT_DOUBLE_EQ(std::stod(conditions.at("voltage")), 1.62);
+    EXPECT_DOUBLE_EQ(std::stod(conditions.at("temperature")), 125.0);
+    std::map<std::string, double> voltages(written.voltage_map.begin(), written.voltage_map.end());
+    EXPECT_DOUBLE_EQ(voltages.at("VPWR"), 1.62);
+    EXPECT_DOUBLE_EQ(voltages.at("VPB"), 1.62);
+    EXPECT_DOUBLE_EQ(voltages.at("VGND"), 0.0);
+    EXPECT_EQ(written.get("time_unit"), kit.get("time_unit"));
+    EXPECT_EQ(written.number("slew_upper_threshold_pct_rise"), kit.number("slew_upper_threshold_pct_rise"));
+    expect_sta_reads(file, "ebbage_hd_seq__tt_025C_1v80", folder_);
+}
+
 TEST(Writer, RejectsAnIncompleteHeader)
 {
     Header header = read_kit_header(tt_liberty());

@@ -42,6 +42,14 @@ expect_refusal "a storage group unknown to Liberty" "flipflop" --cell nokit__fli
 expect_refusal "an unknown key in a pin" "clok" --cell nokit__clok
 expect_refusal "a cell with no template" "nokit__missing" --cell nokit__missing
 
+# an aged corner starts from the fresh report of the same cell, style and netlist
+mkdir -p "$scratch/fresh"
+printf '{"cell": "%s", "style": "extracted", "netlist_hash": "0"}\n' "$cell" > "$scratch/fresh/$cell.json"
+expect_refusal "a missing fresh report" "nofresh/$cell.json" --cell "$cell" --netlist plain \
+    --scenario "$root/scenarios/ten_year.xml" --fresh nofresh
+expect_refusal "a fresh report of another netlist" "not of the plain $cell netlist" --cell "$cell" --netlist plain \
+    --scenario "$root/scenarios/ten_year.xml" --fresh fresh
+
 if [ -n "$(find "$scratch" -name '*.tmp')" ]; then
     echo "outputs_test: a temporary file was left behind" >&2
     status=1

@@ -325,3 +325,11 @@ TEST(Scenario, ScratchFilesCarryTheProcessId)
     EXPECT_NE(file.path().filename().string().find(std::to_string(::getpid())), std::string::npos);
     EXPECT_EQ(scenario::read(file.path(), template_pins).name, "scratch");
 }
+
+TEST(Scenario, CornerNamesFollowTheKit)
+{
+    EXPECT_EQ(scenario::kit_corner_name({168, 125, 1.62, "tt", "active", 0}), "tt_125C_1v62");
+    EXPECT_EQ(scenario::kit_corner_name({168, 25, 1.8, "tt", "active", 0}), "tt_025C_1v80");
+    EXPECT_EQ(scenario::kit_corner_name({168, -40, 1.28, "ss", "active", 0}), "ss_n40C_1v28");
+    EXPECT_EQ(scenario::kit_corner_name({168, 100.5, 1.95, "ff", "active", 0}), "ff_100p5C_1v95");
+}

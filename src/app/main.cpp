@@ -3,19 +3,26 @@
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "measure/characterise.h"
+#include "netlist/degrade.h"
 #include "netlist/netlist.h"
+#include "scenario/assign.h"
+#include "scenario/crosscheck.h"
+#include "scenario/plugin.h"
+#include "scenario/scenario.h"
 #include "spice/session.h"
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <chrono>
+#include <cmath>
+#include <optional>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <regex>
 #include <set>
-#include <sstream>
 #include <unistd.h>
 #include <thread>
 
@@ -48,25 +55,20 @@ measure::Corner parse_corner(const std::string& name) {
     return corner;
 }
 
-// Writes the netlist that is characterised, and checks an extraction against the kit's devices.
-fs::path prepare_netlist(const std::string& cell, const std::string& style) {
-    fs::path kit_spice = kit_library() / "spice" / (kit + ".spice");
-    netlist::Subckt kit_subckt = netlist::read_subckt(kit_spice, cell);
-    if (style == "plain") {
-        fs::path out = fs::path("build") / "netlists" / "plain" / (cell + ".sp");
-        fs::create_directories(out.parent_path());
-        std::ofstream(out) << netlist::write_subckt(kit_subckt);
-        return out;
-    }
-    if (style == "extracted") {
-        fs::path extracted = fs::path("build") / "extracted" / (cell + ".spice");
-        if (!fs::exists(extracted))
-            throw std::runtime_error(extracted.string() + " is missing; run signoff extract first");
-        netlist::map_to_kit(kit_subckt, netlist::read_subckt(extracted, cell));
-        return extracted;
-    }
-    throw std::runtime_error("netlist style '" + style + "' is not plain or extracted");
+fs::path kit_netlist_file() { return kit_library() / "spice" / (kit + ".spice"); }
+
+fs::path extracted_file(const std::string& cell) {
+    fs::path extracted = fs::path("build") / "extracted" / (cell + ".spice");
+    if (!fs::exists(extracted))
+        throw std::runtime_error(extracted.string() + " is missing; run signoff extract first");
+    return extracted;
 }
+
+// signoff simulates a corner's netlist at build/netlists/CORNER/CELL.sp
+fs::path corner_netlist(const std::string& corner, const std::string& cell) {
+    return fs::path("build") / "netlists" / corner / (cell + ".sp");
+}
+
 
 // Writes text under a temporary name beside the file and renames it over the file, so that a file
 // is either whole or as it was.
@@ -87,9 +89,165 @@ void write_whole(const fs::path& file, const std::string& text) {
     fs::rename(temporary, file);
 }
 
-int characterise(const std::vector<std::string>& cells, const std::string& corner_name, const std::string& style,
-                 int jobs, const fs::path& output, const fs::path& reports, const std::string& constraints_left_out) {
-    measure::Corner corner = parse_corner(corner_name);
+// Writes the netlist that is characterised, and checks an extraction against the kit's devices.
+// The extracted netlist is also copied to the corner's netlist path, where signoff takes it.
+fs::path prepare_netlist(const std::string& cell, const std::string& style, const std::string& corner) {
+    netlist::Subckt kit_subckt = netlist::read_subckt(kit_netlist_file(), cell);
+    if (style == "plain") {
+        fs::path out = fs::path("build") / "netlists" / "plain" / (cell + ".sp");
+        write_whole(out, netlist::write_subckt(kit_subckt));
+        return out;
+    }
+    if (style == "extracted") {
+        fs::path extracted = extracted_file(cell);
+        netlist::map_to_kit(kit_subckt, netlist::read_subckt(extracted, cell));
+        write_whole(corner_netlist(corner, cell), spice::read_whole_file(extracted));
+        return extracted;
+    }
+    throw std::runtime_error("netlist style '" + style + "' is not plain or extracted");
+}
+
+// The degraded netlist of an aged corner, with devices under their kit names and each shift
+// written as the value of its gate source.
+fs::path prepare_aged_netlist(const std::string& cell, const std::string& style, const std::string& corner,
+                              const scenario::Assignment& assignment) {
+    netlist::Subckt kit_subckt = netlist::read_subckt(kit_netlist_file(), cell);
+    netlist::Subckt subckt = kit_subckt;
+    if (style == "extracted")
+        subckt = netlist::rename_to_kit(kit_subckt, netlist::read_subckt(extracted_file(cell), cell));
+    else if (style != "plain")
+        throw std::runtime_error("netlist style '" + style + "' is not plain or extracted");
+    fs::path out = corner_netlist(corner, cell);
+    write_whole(out, netlist::write_degraded(subckt, scenario::shifts_in_volts(assignment)));
+    return out;
+}
+
+std::vector<std::string> template_pins(const std::string& cell) {
+    fs::path file = fs::path("cells") / (cell + ".toml");
+    if (!fs::exists(file))
+        return {};
+    std::vector<std::string> pins;
+    for (const auto& pin : measure::read_cell_template(file).pins)
+        pins.push_back(pin.name);
+    return pins;
+}
+
+nlohmann::json assignment_report(const scenario::Scenario& mission, const scenario::Assignment& assignment) {
+    nlohmann::json out = {{"file", mission.file.string()},
+                          {"name", mission.name},
+                          {"source", assignment.source},
+                          {"extrapolated", scenario::extrapolated_states(mission)}};
+    for (const auto& phase : scenario::mission_phases(mission))
+        out["phases"].push_back({{"hours", phase.hours}, {"temp_c", phase.temp_c}, {"vdd", phase.vdd},
+                                 {"state", phase.state}});
+    for (const auto& device : assignment.devices)
+        out["devices"].push_back({{"device", device.device},
+                                  {"model", device.model},
+                                  {"gate", device.gate},
+                                  {"signal", device.signal},
+                                  {"polarity", device.polarity == netlist::DeviceClass::nmos ? "nmos" : "pmos"},
+                                  {"duty", device.duty},
+                                  {"transitions", device.transitions},
+                                  {"stress", device.stress},
+                                  {"shift_mv", device.shift_mv}});
+    return out;
+}
+
+std::string shift_table(const scenario::Assignment& assignment) {
+    std::string text = fmt::format("Shifts of {}, from {}.\n\n", assignment.cell, assignment.source);
+    text += "| device | model | gate | signal | stress duty | shift (mV) |\n|---|---|---|---|---|---|\n";
+    for (const auto& device : assignment.devices)
+        text += fmt::format("| {} | {} | {} | {} | {:.4f} | {:.2f} |\n", device.device, device.model, device.gate,
+                            device.signal, device.stress, device.shift_mv);
+    return text;
+}
+
+
+// The states of the mission in order of first use, each with the state of the powered phase that
+// comes before its first phase, the mission being a cycle.
+std::vector<std::pair<std::string, std::string>> states_in_order(const scenario::Scenario& mission) {
+    std::vector<scenario::Phase> powered;
+    for (const auto& phase : scenario::mission_phases(mission))
+        if (phase.state != scenario::off_state)
+            powered.push_back(phase);
+    std::vector<std::pair<std::string, std::string>> states;
+    for (std::size_t i = 0; i < powered.size(); ++i) {
+        const std::string& state = powered[i].state;
+        if (std::none_of(states.begin(), states.end(), [&](const auto& entry) { return entry.first == state; }))
+            states.emplace_back(state, powered[(i + powered.size() - 1) % powered.size()].state);
+    }
+    return states;
+}
+
+// The transient cross-check of the gate duties, on the characterised netlist at the kit's tt
+// corner, one state at a time with a seed of its own.
+nlohmann::json check_duties(const scenario::Scenario& mission, const std::string& cell,
+                            const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style,
+                            int jobs) {
+    measure::Plan plan = aged;
+    plan.corner = parse_corner("tt_025C_1v80");
+    plan.netlist = style == "extracted" ? extracted_file(cell) : fs::path("build") / "netlists" / "plain" / (cell + ".sp");
+    if (style == "plain")
+        write_whole(plan.netlist, netlist::write_subckt(netlist::read_subckt(kit_netlist_file(), cell)));
+    const spice::Deck deck = measure::cell_deck(plan, measure::read_cell_template(plan.cell_template));
+
+    spice::RunOptions options;
+    options.jobs = 1;
+    options.spiceinit = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit";
+    options.run_root = fs::path("build") / "runs" / style / "duty" / cell;
+    spice::Runner runner(options);
+
+    const netlist::Subckt kit_subckt = netlist::read_subckt(kit_netlist_file(), cell);
+    nlohmann::json out = nlohmann::json::array();
+    std::uint64_t seed = 1;
+    for (const auto& [state, preceding] : states_in_order(mission)) {
+        scenario::DutyCheckSettings settings;
+        settings.seed = seed++;
+        settings.vdd = plan.corner.vdd;
+        settings.decks = plan.decks;
+        const auto check = scenario::check_duty(mission, "", kit_subckt, clocks, state, preceding, deck, runner, settings);
+        nlohmann::json entry = {{"state", state}, {"preceding", preceding}, {"seed", settings.seed},
+                                {"steps", settings.steps}, {"bound", settings.bound}};
+        double worst = 0.0;
+        for (const auto& net : check.nets) {
+            entry["nets"].push_back({{"net", net.net}, {"switch_model", net.expected}, {"transient", net.measured}});
+            worst = std::max(worst, std::fabs(net.measured - net.expected));
+        }
+        for (const auto& pin : check.pins)
+            entry["pins"].push_back({{"pin", pin.pin}, {"sp", pin.activity.sp}, {"tp", pin.activity.tp}});
+        entry["worst_difference"] = worst;
+        std::cout << fmt::format("duty check of {} in state {} after {}: {} gate nets within {:.4f} of the switch model",
+                                 cell, state, preceding, check.nets.size(), worst)
+                  << std::endl;
+        out.push_back(entry);
+    }
+    return out;
+}
+
+struct Aging {
+    fs::path scenario;
+    fs::path fresh;
+};
+
+int characterise(const std::vector<std::string>& cells, std::string corner_name, const std::string& style, int jobs,
+                 fs::path output, fs::path reports, const std::string& constraints_left_out, const Aging& aging) {
+    std::optional<scenario::Scenario> mission;
+    std::optional<scenario::ShiftPlugin> plugin;
+    measure::Corner corner;
+    if (aging.scenario.empty()) {
+        corner = parse_corner(corner_name);
+    } else {
+        mission = scenario::read(aging.scenario, template_pins);
+        const auto& final_state = mission->final_state;
+        corner_name = mission->name + "_" + scenario::kit_corner_name(final_state);
+        corner = {corner_name, final_state.process, final_state.vdd, final_state.temp_c};
+        if (mission->plugin)
+            plugin.emplace(*mission->plugin);
+    }
+    if (output.empty())
+        output = fmt::format("build/lib/{}/{}/ebbage_hd_seq__{}.lib", style, corner_name, corner_name);
+    if (reports.empty())
+        reports = fmt::format("build/reports/{}/{}", style, corner_name);
 
     // every input is read and checked before the first simulation
     std::set<std::string> seen;
@@ -98,19 +256,79 @@ int characterise(const std::vector<std::string>& cells, const std::string& corne
             throw std::runtime_error("cell " + cell + " is given twice");
     liberty::Library library;
     library.name = "ebbage_hd_seq__" + corner_name;
-    library.header = liberty::read_kit_header(liberty::kit_liberty_path(pdk_root(), kit, corner_name));
-    library.comments.push_back(fmt::format("Generated by ebbage characterise from ngspice runs of the {} netlists "
-                                           "at {}; every table is the project's own.",
-                                           style, corner_name));
+    if (!mission) {
+        library.header = liberty::read_kit_header(liberty::kit_liberty_path(pdk_root(), kit, corner_name));
+        library.comments.push_back(fmt::format("Generated by ebbage characterise from ngspice runs of the {} netlists "
+                                               "at {}; every table is the project's own.",
+                                               style, corner_name));
+    } else {
+        // the kit corner of the same operating point where there is one, else the tt corner
+        const std::string kit_corner = scenario::kit_corner_name(mission->final_state);
+        const std::string header_corner =
+            fs::exists(liberty::kit_liberty_path(pdk_root(), kit, kit_corner)) ? kit_corner : "tt_025C_1v80";
+        const liberty::Header kit_header =
+            liberty::read_kit_header(liberty::kit_liberty_path(pdk_root(), kit, header_corner));
+        library.header = liberty::header_for(kit_header, {corner_name, corner.process, corner.temperature, corner.vdd});
+        library.comments.push_back(fmt::format("Generated by ebbage characterise from ngspice runs of the degraded {} "
+                                               "netlists at {}, the final state of the mission scenario {}; every "
+                                               "table is the project's own.",
+                                               style, corner_name, mission->file.string()));
+        library.comments.push_back(fmt::format("Header: units and thresholds of the kit's {}__{} Liberty, operating "
+                                               "point of the final state.",
+                                               kit, header_corner));
+        const auto extrapolated = scenario::extrapolated_states(*mission);
+        if (extrapolated.empty())
+            library.comments.push_back("Temperature: every phase and the final state lie within the models' range "
+                                       "of -40 to 125 C.");
+        for (const auto& line : extrapolated)
+            library.comments.push_back("Extrapolated: " + line);
+    }
     std::vector<measure::Plan> plans;
-    for (const auto& cell : cells) {
+    std::vector<measure::Fresh> fresh(cells.size());
+    std::vector<nlohmann::json> aged_reports(cells.size());
+    std::vector<std::vector<std::string>> clocks_of(cells.size());
+    std::vector<std::pair<fs::path, std::string>> shift_tables;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const std::string& cell = cells[c];
         measure::Plan plan;
         plan.cell_template = fs::path("cells") / (cell + ".toml");
         measure::read_grid(plan.cell_template, plan);
         measure::CellTemplate outline = measure::read_cell_template(plan.cell_template);
         if (outline.name != cell)
             throw std::runtime_error(plan.cell_template.string() + ": name is " + outline.name + ", not " + cell);
-        plan.netlist = prepare_netlist(cell, style);
+        if (!mission) {
+            plan.netlist = prepare_netlist(cell, style, corner_name);
+        } else {
+            std::vector<std::string>& clocks = clocks_of[c];
+            for (const auto& pin : outline.pins)
+                if (pin.clock)
+                    clocks.push_back(pin.name);
+            const auto assignment = scenario::assign(*mission, "", netlist::read_subckt(kit_netlist_file(), cell), clocks,
+                                                     plugin ? &*plugin : nullptr);
+            plan.netlist = prepare_aged_netlist(cell, style, corner_name, assignment);
+            aged_reports[c] = assignment_report(*mission, assignment);
+            shift_tables.emplace_back(reports / (cell + ".shifts.md"), shift_table(assignment));
+            library.comments.push_back(fmt::format("Shift source of {}: {}.", cell, assignment.source));
+            // the fresh report must come from the same cell, style and netlist
+            fs::path fresh_report = aging.fresh / (cell + ".json");
+            try {
+                const auto json = nlohmann::json::parse(spice::read_whole_file(fresh_report));
+                const fs::path base = style == "extracted" ? extracted_file(cell) : kit_netlist_file();
+                const std::string hash =
+                    netlist::content_hash(netlist::write_subckt(netlist::read_subckt(base, cell)));
+                if (json.at("cell") != cell || json.at("style") != style || json.at("netlist_hash") != hash)
+                    throw std::runtime_error(fmt::format("is a report of the {} {} netlist {}, not of the {} {} "
+                                                         "netlist {}",
+                                                         json.at("style").get<std::string>(),
+                                                         json.at("cell").get<std::string>(),
+                                                         json.at("netlist_hash").get<std::string>(), style, cell,
+                                                         hash));
+                fresh[c] = measure::read_fresh(json);
+            } catch (const std::exception& error) {
+                throw std::runtime_error(fresh_report.string() + ": " + error.what());
+            }
+            plan.aged = true;
+        }
         plan.models = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
         plan.lef = kit_library() / "lef" / (kit + ".lef");
         plan.style = style;
@@ -119,8 +337,15 @@ int characterise(const std::vector<std::string>& cells, const std::string& corne
         library.cells.push_back(measure::cell_outline(plan, outline));
         plans.push_back(plan);
     }
+    for (std::size_t c = 0; c < plans.size(); ++c)
+        if (plans[c].aged)
+            plans[c].fresh = &fresh[c];
     liberty::library_text(library);
     library.cells.clear();
+
+    if (mission)
+        for (std::size_t c = 0; c < plans.size(); ++c)
+            aged_reports[c]["duty_check"] = check_duties(*mission, cells[c], clocks_of[c], plans[c], style, jobs);
 
     spice::RunOptions options;
     options.jobs = jobs;
@@ -129,10 +354,14 @@ int characterise(const std::vector<std::string>& cells, const std::string& corne
     spice::Runner runner(options);
 
     int missing = 0;
-    std::vector<std::pair<fs::path, std::string>> report_texts;
-    for (const auto& plan : plans) {
-        measure::Characterised result = measure::characterise(plan, runner);
+    std::vector<std::pair<fs::path, std::string>> report_texts = shift_tables;
+    for (std::size_t c = 0; c < plans.size(); ++c) {
+        measure::Characterised result = measure::characterise(plans[c], runner);
         result.report["ngspice"] = runner.ngspice_version();
+        if (mission) {
+            result.report["scenario"] = aged_reports[c];
+            result.report["fresh_report"] = (aging.fresh / (cells[c] + ".json")).string();
+        }
         report_texts.emplace_back(reports / (result.cell.name + ".json"), result.report.dump(1) + "\n");
         missing += static_cast<int>(result.report["missing"].size());
         library.cells.push_back(result.cell);
@@ -241,6 +470,11 @@ int main(int argc, char** argv) {
     std::string constraints_left_out;
     run->add_option("--leave-out-constraints", constraints_left_out,
                     "measure no constraint, and list the cells' constraint tables as left out for this reason");
+    Aging aging;
+    aging.fresh = "build/reports/extracted/tt_025C_1v80";
+    run->add_option("--scenario", aging.scenario,
+                    "age the cells by this mission scenario and characterise its final state as the corner");
+    run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
 
     std::vector<std::string> device_cells;
     int device_jobs = 2;
@@ -268,11 +502,7 @@ int main(int argc, char** argv) {
             return check_goals(configuration, goal_libraries);
         if (*devices)
             return check_devices(device_cells, device_jobs);
-        if (output.empty())
-            output = fmt::format("build/lib/{}/{}/ebbage_hd_seq__{}.lib", style, corner, corner);
-        if (reports.empty())
-            reports = fmt::format("build/reports/{}/{}", style, corner);
-        return characterise(cells, corner, style, jobs, output, reports, constraints_left_out);
+        return characterise(cells, corner, style, jobs, output, reports, constraints_left_out, aging);
     } catch (const std::exception& error) {
         std::cerr << "ebbage: " << error.what() << "\n";
         return 1;

@@ -375,4 +375,36 @@ double read_lef_area(const std::filesystem::path& lef_file, const std::string& c
     throw std::runtime_error(fmt::format("{}: no MACRO {}", file, cell));
 }
 
+Header header_for(const Header& kit, const OperatingPoint& point) {
+    Header header = kit;
+    header.source = fmt::format("{} with the operating point of {}", kit.source, point.name);
+    const std::string voltage = fmt::format("{:.10f}", point.vdd);
+    const std::string temperature = fmt::format("{:.10f}", point.temperature);
+    const std::string process = fmt::format("{:.10f}", 1.0);
+    for (auto& [name, value] : header.simple) {
+        if (name == "nom_voltage")
+            value = voltage;
+        else if (name == "nom_temperature")
+            value = temperature;
+        else if (name == "nom_process")
+            value = process;
+        else if (name == "default_operating_conditions")
+            value = "\"" + point.name + "\"";
+    }
+    header.operating_conditions_name = point.name;
+    for (auto& [name, value] : header.operating_conditions) {
+        if (name == "voltage")
+            value = voltage;
+        else if (name == "temperature")
+            value = temperature;
+        else if (name == "process")
+            value = process;
+    }
+    for (auto& [name, level] : header.voltage_map)
+        if (level > 0.0)
+            level = point.vdd;
+    check_header(header);
+    return header;
+}
+
 }

@@ -25,6 +25,20 @@ const std::vector<std::string>& required_simple_attributes();
 // absent or not a number, as read_kit_header does and write_library does before writing.
 void check_header(const Header& header);
 
+// The operating point of a corner that the kit may not have.
+struct OperatingPoint {
+    std::string name;
+    std::string process;
+    double temperature = 25.0;
+    double vdd = 1.8;
+};
+
+// The header of a corner that the kit has no Liberty for, from a kit header: units, thresholds
+// and the other library attributes are kept, while nom_voltage, nom_temperature, nom_process, the
+// operating_conditions group, default_operating_conditions and every powered voltage_map entry
+// are written from the operating point. nom_process is 1 for every process, as in the kit.
+Header header_for(const Header& kit, const OperatingPoint& point);
+
 // SIZE W BY H of MACRO cell in a LEF file, in square micrometres. Throws when absent.
 double read_lef_area(const std::filesystem::path& lef_file, const std::string& cell);
 

@@ -98,13 +98,72 @@ std::optional<double> along_line(const std::map<Coordinate, double>& known, cons
     return std::nullopt;
 }
 
+std::string key_style(const Plan& plan) { return plan.aged ? plan.style + "/" + plan.corner.name : plan.style; }
+
+std::string arc_name(const Arc& arc) { return arc.related_pin + "->" + arc.pin + " " + arc.timing_type; }
+
+// The value that a fresh report holds at a point, matched to a femtosecond since the slews went
+// through the report in nanoseconds.
+template <typename Value>
+const Value* fresh_at(const std::map<Coordinate, Value>& values, const Coordinate& at) {
+    auto near = [](double a, double b) { return std::fabs(a - b) < 1e-15; };
+    auto found = values.lower_bound({at.first - 1e-15, -1.0});
+    for (; found != values.end() && found->first.first < at.first + 1e-15; ++found)
+        if (near(found->first.first, at.first) && near(found->first.second, at.second))
+            return &found->second;
+    return nullptr;
+}
+
+// The difference at a point, bilinear between the points where it is known, or that of the nearest
+// of them where they do not surround it; none known gives 0.
+double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at) {
+    if (drift.empty())
+        return 0.0;
+    std::vector<double> axis1, axis2;
+    for (const auto& [point, value] : drift) {
+        axis1.push_back(point.first);
+        axis2.push_back(point.second);
+    }
+    auto unique = [](std::vector<double>& axis) {
+        std::sort(axis.begin(), axis.end());
+        axis.erase(std::unique(axis.begin(), axis.end()), axis.end());
+    };
+    unique(axis1);
+    unique(axis2);
+    liberty::Table table;
+    table.index1 = axis1;
+    if (axis2.size() > 1)
+        table.index2 = axis2;
+    bool whole = axis1.size() >= 2;
+    for (double x1 : axis1)
+        for (double x2 : axis2) {
+            auto found = drift.find({x1, x2});
+            whole = whole && found != drift.end();
+            table.values.push_back(found == drift.end() ? 0.0 : found->second);
+        }
+    const bool inside = at.first >= axis1.front() && at.first <= axis1.back() && at.second >= axis2.front() &&
+                        at.second <= axis2.back();
+    if (whole && inside)
+        return table.two_axes() ? liberty::interpolate(table, at.first, at.second) : liberty::interpolate(table, at.first);
+    auto nearest = drift.begin();
+    auto distance = [&](const Coordinate& point) {
+        return std::hypot(point.first - at.first, point.second - at.second);
+    };
+    for (auto it = drift.begin(); it != drift.end(); ++it)
+        if (distance(it->first) < distance(nearest->first))
+            nearest = it;
+    return nearest->second;
+}
+
 nlohmann::json refinement_report(const Refinement& refinement, const std::vector<std::string>& names,
                                  const Grid& grid) {
     nlohmann::json out = {{"rounds", refinement.rounds},
                           {"points", refinement.points},
                           {"capped", refinement.capped},
                           {"axis1", grid.axis1.size()},
-                          {"axis2", grid.axis2.size()}};
+                          {"axis2", grid.axis2.size()},
+                          {"index1", grid.axis1},
+                          {"index2", grid.axis2}};
     for (std::size_t i = 0; i < refinement.worst.size() && i < names.size(); ++i) {
         const auto& worst = refinement.worst[i];
         out["worst_midpoint"][names[i]] = {{"at", {worst.at.first, worst.at.second}},
@@ -115,6 +174,43 @@ nlohmann::json refinement_report(const Refinement& refinement, const std::vector
     return out;
 }
 
+}
+
+Fresh read_fresh(const nlohmann::json& report) {
+    Fresh fresh;
+    auto axes = [](const nlohmann::json& table) {
+        Fresh::Axes out;
+        for (double x : table.at("index1"))
+            out.axis1.push_back(x);
+        for (double x : table.at("index2"))
+            out.axis2.push_back(x);
+        if (out.axis1.size() < 2 || out.axis2.empty())
+            throw std::runtime_error("a fresh table has fewer than two points on its first axis");
+        return out;
+    };
+    try {
+        for (const auto& [name, arc] : report.at("arcs").items())
+            fresh.arcs[name] = axes(arc);
+        if (report.contains("constraints"))
+            for (const auto& [name, table] : report.at("constraints").items()) {
+                const Fresh::Axes grid = axes(table);
+                fresh.constraints[name] = grid;
+                const bool pulse = grid.axis2.size() == 1 && grid.axis2.front() == 0.0;
+                for (const auto& search : table.at("searches")) {
+                    if (search.at("midpoint_check").get<bool>())
+                        continue;
+                    const Coordinate at{search.at("related_slew_ns").get<double>() * ns,
+                                        pulse ? 0.0 : search.at("constrained_slew_ns").get<double>() * ns};
+                    const auto& pass_fail = search.at("pass_fail_ns");
+                    fresh.solved[name][search.at("side").get<std::string>()][at] = {
+                        pass_fail.is_null() ? std::nan("") : pass_fail.get<double>() * ns,
+                        search.at("second_ns").get<double>() * ns};
+                }
+            }
+    } catch (const nlohmann::json::exception& error) {
+        throw std::runtime_error(std::string("a fresh report lacks a grid or a search field: ") + error.what());
+    }
+    return fresh;
 }
 
 void read_grid(const std::filesystem::path& cell_template, Plan& plan) {
@@ -215,6 +311,11 @@ double delay_stage(Work& work) {
             names_of[a].push_back(edge == Edge::rise ? "rise_transition" : "fall_transition");
         }
         grids.push_back(Grid{plan.delay_slews, plan.delay_loads, {}, {}});
+        if (plan.fresh) {
+            auto found = plan.fresh->arcs.find(arc_name(cell.arcs[a]));
+            if (found != plan.fresh->arcs.end())
+                grids.back() = Grid{found->second.axis1, found->second.axis2, {}, {}};
+        }
     }
     std::vector<std::string> failures(cell.arcs.size());
 
@@ -264,7 +365,7 @@ double delay_stage(Work& work) {
     for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
         const Arc& arc = cell.arcs[a];
         const Grid& grid = grids[a];
-        const std::string name = arc.related_pin + "->" + arc.pin + " " + arc.timing_type;
+        const std::string name = arc_name(arc);
         work.report["arcs"][name] = refinement_report(refinements[a], names_of[a], grid);
         std::cout << fmt::format("arc {}: grid {}x{}, {} points and {} midpoints in {} rounds{}", name,
                                  grid.axis1.size(), grid.axis2.size(), refinements[a].points, refinements[a].checks,
@@ -273,7 +374,7 @@ double delay_stage(Work& work) {
         if (!failures[a].empty()) {
             work.report["missing"].push_back(
                 {{"arc", name},
-                 {"key", missing_key("arc", cell.name, plan.style,
+                 {"key", missing_key("arc", cell.name, key_style(plan),
                                      fmt::format("{}/{}/{}", arc.related_pin, arc.pin, arc.timing_type))},
                  {"error", failures[a]}});
             std::cerr << "arc " << name << " left out: " << failures[a] << std::endl;
@@ -360,6 +461,31 @@ ConstraintPoint plan_point(const ConstraintTable& table, std::size_t side, const
         point.second_guess = inside(along_line(seconds_known, request.at));
     if (point.solve != Solve::second)
         point.guess = inside(along_line(record.first_of[side], request.at));
+
+    // An aged grid point without aged neighbours starts from the fresh value, moved by the
+    // difference between aged and fresh values at the kit slews that are already solved.
+    if (plan.fresh && !request.check) {
+        auto table_found = plan.fresh->solved.find(table.name);
+        if (table_found != plan.fresh->solved.end()) {
+            auto side_found = table_found->second.find(entry->side);
+            const Fresh::Solved* solved =
+                side_found == table_found->second.end() ? nullptr : fresh_at(side_found->second, request.at);
+            auto moved = [&](double fresh_value, const std::map<Coordinate, double>& aged, bool pass_fail) {
+                std::map<Coordinate, double> drift;
+                for (const auto& [at, value] : aged)
+                    if (const Fresh::Solved* then = fresh_at(side_found->second, at)) {
+                        double before = pass_fail ? then->pass_fail : then->second;
+                        if (!std::isnan(before))
+                            drift[at] = value - before;
+                    }
+                return fresh_value + drift_at(drift, request.at);
+            };
+            if (solved && point.solve != Solve::first && !point.second_guess)
+                point.second_guess = inside(moved(solved->second, record.second_of[side], false));
+            if (solved && point.solve != Solve::second && !point.guess && !std::isnan(solved->pass_fail))
+                point.guess = inside(moved(solved->pass_fail, record.first_of[side], true));
+        }
+    }
     if (point.solve == Solve::first) {
         point.known_second = kept->second;
         point.seen = record.seen_of[side].at(request.at);
@@ -389,6 +515,13 @@ void constraint_stage(Work& work, double clock_to_output) {
     for (std::size_t t = 0; t < tables.size(); ++t) {
         const bool pulse = tables[t].constraint->pulse();
         Grid grid{plan.constraint_slews, pulse ? std::vector<double>{0.0} : plan.constraint_slews, {}, {}};
+        if (plan.fresh) {
+            auto found = plan.fresh->constraints.find(tables[t].name);
+            if (found != plan.fresh->constraints.end()) {
+                grid.axis1 = found->second.axis1;
+                grid.axis2 = found->second.axis2;
+            }
+        }
         grid.most_points = pulse ? plan.pulse_points : plan.constraint_rule.most_points;
         grids.push_back(grid);
         records[t].first_of.resize(tables[t].cases.size());
@@ -398,7 +531,7 @@ void constraint_stage(Work& work, double clock_to_output) {
     }
 
     Stage stage("constraint", work.runner, work.report);
-    Measure measure = [&](const std::vector<Request>& requests) {
+    Measure measure_batch = [&](const std::vector<Request>& requests) {
         struct Planned {
             std::size_t request;
             std::size_t side;
@@ -495,6 +628,30 @@ void constraint_stage(Work& work, double clock_to_output) {
             values.push_back({measured.empty() ? 0.0 : widest(measured)});
         return values;
     };
+    // An aged corner solves its grid points at the kit's slews first, so that the other grid
+    // points start from their fresh values moved by the ageing seen there.
+    auto at_kit_slews = [&](const Request& request) {
+        auto kit = [&](double slew) {
+            return std::any_of(plan.constraint_slews.begin(), plan.constraint_slews.end(),
+                               [&](double x) { return std::fabs(x - slew) < 1e-15; });
+        };
+        return kit(request.at.first) && (request.at.second == 0.0 || kit(request.at.second));
+    };
+    Measure measure = [&](const std::vector<Request>& requests) {
+        std::vector<Request> first, then;
+        for (const auto& request : requests)
+            (plan.fresh && !request.check && at_kit_slews(request) ? first : then).push_back(request);
+        if (first.empty() || then.empty())
+            return measure_batch(requests);
+        auto first_values = measure_batch(first);
+        auto then_values = measure_batch(then);
+        std::vector<std::vector<double>> values;
+        std::size_t a = 0, b = 0;
+        for (const auto& request : requests)
+            values.push_back(plan.fresh && !request.check && at_kit_slews(request) ? first_values[a++]
+                                                                                   : then_values[b++]);
+        return values;
+    };
     auto refinements = refine(grids, measure, plan.constraint_rule);
 
     for (std::size_t t = 0; t < tables.size(); ++t) {
@@ -534,7 +691,7 @@ void constraint_stage(Work& work, double clock_to_output) {
         if (!failure.empty()) {
             work.report["missing"].push_back(
                 {{"constraint", table.name},
-                 {"key", missing_key("table", work.cell.name, plan.style,
+                 {"key", missing_key("table", work.cell.name, key_style(plan),
                                      fmt::format("{}/{}/{}", table.constraint->pin, table.constraint->timing_type,
                                                  table.cases.front()->table))},
                  {"error", failure}});
@@ -611,7 +768,7 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
     if (!plan.constraints_left_out.empty()) {
         if (!cell.constraints.empty())
             report["missing"].push_back({{"constraints", "all"},
-                                         {"key", missing_key("constraints", cell.name, plan.style, "")},
+                                         {"key", missing_key("constraints", cell.name, key_style(plan), "")},
                                          {"error", plan.constraints_left_out}});
         return result;
     }

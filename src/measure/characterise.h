@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -21,6 +22,27 @@ struct Corner {
     double vdd = 1.8;
     double temperature = 25.0;
 };
+
+// The final grids of one cell at a fresh corner and the values searched on them, from which an
+// aged corner of the cell starts. Slews are in seconds and loads in farads.
+struct Fresh {
+    struct Axes {
+        std::vector<double> axis1;
+        std::vector<double> axis2;
+    };
+    // pass-fail and second criterion of one point
+    struct Solved {
+        double pass_fail = 0.0;
+        double second = 0.0;
+    };
+    std::map<std::string, Axes> arcs;
+    std::map<std::string, Axes> constraints;
+    // by table name, then side, then grid point
+    std::map<std::string, std::map<std::string, std::map<Coordinate, Solved>>> solved;
+};
+
+// Reads the final grids and grid point values of a characterisation report.
+Fresh read_fresh(const nlohmann::json& report);
 
 struct Plan {
     std::filesystem::path cell_template;
@@ -44,6 +66,10 @@ struct Plan {
     // When set, the constraint stage is not run and the cell's constraint tables are left out as
     // a class, for this reason.
     std::string constraints_left_out;
+    // An aged corner starts its grids and searches from the fresh corner's, and names its missing
+    // items with the corner as well as the style.
+    const Fresh* fresh = nullptr;
+    bool aged = false;
 };
 
 // Reads [grid] of the cell template: index values in ns and pF.

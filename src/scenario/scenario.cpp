@@ -627,4 +627,18 @@ std::vector<std::string> extrapolated_states(const Scenario& scenario)
     return states;
 }
 
+std::string kit_corner_name(const FinalState& state)
+{
+    const double magnitude = std::fabs(state.temp_c);
+    // the kit writes three characters, 025C, 100C and n40C
+    std::string temperature = std::fabs(magnitude - std::round(magnitude)) < 1e-9
+                                  ? fmt::format(state.temp_c < 0 ? "{:02d}" : "{:03d}",
+                                                static_cast<int>(std::lround(magnitude)))
+                                  : fmt::format("{:g}", magnitude);
+    std::replace(temperature.begin(), temperature.end(), '.', 'p');
+    std::string supply = fmt::format("{:.2f}", state.vdd);
+    std::replace(supply.begin(), supply.end(), '.', 'v');
+    return fmt::format("{}_{}{}C_{}", state.process, state.temp_c < 0 ? "n" : "", temperature, supply);
+}
+
 }

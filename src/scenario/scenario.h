@@ -26,7 +26,7 @@ struct Phase {
     int line = 0;
 };
 
-// Signal probability and transitions per cycle of one pin.
+// Signal probability of one pin, and its transitions per half clock period.
 struct Activity {
     double sp = 0.0;
     double tp = 0.0;
@@ -100,6 +100,10 @@ struct Scenario {
 
 Scenario read(const std::filesystem::path& file, const CellPins& pins);
 Scenario read(const std::filesystem::path& file, const std::map<std::string, std::vector<std::string>>& pins);
+
+// The operating point of a state in the kit's manner of naming corners, as tt_125C_1v62 or
+// ss_n40C_1v28.
+std::string kit_corner_name(const FinalState& state);
 
 // Whether a temperature lies outside the models' range of -40 to 125 C.
 bool extrapolated(double temp_c);

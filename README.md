@@ -2,11 +2,14 @@
 
 Ebbage characterises the timing of sky130_fd_sc_hd sequential cells for ageing studies. It simulates
 each cell in ngspice 45 with the kit's own device models, searches its clock-to-output delays, setup,
-hold, recovery, removal and pulse width, and writes them as Liberty that OpenSTA and Yosys read. The
-fresh tt corner of dfrtp_1 is built so far. Aged corners, in which every transistor carries a
-threshold shift from a mission scenario, are not built yet, and `signoff/pending` lists them with
-every other unbuilt cell, corner and check. The method is set out in doc/characterisation.rst, and
-the review of the design, with the test or run that covers each finding, in doc/design_review.rst.
+hold, recovery, removal and pulse width, and writes them as Liberty that OpenSTA and Yosys read. An
+aged corner gives every transistor a threshold shift from a mission scenario, through a source in
+series with its gate, and is characterised the same way on the degraded netlist. dfrtp_1 is built at
+the fresh tt corner and at the final state of the ten-year scenario in `scenarios/`, and
+`signoff/pending` lists every other cell, corner and check that is not built yet. The method is set
+out in doc/characterisation.rst, the ageing of a cell in doc/ageing.rst, the scenario format in
+doc/scenario.rst, and the review of the design, with the test or run that covers each finding, in
+doc/design_review.rst.
 
 ## Set-up
 
@@ -23,6 +26,8 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 
 | command | what it does |
 |---|---|
+| `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values |
+| `make aged-report RUN=...` | prints the fresh and aged values side by side in Markdown, as in reports/aged_ten_year.md |
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
 | `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
 | `make devices` | the device check of the gate-offset source |
@@ -40,7 +45,7 @@ list of unmet figures and unbuilt parts, which CI prints.
 | configuration | netlist | limits |
 |---|---|---|
 | `signoff/hd_seq.toml` | the kit's plain subcircuit | `signoff/hd_seq.limits.toml` |
-| `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only | `signoff/hd_seq_rc.limits.toml` |
+| `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only, and at the aged corner the same netlist degraded | `signoff/hd_seq_rc.limits.toml` |
 
 The limits files are locked copies and are not edited here. Each configuration holds its committed
 Liberty sample in `samples/` to the library that the run has just written, through `[[rebuilt]]`.
@@ -68,6 +73,30 @@ A cell needs a template in `cells/`. The extracted netlist must exist first, fro
 | result cache | `build/cache/` |
 
 Each session deck in `build/runs/` runs by hand with `ngspice -b session.sp` from its folder.
+
+## Ageing a cell
+
+    make sample
+    build/release/ebbage characterise --cell sky130_fd_sc_hd__dfrtp_1 --netlist extracted --scenario scenarios/ten_year.xml
+
+The scenario gives the mission's phases, each pin's signal probability and transitions in each
+system state, the final worst-case state and the source of the shifts, either shifts given as is or
+a plug-in that computes them by a law the user states. The command traces each gate net to the pin
+that drives it, works out each transistor's stress duty over the mission, takes its shift from the
+source, writes the degraded netlist to `build/netlists/CORNER/CELL.sp` and characterises it at the
+final state's process, temperature and supply, starting from the fresh corner's grids and values in
+`build/reports/extracted/tt_025C_1v80/`. The corner is named after the scenario and the final state,
+as `ten_year_tt_125C_1v62`.
+
+| output | where |
+|---|---|
+| Liberty corner, whose comment names the shift source and any extrapolated temperature | `build/lib/extracted/CORNER/ebbage_hd_seq__CORNER.lib` |
+| report, with every device's kit name, model, gate signal, duty and shift | `build/reports/extracted/CORNER/CELL.json` |
+| the same shift table in Markdown | `build/reports/extracted/CORNER/CELL.shifts.md` |
+| degraded netlist, which signoff simulates for the corner | `build/netlists/CORNER/CELL.sp` |
+
+`signoff/hd_seq_rc.toml` signs off the aged corner with `unlike_kit`, since no kit table describes
+it. doc/ageing.rst gives the method and the plug-in interface.
 
 ## Gate-offset sources and the device check
 
@@ -101,9 +130,10 @@ checks catch a wrong class and a wrong sign on value.
 | `decks/` | deck templates: the head of a session and the control text of each kind of point |
 | `cells/` | cell templates |
 | `scenarios/` | mission scenarios, in the format of doc/scenario.rst |
+| `scripts/report/` | the generator of the aged report |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
 | `doc/` | reference manual and design review |
 | `reports/` | short reports, each naming the run that made it |
 | `scripts/sta/` | Tcl for OpenSTA |
-| `samples/` | the Liberty that `ebbage characterise` writes for each netlist style, from the run that reports/characterisation_tt.md names |
+| `samples/` | the Liberty that `ebbage characterise` writes for each netlist style and corner, from the runs that reports/characterisation_tt.md and reports/aged_ten_year.md name |
