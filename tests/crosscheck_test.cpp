@@ -200,11 +200,11 @@ TEST(DutySwitch, SlaveThatNoStepEnablesIsRefused) {
 }
 
 // One transient for each state of the extracted dfrtp_1: the clock stopped low after running,
-// and the clock running.
+// and the clock running. The extraction is the committed fixture, since the tests run before CI
+// extracts the cell.
 TEST(DutyTransient, ExtractedDfrtpAgreesWithTheSwitchModel) {
-    const fs::path extracted = fs::path("build/extracted") / (dfrtp + ".spice");
-    ASSERT_TRUE(fs::is_regular_file(extracted))
-        << extracted.string() << " is missing; extract it with signoff before running this test";
+    const fs::path extracted = fixture(dfrtp + ".extracted.spice");
+    ASSERT_TRUE(fs::is_regular_file(extracted)) << extracted.string() << " is missing";
 
     const auto mission = scenario::read("tests/cases/duty_crosscheck_dfrtp.xml",
                                         std::map<std::string, std::vector<std::string>>{

@@ -182,8 +182,7 @@ std::vector<std::pair<std::string, std::string>> states_in_order(const scenario:
 // The transient cross-check of the gate duties, on the characterised netlist at the kit's tt
 // corner, one state at a time with a seed of its own.
 nlohmann::json check_duties(const scenario::Scenario& mission, const std::string& cell,
-                            const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style,
-                            int jobs) {
+                            const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style) {
     measure::Plan plan = aged;
     plan.corner = parse_corner("tt_025C_1v80");
     plan.netlist = style == "extracted" ? extracted_file(cell) : fs::path("build") / "netlists" / "plain" / (cell + ".sp");
@@ -345,7 +344,7 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
 
     if (mission)
         for (std::size_t c = 0; c < plans.size(); ++c)
-            aged_reports[c]["duty_check"] = check_duties(*mission, cells[c], clocks_of[c], plans[c], style, jobs);
+            aged_reports[c]["duty_check"] = check_duties(*mission, cells[c], clocks_of[c], plans[c], style);
 
     spice::RunOptions options;
     options.jobs = jobs;

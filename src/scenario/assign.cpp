@@ -18,36 +18,18 @@ constexpr int most_steps = 1000000;
 // A net whose probability differs by more than this between two starts is set by no state.
 constexpr double start_spread = 1e-6;
 
-struct PinChain {
-    double sp = 0.0;
-    double fall = 0.0;
-    double rise = 0.0;
-};
-
-// The chain of a pin in a state: from high it falls with tp / (2 sp) and from low it rises with
-// tp / (2 (1 - sp)), which keeps sp and changes tp times a step on average.
-PinChain pin_chain(const Scenario& scenario, const std::string& instance, const std::string& cell,
-                   const std::string& pin, const std::string& state) {
+// The chain of a pin in a state of the scenario.
+PinChain state_chain(const Scenario& scenario, const std::string& instance, const std::string& cell,
+                     const std::string& pin, const std::string& state) {
     auto activity = scenario.activity(instance, cell, pin, state);
     if (!activity)
         throw std::runtime_error(fmt::format("{}: no <pin> gives {} of {} in state {}", scenario.file.string(), pin,
                                              cell, state));
-    PinChain chain{activity->sp, 0.0, 0.0};
-    if (activity->sp > 0.0 && activity->sp < 1.0) {
-        chain.fall = activity->tp / (2 * activity->sp);
-        chain.rise = activity->tp / (2 * (1 - activity->sp));
-    } else if (activity->tp > 0.0) {
-        throw std::runtime_error(fmt::format("{}: {} of {} in state {} has sp {:g}, so it cannot change {:g} times a "
-                                             "step",
-                                             scenario.file.string(), pin, cell, state, activity->sp, activity->tp));
+    try {
+        return pin_chain(fmt::format("{} of {} in state {}", pin, cell, state), *activity);
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(scenario.file.string() + ": " + error.what());
     }
-    if (chain.fall > 1.0 + 1e-12 || chain.rise > 1.0 + 1e-12)
-        throw std::runtime_error(fmt::format("{}: {} of {} in state {} has tp {:g}, more than 2 min(sp, 1 - sp) = {:g}",
-                                             scenario.file.string(), pin, cell, state, activity->tp,
-                                             2 * std::min(activity->sp, 1 - activity->sp)));
-    chain.fall = std::min(chain.fall, 1.0);
-    chain.rise = std::min(chain.rise, 1.0);
-    return chain;
 }
 
 std::uint64_t bit(std::size_t index) { return std::uint64_t{1} << index; }
@@ -117,7 +99,7 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
             std::vector<PinChain> chains;
             std::uint64_t frozen_bits = 0;
             for (std::size_t i = 0; i < inputs.size(); ++i) {
-                chains.push_back(pin_chain(scenario, instance, kit.name, inputs[i], now.state));
+                chains.push_back(state_chain(scenario, instance, kit.name, inputs[i], now.state));
                 if (chains[i].fall == 0.0 && chains[i].rise == 0.0 && chains[i].sp > 0.0 && chains[i].sp < 1.0)
                     frozen_bits |= bit(i);
             }
@@ -238,6 +220,26 @@ std::map<std::string, std::vector<NetStress>> gate_stress(const Scenario& scenar
                     scenario.file.string(), kit.name, gate, a.high, b.high, phase + 1, phases[phase].state));
         }
     return low.stress;
+}
+
+PinChain pin_chain(const std::string& pin, const Activity& activity) {
+    if (!(activity.sp >= 0.0 && activity.sp <= 1.0 && activity.tp >= 0.0))
+        throw std::runtime_error(fmt::format("{} has sp {:g} and tp {:g}, outside a chain's range", pin, activity.sp,
+                                             activity.tp));
+    PinChain chain{activity.sp, 0.0, 0.0};
+    if (activity.sp > 0.0 && activity.sp < 1.0) {
+        chain.fall = activity.tp / (2 * activity.sp);
+        chain.rise = activity.tp / (2 * (1 - activity.sp));
+    } else if (activity.tp > 0.0) {
+        throw std::runtime_error(fmt::format("{} has sp {:g}, so it cannot change {:g} times a step", pin,
+                                             activity.sp, activity.tp));
+    }
+    if (chain.fall > 1.0 + 1e-12 || chain.rise > 1.0 + 1e-12)
+        throw std::runtime_error(fmt::format("{} has tp {:g}, more than 2 min(sp, 1 - sp) = {:g}", pin, activity.tp,
+                                             2 * std::min(activity.sp, 1 - activity.sp)));
+    chain.fall = std::min(chain.fall, 1.0);
+    chain.rise = std::min(chain.rise, 1.0);
+    return chain;
 }
 
 std::vector<Phase> mission_phases(const Scenario& scenario) {

@@ -45,6 +45,16 @@ struct Assignment {
     std::map<std::string, std::vector<NetStress>> nets;
 };
 
+// The chain of one pin, a step per half clock period. From high it falls with tp / (2 sp) and from
+// low it rises with tp / (2 (1 - sp)), which keeps sp and changes tp times a step on average.
+// Throws, naming the pin as given, where sp and tp allow no such chain.
+struct PinChain {
+    double sp = 0.0;
+    double fall = 0.0;
+    double rise = 0.0;
+};
+PinChain pin_chain(const std::string& pin, const Activity& activity);
+
 // The phases of the mission with the final state as the last of them.
 std::vector<Phase> mission_phases(const Scenario& scenario);
 

@@ -1,5 +1,6 @@
 #include "scenario/crosscheck.h"
 
+#include "scenario/assign.h"
 #include "spice/deck.h"
 
 #include <fmt/format.h>
@@ -16,34 +17,6 @@ namespace ebbage::scenario {
 namespace {
 
 std::uint64_t bit(std::size_t index) { return std::uint64_t{1} << index; }
-
-struct Chain {
-    double sp = 0.0;
-    double fall = 0.0;
-    double rise = 0.0;
-};
-
-// From high a pin falls with tp / (2 sp) and from low it rises with tp / (2 (1 - sp)), as in
-// gate_stress, so that it keeps sp and changes tp times a step on average.
-Chain chain_of(const std::string& pin, const Activity& activity) {
-    if (!(activity.sp >= 0.0 && activity.sp <= 1.0 && activity.tp >= 0.0))
-        throw std::runtime_error(fmt::format("{} has sp {:g} and tp {:g}, outside a chain's range", pin, activity.sp,
-                                             activity.tp));
-    Chain chain{activity.sp, 0.0, 0.0};
-    if (activity.sp > 0.0 && activity.sp < 1.0) {
-        chain.fall = activity.tp / (2 * activity.sp);
-        chain.rise = activity.tp / (2 * (1 - activity.sp));
-    } else if (activity.tp > 0.0) {
-        throw std::runtime_error(fmt::format("{} has sp {:g}, so it cannot change {:g} times a step", pin,
-                                             activity.sp, activity.tp));
-    }
-    if (chain.fall > 1.0 + 1e-12 || chain.rise > 1.0 + 1e-12)
-        throw std::runtime_error(fmt::format("{} has tp {:g}, more than 2 min(sp, 1 - sp) = {:g}", pin, activity.tp,
-                                             2 * std::min(activity.sp, 1 - activity.sp)));
-    chain.fall = std::min(chain.fall, 1.0);
-    chain.rise = std::min(chain.rise, 1.0);
-    return chain;
-}
 
 // Takes the top 53 bits of the engine, since the standard libraries differ in how their
 // distributions draw, and a fixed seed must give the same stream on every build.
@@ -117,23 +90,23 @@ Stream draw_stream(const std::vector<std::string>& pins, const std::vector<std::
             throw std::invalid_argument(fmt::format("clock {} is not among the pins {}", clock, join(pins, " ")));
         stream.clock_bits |= bit(static_cast<std::size_t>(found - pins.begin()));
     }
-    std::vector<Chain> before, during;
+    std::vector<PinChain> before, during;
     for (std::size_t i = 0; i < pins.size(); ++i) {
-        before.push_back(chain_of(pins[i], preceding[i]));
-        during.push_back(chain_of(pins[i], checked[i]));
+        before.push_back(pin_chain(pins[i], preceding[i]));
+        during.push_back(pin_chain(pins[i], checked[i]));
     }
 
     // Every pin draws one number a step whether it can change or not, so that a pin's stream does
     // not depend on the activity of the others.
     std::mt19937_64 engine(seed);
-    auto fresh = [&](const std::vector<Chain>& chains) {
+    auto fresh = [&](const std::vector<PinChain>& chains) {
         std::uint64_t pattern = 0;
         for (std::size_t i = 0; i < pins.size(); ++i)
             if (uniform(engine) < chains[i].sp)
                 pattern |= bit(i);
         return pattern;
     };
-    auto next = [&](std::uint64_t pattern, const std::vector<Chain>& chains) {
+    auto next = [&](std::uint64_t pattern, const std::vector<PinChain>& chains) {
         for (std::size_t i = 0; i < pins.size(); ++i) {
             const bool high = pattern & bit(i);
             if (uniform(engine) < (high ? chains[i].fall : chains[i].rise))

@@ -249,7 +249,7 @@ FinalState Reader::final_state(const pugi::xml_node& node) const
     state.line = line_of(node);
     state.hours = number(node, "hours");
     if (state.hours <= 0.0) {
-        throw error(node, "hours", "is not a positive age");
+        throw error(node, "hours", "is not a positive length");
     }
     state.temp_c = number(node, "temp_c");
     state.vdd = number(node, "vdd");
