@@ -89,6 +89,17 @@ TEST(Duty, LatchedGateOfDlclkpByHand) {
     EXPECT_NEAR(stress.at("GATE")[0].transitions, 0.2, 1e-9);
 }
 
+// With GATE at 0.5 as well, both latch nodes sit at 0.5 while GCLK's stage a_957_369 is low only
+// when CLK and the latched GATE are both high, a quarter of the time.
+TEST(Duty, LatchedGateOfDlclkpAtHalf) {
+    auto mission = read_case("duty_latch.xml");
+    mission.pins[1].activity = {0.5, 0.2};
+    const auto stress = scenario::gate_stress(mission, "", kit_cell(dlclkp), {"CLK"});
+    EXPECT_NEAR(stress.at("a_476_413")[0].high, 0.5, 1e-9);
+    EXPECT_NEAR(stress.at("a_642_307")[0].high, 0.5, 1e-9);
+    EXPECT_NEAR(stress.at("a_957_369")[0].high, 0.75, 1e-9);
+}
+
 // With the clock stopped low, the master node a_761_289 (D) follows D at 0.3, while the slave
 // a_1108_47 holds what it stored while the clock ran, D at 0.8. D is frozen while the clock is
 // stopped, so each register holds a_761_289 either high or low for the whole phase.

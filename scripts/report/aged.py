@@ -218,7 +218,18 @@ def main():
         out.append("")
 
     out += ["## Summary", "", "Changes of the written value, aged less fresh, over every grid point that both "
-            "tables hold.", ""] + summary + [""]
+            "tables hold." + (" The ageing is the aged value less the unshifted one." if unshifted else ""), ""]
+    out += summary + [""]
+
+    out += ["## Left out", ""]
+    runs = [("fresh", fresh), ("aged", aged)] + ([("unshifted", unshifted)] if unshifted else [])
+    rows = [f"| {name} | {item.get('constraint') or item.get('arc') or item.get('constraints')} | {item['error']} |"
+            for name, report in runs for item in report["missing"]]
+    if rows:
+        out += ["These tables miss a bound and are left out of their libraries, as `signoff/pending` lists them "
+                "for the libraries that CI writes.", "", "| library | table | error |", "|---|---|---|"] + rows + [""]
+    else:
+        out += ["No table is left out of any of the libraries.", ""]
     sys.stdout.write("\n".join(out))
 
 
