@@ -440,7 +440,10 @@ findings and their fixes follow.
        ageing seen there. The report says that its change holds the move of the operating point,
        and gives an unshifted run at the final state beside it where one was made.
      - ``tests/outputs_test.sh`` refuses a fresh report of another netlist before any
-       simulation. The aged report names the runs.
+       simulation. ``Drift.BilinearOffTheGridInBothAxesAndInTheLastInterval``,
+       ``Drift.NearestKnownPointWhereTheGridIsNotWhole`` and ``Drift.OneAxisForAPulseTable`` in
+       ``tests/measure_test.cpp`` cover the moved warm start. reports/aged_ten_year.md gives the
+       unshifted run beside the aged one and names both runs.
      - fixed
    * - 21
      - A storage node that no state sets took its level from a uniform start over the model's

@@ -249,3 +249,67 @@ TEST(Aged, ShiftSlowsTheOutputEdgeOfItsClass) {
     EXPECT_GT(slower(nmos.second, fresh.second), 0.06);
     EXPECT_LT(slower(nmos.first, fresh.first), 0.05);
 }
+
+// The warm start of an aged grid point moves its fresh value by the difference that the aged
+// corner showed at the kit's slews. f(x, y) = 1 + 2x + 3y + 5xy is bilinear with unequal corners,
+// so the bilinear value between known points is f itself.
+namespace {
+
+double bilinear_drift(double x, double y) { return 1.0 + 2.0 * x + 3.0 * y + 5.0 * x * y; }
+
+std::map<Coordinate, double> kit_slew_drifts() {
+    std::map<Coordinate, double> drift;
+    for (double x : {0.01, 0.5, 1.5})
+        for (double y : {0.01, 0.5, 1.5})
+            drift[{x * 1e-9, y * 1e-9}] = bilinear_drift(x, y);
+    return drift;
+}
+
+}
+
+TEST(Drift, BilinearOffTheGridInBothAxesAndInTheLastInterval) {
+    const auto drift = kit_slew_drifts();
+    EXPECT_NEAR(drift_at(drift, {1.0e-9, 1.2e-9}), bilinear_drift(1.0, 1.2), 1e-12);
+    EXPECT_NEAR(drift_at(drift, {0.2e-9, 0.3e-9}), bilinear_drift(0.2, 0.3), 1e-12);
+    EXPECT_NEAR(drift_at(drift, {1.5e-9, 0.01e-9}), bilinear_drift(1.5, 0.01), 1e-12);
+}
+
+TEST(Drift, NearestKnownPointWhereTheGridIsNotWhole) {
+    auto drift = kit_slew_drifts();
+    drift.erase({0.5e-9, 0.5e-9});
+    EXPECT_DOUBLE_EQ(drift_at(drift, {1.4e-9, 1.3e-9}), bilinear_drift(1.5, 1.5));
+    EXPECT_DOUBLE_EQ(drift_at(drift, {0.02e-9, 0.4e-9}), bilinear_drift(0.01, 0.5));
+    EXPECT_DOUBLE_EQ(drift_at({}, {0.3e-9, 0.3e-9}), 0.0);
+}
+
+TEST(Drift, OneAxisForAPulseTable) {
+    const std::map<Coordinate, double> drift = {{{0.01e-9, 0.0}, 4.0}, {{0.5e-9, 0.0}, 6.0}, {{1.5e-9, 0.0}, 1.0}};
+    EXPECT_NEAR(drift_at(drift, {1.0e-9, 0.0}), 3.5, 1e-12);
+    EXPECT_NEAR(drift_at(drift, {0.255e-9, 0.0}), 5.0, 1e-12);
+    EXPECT_DOUBLE_EQ(drift_at(drift, {2.0e-9, 0.0}), 1.0);
+}
+
+TEST(Fresh, ReadsGridsAndGridPointValues) {
+    const auto report = nlohmann::json::parse(R"({
+        "arcs": {"CLK->Q rising_edge": {"index1": [1e-11, 1.5e-9], "index2": [5e-16, 1e-13]}},
+        "constraints": {"D setup_rising rise_constraint": {
+            "index1": [1e-11, 5e-10], "index2": [1e-11, 5e-10],
+            "searches": [
+                {"midpoint_check": false, "related_slew_ns": 0.5, "constrained_slew_ns": 0.01, "side": "",
+                 "pass_fail_ns": 0.02, "second_ns": 0.03},
+                {"midpoint_check": true, "related_slew_ns": 0.255, "constrained_slew_ns": 0.01, "side": "",
+                 "pass_fail_ns": null, "second_ns": 0.9}]}}})");
+    const Fresh fresh = read_fresh(report);
+    EXPECT_EQ(fresh.arcs.at("CLK->Q rising_edge").axis2.back(), 1e-13);
+    const auto& solved = fresh.solved.at("D setup_rising rise_constraint").at("");
+    ASSERT_EQ(solved.size(), 1u);
+    EXPECT_NEAR(solved.begin()->first.first, 0.5e-9, 1e-18);
+    EXPECT_NEAR(solved.begin()->second.pass_fail, 0.02e-9, 1e-18);
+    EXPECT_NEAR(solved.begin()->second.second, 0.03e-9, 1e-18);
+}
+
+TEST(Fresh, AReportWithoutGridsFails) {
+    EXPECT_THROW(read_fresh(nlohmann::json::parse(R"({"cell": "x"})")), std::runtime_error);
+    EXPECT_THROW(read_fresh(nlohmann::json::parse(R"({"arcs": {"a": {"index1": [1e-11], "index2": [1e-13]}}})")),
+                 std::runtime_error);
+}

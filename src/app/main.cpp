@@ -461,7 +461,7 @@ int main(int argc, char** argv) {
     std::string output, reports;
     auto* run = app.add_subcommand("characterise", "characterise cells at one corner and write their Liberty");
     run->add_option("--cell", cells, "cell name")->required();
-    run->add_option("--corner", corner, "kit corner name");
+    auto* corner_option = run->add_option("--corner", corner, "kit corner name");
     run->add_option("--netlist", style, "plain or extracted");
     run->add_option("--jobs", jobs, "ngspice sessions at once");
     run->add_option("--output", output, "Liberty file to write");
@@ -472,7 +472,8 @@ int main(int argc, char** argv) {
     Aging aging;
     aging.fresh = "build/reports/extracted/tt_025C_1v80";
     run->add_option("--scenario", aging.scenario,
-                    "age the cells by this mission scenario and characterise its final state as the corner");
+                    "age the cells by this mission scenario and characterise its final state as the corner")
+        ->excludes(corner_option);
     run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
 
     std::vector<std::string> device_cells;

@@ -114,47 +114,6 @@ const Value* fresh_at(const std::map<Coordinate, Value>& values, const Coordinat
     return nullptr;
 }
 
-// The difference at a point, bilinear between the points where it is known, or that of the nearest
-// of them where they do not surround it; none known gives 0.
-double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at) {
-    if (drift.empty())
-        return 0.0;
-    std::vector<double> axis1, axis2;
-    for (const auto& [point, value] : drift) {
-        axis1.push_back(point.first);
-        axis2.push_back(point.second);
-    }
-    auto unique = [](std::vector<double>& axis) {
-        std::sort(axis.begin(), axis.end());
-        axis.erase(std::unique(axis.begin(), axis.end()), axis.end());
-    };
-    unique(axis1);
-    unique(axis2);
-    liberty::Table table;
-    table.index1 = axis1;
-    if (axis2.size() > 1)
-        table.index2 = axis2;
-    bool whole = axis1.size() >= 2;
-    for (double x1 : axis1)
-        for (double x2 : axis2) {
-            auto found = drift.find({x1, x2});
-            whole = whole && found != drift.end();
-            table.values.push_back(found == drift.end() ? 0.0 : found->second);
-        }
-    const bool inside = at.first >= axis1.front() && at.first <= axis1.back() && at.second >= axis2.front() &&
-                        at.second <= axis2.back();
-    if (whole && inside)
-        return table.two_axes() ? liberty::interpolate(table, at.first, at.second) : liberty::interpolate(table, at.first);
-    auto nearest = drift.begin();
-    auto distance = [&](const Coordinate& point) {
-        return std::hypot(point.first - at.first, point.second - at.second);
-    };
-    for (auto it = drift.begin(); it != drift.end(); ++it)
-        if (distance(it->first) < distance(nearest->first))
-            nearest = it;
-    return nearest->second;
-}
-
 nlohmann::json refinement_report(const Refinement& refinement, const std::vector<std::string>& names,
                                  const Grid& grid) {
     nlohmann::json out = {{"rounds", refinement.rounds},
@@ -211,6 +170,45 @@ Fresh read_fresh(const nlohmann::json& report) {
         throw std::runtime_error(std::string("a fresh report lacks a grid or a search field: ") + error.what());
     }
     return fresh;
+}
+
+double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at) {
+    if (drift.empty())
+        return 0.0;
+    std::vector<double> axis1, axis2;
+    for (const auto& [point, value] : drift) {
+        axis1.push_back(point.first);
+        axis2.push_back(point.second);
+    }
+    auto unique = [](std::vector<double>& axis) {
+        std::sort(axis.begin(), axis.end());
+        axis.erase(std::unique(axis.begin(), axis.end()), axis.end());
+    };
+    unique(axis1);
+    unique(axis2);
+    liberty::Table table;
+    table.index1 = axis1;
+    if (axis2.size() > 1)
+        table.index2 = axis2;
+    bool whole = axis1.size() >= 2;
+    for (double x1 : axis1)
+        for (double x2 : axis2) {
+            auto found = drift.find({x1, x2});
+            whole = whole && found != drift.end();
+            table.values.push_back(found == drift.end() ? 0.0 : found->second);
+        }
+    const bool inside = at.first >= axis1.front() && at.first <= axis1.back() && at.second >= axis2.front() &&
+                        at.second <= axis2.back();
+    if (whole && inside)
+        return table.two_axes() ? liberty::interpolate(table, at.first, at.second) : liberty::interpolate(table, at.first);
+    auto nearest = drift.begin();
+    auto distance = [&](const Coordinate& point) {
+        return std::hypot(point.first - at.first, point.second - at.second);
+    };
+    for (auto it = drift.begin(); it != drift.end(); ++it)
+        if (distance(it->first) < distance(nearest->first))
+            nearest = it;
+    return nearest->second;
 }
 
 void read_grid(const std::filesystem::path& cell_template, Plan& plan) {

@@ -44,6 +44,10 @@ struct Fresh {
 // Reads the final grids and grid point values of a characterisation report.
 Fresh read_fresh(const nlohmann::json& report);
 
+// A difference known at some points of a grid, at another point: bilinear where the known points
+// form a whole grid around it, else that of the nearest known point, and 0 where none is known.
+double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at);
+
 struct Plan {
     std::filesystem::path cell_template;
     std::filesystem::path netlist;

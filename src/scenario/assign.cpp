@@ -54,15 +54,11 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
         return static_cast<std::size_t>(std::lower_bound(states.begin(), states.end(), state) - states.begin());
     };
 
-    // node state after one pattern follows another: the clocks change first, then the other pins
+    // the node state that a pattern settles from each state
     std::vector<std::size_t> settled(patterns * count);
     for (std::size_t s = 0; s < count; ++s)
         for (std::size_t p = 0; p < patterns; ++p)
             settled[p * count + s] = state_index(model.settle(p, states[s]));
-    auto middle_of = [&](std::size_t from, std::size_t to, std::size_t s) {
-        const std::size_t edge = (from & ~clock_bits) | (to & clock_bits);
-        return settled[edge * count + s];
-    };
 
     Walk out;
     for (const auto& device : kit.devices) {
@@ -84,7 +80,7 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
     // every pattern settled from the start, as after power-up
     std::vector<double> powered_up(patterns * count, 0.0);
     for (std::size_t p = 0; p < patterns; ++p)
-        powered_up[p * count + settled[p * count + state_index(model.settle(p, start))]] += 1.0 / patterns;
+        powered_up[p * count + state_index(model.settle(p, start))] += 1.0 / patterns;
     std::vector<double> joint = powered_up;
 
     for (int pass = 0; pass < 2; ++pass)
@@ -131,10 +127,11 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
                             const double moved = held * moves[from * patterns + to];
                             if (moved == 0.0)
                                 continue;
-                            const std::size_t middle = to * count + middle_of(from, to, s);
-                            const std::size_t target = to * count + settled[to * count + middle % count];
+                            // clocks first, the other pins half a step later
                             const std::size_t edge = (from & ~clock_bits) | (to & clock_bits);
-                            const std::size_t halfway = edge * count + middle % count;
+                            const std::size_t middle = settled[edge * count + s];
+                            const std::size_t halfway = edge * count + middle;
+                            const std::size_t target = to * count + settled[to * count + middle];
                             after[target] += moved;
                             if (!tally)
                                 continue;
