@@ -658,3 +658,10 @@ also written to ``build/netlists/tt_025C_1v80/``, as a copy of the extraction.
 The duty cross-check runs at the kit's tt corner, 25 °C and 1.8 V, for each system state, on the
 characterised netlist before it is degraded, with a half period of 2 ns and 200 steps after a
 preamble of 8 steps in the preceding state.
+
+The plan estimated about 8,000 transients for a warm-started aged corner. The constraint stage of
+the aged corner ran 12,529 in CI, against 12,784 for the fresh corner, because its grid points solve
+both criteria from a fresh value at another operating point, and no checked midpoint joins its
+grid. With it, ``.ci/run`` took 78.9 minutes on two cores, over the budget of 45 and the
+specification's ceiling of 60, and 31.4 minutes on eight. reports/aged_ten_year.md names the runs,
+and the miss stands in ``signoff/pending``.

@@ -13,7 +13,8 @@ machine and extraction and from the same fresh reports. That scenario is the ten
 every shift at 0 mV. Each of its points was read from the result cache of a run made earlier that
 day by a build whose decks and netlists were the same, as the cache key requires.
 
-`scripts/report/aged.py` wrote this report from the reports and libraries of these runs.
+`scripts/report/aged.py` wrote this report from the reports and libraries of these runs, with this
+section as its run text.
 
 | stage | corner | transients | time on eight cores (s) |
 |---|---|---|---|
@@ -29,6 +30,25 @@ The aged corner took 842 s of the run, from the end of the fresh characterisatio
 1778 s. Its constraint stage ran 12,529 transients. A grid point of an aged table solves both
 criteria from the fresh value, and no checked midpoint joins its grid, so its grid points cost 10 to
 17 transients each where the fresh corner's cost 2 to 12.
+
+### Time on two cores
+
+`.ci/run` on a clean clone of commit 54cb707, which measures as 2a5f3ac does, was also run as
+`taskset -c 0,1 env -u HOME CI=true bash .ci/run` on 2026-12-20. The other six cores ran two more
+CI runs on clean clones for most of that time. It exited 0 with both configurations signed off.
+
+| step | end of step (s) |
+|---|---|
+| build and 373 tests | 332 |
+| device check | 344 |
+| characterisation of the extracted dfrtp_1 at tt | 2378 |
+| aged corner, with its duty cross-check | 4536 |
+| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 4658 |
+| signoff of both configurations, with two faults | 4735 |
+
+The whole run took 4736 s, or 78.9 minutes, against the budget of 45 minutes and the
+specification's ceiling of 60. The aged corner alone took 2158 s of it, 1867.5 s in its constraint
+stage. `signoff/pending` lists the miss.
 
 ## Mission
 
