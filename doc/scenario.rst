@@ -76,7 +76,8 @@ Phases
 
 The share of the mission of each system state is the hours of its phases over the hours of all
 phases. The ``off`` state counts as a state of its own, so the shares of all states add up to 1.
-The stress duty of a transistor is later summed over the states by these shares.
+The stress duty of a transistor is the mean of its duty in each phase, weighted by the phase's
+hours, as doc/ageing.rst describes, which comes to the same sum over the states by these shares.
 
 Pin entries
 -----------
@@ -100,7 +101,7 @@ A pin entry gives the signal probability and the transition rate of one pin in o
    * - ``sp``
      - the signal probability, the share of the time in which the pin is high, from 0 to 1
    * - ``tp``
-     - the transitions per cycle, from 0 to 1
+     - the transitions per cycle of half a clock period, from 0 to 1
 
 An entry names an instance, a cell, or both. An instance entry may name the cell of its instance,
 and the reader then checks the pin against that cell. When the netlist gives the instance another
