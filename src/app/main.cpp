@@ -162,7 +162,6 @@ std::string shift_table(const scenario::Assignment& assignment) {
     return text;
 }
 
-
 // The states of the mission in order of first use, each with the state of the powered phase that
 // comes before its first phase, the mission being a cycle.
 std::vector<std::pair<std::string, std::string>> states_in_order(const scenario::Scenario& mission) {
@@ -185,9 +184,7 @@ nlohmann::json check_duties(const scenario::Scenario& mission, const std::string
                             const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style) {
     measure::Plan plan = aged;
     plan.corner = parse_corner("tt_025C_1v80");
-    plan.netlist = style == "extracted" ? extracted_file(cell) : fs::path("build") / "netlists" / "plain" / (cell + ".sp");
-    if (style == "plain")
-        write_whole(plan.netlist, netlist::write_subckt(netlist::read_subckt(kit_netlist_file(), cell)));
+    plan.netlist = prepare_netlist(cell, style, plan.corner.name);
     const spice::Deck deck = measure::cell_deck(plan, measure::read_cell_template(plan.cell_template));
 
     spice::RunOptions options;
