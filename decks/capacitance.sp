@@ -1,6 +1,8 @@
 * capacitance {{key}}: {{source}} drives a {{first_edge}} and then a {{second_edge}}
 {{sources}}
 echo "ebb begin {{key}}#run"
+delete all
+save i({{source}})
 tran {{step}} {{stop}}
 
 * a meas that fails sets nothing, so each charge starts as a sentinel of -1

@@ -15,7 +15,6 @@ let least_pass2 = {{least_pass2}}
 let most_fail2 = {{most_fail2}}
 
 * reference, with the constrained edge far on the passing side
-{{reference_sources}}
 let x = {{reference_x}}
 {{reference}}
 if ok1
@@ -28,7 +27,6 @@ else
 end
 
 * second criterion
-{{sources}}
 let lo = {{second_lo}}
 let hi = {{second_hi}}
 let warm = {{second_warm}}

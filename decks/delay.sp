@@ -2,6 +2,8 @@
 {{sources}}
 alter @cload[capacitance] = {{load}}
 echo "ebb begin {{key}}#run"
+delete all
+save v({{input}}) v({{output}})
 tran {{step}} {{stop}}
 
 * a meas that finds no crossing sets nothing, so each result starts as a sentinel of -1

@@ -1,6 +1,8 @@
 * duty {{key}}: time above {{level}} V of each gate net from {{start}} to {{stop}} s
 {{sources}}
 echo "ebb begin {{key}}#run"
+delete all
+save {{saves}}
 tran {{step}} {{stop}}
 
 * window overlap of each interval between two time points

@@ -4,7 +4,6 @@ let limit = 1
 let dref = -1
 
 * reference, with the constrained edge far on the passing side
-{{reference_sources}}
 let x = {{reference_x}}
 {{reference}}
 let reference_ok = ok1
@@ -13,7 +12,6 @@ if ok1
   let limit = {{pushout}} * delay
 end
 
-{{sources}}
 let x = {{x}}
 let t = 1
 {{trial}}

@@ -15,7 +15,6 @@ let least_pass2 = {{least_pass2}}
 let most_fail2 = {{most_fail2}}
 
 * reference, with a wide pulse
-{{reference_sources}}
 let x = {{reference_x}}
 {{reference}}
 if ok1
@@ -28,7 +27,6 @@ else
 end
 
 * pulse as narrow as its ramps; a checked midpoint on the grid knows the outcome from its check
-{{sources}}
 let limited = 0
 let limited_first = 0
 if go and {{solve_second}}

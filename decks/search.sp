@@ -88,6 +88,11 @@ while go and (phase lt 3)
   if run
     * on the 1 fs grid of the input breakpoints, so that the offset applied is the offset reported
     let x = floor(x * 1e15 + 0.5) / 1e15
+    * A step that rounds to within 0.5 fs of an end would run that end's trial again and leave the
+    * bracket as it was, so it takes the rounded middle instead.
+    if (phase eq 2) and ((abs(x - lo) lt 0.5e-15) or (abs(x - hi) lt 0.5e-15))
+      let x = floor((lo + hi) / 2 * 1e15 + 0.5) / 1e15
+    end
     let t = t + 1
 {{trial}}
 

@@ -1,5 +1,12 @@
 * trial {{key}}#{{tag}}: {{out}} {{out_edge}} from {{in}} {{in_edge}}, with {{constrained}} at x from the related edge
-let te = {{related_time}} + {{sign}} * x
+* The window follows x. Where the constrained ramp reaches beyond the related ramp and the room
+* that the layout left, the edges from the related one on move later by what it needs before,
+* the edges after it by what it needs after, and the window ends that much later.
+let shift_before = -({{sign}}) * x + {{overhang}} - {{room_before}}
+let shift_before = (shift_before + abs(shift_before)) / 2
+let shift_after = {{sign}} * x + {{overhang}} - {{room_after}}
+let shift_after = (shift_after + abs(shift_after)) / 2
+let te = {{related_time}} + shift_before + {{sign}} * x
 let te0 = te - {{half_ramp}}
 let te1 = te + {{half_ramp}}
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -7,19 +14,25 @@ let te1 = te + {{half_ramp}}
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-{{constrained_source}}
+{{sources}}
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil(({{stop}} + shift_before + shift_after) * 1e12) / 1e12
+let end_at = stop - {{step}}
+let td = {{td}}
 echo "ebb begin {{key}}#{{tag}}"
-tran {{step}} {{stop}}
+delete all
+save v({{in}}) v({{out}})
+tran {{step}} $&stop
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v({{in}}) val={{half_vdd}} td={{td}} {{in_edge}}=1 targ v({{out}}) val={{half_vdd}} td={{td}} {{out_edge}}=1
-meas tran s_level when v({{out}})={{level}} td={{td}} {{out_edge}}=1
+meas tran s_delay trig v({{in}}) val={{half_vdd}} td=$&td {{in_edge}}=1 targ v({{out}}) val={{half_vdd}} td=$&td {{out_edge}}=1
+meas tran s_level when v({{out}})={{level}} td=$&td {{out_edge}}=1
 if s_level gt 0
-  meas tran s_hold {{extreme}} v({{out}}) from=$&s_level to={{stop}}
+  meas tran s_hold {{extreme}} v({{out}}) from=$&s_level to=$&stop
 end
-meas tran s_end find v({{out}}) at={{end_at}}
+meas tran s_end find v({{out}}) at=$&end_at
 setplot const
 let delay = tran1.s_delay
 let reached = tran1.s_level

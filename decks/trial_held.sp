@@ -1,16 +1,27 @@
 * trial {{key}}#{{tag}}: {{out}} held {{level_name}}, with {{constrained}} at x from the related edge
-let te = {{related_time}} + {{sign}} * x
+* The window follows x. Where the constrained ramp reaches beyond the related ramp and the room
+* that the layout left, the edges from the related one on move later by what it needs before,
+* the edges after it by what it needs after, and the window ends that much later.
+let shift_before = -({{sign}}) * x + {{overhang}} - {{room_before}}
+let shift_before = (shift_before + abs(shift_before)) / 2
+let shift_after = {{sign}} * x + {{overhang}} - {{room_after}}
+let shift_after = (shift_after + abs(shift_after)) / 2
+let te = {{related_time}} + shift_before + {{sign}} * x
 let te0 = te - {{half_ramp}}
 let te1 = te + {{half_ramp}}
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
 * the transient
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
-{{constrained_source}}
+{{sources}}
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil(({{stop}} + shift_before + shift_after) * 1e12) / 1e12
 echo "ebb begin {{key}}#{{tag}}"
-tran {{step}} {{stop}}
+delete all
+save v({{out}})
+tran {{step}} $&stop
 let s_peak = {{no_peak}}
-meas tran s_peak {{extreme}} v({{out}}) from={{from}} to={{stop}}
+meas tran s_peak {{extreme}} v({{out}}) from={{from}} to=$&stop
 setplot const
 let peak = tran1.s_peak
 let delay = 0

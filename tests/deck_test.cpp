@@ -19,6 +19,8 @@
 #include <fstream>
 #include <map>
 #include <regex>
+#include <set>
+#include <tuple>
 #include <string>
 
 using namespace ebbage;
@@ -116,20 +118,25 @@ const std::map<std::string, Values>& templates() {
           {"constrained", "D"},
           {"related_time", "3e-09"},
           {"sign", "-1"},
+          {"overhang", "0"},
+          {"room_before", "0"},
+          {"room_after", "0"},
           {"half_ramp", "4.166666667e-10"},
-          {"constrained_source", "compose pwl_d values 0 0 0 0 0 1.8\nlet pwl_d[2] = te0\nlet pwl_d[4] = te1\n"
-                                 "alter @vin_d[pwl] = pwl_d"},
+          {"sources", "compose pwl_d values 0 0 0 0 0 1.8\nlet pwl_d[2] = te0\nlet pwl_d[4] = te1\n"
+                      "alter @vin_d[pwl] = pwl_d\ncompose pwl_clk values 0 0 0 0 0 1.8\n"
+                      "let pwl_clk[2] = floor((2.9e-09 + shift_before) * 1e15 + 0.5) / 1e15\n"
+                      "let pwl_clk[4] = floor((3.1e-09 + shift_before) * 1e15 + 0.5) / 1e15\n"
+                      "alter @vin_clk[pwl] = pwl_clk"},
           {"step", "5e-12"},
           {"stop", "6e-09"},
           {"in", "clk"},
           {"in_edge", "rise"},
           {"out_edge", "rise"},
-          {"td", "2.5e-09"},
+          {"td", "2.9e-09 + shift_before"},
           {"half_vdd", "0.9"},
           {"level", "1.62"},
           {"extreme", "min"},
-          {"compare", "ge"},
-          {"end_at", "5.995e-09"}}},
+          {"compare", "ge"}}},
         {"trial_held.sp",
          {{"key", "removal"},
           {"tag", "b$&t"},
@@ -140,8 +147,12 @@ const std::map<std::string, Values>& templates() {
           {"constrained", "RESET_B"},
           {"related_time", "3e-09"},
           {"sign", "1"},
+          {"overhang", "0"},
+          {"room_before", "0"},
+          {"room_after", "0"},
           {"half_ramp", "4.166666667e-10"},
-          {"constrained_source", "alter @vin_reset_b[pwl] = [ 0 0 1e-09 1.8 ]"},
+          {"sources", "compose pwl_reset_b values 0 0 0 0 0 1.8\nlet pwl_reset_b[2] = te0\n"
+                      "let pwl_reset_b[4] = te1\nalter @vin_reset_b[pwl] = pwl_reset_b"},
           {"step", "5e-12"},
           {"stop", "6e-09"},
           {"no_peak", "1e3"},
@@ -153,11 +164,9 @@ const std::map<std::string, Values>& templates() {
         {"constraint.sp",
          {{"key", "setup"},
           {"load", "2e-15"},
-          {"reference_sources", "alter @vin_clk[pwl] = [ 0 0 2e-09 0 2.1e-09 1.8 ]"},
           {"reference_x", "2.4e-09"},
           {"reference", "let ok1 = 1\nlet delay = 3e-10"},
           {"pushout", "1.1"},
-          {"sources", "alter @vin_clk[pwl] = [ 0 0 2e-09 0 2.1e-09 1.8 ]"},
           {"second_lo", "-2.4e-09"},
           {"second_hi", "2.4e-09"},
           {"second_known", "0"},
@@ -180,6 +189,7 @@ const std::map<std::string, Values>& templates() {
          {{"key", "duty/active"},
           {"level", "0.9"},
           {"nets", "clk xcell.a_27_47"},
+          {"saves", "v(clk) v(xcell.a_27_47)"},
           {"sources", "alter @vin_clk[pwl] = [ 0 0 2e-09 0 2.05e-09 1.8 ]"},
           {"start", "1.6e-08"},
           {"step", "1.7e-11"},
@@ -188,11 +198,9 @@ const std::map<std::string, Values>& templates() {
         {"pulse.sp",
          {{"key", "pulse"},
           {"load", "2e-15"},
-          {"reference_sources", "alter @vin_clk[pwl] = [ 0 0 2e-09 0 2.1e-09 1.8 ]"},
           {"reference_x", "3e-09"},
           {"reference", "let ok1 = 1\nlet delay = 3e-10"},
           {"pushout", "1.1"},
-          {"sources", "alter @vin_clk[pwl] = [ 0 0 2e-09 0 2.1e-09 1.8 ]"},
           {"ramp_width", "1.666666667e-11"},
           {"ramp", "let ok1 = 0\nlet ok2 = 0"},
           {"second_lo", "1.666666667e-11"},
@@ -259,6 +267,56 @@ ByHand run_by_hand(const std::string& name, const Plan& plan, const CellTemplate
     return run;
 }
 
+
+// Three midpoint checks of setup_rising fall_constraint, D falling, of the extracted dfrtp_1 at
+// tt, each warm from the values on either side, as the characteriser writes them.
+std::string setup_checks_session() {
+    Plan plan = kit_plan();
+    plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice";
+    plan.style = "extracted";
+    plan.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    const CellTemplate cell = read_cell_template(plan.cell_template);
+    const double clock_to_output = 0.575e-9;
+    Conditions conditions = plan.conditions;
+    conditions.gap = std::max(conditions.gap, clock_to_output);
+    conditions.settle = 2 * clock_to_output;
+
+    const Constraint& setup = cell.constraints.at(0);
+    std::vector<spice::Point> points;
+    for (const auto& [related, constrained, guess] :
+         {std::tuple{0.5e-9, 0.875e-9, 360.965e-12}, {0.5e-9, 1.125e-9, 441.386e-12}, {0.625e-9, 1.0e-9, 388.930e-12}}) {
+        ConstraintPoint point;
+        point.key = fmt::format("constraint/D/setup_rising/fall_constraint/check/{:g}/{:g}", related / 1e-9,
+                                constrained / 1e-9);
+        point.constraint = &setup;
+        point.entry = &setup.cases.at(1);
+        point.related_slew = related;
+        point.constrained_slew = constrained;
+        point.solve = Solve::second;
+        point.second_guess = guess;
+        size_bracket(point, clock_to_output);
+        points.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load, plan.decks));
+    }
+    std::string text = spice::session_text(cell_deck(plan, cell), points);
+    for (const auto& [path, name] : {std::pair{plan.models.string(), "{{models}}"}, {plan.netlist.string(), "{{netlist}}"}}) {
+        const std::size_t at = text.find(path);
+        if (at == std::string::npos)
+            throw std::runtime_error("the session names no " + path);
+        text.replace(at, path.size(), name);
+    }
+    return text;
+}
+
+const fs::path setup_checks_case = root / "tests/cases/setup_checks_session.sp";
+const std::string generated_line = "* written by the test DeckCase.SetupChecksAreTheSessionTheCodeWrites of "
+                                   "tests/deck_test.cpp, run with EBBAGE_WRITE_CASES=1\n";
+
+std::string without_generated_line(std::string text) {
+    const std::size_t at = text.find(generated_line);
+    if (at != std::string::npos)
+        text.erase(at, generated_line.size());
+    return text;
+}
 }
 
 TEST(DeckTemplate, FillsFromItsOwnPlaceholders) {
@@ -364,4 +422,51 @@ TEST(ConstraintDeck, RunsByHandAndPrintsItsResult) {
     EXPECT_GT(value.reference_delay, 100e-12);
     EXPECT_GT(value.second, -500e-12);
     EXPECT_LT(value.second, 500e-12);
+}
+
+TEST(DeckCase, SetupChecksAreTheSessionTheCodeWrites) {
+    std::string written = setup_checks_session();
+    if (const char* write = std::getenv("EBBAGE_WRITE_CASES"); write && std::string(write) == "1") {
+        written.insert(written.find('\n') + 1, generated_line);
+        std::ofstream(setup_checks_case, std::ios::binary | std::ios::trunc) << written;
+    }
+    EXPECT_EQ(without_generated_line(spice::read_template(setup_checks_case)), without_generated_line(written))
+        << "the deck templates changed; write the case again with EBBAGE_WRITE_CASES=1";
+}
+
+TEST(DeckCase, SetupChecksTryNoOffsetTwiceAndAtMostEightTrialsASearch) {
+    const fs::path folder = scratch("setup_checks");
+    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
+    std::ofstream(folder / "session.sp")
+        << spice::render(spice::read_template(setup_checks_case),
+                         {{"models", models().string()},
+                          {"netlist", (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice").string()}});
+    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b session.sp 2>&1";
+    std::string output;
+    FILE* pipe = popen(command.c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::array<char, 2048> buffer;
+    while (fgets(buffer.data(), buffer.size(), pipe))
+        output += buffer.data();
+    ASSERT_EQ(pclose(pipe), 0) << output;
+
+    const std::vector<std::string> keys{"constraint/D/setup_rising/fall_constraint/check/0.5/0.875",
+                                        "constraint/D/setup_rising/fall_constraint/check/0.5/1.125",
+                                        "constraint/D/setup_rising/fall_constraint/check/0.625/1"};
+    const auto results = spice::parse_session(output, keys, 0);
+    for (const auto& result : results) {
+        SCOPED_TRACE(result.key);
+        ASSERT_TRUE(result.ok) << result.error;
+        EXPECT_TRUE(result.pass);
+        std::set<double> offsets;
+        int searched = 0;
+        for (const auto& trial : result.trials) {
+            if (trial.kind != "trial")
+                continue;
+            ++searched;
+            EXPECT_TRUE(offsets.insert(trial.values.at("x")).second) << "offset tried twice: " << trial.values.at("x");
+        }
+        EXPECT_GE(searched, 2);
+        EXPECT_LE(searched, 8);
+    }
 }

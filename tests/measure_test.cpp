@@ -188,6 +188,36 @@ TEST(Measure, HoldWithASlowDataRampPassesPassFailAtItsValue) {
     }
 }
 
+// A trial's window follows its own offset. Against windows sized for the whole cold bracket, as
+// every trial of a search had before, the values move by no more than 0.1 ps.
+TEST(Measure, TrialWindowsGiveTheValuesOfFixedWindows) {
+    Bench bench;
+    Conditions fixed = bench.conditions;
+    fixed.fixed_windows = true;
+    std::vector<ConstraintPoint> points{bench.point(0, 0, 0.5e-9, 0.5e-9, 0.4e-9), bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9)};
+    std::vector<spice::Point> decks;
+    for (const auto& point : points) {
+        ConstraintPoint wide = point;
+        wide.key += "/fixed";
+        decks.push_back(constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks"));
+        decks.push_back(constraint_point(wide, fixed, bench.limits, 2e-15, root / "decks"));
+    }
+    auto results = bench.run("windows", decks);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        SCOPED_TRACE(i == 0 ? "setup" : "removal");
+        ConstraintValue own = read_constraint(points[i], results.at(2 * i), bench.limits);
+        ConstraintPoint fixed_point = points[i];
+        fixed_point.key += "/fixed";
+        ConstraintValue wide = read_constraint(fixed_point, results.at(2 * i + 1), bench.limits);
+        EXPECT_NEAR(own.second, wide.second, 0.1e-12);
+        EXPECT_NEAR(own.pass_fail, wide.pass_fail, 0.1e-12);
+        EXPECT_NEAR(own.value, wide.value, 0.1e-12);
+        if (own.pushout) {
+            EXPECT_NEAR(own.reference_delay, wide.reference_delay, 0.1e-12);
+        }
+    }
+}
+
 TEST(Measure, BracketThatDoesNotHoldFailsInNgspice) {
     Bench bench;
     ConstraintPoint lower = bench.point(0, 0, 0.01e-9, 0.01e-9, 0.4e-9);

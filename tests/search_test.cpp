@@ -16,6 +16,7 @@
 #include <filesystem>
 #include <fstream>
 #include <optional>
+#include <set>
 
 using namespace ebbage;
 using namespace ebbage::measure;
@@ -152,11 +153,9 @@ spice::PointResult run_point(const std::string& name, const SyntheticPoint& poin
     std::map<std::string, std::string> values = {
         {"key", "point"},
         {"load", "1e-15"},
-        {"reference_sources", "* no sources"},
         {"reference_x", spice::seconds(point.highest)},
         {"reference", synthetic_trial(point.judgement, "point", "ref", "ok1", "ref")},
         {"pushout", "1.1"},
-        {"sources", "* no sources"},
         {"second_lo", spice::seconds(point.second_lo)},
         {"second_hi", spice::seconds(point.second_hi)},
         {"second_known", spice::seconds(point.known_second)},
@@ -415,6 +414,22 @@ TEST(RootFinder, WarmSearchTriesItsCentreFirst) {
     EXPECT_NEAR(high.result.trials.at(1).values.at("x"), above - 16e-12, 0.01e-12);
 }
 
+// The delay crosses its limit 0.3 fs below the passing end's grid offset of 402.948 ps. The
+// secant's estimate then rounds onto that end, and the search must step to the middle instead of
+// running the end's trial again.
+TEST(RootFinder, EndNextToTheRootIsNotTriedTwice) {
+    const std::string linear = "let delay = 352e-12 + 2e-3 * (402.9477e-12 - x)\nlet ok1 = x gt 390e-12\n"
+                               "let ok2 = ok1 and (delay le limit)\nlet usable = ok1\nlet f = delay - limit";
+    Found found = run_search("end_next_to_root", linear, 392.948e-12, 402.948e-12, true);
+    EXPECT_EQ(found.code, 0);
+    EXPECT_NEAR(found.hi, 402.9477e-12, 0.05e-12);
+    EXPECT_LE(found.lo, 402.9477e-12 + printed);
+    std::set<double> offsets;
+    for (const auto& trial : found.result.trials)
+        EXPECT_TRUE(offsets.insert(trial.values.at("x")).second) << "offset tried twice: " << trial.values.at("x");
+    EXPECT_LE(found.steps, 8);
+}
+
 TEST(RootFinder, HeldOutputStepIsBisected) {
     Found found = run_search("step", step_peak, 100e-12, 132e-12, false);
     EXPECT_EQ(found.code, 0);
@@ -562,7 +577,7 @@ TEST(Layout, ConstrainedEdgeHasRoomOnBothSides) {
     CellTemplate cell = dfrtp();
     const Stimulus& hold = cell.constraints.at(1).cases.at(0).stimulus;
     Conditions conditions;
-    Layout layout = lay_out(hold, conditions, 0.5e-9, 1.5e-9, -3e-9, 3e-9);
+    Layout layout = lay_out(hold, conditions, 0.5e-9, 1.5e-9, std::pair{-3e-9, 3e-9});
     ASSERT_GE(layout.constrained, 0);
     EXPECT_EQ(layout.sign, 1);
     const PlacedStep& related = layout.steps.at(layout.related);
@@ -579,7 +594,7 @@ TEST(Layout, ConstrainedEdgeBeforeTheFirstStepStaysAfterTimeZero) {
     CellTemplate cell = dfrtp();
     const Stimulus& recovery = cell.constraints.at(2).cases.at(0).stimulus;
     Conditions conditions;
-    Layout layout = lay_out(recovery, conditions, 0.01e-9, 1.5e-9, -2e-9, 2e-9);
+    Layout layout = lay_out(recovery, conditions, 0.01e-9, 1.5e-9, std::pair{-2e-9, 2e-9});
     const PlacedStep& related = layout.steps.at(layout.related);
     EXPECT_EQ(layout.sign, -1);
     EXPECT_GT(related.time - 2e-9 - ramp_of(1.5e-9) / 2, 0.0);

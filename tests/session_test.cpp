@@ -116,6 +116,14 @@ TEST(ParseSession, RefusesFailedMeasureOnDelayRun) {
     }
 }
 
+TEST(ParseSession, RefusesAMeasureOfAnUnsavedVectorOnAFailingTrial) {
+    auto result = only(text({"ebb begin p0#t1", "Error: measure  tcq  trig(TRIG) : no such vector as 'v(d)'",
+                             "ebb p0#t1 kind=trial status=fail tcq=-1", "ebb p0 kind=result status=pass"}));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("does not save"), std::string::npos) << result.error;
+    EXPECT_NE(result.error.find("v(d)"), std::string::npos) << result.error;
+}
+
 TEST(ParseSession, RefusesFailedMeasureOutsideTransient) {
     auto result = only(text({"ebb begin p0#t1", "ebb p0#t1 kind=trial status=fail", measure_error,
                              "ebb p0 kind=result status=pass"}));
@@ -491,9 +499,9 @@ TEST(Runner, PointThatGaveNoValueKeepsItsDeckAndLog) {
     EXPECT_FALSE(fs::exists(folder / "runs" / "failed" / "p2"));
 }
 
-TEST(Runner, NonConvergingTransientFailsItsPointAndTheExitFailsTheRest) {
-    // a behavioural inductor on a stiff source makes ngspice 45 give up with a timestep too small,
-    // carry on with the control block, close with an error line and exit with status 1
+TEST(Runner, NonConvergingTransientFailsItsPointAndTheRestOfItsBatch) {
+    // a behavioural inductor on a stiff source makes ngspice 45 give up with a timestep too small
+    // and carry on with the control block
     const std::string head = "* stiff testbench\n"
                              "v1 1 0 400\n"
                              "vsense 1 2 0\n"
@@ -513,7 +521,8 @@ TEST(Runner, NonConvergingTransientFailsItsPointAndTheExitFailsTheRest) {
     EXPECT_FALSE(results[0].ok);
     EXPECT_NE(results[0].error.find("Timestep too small"), std::string::npos) << results[0].error;
     EXPECT_FALSE(results[1].ok);
-    EXPECT_NE(results[1].error.find("incomplete or empty netlist"), std::string::npos) << results[1].error;
+    EXPECT_NE(results[1].error.find("ngspice printed an error in the batch"), std::string::npos) << results[1].error;
+    EXPECT_NE(results[1].error.find("Timestep too small"), std::string::npos) << results[1].error;
 }
 
 TEST(Runner, SpreadsSessionsOverWorkers) {
@@ -600,7 +609,7 @@ TEST(Runner, SecondRunComesFromTheCache) {
     for (int i : {0, 1}) {
         EXPECT_TRUE(again[i].ok) << again[i].error;
         EXPECT_TRUE(again[i].cached);
-        EXPECT_EQ(again[i].transients, 0);
+        EXPECT_EQ(again[i].transients, 3);
         EXPECT_EQ(again[i].trials.size(), 3u);
         EXPECT_EQ(again[i].trials[0].values, fresh[i].trials[0].values);
         EXPECT_EQ(again[i].trials[1].forgiven, fresh[i].trials[1].forgiven);
@@ -706,7 +715,7 @@ TEST(Runner, SameTextUnderAnotherPathReplaysFromTheCache) {
     auto again = second.run(deck_with(folder / "copy" / "pdk", folder / "copy" / "aged" / "load.spice"), {search_point("p0")});
     ASSERT_TRUE(again[0].ok) << again[0].error;
     EXPECT_TRUE(again[0].cached);
-    EXPECT_EQ(again[0].transients, 0);
+    EXPECT_EQ(again[0].transients, 3);
     EXPECT_EQ(again[0].trials[0].values, fresh[0].trials[0].values);
     EXPECT_EQ(second.stats().transients, 0);
     EXPECT_EQ(second.stats().sessions, 0);
@@ -809,6 +818,181 @@ TEST(Runner, RefusesBadLimitsAndKeys) {
         SCOPED_TRACE("key '" + key + "'");
         expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{key, "echo x\n"}}); }, {"point key '" + key + "'"});
     }
+}
+
+// kept instances
+
+TEST(Runner, KeepsOneInstanceForEveryBatchOfTheSameHead) {
+    const fs::path folder = fresh_folder("kept");
+    RunOptions options = options_in(folder);
+    options.points_per_session = 1;
+    options.use_cache = false;
+    Runner runner(options);
+    for (const auto& batch : {std::vector<Point>{search_point("p0"), search_point("p1")}, {search_point("p2")}})
+        for (const auto& result : runner.run({rc_head, ""}, batch))
+            EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_EQ(runner.stats().sessions, 3);
+    EXPECT_EQ(runner.stats().loads, 1);
+    EXPECT_GT(runner.stats().load_seconds, 0.0);
+    EXPECT_GT(runner.stats().batch_seconds, 0.0);
+
+    // the last batch is written out whole, and its log holds its own points alone
+    EXPECT_NE(read(folder / "runs" / "w0" / "session.sp").find("ebb begin p2#ref"), std::string::npos);
+    EXPECT_EQ(read(folder / "runs" / "w0" / "session.log").find("p1"), std::string::npos);
+
+    // another head loads again
+    runner.run({rc_head + "r2 out 0 1meg\n", ""}, {search_point("p3")});
+    EXPECT_EQ(runner.stats().loads, 2);
+}
+
+TEST(Runner, StartsNoMoreInstancesThanSessionsOfPoints) {
+    RunOptions options = options_in(fresh_folder("few_instances"));
+    options.jobs = 4;
+    options.points_per_session = 2;
+    options.use_cache = false;
+    Runner runner(options);
+    std::vector<Point> five;
+    for (int i = 0; i < 5; ++i)
+        five.push_back(search_point(fmt::format("p{}", i)));
+    for (const auto& result : runner.run({rc_head, ""}, five))
+        EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_EQ(runner.stats().loads, 3);
+
+    // one point later finds the three instances loaded, and four points one session short of
+    // a fourth instance
+    runner.run({rc_head, ""}, {search_point("q0")});
+    EXPECT_EQ(runner.stats().loads, 3);
+    runner.run({rc_head, ""}, {search_point("r0"), search_point("r1"), search_point("r2"), search_point("r3")});
+    EXPECT_EQ(runner.stats().loads, 3);
+    std::vector<Point> seven;
+    for (int i = 0; i < 7; ++i)
+        seven.push_back(search_point(fmt::format("s{}", i)));
+    runner.run({rc_head, ""}, seven);
+    EXPECT_EQ(runner.stats().loads, 4);
+}
+
+TEST(Runner, NetlistRewrittenUnderTheSamePathLoadsAgain) {
+    const fs::path folder = fresh_folder("kept_rewritten");
+    write_models(folder / "pdk");
+    write(folder / "load.spice", "c1 out 0 100f\n");
+    const Deck deck = deck_with(folder / "pdk", folder / "load.spice");
+    RunOptions options = options_in(folder);
+    options.use_cache = false;
+    Runner runner(options);
+    auto before = runner.run(deck, {search_point("p0")});
+    write(folder / "load.spice", "c1 out 0 200f\n");
+    auto after = runner.run(deck, {search_point("p0")});
+    ASSERT_TRUE(before[0].ok && after[0].ok) << before[0].error << after[0].error;
+    EXPECT_EQ(runner.stats().loads, 2);
+    EXPECT_GT(after[0].trials[0].values.at("tcq"), 1.5 * before[0].trials[0].values.at("tcq"));
+}
+
+TEST(Runner, InstanceThatEndsIsReplaced) {
+    RunOptions options = options_in(fresh_folder("replaced"));
+    options.points_per_session = 1;
+    options.use_cache = false;
+    Runner runner(options);
+    Point quitting = search_point("p0");
+    quitting.control += "quit 3\n";
+    auto results = runner.run({rc_head, ""}, {quitting, search_point("p1")});
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("status 3"), std::string::npos) << results[0].error;
+    EXPECT_TRUE(results[1].ok) << results[1].error;
+    EXPECT_EQ(runner.stats().loads, 2);
+}
+
+TEST(Runner, InstanceThatPrintsAnErrorIsReplaced) {
+    RunOptions options = options_in(fresh_folder("error_replaced"));
+    options.points_per_session = 1;
+    options.use_cache = false;
+    Runner runner(options);
+    Point broken = search_point("p0");
+    broken.control += "alter r9 = 2k\n";
+    auto results = runner.run({rc_head, ""}, {broken, search_point("p1")});
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_TRUE(results[1].ok) << results[1].error;
+    EXPECT_EQ(runner.stats().loads, 2);
+}
+
+TEST(Runner, HeadThatDoesNotLoadFailsItsBatchWithoutRunningIt) {
+    const fs::path folder = fresh_folder("bad_head");
+    RunOptions options = options_in(folder);
+    options.use_cache = false;
+    Runner runner(options);
+    auto results = runner.run({rc_head + "r3 out 0 nosuchmodel_value\n", ""}, {search_point("p0")});
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_EQ(results[0].transients, 0);
+    EXPECT_TRUE(fs::exists(folder / "runs" / "failed" / "p0" / "session.log"));
+}
+
+TEST(Runner, BatchReplaysByHandToTheSameResults) {
+    // the kept instance against a fresh ngspice in batch mode on the deck written out whole
+    const fs::path folder = fresh_folder("by_hand");
+    RunOptions options = options_in(folder);
+    options.use_cache = false;
+    Runner runner(options);
+    const std::vector<Point> points{search_point("p0"), search_point("p1")};
+    runner.run({rc_head, ""}, {search_point("warm")});
+    auto kept = runner.run({rc_head, ""}, points);
+    ASSERT_EQ(runner.stats().loads, 1);
+
+    const fs::path deck = folder / "runs" / "w0" / "session.sp";
+    const fs::path log = folder / "by_hand.log";
+    const int status = std::system(("cd " + (folder / "runs" / "w0").string() + " && ngspice -b session.sp > " +
+                                    log.string() + " 2>&1").c_str());
+    ASSERT_EQ(status, 0);
+    auto by_hand = parse_session(read(log), {"p0", "p1"}, 0);
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        ASSERT_TRUE(kept[i].ok && by_hand[i].ok) << kept[i].error << by_hand[i].error;
+        EXPECT_EQ(kept[i].transients, by_hand[i].transients);
+        ASSERT_EQ(kept[i].trials.size(), by_hand[i].trials.size());
+        for (std::size_t t = 0; t < kept[i].trials.size(); ++t)
+            EXPECT_EQ(kept[i].trials[t].values, by_hand[i].trials[t].values) << points[i].key << " trial " << t;
+    }
+}
+
+// transient limits
+
+TEST(Runner, PointPastItsTransientLimitIsRefusedAndNeverCached) {
+    const fs::path folder = fresh_folder("limit_cache");
+    Point over = search_point("p0");
+    over.transient_limit = 2;
+    Point at = search_point("p1");
+    at.transient_limit = 3;
+    std::vector<int> counts;
+    for (int run = 0; run < 2; ++run) {
+        Runner runner(options_in(folder));
+        auto results = runner.run({rc_head, ""}, {over, at});
+        SCOPED_TRACE(fmt::format("run {}", run));
+        EXPECT_FALSE(results[0].ok);
+        EXPECT_FALSE(results[0].cached);
+        EXPECT_NE(results[0].error.find("3 transients, more than the 2 allowed"), std::string::npos) << results[0].error;
+        counts.push_back(results[0].transients);
+        EXPECT_TRUE(results[1].ok) << results[1].error;
+        EXPECT_EQ(results[1].cached, run == 1);
+        EXPECT_EQ(results[1].transients, 3);
+    }
+    EXPECT_EQ(counts, (std::vector<int>{3, 3}));
+
+    // a cached point replayed under a lower limit is judged by it
+    at.transient_limit = 2;
+    auto replayed = Runner(options_in(folder)).run({rc_head, ""}, {at});
+    EXPECT_TRUE(replayed[0].cached);
+    EXPECT_FALSE(replayed[0].ok);
+    EXPECT_NE(replayed[0].error.find("more than the 2 allowed"), std::string::npos) << replayed[0].error;
+}
+
+TEST(Runner, MeasureOfAnUnsavedVectorFailsNamingTheDeck) {
+    const fs::path folder = fresh_folder("unsaved");
+    Runner runner(options_in(folder));
+    Point point{"p0", "echo \"ebb begin p0#t1\"\ndelete all\nsave v(out)\ntran 2p 600p\nlet tcq = -1\n"
+                      "meas tran tcq trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n"
+                      "echo \"ebb p0#t1 kind=trial status=fail tcq=$&tcq\"\necho \"ebb p0 kind=result status=pass\"\n"};
+    auto results = runner.run({rc_head, ""}, {point});
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("does not save"), std::string::npos) << results[0].error;
+    EXPECT_NE(results[0].error.find((folder / "runs" / "failed" / "p0").string()), std::string::npos) << results[0].error;
+    EXPECT_TRUE(fs::exists(folder / "runs" / "failed" / "p0" / "session.sp"));
 }
 
 TEST(Runner, NoPointsRunsNothing) {

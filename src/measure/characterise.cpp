@@ -36,11 +36,21 @@ public:
         const auto& now = runner_.stats();
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - clock_).count();
         int transients = now.transients - start_.transients;
+        int loads = now.loads - start_.loads;
+        double loading = now.load_seconds - start_.load_seconds;
+        double core = loading + now.batch_seconds - start_.batch_seconds;
+        double share = core > 0 ? loading / core : 0.0;
         report_["stages"][name_] = {{"transients", transients},
                                     {"cached_points", now.cached_points - start_.cached_points},
                                     {"sessions", now.sessions - start_.sessions},
+                                    {"loads", loads},
+                                    {"load_seconds", loading},
+                                    {"core_seconds", core},
+                                    {"load_share", share},
                                     {"seconds", seconds}};
-        std::cout << fmt::format("stage {:<28} {:>6} transients {:>8.1f} s", name_, transients, seconds)
+        std::cout << fmt::format("stage {:<12} {:>6} transients {:>3} loads, {:7.1f} of {:8.1f} core-s loading "
+                                 "({:4.1f} %), {:8.1f} s",
+                                 name_, transients, loads, loading, core, 100 * share, seconds)
                   << std::endl;
     }
 
@@ -757,8 +767,10 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
     Work work{plan, cell, runner, deck, plan.conditions, report, out};
     work.conditions.vdd = plan.corner.vdd;
 
-    capacitance_stage(work);
+    // The delay stage starts the instances that the capacitance and constraint stages keep
+    // using, so that the three capacitance points do not each load the models.
     double clock_to_output = delay_stage(work);
+    capacitance_stage(work);
 
     if (!cell.constraints.empty() && !(clock_to_output > 0))
         throw std::runtime_error(cell.name + ": constraints need a measured clock-to-output delay");

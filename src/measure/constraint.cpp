@@ -50,8 +50,11 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
         {"constrained", constrained.step.pin},
         {"related_time", seconds(on_femtoseconds(related.time))},
         {"sign", fmt::format("{}", layout.sign)},
+        {"overhang", seconds(layout.overhang)},
+        {"room_before", seconds(layout.room_before)},
+        {"room_after", seconds(layout.room_after)},
         {"half_ramp", seconds(on_femtoseconds(constrained.ramp / 2))},
-        {"constrained_source", alter_sources(layout, conditions, true)},
+        {"sources", spice::without_final_newline(trial_sources(layout, conditions))},
         {"step", seconds(conditions.step)},
         {"stop", seconds(layout.tstop)},
     };
@@ -72,13 +75,21 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
     values["in"] = node_name(from.step.pin);
     values["in_edge"] = edge_name(from.step.edge);
     values["out_edge"] = edge_name(outcome.edge);
-    values["td"] = point.entry->delay_from_constrained ? "$&tdc" : seconds(from.time - from.ramp / 2);
+    values["td"] = point.entry->delay_from_constrained ? "tdc" : seconds(related.time - related.ramp / 2) + " + shift_before";
     values["half_vdd"] = number(vdd / 2);
     values["level"] = number(rise ? vdd * (1 - limits.rail) : vdd * limits.rail);
     values["extreme"] = rise ? "min" : "max";
     values["compare"] = rise ? "ge" : "le";
-    values["end_at"] = seconds(layout.tstop - conditions.step);
     return spice::render(templates.edge, values);
+}
+
+// The layout that every trial of a point shifts by its own offset: with no room around the
+// related edge, or, for fixed windows, with room for the whole search range.
+Layout trial_layout(const ConstraintPoint& point, const Conditions& conditions, double lowest, double highest) {
+    std::optional<std::pair<double, double>> range;
+    if (conditions.fixed_windows)
+        range = std::pair{lowest, highest};
+    return lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, range);
 }
 
 std::string search(const Templates& templates, const std::string& name, const std::string& criterion,
@@ -155,10 +166,7 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
     const Templates templates = read_templates(decks, pulse);
 
     auto [lowest, highest] = search_range(point, limits);
-    Layout reference = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew,
-                               point.pass_end, point.pass_end);
-    Layout layout = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, lowest,
-                            highest);
+    const Layout layout = trial_layout(point, conditions, lowest, highest);
 
     double second_lo = point.fail_end, second_hi = point.pass_end;
     if (point.second_guess) {
@@ -173,14 +181,11 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
     std::map<std::string, std::string> values = {
         {"key", point.key},
         {"load", number(load)},
-        {"reference_sources", point.known_reference ? "* the reference is known" :
-                                                       alter_sources(reference, conditions, false, true)},
         {"reference_x", seconds(point.pass_end)},
         {"reference", point.known_reference
                           ? fmt::format("let ok1 = 1\nlet delay = {}", seconds(*point.known_reference))
-                          : trial(point, reference, conditions, limits, templates, "ref", "ref", "ok1")},
+                          : trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
         {"pushout", number(1 + limits.pushout)},
-        {"sources", alter_sources(layout, conditions, false, true)},
         {"second_lo", seconds(second_lo)},
         {"second_hi", seconds(second_hi)},
         {"second_known", seconds(point.known_second.value_or(0.0))},
@@ -216,19 +221,14 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
 spice::Point offset_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,
                           double load, const std::filesystem::path& decks, double x) {
     const Templates templates = read_templates(decks, point.constraint->pulse());
-    Layout reference = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew,
-                               point.pass_end, point.pass_end);
-    Layout layout =
-        lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, x, x);
+    const Layout layout = trial_layout(point, conditions, std::min(x, point.pass_end), std::max(x, point.pass_end));
     return {point.key,
             spice::render(spice::read_template(decks / "offset.sp"),
                           {{"key", point.key},
                            {"load", number(load)},
-                           {"reference_sources", alter_sources(reference, conditions, false, true)},
                            {"reference_x", seconds(point.pass_end)},
-                           {"reference", trial(point, reference, conditions, limits, templates, "ref", "ref", "ok1")},
+                           {"reference", trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
                            {"pushout", number(1 + limits.pushout)},
-                           {"sources", alter_sources(layout, conditions, false, true)},
                            {"x", seconds(x)},
                            {"trial", trial(point, layout, conditions, limits, templates, "x", "trial", "ok1")}})};
 }

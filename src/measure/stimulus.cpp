@@ -6,6 +6,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <functional>
+#include <optional>
 #include <stdexcept>
 
 namespace ebbage::measure {
@@ -25,7 +27,7 @@ std::string node_name(const std::string& pin) {
 std::string source_name(const std::string& pin) { return "vin_" + node_name(pin); }
 
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,
-               double constrained_slew, double lowest, double highest) {
+               double constrained_slew, std::optional<std::pair<double, double>> range) {
     Layout layout;
     layout.start = stimulus.start;
     const double sharp = ramp_of(conditions.sharp_slew);
@@ -43,13 +45,17 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
         throw std::runtime_error("a stimulus has no related step");
     layout.sign = constrained < 0 ? 0 : (constrained < related ? -1 : 1);
 
-    // room that the constrained edge may take on either side of the related edge
-    double before = 0.0, after = 0.0;
-    if (constrained >= 0) {
-        double first = layout.sign * lowest, second = layout.sign * highest;
-        before = std::max(0.0, -std::min(first, second)) + constrained_ramp;
-        after = std::max(0.0, std::max(first, second)) + constrained_ramp;
+    // room that the constrained ramp may take beyond the related ramp on either side, for an
+    // offset anywhere in the range
+    layout.overhang = (constrained_ramp - related_ramp) / 2;
+    if (constrained >= 0 && range) {
+        for (double x : {range->first, range->second}) {
+            layout.room_before = std::max(layout.room_before, -layout.sign * x + layout.overhang);
+            layout.room_after = std::max(layout.room_after, layout.sign * x + layout.overhang);
+        }
     }
+    const double before = layout.room_before;
+    const double after = layout.room_after;
 
     double time = conditions.gap;
     double previous_ramp = 0.0;
@@ -84,42 +90,41 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
     return layout;
 }
 
-std::string alter_sources(const Layout& layout, const Conditions& conditions, bool constrained_only,
-                          bool skip_constrained) {
-    std::string pin_of_constrained =
-        layout.constrained >= 0 ? layout.steps[layout.constrained].step.pin : std::string();
+namespace {
+
+// One time point of a waveform: a fixed time, or an expression that a let line sets in the
+// pin's vector.
+struct TimePoint {
+    std::string fixed;
+    std::string expression;
+};
+
+// Control lines that set each pin's source to its waveform, given the time points of every edge.
+std::string waveforms(const Layout& layout, const Conditions& conditions,
+                      const std::function<std::pair<TimePoint, TimePoint>(std::size_t)>& times_of) {
     std::string out;
     for (const auto& [pin, level] : layout.start) {
-        bool holds_constrained = pin == pin_of_constrained;
-        if (constrained_only && !holds_constrained)
-            continue;
-        if (skip_constrained && holds_constrained)
-            continue;
-
         // edges of this pin in time order; the constrained one sorts by its slot in the stimulus
-        std::vector<const PlacedStep*> edges;
-        for (const auto& placed : layout.steps)
-            if (placed.step.pin == pin)
-                edges.push_back(&placed);
+        std::vector<std::size_t> edges;
+        for (std::size_t i = 0; i < layout.steps.size(); ++i)
+            if (layout.steps[i].step.pin == pin)
+                edges.push_back(i);
         std::sort(edges.begin(), edges.end(),
-                  [](const PlacedStep* a, const PlacedStep* b) { return a->order < b->order; });
+                  [&](std::size_t a, std::size_t b) { return layout.steps[a].order < layout.steps[b].order; });
 
-        // the constrained edge's times are set as elements of a vector, because $& would round
-        // them to the six digits that ngspice prints
+        // times that a let line sets go in as elements of a vector, because $& would round them
+        // to the six digits that ngspice prints
         double value = level ? conditions.vdd : 0.0;
         std::vector<std::string> points{"0", fmt::format("{:g}", value)};
         std::vector<std::pair<std::size_t, std::string>> slots;
-        for (const PlacedStep* edge : edges) {
-            double to = edge->step.edge == Edge::rise ? conditions.vdd : 0.0;
-            if (edge->step.constrained) {
-                slots.emplace_back(points.size(), "te0");
-                slots.emplace_back(points.size() + 2, "te1");
-                points.insert(points.end(), {"0", fmt::format("{:g}", value), "0", fmt::format("{:g}", to)});
-            } else {
-                points.insert(points.end(), {seconds(on_femtoseconds(edge->time - edge->ramp / 2)),
-                                             fmt::format("{:g}", value),
-                                             seconds(on_femtoseconds(edge->time + edge->ramp / 2)),
-                                             fmt::format("{:g}", to)});
+        for (std::size_t i : edges) {
+            double to = layout.steps[i].step.edge == Edge::rise ? conditions.vdd : 0.0;
+            auto [start, end] = times_of(i);
+            for (const auto& [time, level_there] : {std::pair{start, value}, std::pair{end, to}}) {
+                if (!time.expression.empty())
+                    slots.emplace_back(points.size(), time.expression);
+                points.push_back(time.expression.empty() ? time.fixed : "0");
+                points.push_back(fmt::format("{:g}", level_there));
             }
             value = to;
         }
@@ -132,11 +137,45 @@ std::string alter_sources(const Layout& layout, const Conditions& conditions, bo
         }
         const std::string vector = "pwl_" + node_name(pin);
         out += fmt::format("compose {} values {}\n", vector, joined);
-        for (const auto& [index, name] : slots)
-            out += fmt::format("let {}[{}] = {}\n", vector, index, name);
+        for (const auto& [index, expression] : slots)
+            out += fmt::format("let {}[{}] = {}\n", vector, index, expression);
         out += fmt::format("alter @{}[pwl] = {}\n", source_name(pin), vector);
     }
     return out;
+}
+
+}
+
+std::string alter_sources(const Layout& layout, const Conditions& conditions) {
+    if (layout.constrained >= 0)
+        throw std::invalid_argument("a layout with a constrained edge takes its sources trial by trial");
+    return waveforms(layout, conditions, [&](std::size_t i) {
+        const PlacedStep& edge = layout.steps[i];
+        return std::pair{TimePoint{seconds(on_femtoseconds(edge.time - edge.ramp / 2)), ""},
+                         TimePoint{seconds(on_femtoseconds(edge.time + edge.ramp / 2)), ""}};
+    });
+}
+
+std::string trial_sources(const Layout& layout, const Conditions& conditions) {
+    if (layout.constrained < 0)
+        throw std::invalid_argument("a trial needs a layout with a constrained edge");
+    return waveforms(layout, conditions, [&](std::size_t i) {
+        const PlacedStep& edge = layout.steps[i];
+        if (static_cast<int>(i) == layout.constrained)
+            return std::pair{TimePoint{"", "te0"}, TimePoint{"", "te1"}};
+        const int index = static_cast<int>(i);
+        std::string shift = index < layout.related   ? ""
+                            : index == layout.related ? "shift_before"
+                                                      : "shift_before + shift_after";
+        auto point = [&](double time) {
+            const std::string fixed = seconds(on_femtoseconds(time));
+            // on the 1 fs grid of the other sources, since breakpoints a fraction of a
+            // femtosecond apart stop the transient
+            return shift.empty() ? TimePoint{fixed, ""}
+                                 : TimePoint{"", fmt::format("floor(({} + {}) * 1e15 + 0.5) / 1e15", fixed, shift)};
+        };
+        return std::pair{point(edge.time - edge.ramp / 2), point(edge.time + edge.ramp / 2)};
+    });
 }
 
 }

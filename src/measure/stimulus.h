@@ -2,7 +2,9 @@
 
 #include "measure/cell.h"
 
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace ebbage::measure {
@@ -14,6 +16,10 @@ struct Conditions {
     double gap = 0.2e-9;
     double settle = 1.0e-9;
     double step = 5e-12;
+    // Each trial of a constraint has a window sized to its own offset. Fixed windows give every
+    // trial of a search the window of the widest offset that the search may reach, as trials had
+    // before, so that the two can be compared.
+    bool fixed_windows = false;
 };
 
 // Full rail-to-rail ramp of a straight input whose 20 % to 80 % slew is slew.
@@ -31,28 +37,38 @@ struct PlacedStep {
 };
 
 // Input edges placed in time. The constrained edge has no fixed time: it lies at
-// related + sign * x, and the slots around the related edge leave room for x in [lowest, highest].
+// related + sign * x. Its ramp reaches overhang beyond the related ramp on either side at x = 0,
+// and the slots around the related edge leave it room_before and room_after beyond that ramp.
 struct Layout {
     std::vector<PlacedStep> steps;
     std::map<std::string, int> start;
     int related = -1;
     int constrained = -1;
     int sign = 0;
+    double overhang = 0.0;
+    double room_before = 0.0;
+    double room_after = 0.0;
     double tstop = 0.0;
     double observe_from = 0.0;
 };
 
+// A constrained edge gets room for every offset in range, and none without a range, where each
+// trial makes its own room.
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,
-               double constrained_slew, double lowest = 0.0, double highest = 0.0);
+               double constrained_slew, std::optional<std::pair<double, double>> range = std::nullopt);
 
 std::string source_name(const std::string& pin);
 
 // The ngspice node of a pin: its name in lower case.
 std::string node_name(const std::string& pin);
 
-// Control lines that set every input source to its waveform. With a constrained edge, the
-// source of its pin takes its edge times from the vectors te0 and te1.
-std::string alter_sources(const Layout& layout, const Conditions& conditions, bool constrained_only = false,
-                          bool skip_constrained = false);
+// Control lines that set every input source to its waveform, for a layout without a constrained
+// edge.
+std::string alter_sources(const Layout& layout, const Conditions& conditions);
+
+// Control lines that set every input source for one trial of a constraint, whose window follows
+// its offset. The edges from the related one on move later by the vector shift_before, and those
+// after it by shift_after as well. The constrained edge runs from te0 to te1.
+std::string trial_sources(const Layout& layout, const Conditions& conditions);
 
 }

@@ -255,9 +255,10 @@ DutyCheck check_duty(const Scenario& scenario, const std::string& instance, cons
     const std::vector<double> expected = switch_duty(model, gates, stream, state);
 
     // transient
-    std::vector<std::string> probes, values;
+    std::vector<std::string> probes, saves, values;
     for (std::size_t g = 0; g < gates.size(); ++g) {
         probes.push_back(probe(model, gates[g]));
+        saves.push_back("v(" + probes.back() + ")");
         values.push_back(fmt::format("d{0}=$&d{0}", g));
     }
     const std::string key = point_key(state);
@@ -272,6 +273,7 @@ DutyCheck check_duty(const Scenario& scenario, const std::string& instance, cons
                        {"stop", spice::seconds(stop)},
                        {"level", fmt::format("{:g}", settings.vdd / 2)},
                        {"nets", join(probes, " ")},
+                       {"saves", join(saves, " ")},
                        {"values", join(values, " ")}});
     const spice::PointResult result = runner.run(deck, {{key, text}}).at(0);
     const std::string where = fmt::format("{}: duty of {} in state {}", key, kit.name, state);

@@ -6,6 +6,7 @@
 #include <xxhash.h>
 
 #include <fcntl.h>
+#include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -291,8 +292,19 @@ pid_t spawn(const std::string& program, std::vector<std::string> arguments, std:
     arguments.insert(arguments.begin(), program);
     std::vector<char*> argv = pointers(arguments);
     std::vector<char*> envp = pointers(environment);
+
+    // this process ignores SIGPIPE to see a closed instance as a failed write, and its children
+    // must not inherit that
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    sigset_t defaults;
+    sigemptyset(&defaults);
+    sigaddset(&defaults, SIGPIPE);
+    posix_spawnattr_setsigdefault(&attributes, &defaults);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGDEF);
     pid_t child = 0;
-    int error = ::posix_spawnp(&child, program.c_str(), actions.get(), nullptr, argv.data(), envp.data());
+    int error = ::posix_spawnp(&child, program.c_str(), actions.get(), &attributes, argv.data(), envp.data());
+    posix_spawnattr_destroy(&attributes);
     if (error != 0)
         throw std::runtime_error("cannot start " + program + ": " + std::strerror(error));
     return child;
@@ -626,6 +638,19 @@ std::vector<PointResult> parse_session(const std::string& output, const std::vec
             continue;
         }
 
+        // a measure of a vector that the deck did not save fails on every trial alike, so it is
+        // never forgiven
+        if (is_failed_measure(line) && contains(line, "no such vector")) {
+            const std::string why = at_line(number, line, "a measure reads a vector that the deck does not save");
+            if (current) {
+                results[*current].lines.push_back(line);
+                fail(*current, why);
+            } else {
+                fail_all(why);
+            }
+            continue;
+        }
+
         if (is_failed_measure(line)) {
             if (!current) {
                 fail_all(at_line(number, line, "failed measure outside any point"));
@@ -678,7 +703,120 @@ std::string session_text(const Deck& deck, const std::vector<Point>& points) {
     return text;
 }
 
-Runner::Runner(RunOptions options, FileReader read) : options_(std::move(options)), includes_(std::move(read)) {}
+std::string batch_script(const std::vector<Point>& points) {
+    // ngspice sources a file that starts with *ng_script as commands alone, so the circuit that
+    // the instance holds stays the current one
+    std::string text = "*ng_script\n.control\n";
+    for (const auto& point : points)
+        append_line(text, point.control);
+    text += ".endc\n";
+    return text;
+}
+
+// One ngspice in pipe mode in its run folder. Commands go to its standard input, each group
+// followed by an echo of a marker, and its output is read up to the marker's line.
+struct Instance {
+    std::string identity;
+    pid_t pid = -1;
+    int input = -1;
+    int output = -1;
+    std::string pending;
+    int marks = 0;
+    bool ended = false;
+    int status = 0;
+
+    Instance(const std::string& program, const std::string& line_buffer, const std::vector<std::string>& environment,
+             const fs::path& folder, std::string identity_text)
+        : identity(std::move(identity_text)) {
+        int to_child[2], from_child[2];
+        if (::pipe2(to_child, O_CLOEXEC) != 0)
+            throw std::runtime_error(std::string("pipe failed: ") + std::strerror(errno));
+        if (::pipe2(from_child, O_CLOEXEC) != 0) {
+            ::close(to_child[0]);
+            ::close(to_child[1]);
+            throw std::runtime_error(std::string("pipe failed: ") + std::strerror(errno));
+        }
+        SpawnActions actions;
+        posix_spawn_file_actions_adddup2(actions.get(), to_child[0], 0);
+        posix_spawn_file_actions_adddup2(actions.get(), from_child[1], 1);
+        posix_spawn_file_actions_adddup2(actions.get(), from_child[1], 2);
+        posix_spawn_file_actions_addchdir_np(actions.get(), folder.c_str());
+        try {
+            pid = spawn(line_buffer, {"-oL", program, "-p"}, environment, actions);
+        } catch (...) {
+            for (int end : {to_child[0], to_child[1], from_child[0], from_child[1]})
+                ::close(end);
+            throw;
+        }
+        ::close(to_child[0]);
+        ::close(from_child[1]);
+        input = to_child[1];
+        output = from_child[0];
+    }
+
+    ~Instance() {
+        if (input >= 0)
+            ::close(input);
+        if (output >= 0)
+            ::close(output);
+        if (pid > 0)
+            wait_for(pid);
+    }
+
+    Instance(const Instance&) = delete;
+    Instance& operator=(const Instance&) = delete;
+
+    // Everything that ngspice printed for the commands, without the marker. An instance that
+    // ends on the way gives what it printed until then, and is marked as ended with its status.
+    std::string command(const std::string& lines) {
+        const std::string marker = fmt::format("ebbage-mark-{}", ++marks);
+        const std::string text = lines + "echo " + marker + "\n";
+        std::size_t written = 0;
+        while (written < text.size() && !ended) {
+            ssize_t count = ::write(input, text.data() + written, text.size() - written);
+            if (count < 0 && errno == EINTR)
+                continue;
+            if (count < 0)
+                break;
+            written += static_cast<std::size_t>(count);
+        }
+
+        std::string out;
+        char buffer[65536];
+        while (true) {
+            std::size_t newline;
+            while ((newline = pending.find('\n')) != std::string::npos) {
+                std::string line = pending.substr(0, newline);
+                pending.erase(0, newline + 1);
+                std::string bare = line;
+                if (!bare.empty() && bare.back() == '\r')
+                    bare.pop_back();
+                if (bare == marker)
+                    return out;
+                out += line + '\n';
+            }
+            ssize_t got = ::read(output, buffer, sizeof buffer);
+            if (got < 0 && errno == EINTR)
+                continue;
+            if (got <= 0)
+                break;
+            pending.append(buffer, static_cast<std::size_t>(got));
+        }
+        out += pending;
+        pending.clear();
+        ended = true;
+        status = wait_for(pid);
+        pid = -1;
+        return out;
+    }
+};
+
+Runner::Runner(RunOptions options, FileReader read) : options_(std::move(options)), includes_(std::move(read)) {
+    // a write to an instance that has ended must fail, not end this process
+    ::signal(SIGPIPE, SIG_IGN);
+}
+
+Runner::~Runner() = default;
 
 const std::string& Runner::ngspice_version() {
     if (!version_.empty())
@@ -745,6 +883,14 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     for (std::size_t i = 0; i < points.size(); ++i)
         results[i].key = points[i].key;
 
+    auto over_limit = [&](std::size_t i, PointResult& result) {
+        const int limit = points[i].transient_limit;
+        if (limit > 0 && result.transients > limit && result.ok) {
+            result.ok = false;
+            result.error = fmt::format("{} transients, more than the {} allowed", result.transients, limit);
+        }
+    };
+
     // read .spiceinit once, so that each worker gets the text that keys its results
     std::optional<std::string> spiceinit;
     if (!points.empty() && !options_.spiceinit.empty())
@@ -767,7 +913,7 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                 PointResult replay = parse_session(joined(*lines), {points[i].key}, 0).front();
                 if (replay.ok) {
                     replay.cached = true;
-                    replay.transients = 0;
+                    over_limit(i, replay);
                     results[i] = std::move(replay);
                     ++cached;
                     continue;
@@ -777,69 +923,147 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
         pending.push_back(i);
     }
 
-    // sessions
+    // batches
     std::vector<std::vector<std::size_t>> chunks;
-    // spread the points over every worker, up to the count a session may hold
+    // spread the points over every worker, up to the count a batch may hold
     const std::size_t jobs = static_cast<std::size_t>(std::max(1, options_.jobs));
     const std::size_t per_session = std::max<std::size_t>(
         1, std::min(static_cast<std::size_t>(options_.points_per_session), (pending.size() + jobs - 1) / jobs));
     for (std::size_t at = 0; at < pending.size(); at += per_session)
         chunks.emplace_back(pending.begin() + at, pending.begin() + std::min(pending.size(), at + per_session));
 
+    // An instance is kept while its head, the text of every file that the head includes, its
+    // setup and its .spiceinit stay the same. A head whose files cannot be read is never kept,
+    // and its load fails the points of the batch.
+    std::string identity;
+    if (!chunks.empty()) {
+        try {
+            identity = session.head.empty() ? includes_.keyed_head(deck.head) : session.head;
+        } catch (const std::runtime_error&) {
+            identity = fmt::format("unreadable head {}", stats_.sessions);
+        }
+        identity += '\0' + deck.setup + '\0' + spiceinit.value_or("");
+    }
+
     // ngspice buffers stdout in a file but writes stderr at once, so an error would land among
     // lines printed earlier. stdbuf makes stdout line buffered to keep the two in order.
     const std::string program = chunks.empty() ? std::string() : executable(options_.ngspice);
     const std::string line_buffer = chunks.empty() ? std::string() : executable("stdbuf");
     const std::vector<std::string> environment = session_environment();
+    // A load costs as much as a few dozen short transients, so a run starts no more instances
+    // than it has sessions' worth of points, and uses every instance that it finds loaded.
+    if (idle_.size() < jobs)
+        idle_.resize(jobs);
+    std::vector<std::size_t> slots;
+    for (std::size_t w = 0; w < jobs; ++w)
+        if (idle_[w] && idle_[w]->identity == identity)
+            slots.push_back(w);
+    const std::size_t wanted = std::max<std::size_t>(
+        slots.size(), (pending.size() + options_.points_per_session - 1) / options_.points_per_session);
+    for (std::size_t w = 0; w < jobs && slots.size() < wanted; ++w)
+        if (std::find(slots.begin(), slots.end(), w) == slots.end())
+            slots.push_back(w);
+    const int workers = static_cast<int>(std::min(slots.size(), chunks.size()));
     std::mutex mutex;
     std::size_t next_chunk = 0;
     std::exception_ptr failure;
-    int sessions = 0;
-    int transients = 0;
+    Stats spent;
 
-    auto work = [&](int worker) {
+    auto work = [&](std::size_t worker) {
         try {
             const fs::path folder = options_.run_root / ("w" + std::to_string(worker));
             fs::create_directories(folder);
             const fs::path spiceinit_file = folder / ".spiceinit";
-            if (spiceinit)
-                write_text(spiceinit_file, *spiceinit);
-            else
-                fs::remove(spiceinit_file);
             const fs::path deck_file = fs::absolute(folder / "session.sp");
             const fs::path log_file = fs::absolute(folder / "session.log");
+            std::unique_ptr<Instance>& instance = idle_[worker];
+            Stats mine;
 
             while (true) {
                 std::vector<std::size_t> chunk;
                 {
                     std::lock_guard<std::mutex> lock(mutex);
                     if (failure || next_chunk == chunks.size())
-                        return;
+                        break;
                     chunk = chunks[next_chunk++];
                 }
 
-                std::vector<Point> session_points;
+                std::vector<Point> batch;
                 std::vector<std::string> keys;
                 for (std::size_t i : chunk) {
-                    session_points.push_back(points[i]);
+                    batch.push_back(points[i]);
                     keys.push_back(points[i].key);
                 }
-                write_text(deck_file, session_text(deck, session_points));
+                write_text(deck_file, session_text(deck, batch));
 
-                SpawnActions actions;
-                posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
-                posix_spawn_file_actions_addopen(actions.get(), 1, log_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC,
-                                                 0644);
-                posix_spawn_file_actions_adddup2(actions.get(), 1, 2);
-                posix_spawn_file_actions_addchdir_np(actions.get(), folder.c_str());
-                const int status =
-                    wait_for(spawn(line_buffer, {"-oL", program, "-b", "session.sp"}, environment, actions));
+                // load
+                std::string log;
+                bool loaded = true;
+                if (!instance || instance->identity != identity) {
+                    instance.reset();
+                    if (spiceinit)
+                        write_text(spiceinit_file, *spiceinit);
+                    else
+                        fs::remove(spiceinit_file);
+                    write_text(folder / "head.sp", deck.head + (deck.head.empty() || deck.head.back() == '\n' ? "" : "\n") + ".end\n");
+                    write_text(folder / "setup.sp", batch_script({{"setup", "set num_threads=1\n" + deck.setup}}));
+                    const auto loading = std::chrono::steady_clock::now();
+                    instance = std::make_unique<Instance>(program, line_buffer, environment, fs::absolute(folder), identity);
+                    log = instance->command("set noaskquit\nsource head.sp\nsource setup.sp\n");
+                    mine.load_seconds +=
+                        std::chrono::duration<double>(std::chrono::steady_clock::now() - loading).count();
+                    ++mine.loads;
+                    for (const auto& line : split_lines(log))
+                        loaded = loaded && !is_error(line) && !is_failed_measure(line);
+                    loaded = loaded && !instance->ended;
+                }
 
-                std::vector<PointResult> session = parse_session(read_whole_file(log_file), keys, status);
-                int session_transients = 0;
+                // batch
+                std::vector<PointResult> outcome;
+                if (loaded) {
+                    write_text(folder / "batch.sp", batch_script(batch));
+                    const auto running = std::chrono::steady_clock::now();
+                    log += instance->command("source batch.sp\n");
+                    mine.batch_seconds +=
+                        std::chrono::duration<double>(std::chrono::steady_clock::now() - running).count();
+                    outcome = parse_session(log, keys, instance->ended ? instance->status : 0);
+                    if (instance->ended && instance->status == 0)
+                        for (auto& result : outcome)
+                            if (result.ok) {
+                                result.ok = false;
+                                result.error = "ngspice ended before the end of its batch";
+                            }
+                } else {
+                    outcome = parse_session(log, keys, instance->ended ? instance->status : 0);
+                    for (auto& result : outcome)
+                        if (result.ok) {
+                            result.ok = false;
+                            result.error = "ngspice could not load the deck head";
+                        }
+                }
+                write_text(log_file, log);
+
+                // an error line fails every point of its batch, since the instance may have run
+                // the points after it on a changed circuit
+                const std::vector<std::string> lines = split_lines(log);
+                for (std::size_t n = 0; n < lines.size(); ++n) {
+                    const std::string& line = lines[n];
+                    if (!is_error(line) || (is_failed_measure(line) && !contains(line, "no such vector")))
+                        continue;
+                    for (auto& result : outcome)
+                        if (result.ok) {
+                            result.ok = false;
+                            result.error = fmt::format("ngspice printed an error in the batch (line {}: {})", n + 1, line);
+                        }
+                    break;
+                }
+
+                bool clean = loaded && !instance->ended;
                 for (std::size_t k = 0; k < chunk.size(); ++k) {
-                    PointResult& result = session[k];
-                    session_transients += result.transients;
+                    PointResult& result = outcome[k];
+                    mine.transients += result.transients;
+                    over_limit(chunk[k], result);
+                    clean = clean && result.ok;
                     if (result.ok && cache)
                         cache->store(cache_keys[chunk[k]], result.lines);
                     // a point that ran and gave no value, a search that did not bracket or was
@@ -850,14 +1074,25 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                     fs::create_directories(kept);
                     fs::copy_file(deck_file, kept / "session.sp", fs::copy_options::overwrite_existing);
                     fs::copy_file(log_file, kept / "session.log", fs::copy_options::overwrite_existing);
+                    if (!result.ok)
+                        result.error += " (deck and log kept in " + kept.string() + ")";
                 }
+                // an instance that printed an error line may hold a changed circuit
+                if (!clean)
+                    instance.reset();
+                ++mine.sessions;
 
                 std::lock_guard<std::mutex> lock(mutex);
                 for (std::size_t k = 0; k < chunk.size(); ++k)
-                    results[chunk[k]] = std::move(session[k]);
-                ++sessions;
-                transients += session_transients;
+                    results[chunk[k]] = std::move(outcome[k]);
             }
+
+            std::lock_guard<std::mutex> lock(mutex);
+            spent.sessions += mine.sessions;
+            spent.transients += mine.transients;
+            spent.loads += mine.loads;
+            spent.load_seconds += mine.load_seconds;
+            spent.batch_seconds += mine.batch_seconds;
         } catch (...) {
             std::lock_guard<std::mutex> lock(mutex);
             if (!failure)
@@ -865,17 +1100,19 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
         }
     };
 
-    const int workers = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(options_.jobs), chunks.size()));
     std::vector<std::thread> threads;
     for (int worker = 0; worker < workers; ++worker)
-        threads.emplace_back(work, worker);
+        threads.emplace_back(work, slots[static_cast<std::size_t>(worker)]);
     for (auto& thread : threads)
         thread.join();
 
-    stats_.sessions += sessions;
+    stats_.sessions += spent.sessions;
     stats_.points += static_cast<int>(points.size());
     stats_.cached_points += cached;
-    stats_.transients += transients;
+    stats_.transients += spent.transients;
+    stats_.loads += spent.loads;
+    stats_.load_seconds += spent.load_seconds;
+    stats_.batch_seconds += spent.batch_seconds;
     stats_.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     if (failure)
         std::rethrow_exception(failure);

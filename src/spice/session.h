@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <functional>
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,9 @@ struct Trial {
 struct Point {
     std::string key;
     std::string control;
+    // The most transients that the point may run, or 0 for no bound. A point past it fails, is
+    // never stored in the cache, and fails the same way when a cached result is replayed.
+    int transient_limit = 0;
 };
 
 struct PointResult {
@@ -30,7 +34,7 @@ struct PointResult {
     std::map<std::string, double> values;
     std::vector<Trial> trials;
     std::vector<std::string> lines;
-    // ebb begin lines run for this point; 0 when the result came from the cache
+    // ebb begin lines of the point, also when its result was replayed from the cache
     int transients = 0;
     bool cached = false;
 };
@@ -81,12 +85,17 @@ struct RunOptions {
 };
 
 // Totals over every run() of a Runner. points counts cached points too, and transients counts
-// only those that ran.
+// only those that ran. A load is one instance reading the deck head with its model library, and
+// load_seconds and batch_seconds are the wall time of each instance spent on its loads and on its
+// batches, which is core time, since every instance runs one thread.
 struct Stats {
     int sessions = 0;
     int points = 0;
     int cached_points = 0;
     int transients = 0;
+    int loads = 0;
+    double load_seconds = 0.0;
+    double batch_seconds = 0.0;
     double seconds = 0.0;
 };
 
@@ -97,16 +106,30 @@ struct Stats {
 std::vector<PointResult> parse_session(const std::string& output, const std::vector<std::string>& keys,
                                        int exit_status);
 
+// The whole deck of a batch, which runs by hand with ngspice -b and prints the batch's lines.
 std::string session_text(const Deck& deck, const std::vector<Point>& points);
 
-// Runs points in sessions of at most points_per_session points, options.jobs sessions at once,
-// each worker in its own folder run_root/wN. The deck and log of a point that failed, or whose
-// result did not pass, are copied to run_root/failed/KEY. A missing ngspice, a .spiceinit that cannot be read, a file that cannot be
-// written, or, with the cache on, a file that the deck head includes and that cannot be read
-// throws. read takes the text of every included file for the cache keys.
+// The control block of a batch as a script for an instance that holds the deck head already.
+std::string batch_script(const std::vector<Point>& points);
+
+struct Instance;
+
+// Runs points in batches of at most points_per_session points, options.jobs batches at once.
+// Each worker keeps one ngspice instance in its own folder run_root/wN, with the deck head and
+// its model library loaded once and every batch sourced into it as a script, and keeps it across
+// run() calls while the head stays the same. An instance that ends, or that prints an error
+// line, fails the points of its batch and is replaced by a fresh one. Each batch is also written
+// out whole as session.sp, and its output as session.log. The deck and log of a point that
+// failed, or whose result did not pass, are copied to run_root/failed/KEY. A missing ngspice, a
+// .spiceinit that cannot be read, a file that cannot be written, or, with the cache on, a file
+// that the deck head includes and that cannot be read throws. read takes the text of every
+// included file for the cache keys.
 class Runner {
 public:
     explicit Runner(RunOptions options, FileReader read = read_whole_file);
+    ~Runner();
+    Runner(const Runner&) = delete;
+    Runner& operator=(const Runner&) = delete;
     std::vector<PointResult> run(const Deck& deck, const std::vector<Point>& points);
     const Stats& stats() const { return stats_; }
     const std::string& ngspice_version();
@@ -116,6 +139,7 @@ private:
     IncludeHasher includes_;
     Stats stats_;
     std::string version_;
+    std::vector<std::unique_ptr<Instance>> idle_;
 };
 
 }
