@@ -1,6 +1,8 @@
 * device sweep {{key}}
 echo "ebb begin {{key}}#sweep"
-option temp={{temperature}}
+* ngspice ignores an option command in a script sourced into a running instance, so the
+* temperature is set as a variable, which a whole deck and a sourced script both read
+set temp={{temperature}}
 alter {{drain_source}} dc={{vds}}
 {{shifts}}
 

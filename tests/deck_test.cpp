@@ -270,35 +270,48 @@ ByHand run_by_hand(const std::string& name, const Plan& plan, const CellTemplate
 
 // Three midpoint checks of setup_rising fall_constraint, D falling, of the extracted dfrtp_1 at
 // tt, each warm from the values on either side, as the characteriser writes them.
-std::string setup_checks_session() {
+struct SetupChecks {
     Plan plan = kit_plan();
-    plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice";
-    plan.style = "extracted";
-    plan.corner = {"tt_025C_1v80", "tt", 1.8, 25};
-    const CellTemplate cell = read_cell_template(plan.cell_template);
-    const double clock_to_output = 0.575e-9;
-    Conditions conditions = plan.conditions;
-    conditions.gap = std::max(conditions.gap, clock_to_output);
-    conditions.settle = 2 * clock_to_output;
-
-    const Constraint& setup = cell.constraints.at(0);
+    CellTemplate cell;
+    Conditions conditions;
     std::vector<spice::Point> points;
-    for (const auto& [related, constrained, guess] :
-         {std::tuple{0.5e-9, 0.875e-9, 360.965e-12}, {0.5e-9, 1.125e-9, 441.386e-12}, {0.625e-9, 1.0e-9, 388.930e-12}}) {
-        ConstraintPoint point;
-        point.key = fmt::format("constraint/D/setup_rising/fall_constraint/check/{:g}/{:g}", related / 1e-9,
-                                constrained / 1e-9);
-        point.constraint = &setup;
-        point.entry = &setup.cases.at(1);
-        point.related_slew = related;
-        point.constrained_slew = constrained;
-        point.solve = Solve::second;
-        point.second_guess = guess;
-        size_bracket(point, clock_to_output);
-        points.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load, plan.decks));
+
+    SetupChecks() {
+        plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice";
+        plan.style = "extracted";
+        plan.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+        cell = read_cell_template(plan.cell_template);
+        const double clock_to_output = 0.575e-9;
+        conditions = plan.conditions;
+        conditions.gap = std::max(conditions.gap, clock_to_output);
+        conditions.settle = 2 * clock_to_output;
+
+        const Constraint& setup = cell.constraints.at(0);
+        for (const auto& [related, constrained, guess] : {std::tuple{0.5e-9, 0.875e-9, 360.965e-12},
+                                                          {0.5e-9, 1.125e-9, 441.386e-12},
+                                                          {0.625e-9, 1.0e-9, 388.930e-12}}) {
+            ConstraintPoint point;
+            point.key = fmt::format("constraint/D/setup_rising/fall_constraint/check/{:g}/{:g}", related / 1e-9,
+                                    constrained / 1e-9);
+            point.constraint = &setup;
+            point.entry = &setup.cases.at(1);
+            point.related_slew = related;
+            point.constrained_slew = constrained;
+            point.solve = Solve::second;
+            point.second_guess = guess;
+            size_bracket(point, clock_to_output);
+            points.push_back(constraint_point(point, conditions, plan.limits, plan.constraint_load, plan.decks));
+        }
     }
-    std::string text = spice::session_text(cell_deck(plan, cell), points);
-    for (const auto& [path, name] : {std::pair{plan.models.string(), "{{models}}"}, {plan.netlist.string(), "{{netlist}}"}}) {
+
+    spice::Deck deck() const { return cell_deck(plan, cell); }
+};
+
+std::string setup_checks_session() {
+    const SetupChecks checks;
+    std::string text = spice::session_text(checks.deck(), checks.points);
+    for (const auto& [path, name] :
+         {std::pair{checks.plan.models.string(), "{{models}}"}, {checks.plan.netlist.string(), "{{netlist}}"}}) {
         const std::size_t at = text.find(path);
         if (at == std::string::npos)
             throw std::runtime_error("the session names no " + path);
@@ -468,5 +481,53 @@ TEST(DeckCase, SetupChecksTryNoOffsetTwiceAndAtMostEightTrialsASearch) {
         }
         EXPECT_GE(searched, 2);
         EXPECT_LE(searched, 8);
+    }
+}
+
+// The kept instance against a fresh ngspice in batch mode, as each session ran before, on the
+// three setup checks, a delay point and a capacitance point of the extracted dfrtp_1.
+TEST(DeckCase, KeptInstanceGivesTheResultsOfAWholeDeckByHand) {
+    SetupChecks checks;
+    const Arc& arc = checks.cell.arcs.at(0);
+    DelayPoint delay{"delay/CLK/Q/1/0.5/0.01", &arc, &arc.cases.at(1), 0.5e-9, 10e-15};
+    checks.points.push_back(delay_point(delay, checks.conditions, checks.plan.decks));
+    CapacitancePoint capacitance{"capacitance/D", &checks.cell.capacitance.at(1), 0.1e-9};
+    checks.points.push_back(capacitance_point(capacitance, checks.conditions, checks.plan.decks));
+
+    const fs::path folder = scratch("kept_instance");
+    spice::RunOptions options;
+    options.run_root = folder / "runs";
+    options.spiceinit = pdk_root() / "sky130A/libs.tech/combined/spinit";
+    options.use_cache = false;
+    options.points_per_session = 2;
+    spice::Runner runner(options);
+    const auto kept = runner.run(checks.deck(), checks.points);
+    EXPECT_EQ(runner.stats().loads, 1);
+    EXPECT_EQ(runner.stats().sessions, 3);
+
+    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
+    std::ofstream(folder / "whole.sp") << spice::session_text(checks.deck(), checks.points);
+    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b whole.sp 2>&1";
+    std::string output;
+    FILE* pipe = popen(command.c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::array<char, 2048> buffer;
+    while (fgets(buffer.data(), buffer.size(), pipe))
+        output += buffer.data();
+    ASSERT_EQ(pclose(pipe), 0) << output;
+    std::vector<std::string> keys;
+    for (const auto& point : checks.points)
+        keys.push_back(point.key);
+    const auto by_hand = spice::parse_session(output, keys, 0);
+
+    for (std::size_t i = 0; i < keys.size(); ++i) {
+        SCOPED_TRACE(keys[i]);
+        ASSERT_TRUE(kept[i].ok) << kept[i].error;
+        ASSERT_TRUE(by_hand[i].ok) << by_hand[i].error;
+        EXPECT_TRUE(kept[i].pass);
+        EXPECT_EQ(kept[i].values, by_hand[i].values);
+        ASSERT_EQ(kept[i].trials.size(), by_hand[i].trials.size());
+        for (std::size_t t = 0; t < kept[i].trials.size(); ++t)
+            EXPECT_EQ(kept[i].trials[t].values, by_hand[i].trials[t].values) << "trial " << t;
     }
 }

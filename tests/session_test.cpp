@@ -814,6 +814,8 @@ TEST(Runner, RefusesBadLimitsAndKeys) {
     options.points_per_session = 1;
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}); },
                    {"point key p0 is given twice"});
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{"p0", "echo x\n  option temp=25\n"}}); },
+                                        {"point p0", "option temp=25", "set the variable"});
     for (const std::string key : {"", "a b", "a#b", "a=b"}) {
         SCOPED_TRACE("key '" + key + "'");
         expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{key, "echo x\n"}}); }, {"point key '" + key + "'"});

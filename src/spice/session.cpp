@@ -877,6 +877,14 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
             throw std::invalid_argument("point key '" + point.key + "' is empty or holds a space, # or =");
         if (!seen.insert(point.key).second)
             throw std::invalid_argument("point key " + point.key + " is given twice");
+        // ngspice 45 drops an option command in a sourced script without a word, so such a point
+        // would run at the instance's earlier settings
+        for (const auto& line : split_lines(point.control)) {
+            const std::vector<std::string> words = split_words(line);
+            if (!words.empty() && (lower(words[0]) == "option" || lower(words[0]) == "options"))
+                throw std::invalid_argument("point " + point.key + " holds '" + line +
+                                            "', which a loaded instance ignores; set the variable instead");
+        }
     }
 
     std::vector<PointResult> results(points.size());
