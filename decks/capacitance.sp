@@ -1,5 +1,6 @@
 * capacitance {{key}}: {{source}} drives a {{first_edge}} and then a {{second_edge}}
 {{sources}}
+alter @cload[capacitance] = {{load}}
 echo "ebb begin {{key}}#run"
 delete all
 save i({{source}})

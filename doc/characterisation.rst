@@ -9,7 +9,8 @@ ngspice sessions, and each table is refined where it bends. The results are writ
 library for the corner and one JSON report for each cell. The limits that the measurements use are
 gathered in the table at the end of this manual.
 
-A cell is characterised in three stages, each of which prints its transient count and its time.
+A cell is characterised in three stages, in the order below. Each prints its transient count, its
+model loads with the core time they took beside the stage's whole core time, and its time.
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +18,20 @@ A cell is characterised in three stages, each of which prints its transient coun
 
    * - stage
      - what it measures
-   * - ``capacitance``
-     - the rise and fall capacitance of each pin listed under ``[[capacitance]]``
    * - ``delay``
      - ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` of every arc,
        refined over input slew and output load
+   * - ``capacitance``
+     - the rise and fall capacitance of each pin listed under ``[[capacitance]]``
    * - ``constraint``
      - every ``rise_constraint`` and ``fall_constraint`` table of setup, hold, recovery, removal and
        minimum pulse width, refined over the related and constrained slews
 
-The constraint stage comes last because it sizes its windows and search brackets from the cell's
-own clock-to-output delay at this corner. That delay is the largest ``cell_rise`` or ``cell_fall``
-of the arcs whose related pin is a clock, read at the constraint load over the refined slew axis.
+The delay stage starts the ngspice instances that the other two stages go on using, so that the
+three capacitance points do not each load the models. The constraint stage comes last because it
+sizes its windows and search brackets from the cell's own clock-to-output delay at this corner.
+That delay is the largest ``cell_rise`` or ``cell_fall`` of the arcs whose related pin is a clock,
+read at the constraint load over the refined slew axis.
 
 Cell template
 -------------
@@ -176,9 +179,12 @@ corner, and a placeholder without a value, or a value without a placeholder, is 
      - the subcircuit's ports in order, with VPWR and VPB on ``vpwr``, and VGND and VNB on ground
 
 The single supply source ``vsupply`` drives ``vpwr``. Each point sets the input waveforms with
-``alter @vin_pin[pwl]`` and the load with ``alter @cload[capacitance]``, so one session serves many
+``alter @vin_pin[pwl]`` and the load with ``alter @cload[capacitance]``, so one instance serves many
 points without loading the models again. A session deck is the head, then a ``.control`` block that
-starts with ``set num_threads=1`` and holds the points in turn.
+starts with ``set num_threads=1`` and holds the points of one batch in turn. Before each ``tran`` a
+point runs ``delete all`` and saves only the vectors that its ``meas`` lines read. A ``meas`` of a
+vector that the point did not save fails the point on any transient, with its deck named, and is
+never forgiven as a failing trial's missing event.
 
 A delay point's control text is ``decks/delay.sp`` and a capacitance point's ``decks/capacitance.sp``,
 filled under the same rule. The code fills in the numbers: source waveforms, load, step and stop
@@ -186,29 +192,64 @@ time, node names, edges, measure levels and windows. The template holds the meth
 the measures, the judgement and the ``ebb`` lines. The device check builds its testbench from
 ``decks/device.sp`` and each sweep from ``decks/device_sweep.sp``.
 
-Each session is one ``ngspice -b`` process run under ``stdbuf -oL`` with ``OMP_NUM_THREADS=1``, in
-a worker folder ``build/runs/STYLE/CORNER/wN`` that holds the kit's ``spinit`` as ``.spiceinit``.
-ngspice buffers standard output when it writes to a file but writes errors at once, so line
-buffering is needed to keep an error next to the point that caused it. The runner cuts the points
-of a batch into sessions of equal size, one for each of the ``--jobs`` workers where the points a
-session may hold allow it and more where they do not, and runs up to ``--jobs`` sessions at once.
+Each worker keeps one ngspice instance, ``ngspice -p`` under ``stdbuf -oL`` with
+``OMP_NUM_THREADS=1``, in a worker folder ``build/runs/STYLE/CORNER/wN`` that holds the kit's
+``spinit`` as ``.spiceinit``. The instance reads its commands on standard input. It loads the head
+once, as ``head.sp``, runs the session's setup lines from ``setup.sp``, and then sources each batch
+of points as ``batch.sp``, a script whose first line is ``*ng_script``, so that the loaded circuit
+stays the current one. Each command ends with an ``echo`` of a numbered marker, and the runner
+reads the instance's output up to the marker's line. ngspice buffers standard output when it
+writes to a pipe but writes errors at once, so line buffering is needed to keep an error next to
+the point that caused it.
+
+An instance is kept for the next batch, and for the next run of the same command, while the head,
+the text of every file that the head includes, the setup lines and the ``.spiceinit`` stay the same.
+An instance that ends during a batch, or that prints an error line, fails every point of that
+batch and is replaced by a fresh one that loads the models again. A head that does not load fails
+the points of its batch without running them. ngspice 45 ignores an ``option`` command in a sourced
+script without a word, so the runner refuses a point that holds one, and the device check sets its
+temperature with ``set temp``.
+
+The runner cuts the points of a batch into sessions of equal size, one for each of the ``--jobs``
+workers where the points a session may hold allow it and more where they do not. It uses every
+instance that it finds loaded, and starts new ones only while it has a whole session's worth of
+points for each, because a load costs as much as some twenty delay transients. Each batch is also
+written out whole as ``session.sp``, the head and a ``.control`` block of its points, and its output
+as ``session.log``. ``ngspice -b session.sp`` run by hand in the worker folder prints the same
+``ebb`` lines, as ``DeckCase.KeptInstanceGivesTheResultsOfAWholeDeckByHand`` holds on three setup
+checks, a delay point and a capacitance point of the extracted dfrtp_1.
 
 Stimulus timing
 ~~~~~~~~~~~~~~~
 
 Steps are placed in the order listed, each edge starting a gap after the previous one ends. Every
 input is a straight ramp, so a slew becomes a full rail-to-rail ramp of the length given in the
-limits table, and all times are taken at the ramp's midpoint. Around the related edge the layout
-leaves room for every offset that the search may give the constrained edge, and the window ends a
-settling time after the last edge. Delay points stretch the gap and settling time with the output
-load, and constraint points with the clock-to-output delay.
+limits table, and all times are taken at the ramp's midpoint. The window ends a settling time after
+the last edge. Delay points stretch the gap and settling time with the output load, and constraint
+points with the clock-to-output delay.
+
+Each constraint trial has a window of its own. The layout places the other steps around the related
+ramp alone, and the trial at offset ``x`` makes room for its constrained ramp where that ramp
+reaches beyond the related one. The edges from the related one on move later by the room needed
+before it, ``max(0, -sign * x + (r_con - r_rel) / 2)``, the edges after it by the room needed after
+it, ``max(0, sign * x + (r_con - r_rel) / 2)``, and the window ends that much later, rounded up to a
+whole picosecond. ``sign`` is -1 where the constrained step comes before the related one in the
+template and 1 where it comes after. The constrained ramp therefore starts one gap after the
+previous step ends, or the related ramp does where it starts first, and the settling time follows
+whichever of the two ramps ends last. Neither the quiet span before the constrained edge nor the
+settling after it grows with the offset of the reference run or the width of the search range.
+Every source is set again for each trial, and the measures look for their events from the related
+ramp's start, which moves with it. ``Measure.TrialWindowsGiveTheValuesOfFixedWindows`` searches a
+setup and a removal point both ways, with every trial in the window of the widest offset that its
+search may reach, as trials were before, and holds the values to 0.1 ps of each other.
 
 Trial protocol
 --------------
 
 A point decides every transient itself and prints what it decided as lines that start with
 ``ebb``. The runner builds one result for each point from these lines and from any error lines
-that ngspice prints among them.
+that ngspice prints among them. An error line fails every point of its batch, since the instance
+may have run the points after it on a changed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +319,12 @@ or that was not monotonic, keeps its deck and log there too.
    * - a ``begin`` line without its verdict, a verdict without its ``begin`` line, a missing result
        line, a point that appears twice or not at all
      - the point
-   * - a non-zero exit status
-     - every point of the session
+   * - a ``meas`` of a vector that the point did not save (``no such vector``)
+     - the point, or every point of the session when the line lies between points
+   * - more transients than the point allows, also when its result is replayed from the cache
+     - the point
+   * - an instance that ends during its batch, with any exit status
+     - every point of the batch
 
 Results of points that pass these rules are cached in ``build/cache/``. The key is the XXH3-128
 hash of the deck head, the session's setup lines, the point's control lines, the text of the
@@ -290,8 +335,10 @@ path hits it. A ``.lib`` file is hashed together with every file that it include
 for the kit's combined model library is 194 files, once for each run of the command. A path in the
 head must be absolute, since ngspice reads it from the worker's folder, and a named file that
 cannot be read stops the run with the file and the lines that named it. A cached point replays its
-stored lines through the same rules and counts no transients. An entry holds its own key and line
-count, so a torn entry is run again, and a failed point is never stored.
+stored lines through the same rules and the same transient limit, and reports the transients that
+it first ran, while the stage counts only those simulated in the run. An entry holds its own key
+and line count, so a torn entry is run again, and a failed point, one refused for its transients
+among them, is never stored.
 
 Measurements
 ------------
@@ -345,11 +392,10 @@ transient and judge it. ``decks/search.sp`` finds the least passing ``x`` of one
 searches. ``decks/offset.sp`` runs one trial at a given offset, for direct comparisons.
 
 Each point first runs a reference transient with the constrained edge at the passing end of the
-cold bracket, in a window of its own. A checked midpoint that joins the grid takes the reference
+cold bracket, in the window of that offset. A checked midpoint that joins the grid takes the reference
 delay of its check, and a midpoint check of a held output runs no reference, since a held output's
 reference gives no value and the search's passing end shows that the output is held. The reference must pass pass-fail, and for an output edge it
-sets the reference delay. The trials then run in a window cut to the range that the search may
-reach.
+sets the reference delay. Each trial then runs in the window of its own offset.
 
 The second criterion is solved first. For an output edge it is the root of
 ``delay(x) = 1.1 * reference delay``, found by the interpolate, truncate and project method (ITP)
@@ -357,7 +403,8 @@ on a bracket that closes to the root resolution. Each step takes the regula fals
 between the two ends, moves it towards the middle of the bracket by ``kappa * width^2`` with ``kappa`` 0.2 over
 the starting width, and keeps it close enough to the middle that bisection could still finish
 within the step cap. Each offset is put on the 1 fs grid of the input breakpoints before its
-trial. A smooth delay then converges faster than bisection, and
+trial, and a step that lands within 0.5 fs of an end of the bracket takes the bracket's middle
+instead, since it would run that end's trial again and leave the bracket as it was. A smooth delay then converges faster than bisection, and
 a curve that defeats the estimate costs at most the cap's two spare steps. A trial that fails
 pass-fail has no usable delay, and a step is a bisection whenever an end of the bracket has none.
 A held output's peak jumps from one rail to the other within a fraction of a picosecond and gives
@@ -411,7 +458,7 @@ between the greatest failure and the least pass seen so far. The searches of the
 look at different offsets, so each checks the other. A checked midpoint that joins the grid starts
 from the least pass and greatest failure of its check.
 
-The constrained edge's times are set as elements of a vector that is then given to
+Edge times that a trial moves are set as elements of a vector that is then given to
 ``alter @vin_PIN[pwl]``, since ``$&`` in an alter line would round them to the six digits that
 ngspice prints. Every input breakpoint lies on a grid of 1 fs, because ngspice stopped with
 ``Timestep too small`` where a searched edge broke a fraction of an attosecond from another
@@ -462,7 +509,10 @@ Pin capacitance
 The pin is ramped from its start level to the other rail and back, with both edges at the
 capacitance slew and the other inputs at the levels of the ``[[capacitance]]`` entry. The charge
 that the pin's source delivers over each ramp and a short time after it, divided by the swing,
-gives ``rise_capacitance`` and ``fall_capacitance``. ``capacitance`` is their mean.
+gives ``rise_capacitance`` and ``fall_capacitance``. ``capacitance`` is their mean. The charge is
+the trapezoidal integral of the source's current, ``integ`` of the vector read at the window's ends.
+ngspice's own ``meas ... integ`` gave another value in a sourced script than in a whole deck, in the
+fifth digit, and the vector's integral gives the same in both.
 
 Refinement
 ----------

@@ -7,8 +7,10 @@ document gives that test or run for each finding, or says which part of Ebbage w
 A later review of the plan found four more cases, given in the second table. A review of the
 changed measurements gave five more findings, numbered 13 to 17, in the third table, and a review
 of the constraint searches as built gave five, in the fourth. A review of the shift assignment and
-the aged corner as built gave six, in the fifth. The last section records the changes made to the
-architecture since the plan, for the same review as the plan.
+the aged corner as built gave six, in the fifth. Findings 24 to 28 of the review of centre checks
+and cost are in the sixth table, and a review of the kept instances and trial windows gave four
+more, in the seventh. The last section records the changes made to the architecture since the
+plan, for the same review as the plan.
 
 Tests are GoogleTest cases named ``Suite.Case``, in ``tests/NAME_test.cpp`` and run by ctest. A
 characterisation report is the JSON report that ``ebbage characterise`` writes for each cell, as
@@ -470,6 +472,111 @@ findings and their fixes follow.
      - This document.
      - fixed
 
+Review of centre checks and cost
+--------------------------------
+
+*Design review of the architecture*, section "Review of centre checks and cost", gives findings 24
+to 28 against the measurement plan with centre checks, saved vectors, trial-sized windows and
+bounded model loads. The cost parts are built. The centre checks, the refinement that they steer
+and the held-out points of the fits are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 28 8
+
+   * - #
+     - finding
+     - fix in the plan
+     - covered by
+     - status
+   * - 24
+     - The constraint budget cannot be met with centre checks, and a CI sample with the
+       constraints of dfbbn_1 and dlclkp_1 overruns 60 minutes on two cores.
+     - 10,000 transients a fresh corner at 0.17 core-s, the two cells' constraints outside CI.
+     - The transient count and core time of each stage, printed by CI and given with the
+       two-core CI time in reports/characterisation_tt.md.
+     - measured
+   * - 25
+     - A fit adds its shift terms to a fresh table that nearly fills the 3 ps bound.
+     - Held-out points at each fitted table's worst checked centre and line midpoint.
+     - Not built. The fits stand in ``signoff/pending`` under ``ebbage:fits_heldout``.
+     - open
+   * - 26
+     - The secant repeats its passing end, because an offset rounded to 1 fs lands back on it.
+     - A rounded offset within 0.5 fs of an end takes the rounded middle.
+     - ``RootFinder.EndNextToTheRootIsNotTriedTwice``, whose end lies 0.3 fs from the root and
+       which ran the end's trial again without the rule, and
+       ``DeckCase.SetupChecksTryNoOffsetTwiceAndAtMostEightTrialsASearch`` on the committed session
+       deck ``tests/cases/setup_checks_session.sp``, one of whose checks ran seven trials at one
+       offset without it.
+     - fixed
+   * - 27
+     - A bound test between two ramp-limited pulse points builds a trial below the ramp width.
+     - The check runs the ramp width alone, and no trial is built below it.
+     - Part of the centre checks, not built yet.
+     - open
+   * - 28
+     - A failing centre given to a capped axis drops a table that the other axis would save.
+     - A centre goes to the other axis when its chosen one is capped.
+     - Part of the centre checks, not built yet.
+     - open
+
+Review of kept instances and trial windows
+------------------------------------------
+
+One reviewer, given *Ebbage architecture*, the description of the changed runner, windows and
+saves, the deck templates and one generated session deck, worked cases with ngspice probes on the
+plain and extracted dfrtp_1. It found the sourced batches equal to ``ngspice -b`` on the whole
+deck, no variable that a template reads before it sets it, the saves and the marker protocol sound,
+and every trial window at least a gap clear of every other step and a settling time past the last
+edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 29
+     - Hold of D moves by more than 0.1 ps between windows of their own and windows for the whole
+       cold bracket, -162.58 against -163.68 ps for hold_rising fall_constraint at 0.5 and 0.5 ns
+       on the plain dfrtp_1.
+     - None in the window. The hold value follows the time from the step before the clock edge
+       to the clock edge. In a probe of the same point made for this review, where that step
+       releases RESET_B, it went from -162.74 ps at a gap of 0.575 ns to -163.95 ps at 4 ns and
+       -165.43 ps at 40 ns, with no sign of settling. A window cut to the search range made that
+       time depend on the range, so that cold and warm searches of one table differed, while a
+       window of its own makes it a smooth function of the slews.
+     - ``Measure.TrialWindowsGiveTheValuesOfFixedWindows`` holds setup, recovery, removal and
+       the three pulses to 0.1 ps and lists both hold tables as misses.
+     - listed
+   * - 30
+     - A kept instance carries the load of the last delay point into the capacitance stage, which
+       moved the RESET_B capacitance by 0.1 %.
+     - The capacitance deck sets its own load.
+     - ``DeckCase.CapacitanceAfterALoadedDelayPointIsThatOfAFreshInstance``.
+     - fixed
+   * - 31
+     - The delay stage's loads exceed 10 % of its core time at four jobs and more, since its first
+       run starts an instance for each session's worth of points.
+     - None yet. A run started by expected work would hold the share but would run the delay
+       stage and the duty cross-check, whose points differ in cost by a factor of a hundred, on
+       fewer cores.
+     - The share printed by each stage, and the measured figures in
+       reports/characterisation_tt.md.
+     - listed
+   * - 32
+     - The transient limit was not set on constraint points, so an over-limit point would have
+       been cached. ``read_constraint`` still refused it.
+     - ``constraint_point`` sets the limit. A refused point keeps its instance.
+     - ``Search.PointCarriesItsTrialLimitToTheRunner`` and
+       ``Runner.PointPastItsTransientLimitIsRefusedAndNeverCached``.
+     - fixed
+
 Changes to the architecture since the plan
 ------------------------------------------
 
@@ -510,10 +617,10 @@ Window of the reference run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reference run of a constraint point has a window of its own, with the constrained edge at the
-passing end of the cold bracket. The trials use a window cut to the range that the search may
-reach, so that a warm search does not pay for the reference's long window on every trial.
-``Measure.PushOutAgreesWithADirectRun`` compares the reference delay with a direct run, and
-``Layout.ConstrainedEdgeHasRoomOnBothSides`` checks the room that a window leaves for the
+passing end of the cold bracket. Trials first used a window cut to the range that the search may
+reach. Each trial now has a window of its own offset, as the section "Windows of their own" below
+gives. ``Measure.PushOutAgreesWithADirectRun`` compares the reference delay with a direct run, and
+``Layout.ConstrainedEdgeHasRoomOnBothSides`` checks the room that a fixed window leaves for the
 constrained edge.
 
 Slowest side state
@@ -526,12 +633,12 @@ so that a table does not jump where another state becomes the slowest.
 Session output and workers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Sessions run under ``stdbuf -oL``, because ngspice buffers standard output in a file while it
+Instances run under ``stdbuf -oL``, because ngspice buffers standard output in a pipe while it
 writes errors at once, and an error would otherwise land among lines printed earlier. The runner
 spreads the points of a batch evenly over the workers, up to the points a session may hold, so that
 a small batch does not leave workers idle. ``Runner.ErrorBetweenPointsFailsTheWholeSession``,
 ``Runner.SplitsPointsEvenlyOverWorkers`` and ``Runner.PointsPerSessionSplitsJustPastTheLimit``
-cover it.
+cover it. The section "Kept instances" below gives how the workers now keep their models loaded.
 
 Time step
 ~~~~~~~~~
@@ -665,3 +772,60 @@ both criteria from a fresh value at another operating point, and no checked midp
 grid. With it, ``.ci/run`` took 78.9 minutes on two cores, over the budget of 45 and the
 specification's ceiling of 60, and 31.4 minutes on eight. reports/aged_ten_year.md names the runs,
 and the miss stands in ``signoff/pending``.
+
+Kept instances
+~~~~~~~~~~~~~~
+
+*Ebbage architecture* (section "ngspice sessions") names a worker that keeps one instance loaded
+through libngspice's shared API, and two shortcuts that failed: a sourced deck of a control block
+alone, which made an empty circuit the current one, and a control block sent line by line, which
+stopped inside its first ``while`` loop. The runner takes a third way with the ``ngspice``
+program itself. Each worker starts ``ngspice -p`` and feeds it on standard input. It sources the
+head once, and then each batch as a file whose first line is ``*ng_script``. ngspice runs such a
+file as a script of commands, loops included, and leaves the loaded circuit current. Only plain
+commands cross the pipe, each followed by an ``echo`` of a numbered marker.
+
+Against ``ngspice -b`` on the whole deck, two things differed, and both were mended before the
+change was taken. ngspice ignores an ``option`` command in a sourced script, so the device check's
+sweeps ran at 27 °C whatever temperature they named, which
+``DeviceCheck.ThresholdAgreesWithAHandWrittenDeck`` caught as a 1.6 mV threshold error. The sweeps
+now use ``set temp``, and the runner refuses a point that holds ``option``. ``meas ... integ``
+gave another charge in a sourced script than in a whole deck, 2.1577 against 2.15784 fF on D of
+dfrtp_1, though every time point and current agreed to fifteen digits. The capacitance deck now
+integrates the current as a vector, which gives 2.15238 fF both ways and agrees with a trapezoid
+over the same points. ``DeckCase.KeptInstanceGivesTheResultsOfAWholeDeckByHand`` holds three setup
+checks, a delay point and a capacitance point of the extracted dfrtp_1, run in three batches of
+one instance, to the lines of ``ngspice -b`` on the whole deck, value for value.
+``Runner.BatchReplaysByHandToTheSameResults``, ``Runner.KeepsOneInstanceForEveryBatchOfTheSameHead``,
+``Runner.InstanceThatEndsIsReplaced``, ``Runner.InstanceThatPrintsAnErrorIsReplaced``,
+``Runner.HeadThatDoesNotLoadFailsItsBatchWithoutRunningIt`` and
+``Runner.NetlistRewrittenUnderTheSamePathLoadsAgain`` cover the runner's own rules.
+
+A load of the kit's models takes about 5 s on a quiet core and 8 s on a loaded one. A run starts
+a new instance only for a whole session's worth of points, and the delay stage, which starts the
+instances, now runs before the capacitance stage, whose three points would otherwise load the
+models three times over. ``Runner.StartsNoMoreInstancesThanSessionsOfPoints`` covers the rule.
+
+Windows of their own
+~~~~~~~~~~~~~~~~~~~~
+
+A trial's window is sized to its own offset. The layout leaves no room around the related ramp,
+and each trial moves the edges from the related one on, and those after it, by the room that its
+constrained ramp needs beyond the related ramp on either side. The plan's layout also reserved a
+whole constrained ramp on each side of the related edge beyond the offset, which at a constrained
+slew of 1 ns added 1.67 ns of quiet time before the constrained edge and as much after the clock
+edge. *Characterisation*, section "Stimulus timing", gives the rule.
+``Measure.TrialWindowsGiveTheValuesOfFixedWindows`` searches a setup and a removal point with
+windows of their own and with windows for the whole search range, and holds both criteria to
+0.1 ps. ``Measure.PushOutAgreesWithADirectRun``, ``Measure.GlitchBoundAgreesWithADirectRun`` and
+``Measure.HoldWithASlowDataRampPassesPassFailAtItsValue`` compare the searched values with direct
+decks as before.
+
+Saved vectors
+~~~~~~~~~~~~~
+
+Each ``tran`` saves only the vectors that its ``meas`` lines read, after ``delete all``, since
+``save`` commands add up within a session. A ``meas`` of a vector that was not saved prints ``no
+such vector``, which the runner never forgives, so a deck and its ``save`` line cannot drift apart
+into a silent sentinel. ``ParseSession.RefusesAMeasureOfAnUnsavedVectorOnAFailingTrial`` and
+``Runner.MeasureOfAnUnsavedVectorFailsNamingTheDeck`` cover it.

@@ -72,6 +72,7 @@ const std::map<std::string, Values>& templates() {
         {"capacitance.sp",
          {{"key", "capacitance/CLK"},
           {"sources", "alter @vin_clk[pwl] = [ 0 0 2e-10 0 3.7e-10 1.8 ]"},
+          {"load", "2e-15"},
           {"step", "5e-12"},
           {"stop", "1.7e-09"},
           {"source", "vin_clk"},
@@ -530,4 +531,28 @@ TEST(DeckCase, KeptInstanceGivesTheResultsOfAWholeDeckByHand) {
         for (std::size_t t = 0; t < kept[i].trials.size(); ++t)
             EXPECT_EQ(kept[i].trials[t].values, by_hand[i].trials[t].values) << "trial " << t;
     }
+}
+
+// A kept instance carries the load that its last point set, so a capacitance point after a delay
+// point at a large load must set its own.
+TEST(DeckCase, CapacitanceAfterALoadedDelayPointIsThatOfAFreshInstance) {
+    SetupChecks checks;
+    const Arc& arc = checks.cell.arcs.at(0);
+    DelayPoint delay{"delay/CLK/Q/1/0.5/0.175", &arc, &arc.cases.at(1), 0.5e-9, 0.175e-12};
+    CapacitancePoint capacitance{"capacitance/RESET_B", &checks.cell.capacitance.at(2), 0.1e-9, 2e-15};
+    const spice::Point cap = capacitance_point(capacitance, checks.conditions, checks.plan.decks);
+
+    const fs::path folder = scratch("capacitance_after_delay");
+    spice::RunOptions options;
+    options.spiceinit = pdk_root() / "sky130A/libs.tech/combined/spinit";
+    options.use_cache = false;
+    options.points_per_session = 1;
+    options.run_root = folder / "kept";
+    spice::Runner kept(options);
+    const auto after = kept.run(checks.deck(), {delay_point(delay, checks.conditions, checks.plan.decks), cap});
+    ASSERT_EQ(kept.stats().loads, 1);
+    options.run_root = folder / "fresh";
+    const auto fresh = spice::Runner(options).run(checks.deck(), {cap});
+    ASSERT_TRUE(after[1].ok && fresh[0].ok) << after[1].error << fresh[0].error;
+    EXPECT_EQ(after[1].values, fresh[0].values);
 }

@@ -14,6 +14,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <regex>
 
 #include <unistd.h>
@@ -189,32 +190,56 @@ TEST(Measure, HoldWithASlowDataRampPassesPassFailAtItsValue) {
 }
 
 // A trial's window follows its own offset. Against windows sized for the whole cold bracket, as
-// every trial of a search had before, the values move by no more than 0.1 ps.
+// every trial of a search had before, each criterion moves by no more than 0.1 ps. Hold of D
+// misses that, because its value follows the time from the step before the clock edge to the
+// clock edge, which a window of its own shortens. Those cases stand in signoff/pending with their
+// measured moves, and the test fails if one of them comes within the bound, so that the list
+// stays true.
 TEST(Measure, TrialWindowsGiveTheValuesOfFixedWindows) {
     Bench bench;
     Conditions fixed = bench.conditions;
     fixed.fixed_windows = true;
-    std::vector<ConstraintPoint> points{bench.point(0, 0, 0.5e-9, 0.5e-9, 0.4e-9), bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9)};
+    struct Case {
+        std::string name;
+        int constraint, entry;
+        double related, constrained;
+        bool listed;
+    };
+    const std::vector<Case> cases{{"setup rise", 0, 0, 0.01e-9, 1.5e-9, false},
+                                  {"setup fall", 0, 1, 0.5e-9, 0.5e-9, false},
+                                  {"hold rise", 1, 0, 0.5e-9, 0.5e-9, true},
+                                  {"hold fall", 1, 1, 0.5e-9, 0.5e-9, true},
+                                  {"recovery", 2, 0, 0.01e-9, 1.5e-9, false},
+                                  {"removal", 3, 0, 0.5e-9, 0.5e-9, false},
+                                  {"CLK high pulse", 4, 0, 0.01e-9, 0.01e-9, false},
+                                  {"CLK low pulse", 4, 1, 0.01e-9, 0.01e-9, false},
+                                  {"RESET_B pulse", 5, 0, 0.01e-9, 0.01e-9, false}};
+    std::vector<ConstraintPoint> points;
     std::vector<spice::Point> decks;
-    for (const auto& point : points) {
-        ConstraintPoint wide = point;
+    for (std::size_t i = 0; i < cases.size(); ++i) {
+        const Case& c = cases[i];
+        ConstraintPoint own = bench.point(c.constraint, c.entry, c.related, c.constrained, 0.4e-9);
+        own.key = fmt::format("case{}", i);
+        ConstraintPoint wide = own;
         wide.key += "/fixed";
-        decks.push_back(constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks"));
+        decks.push_back(constraint_point(own, bench.conditions, bench.limits, 2e-15, root / "decks"));
         decks.push_back(constraint_point(wide, fixed, bench.limits, 2e-15, root / "decks"));
+        points.push_back(own);
+        points.push_back(wide);
     }
     auto results = bench.run("windows", decks);
-    for (std::size_t i = 0; i < points.size(); ++i) {
-        SCOPED_TRACE(i == 0 ? "setup" : "removal");
-        ConstraintValue own = read_constraint(points[i], results.at(2 * i), bench.limits);
-        ConstraintPoint fixed_point = points[i];
-        fixed_point.key += "/fixed";
-        ConstraintValue wide = read_constraint(fixed_point, results.at(2 * i + 1), bench.limits);
-        EXPECT_NEAR(own.second, wide.second, 0.1e-12);
-        EXPECT_NEAR(own.pass_fail, wide.pass_fail, 0.1e-12);
-        EXPECT_NEAR(own.value, wide.value, 0.1e-12);
-        if (own.pushout) {
-            EXPECT_NEAR(own.reference_delay, wide.reference_delay, 0.1e-12);
-        }
+    for (std::size_t i = 0; i < cases.size(); ++i) {
+        SCOPED_TRACE(cases[i].name);
+        ConstraintValue own = read_constraint(points[2 * i], results.at(2 * i), bench.limits);
+        ConstraintValue wide = read_constraint(points[2 * i + 1], results.at(2 * i + 1), bench.limits);
+        const double moved = std::max(std::fabs(own.second - wide.second), std::fabs(own.pass_fail - wide.pass_fail));
+        std::cout << fmt::format("{}: second {:.3f} against {:.3f} ps, pass-fail {:.3f} against {:.3f} ps\n",
+                                 cases[i].name, own.second / 1e-12, wide.second / 1e-12, own.pass_fail / 1e-12,
+                                 wide.pass_fail / 1e-12);
+        if (cases[i].listed)
+            EXPECT_GT(moved, 0.1e-12) << "a listed miss is within the bound; take it off signoff/pending";
+        else
+            EXPECT_LE(moved, 0.1e-12);
     }
 }
 

@@ -234,6 +234,16 @@ TEST(Search, StepCountJustPastItsLimitFails) {
                           {"setup", std::to_string(limit + 1) + " transients", "more than the"});
 }
 
+TEST(Search, PointCarriesItsTrialLimitToTheRunner) {
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    SearchLimits limits;
+    Conditions conditions;
+    const spice::Point deck = constraint_point(point, conditions, limits, 2e-15, root / "decks");
+    EXPECT_EQ(deck.transient_limit, trial_limit(point, limits));
+    EXPECT_GT(deck.transient_limit, 0);
+}
+
 TEST(Search, TrialLimitCountsOnlyTheCriteriaSolved) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);

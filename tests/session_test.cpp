@@ -976,6 +976,18 @@ TEST(Runner, PointPastItsTransientLimitIsRefusedAndNeverCached) {
     }
     EXPECT_EQ(counts, (std::vector<int>{3, 3}));
 
+    // a refusal is the point's own, and the instance that ran it is kept
+    {
+        RunOptions uncached = options_in(folder);
+        uncached.use_cache = false;
+        uncached.points_per_session = 1;
+        Runner runner(uncached);
+        auto results = runner.run({rc_head, ""}, {over, search_point("p2")});
+        EXPECT_FALSE(results[0].ok);
+        EXPECT_TRUE(results[1].ok) << results[1].error;
+        EXPECT_EQ(runner.stats().loads, 1);
+    }
+
     // a cached point replayed under a lower limit is judged by it
     at.transient_limit = 2;
     auto replayed = Runner(options_in(folder)).run({rc_head, ""}, {at});

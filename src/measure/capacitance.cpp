@@ -31,6 +31,7 @@ spice::Point capacitance_point(const CapacitancePoint& point, const Conditions& 
     std::string text = spice::render(spice::read_template(decks / "capacitance.sp"),
                                      {{"key", point.key},
                                       {"sources", spice::without_final_newline(alter_sources(layout, conditions))},
+                                      {"load", fmt::format("{:g}", point.load)},
                                       {"step", seconds(conditions.step)},
                                       {"stop", seconds(layout.tstop)},
                                       {"source", source_name(pin)},

@@ -12,6 +12,8 @@ struct CapacitancePoint {
     std::string key;
     const CapacitanceCase* entry = nullptr;
     double slew = 0.1e-9;
+    // the load on the outputs, set by the point itself since an instance keeps the last one set
+    double load = 2e-15;
 };
 
 // Fills the template capacitance.sp in decks for one point. The pin is ramped from its start

@@ -288,7 +288,7 @@ void capacitance_stage(Work& work) {
     std::vector<spice::Point> decks;
     points.reserve(work.cell.capacitance.size());
     for (const auto& entry : work.cell.capacitance) {
-        points.push_back({"capacitance/" + entry.pin, &entry, work.plan.capacitance_slew});
+        points.push_back({"capacitance/" + entry.pin, &entry, work.plan.capacitance_slew, work.plan.constraint_load});
         decks.push_back(capacitance_point(points.back(), work.conditions, work.plan.decks));
     }
     auto results = work.runner.run(work.deck, decks);

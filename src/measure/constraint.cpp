@@ -215,7 +215,7 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
         values["ramp_width"] = seconds(point.fail_end);
         values["ramp"] = trial(point, layout, conditions, limits, templates, "ramp", "trial", "ok2");
     }
-    return {point.key, spice::render(templates.point, values)};
+    return {point.key, spice::render(templates.point, values), trial_limit(point, limits)};
 }
 
 spice::Point offset_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,

@@ -1054,24 +1054,23 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                 // an error line fails every point of its batch, since the instance may have run
                 // the points after it on a changed circuit
                 const std::vector<std::string> lines = split_lines(log);
-                for (std::size_t n = 0; n < lines.size(); ++n) {
+                bool erred = false;
+                for (std::size_t n = 0; n < lines.size() && !erred; ++n) {
                     const std::string& line = lines[n];
                     if (!is_error(line) || (is_failed_measure(line) && !contains(line, "no such vector")))
                         continue;
+                    erred = true;
                     for (auto& result : outcome)
                         if (result.ok) {
                             result.ok = false;
                             result.error = fmt::format("ngspice printed an error in the batch (line {}: {})", n + 1, line);
                         }
-                    break;
                 }
 
-                bool clean = loaded && !instance->ended;
                 for (std::size_t k = 0; k < chunk.size(); ++k) {
                     PointResult& result = outcome[k];
                     mine.transients += result.transients;
                     over_limit(chunk[k], result);
-                    clean = clean && result.ok;
                     if (result.ok && cache)
                         cache->store(cache_keys[chunk[k]], result.lines);
                     // a point that ran and gave no value, a search that did not bracket or was
@@ -1086,7 +1085,7 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                         result.error += " (deck and log kept in " + kept.string() + ")";
                 }
                 // an instance that printed an error line may hold a changed circuit
-                if (!clean)
+                if (!loaded || instance->ended || erred)
                     instance.reset();
                 ++mine.sessions;
 

@@ -63,7 +63,8 @@ the plain library holds a constraint table, and `make lists` fails CI otherwise.
     build/release/ebbage characterise --cell sky130_fd_sc_hd__dfrtp_1 --netlist extracted --corner tt_025C_1v80
 
 A cell needs a template in `cells/`. The extracted netlist must exist first, from
-`signoff extract signoff/hd_seq_rc.toml CELL`. Each stage prints its transient count and time.
+`signoff extract signoff/hd_seq_rc.toml CELL`. Each stage prints its transient count, its model
+loads and their share of the stage's core time, and its time.
 
 | output | where |
 |---|---|
@@ -72,7 +73,10 @@ A cell needs a template in `cells/`. The extracted netlist must exist first, fro
 | session decks and logs, and those of failed points | `build/runs/STYLE/CORNER/` |
 | result cache | `build/cache/` |
 
-Each session deck in `build/runs/` runs by hand with `ngspice -b session.sp` from its folder.
+Each worker keeps one ngspice instance with the models loaded and sources batch after batch into
+it. The last batch of each worker is also written out whole as `build/runs/.../wN/session.sp`, and a
+failed point's batch under `build/runs/.../failed/KEY/`, and each runs by hand with
+`ngspice -b session.sp` from its folder.
 
 ## Ageing a cell
 
