@@ -532,6 +532,7 @@ TEST(Runner, SpreadsSessionsOverWorkers) {
     RunOptions options = options_in(folder);
     options.jobs = 2;
     options.points_per_session = 1;
+    options.points_per_load = 1;
     options.spiceinit = spiceinit;
     options.use_cache = false;
     Runner runner(options);
@@ -812,6 +813,9 @@ TEST(Runner, RefusesBadLimitsAndKeys) {
     options.points_per_session = 0;
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"points_per_session is 0"});
     options.points_per_session = 1;
+    options.points_per_load = 0;
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"points_per_load is 0"});
+    options.points_per_load = 1;
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}); },
                    {"point key p0 is given twice"});
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{"p0", "echo x\n  option temp=25\n"}}); },
@@ -847,10 +851,11 @@ TEST(Runner, KeepsOneInstanceForEveryBatchOfTheSameHead) {
     EXPECT_EQ(runner.stats().loads, 2);
 }
 
-TEST(Runner, StartsNoMoreInstancesThanSessionsOfPoints) {
+TEST(Runner, StartsOneInstanceForEachLoadsWorthOfPoints) {
     RunOptions options = options_in(fresh_folder("few_instances"));
     options.jobs = 4;
-    options.points_per_session = 2;
+    options.points_per_session = 1;
+    options.points_per_load = 2;
     options.use_cache = false;
     Runner runner(options);
     std::vector<Point> five;
@@ -860,8 +865,8 @@ TEST(Runner, StartsNoMoreInstancesThanSessionsOfPoints) {
         EXPECT_TRUE(result.ok) << result.error;
     EXPECT_EQ(runner.stats().loads, 3);
 
-    // one point later finds the three instances loaded, and four points one session short of
-    // a fourth instance
+    // one point later finds the three instances loaded, and four points stay one short of a
+    // fourth instance
     runner.run({rc_head, ""}, {search_point("q0")});
     EXPECT_EQ(runner.stats().loads, 3);
     runner.run({rc_head, ""}, {search_point("r0"), search_point("r1"), search_point("r2"), search_point("r3")});

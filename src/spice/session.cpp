@@ -871,6 +871,9 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     if (options_.points_per_session < 1)
         throw std::invalid_argument(
             fmt::format("points_per_session is {}, at least 1 is needed", options_.points_per_session));
+    if (options_.points_per_load < 1)
+        throw std::invalid_argument(
+            fmt::format("points_per_load is {}, at least 1 is needed", options_.points_per_load));
     std::set<std::string> seen;
     for (const auto& point : points) {
         if (!is_name(point.key))
@@ -958,8 +961,7 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     const std::string program = chunks.empty() ? std::string() : executable(options_.ngspice);
     const std::string line_buffer = chunks.empty() ? std::string() : executable("stdbuf");
     const std::vector<std::string> environment = session_environment();
-    // A load costs as much as a few dozen short transients, so a run starts no more instances
-    // than it has sessions' worth of points, and uses every instance that it finds loaded.
+    // a run uses every instance that it finds loaded, and starts new ones by its points
     if (idle_.size() < jobs)
         idle_.resize(jobs);
     std::vector<std::size_t> slots;
@@ -967,7 +969,7 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
         if (idle_[w] && idle_[w]->identity == identity)
             slots.push_back(w);
     const std::size_t wanted = std::max<std::size_t>(
-        slots.size(), (pending.size() + options_.points_per_session - 1) / options_.points_per_session);
+        slots.size(), (pending.size() + options_.points_per_load - 1) / options_.points_per_load);
     for (std::size_t w = 0; w < jobs && slots.size() < wanted; ++w)
         if (std::find(slots.begin(), slots.end(), w) == slots.end())
             slots.push_back(w);

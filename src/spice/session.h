@@ -81,6 +81,9 @@ struct RunOptions {
     std::string ngspice = "ngspice";
     int jobs = 1;
     int points_per_session = 40;
+    // A run starts one new instance for each of these points that it holds, since a load costs as
+    // much as some twenty delay transients.
+    int points_per_load = 80;
     bool use_cache = true;
 };
 
