@@ -212,8 +212,10 @@ temperature with ``set temp``.
 
 The runner cuts the points of a batch into sessions of equal size, one for each of the ``--jobs``
 workers where the points a session may hold allow it and more where they do not. It uses every
-instance that it finds loaded, and starts new ones only while it has a whole session's worth of
-points for each, because a load costs as much as some twenty delay transients. Each batch is also
+instance that it finds loaded, and starts one new instance, up to ``--jobs``, for each 250
+transients that its points are expected to run, because a load costs as much as about 30
+transients. A delay or capacitance point is expected to run one transient, and a constraint point
+a quarter of its transient limit, which is about what the searches of dfrtp_1 ran. Each batch is also
 written out whole as ``session.sp``, the head and a ``.control`` block of its points, and its output
 as ``session.log``. ``ngspice -b session.sp`` run by hand in the worker folder prints the same
 ``ebb`` lines, as ``DeckCase.KeptInstanceGivesTheResultsOfAWholeDeckByHand`` holds on three setup
@@ -222,8 +224,9 @@ checks, a delay point and a capacitance point of the extracted dfrtp_1.
 Stimulus timing
 ~~~~~~~~~~~~~~~
 
-Steps are placed in the order listed, each edge starting a gap after the previous one ends. Every
-input is a straight ramp, so a slew becomes a full rail-to-rail ramp of the length given in the
+Steps are placed in the order listed, each edge starting a gap after the previous one ends. The
+circuit starts from its operating point, so the first edge needs no gap and starts four time steps
+into the transient. Every input is a straight ramp, so a slew becomes a full rail-to-rail ramp of the length given in the
 limits table, and all times are taken at the ramp's midpoint. The window ends a settling time after
 the last edge. Delay points stretch the gap and settling time with the output load, and constraint
 points with the clock-to-output delay.
@@ -780,9 +783,15 @@ Limits
    * - transient time step
      - 5 ps
      - ``Conditions::step``
-   * - ngspice threads per session
+   * - ngspice threads per instance
      - 1
      - ``session_text``, ``session_environment``
    * - points per session, at most
      - 40
      - ``RunOptions::points_per_session``
+   * - expected transients for each new instance that a run starts
+     - 250
+     - ``RunOptions::transients_per_load``
+   * - lead of the first edge
+     - four time steps
+     - ``lay_out``

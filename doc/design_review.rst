@@ -563,9 +563,9 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
    * - 31
      - The delay stage's loads exceed 10 % of its core time at four jobs and more, since its first
        run starts an instance for each session's worth of points.
-     - None yet. A run started by expected work would hold the share but would run the delay
-       stage and the duty cross-check, whose points differ in cost by a factor of a hundred, on
-       fewer cores.
+     - A run starts one new instance for each 250 transients that its points are expected to run,
+       a delay point one and a constraint point a quarter of its transient limit. The duty
+       cross-check's points each run one long transient and are counted as one.
      - The share printed by each stage, and the measured figures in
        reports/characterisation_tt.md.
      - listed
@@ -802,9 +802,11 @@ one instance, to the lines of ``ngspice -b`` on the whole deck, value for value.
 ``Runner.NetlistRewrittenUnderTheSamePathLoadsAgain`` cover the runner's own rules.
 
 A load of the kit's models takes about 5 s on a quiet core and 8 s on a loaded one. A run starts
-a new instance only for a whole session's worth of points, and the delay stage, which starts the
+one new instance for each 250 transients that its points are expected to run, a delay point one
+and a constraint point a quarter of its transient limit, and the delay stage, which starts the
 instances, now runs before the capacitance stage, whose three points would otherwise load the
-models three times over. ``Runner.StartsNoMoreInstancesThanSessionsOfPoints`` covers the rule.
+models three times over. ``Runner.StartsOneInstanceForEachLoadsWorthOfTransients`` covers the
+rule.
 
 Windows of their own
 ~~~~~~~~~~~~~~~~~~~~
@@ -820,6 +822,15 @@ windows of their own and with windows for the whole search range, and holds both
 0.1 ps. ``Measure.PushOutAgreesWithADirectRun``, ``Measure.GlitchBoundAgreesWithADirectRun`` and
 ``Measure.HoldWithASlowDataRampPassesPassFailAtItsValue`` compare the searched values with direct
 decks as before.
+
+First edge
+~~~~~~~~~~
+
+The first edge of every transient starts four time steps in, 20 ps, where it started one gap in,
+which for a delay point at the largest load is 5 ns. The circuit starts from its operating point,
+so nothing settles in that time. On the three setup checks of
+``tests/cases/setup_checks_session.sp`` every value came out the same to the femtosecond, and the
+transients took 7 % less time.
 
 Saved vectors
 ~~~~~~~~~~~~~

@@ -65,7 +65,7 @@ struct Bench {
         options.cache_dir = options.run_root / "cache";
         options.spiceinit = pdk_root() / "sky130A/libs.tech/combined/spinit";
         options.jobs = 2;
-        options.points_per_load = 1;
+        options.transients_per_load = 1;
         spice::Runner runner(options);
         return runner.run(cell_deck(plan, cell), points);
     }

@@ -242,6 +242,7 @@ TEST(Search, PointCarriesItsTrialLimitToTheRunner) {
     const spice::Point deck = constraint_point(point, conditions, limits, 2e-15, root / "decks");
     EXPECT_EQ(deck.transient_limit, trial_limit(point, limits));
     EXPECT_GT(deck.transient_limit, 0);
+    EXPECT_EQ(deck.expected_transients, deck.transient_limit / 4);
 }
 
 TEST(Search, TrialLimitCountsOnlyTheCriteriaSolved) {

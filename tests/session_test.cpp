@@ -380,10 +380,12 @@ fs::path fresh_folder(const std::string& name) {
     return folder;
 }
 
+// one batch for each worker, so that the points of a small run share a batch
 RunOptions options_in(const fs::path& folder) {
     RunOptions options;
     options.run_root = folder / "runs";
     options.cache_dir = folder / "cache";
+    options.batches_per_worker = 1;
     return options;
 }
 
@@ -532,7 +534,7 @@ TEST(Runner, SpreadsSessionsOverWorkers) {
     RunOptions options = options_in(folder);
     options.jobs = 2;
     options.points_per_session = 1;
-    options.points_per_load = 1;
+    options.transients_per_load = 1;
     options.spiceinit = spiceinit;
     options.use_cache = false;
     Runner runner(options);
@@ -568,27 +570,39 @@ TEST(Runner, SpreadsSessionsOverWorkers) {
     EXPECT_NE(logs.find("\n1\n"), std::string::npos);
 }
 
+std::vector<Point> search_points(int count) {
+    std::vector<Point> points;
+    for (int i = 0; i < count; ++i)
+        points.push_back(search_point(fmt::format("p{}", i)));
+    return points;
+}
+
 TEST(Runner, PointsPerSessionSplitsJustPastTheLimit) {
+    // a quarter of eight points is two, the most a session may hold, and of nine three
     RunOptions options = options_in(fresh_folder("limit"));
     options.points_per_session = 2;
+    options.batches_per_worker = 4;
     options.use_cache = false;
     Runner runner(options);
-    auto two = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1")});
-    EXPECT_EQ(runner.stats().sessions, 1);
-    auto three = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1"), search_point("p2")});
-    EXPECT_EQ(runner.stats().sessions, 3);
-    for (const auto& result : three)
+    runner.run({rc_head, ""}, search_points(8));
+    EXPECT_EQ(runner.stats().sessions, 4);
+    auto nine = runner.run({rc_head, ""}, search_points(9));
+    EXPECT_EQ(runner.stats().sessions, 9);
+    for (const auto& result : nine)
         EXPECT_TRUE(result.ok) << result.error;
 }
 
-TEST(Runner, SplitsPointsEvenlyOverWorkers) {
+TEST(Runner, SplitsPointsIntoFourBatchesForEachWorker) {
     RunOptions options = options_in(fresh_folder("balance"));
     options.jobs = 2;
     options.points_per_session = 40;
+    options.batches_per_worker = 4;
     options.use_cache = false;
     Runner runner(options);
-    auto results = runner.run({rc_head, ""}, {search_point("p0"), search_point("p1"), search_point("p2")});
-    EXPECT_EQ(runner.stats().sessions, 2);
+    runner.run({rc_head, ""}, search_points(16));
+    EXPECT_EQ(runner.stats().sessions, 8);
+    auto results = runner.run({rc_head, ""}, search_points(17));
+    EXPECT_EQ(runner.stats().sessions, 14);
     for (const auto& result : results)
         EXPECT_TRUE(result.ok) << result.error;
 }
@@ -813,9 +827,12 @@ TEST(Runner, RefusesBadLimitsAndKeys) {
     options.points_per_session = 0;
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"points_per_session is 0"});
     options.points_per_session = 1;
-    options.points_per_load = 0;
-    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"points_per_load is 0"});
-    options.points_per_load = 1;
+    options.transients_per_load = 0;
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"transients_per_load is 0"});
+    options.transients_per_load = 1;
+    options.batches_per_worker = 0;
+    expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0")}); }, {"batches_per_worker is 0"});
+    options.batches_per_worker = 1;
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {search_point("p0"), search_point("p0")}); },
                    {"point key p0 is given twice"});
     expect_error<std::invalid_argument>([&] { Runner(options).run({rc_head, ""}, {{"p0", "echo x\n  option temp=25\n"}}); },
@@ -851,11 +868,11 @@ TEST(Runner, KeepsOneInstanceForEveryBatchOfTheSameHead) {
     EXPECT_EQ(runner.stats().loads, 2);
 }
 
-TEST(Runner, StartsOneInstanceForEachLoadsWorthOfPoints) {
+TEST(Runner, StartsOneInstanceForEachLoadsWorthOfTransients) {
     RunOptions options = options_in(fresh_folder("few_instances"));
     options.jobs = 4;
     options.points_per_session = 1;
-    options.points_per_load = 2;
+    options.transients_per_load = 2;
     options.use_cache = false;
     Runner runner(options);
     std::vector<Point> five;
@@ -876,6 +893,18 @@ TEST(Runner, StartsOneInstanceForEachLoadsWorthOfPoints) {
         seven.push_back(search_point(fmt::format("s{}", i)));
     runner.run({rc_head, ""}, seven);
     EXPECT_EQ(runner.stats().loads, 4);
+
+    // three points that each expect three transients are worth three instances, one for each
+    // session, where three of one transient are worth two
+    std::vector<Point> heavy{search_point("h0"), search_point("h1"), search_point("h2")};
+    Runner light(options);
+    light.run({rc_head, ""}, heavy);
+    EXPECT_EQ(light.stats().loads, 2);
+    for (auto& point : heavy)
+        point.expected_transients = 3;
+    Runner weighted(options);
+    weighted.run({rc_head, ""}, heavy);
+    EXPECT_EQ(weighted.stats().loads, 3);
 }
 
 TEST(Runner, NetlistRewrittenUnderTheSamePathLoadsAgain) {

@@ -253,14 +253,15 @@ CheckResult run_check(const CheckPlan& plan, spice::RunOptions options)
         }
     }
 
-    // Each worker loads the models once, so a session takes whole temperatures where it can, there
-    // are never more sessions than temperatures, and each session has a worker of its own.
+    // A session takes whole temperatures where it can, there are never more sessions than
+    // temperatures, and each session has a worker of its own, which loads the models once.
     const int temperatures = static_cast<int>(plan.temperatures.size());
     const int per_temperature = static_cast<int>(points.size()) / temperatures;
     options.use_cache = false;
     options.jobs = std::clamp(options.jobs, 1, temperatures);
     options.points_per_session = per_temperature * ((temperatures + options.jobs - 1) / options.jobs);
-    options.points_per_load = options.points_per_session;
+    options.batches_per_worker = 1;
+    options.transients_per_load = options.points_per_session;
     spice::Runner runner(options);
     const auto results = runner.run({testbench(plan, testbench_text), ""}, points);
 

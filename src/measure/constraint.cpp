@@ -75,7 +75,8 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
     values["in"] = node_name(from.step.pin);
     values["in_edge"] = edge_name(from.step.edge);
     values["out_edge"] = edge_name(outcome.edge);
-    values["td"] = point.entry->delay_from_constrained ? "tdc" : seconds(related.time - related.ramp / 2) + " + shift_before";
+    values["td"] =
+        point.entry->delay_from_constrained ? "tdc" : seconds(related.time - related.ramp / 2) + " + shift_before";
     values["half_vdd"] = number(vdd / 2);
     values["level"] = number(rise ? vdd * (1 - limits.rail) : vdd * limits.rail);
     values["extreme"] = rise ? "min" : "max";
@@ -215,7 +216,10 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
         values["ramp_width"] = seconds(point.fail_end);
         values["ramp"] = trial(point, layout, conditions, limits, templates, "ramp", "trial", "ok2");
     }
-    return {point.key, spice::render(templates.point, values), trial_limit(point, limits)};
+    // a search runs about a quarter of its limit: 2 to 12 transients a point against limits of
+    // 27 to 53 on the extracted dfrtp_1
+    const int limit = trial_limit(point, limits);
+    return {point.key, spice::render(templates.point, values), limit, std::max(1, limit / 4)};
 }
 
 spice::Point offset_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,

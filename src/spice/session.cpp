@@ -871,9 +871,12 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     if (options_.points_per_session < 1)
         throw std::invalid_argument(
             fmt::format("points_per_session is {}, at least 1 is needed", options_.points_per_session));
-    if (options_.points_per_load < 1)
+    if (options_.batches_per_worker < 1)
         throw std::invalid_argument(
-            fmt::format("points_per_load is {}, at least 1 is needed", options_.points_per_load));
+            fmt::format("batches_per_worker is {}, at least 1 is needed", options_.batches_per_worker));
+    if (options_.transients_per_load < 1)
+        throw std::invalid_argument(
+            fmt::format("transients_per_load is {}, at least 1 is needed", options_.transients_per_load));
     std::set<std::string> seen;
     for (const auto& point : points) {
         if (!is_name(point.key))
@@ -936,10 +939,11 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
 
     // batches
     std::vector<std::vector<std::size_t>> chunks;
-    // spread the points over every worker, up to the count a batch may hold
+    // a kept instance costs nothing more for a batch, so batches are cut small
     const std::size_t jobs = static_cast<std::size_t>(std::max(1, options_.jobs));
+    const std::size_t batches = jobs * static_cast<std::size_t>(options_.batches_per_worker);
     const std::size_t per_session = std::max<std::size_t>(
-        1, std::min(static_cast<std::size_t>(options_.points_per_session), (pending.size() + jobs - 1) / jobs));
+        1, std::min(static_cast<std::size_t>(options_.points_per_session), (pending.size() + batches - 1) / batches));
     for (std::size_t at = 0; at < pending.size(); at += per_session)
         chunks.emplace_back(pending.begin() + at, pending.begin() + std::min(pending.size(), at + per_session));
 
@@ -968,8 +972,11 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     for (std::size_t w = 0; w < jobs; ++w)
         if (idle_[w] && idle_[w]->identity == identity)
             slots.push_back(w);
-    const std::size_t wanted = std::max<std::size_t>(
-        slots.size(), (pending.size() + options_.points_per_load - 1) / options_.points_per_load);
+    std::size_t expected = 0;
+    for (std::size_t i : pending)
+        expected += static_cast<std::size_t>(std::max(1, points[i].expected_transients));
+    const std::size_t per_load = static_cast<std::size_t>(options_.transients_per_load);
+    const std::size_t wanted = std::max(slots.size(), (expected + per_load - 1) / per_load);
     for (std::size_t w = 0; w < jobs && slots.size() < wanted; ++w)
         if (std::find(slots.begin(), slots.end(), w) == slots.end())
             slots.push_back(w);
@@ -1015,10 +1022,13 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                         write_text(spiceinit_file, *spiceinit);
                     else
                         fs::remove(spiceinit_file);
-                    write_text(folder / "head.sp", deck.head + (deck.head.empty() || deck.head.back() == '\n' ? "" : "\n") + ".end\n");
+                    std::string head = deck.head;
+                    append_line(head, ".end");
+                    write_text(folder / "head.sp", head);
                     write_text(folder / "setup.sp", batch_script({{"setup", "set num_threads=1\n" + deck.setup}}));
                     const auto loading = std::chrono::steady_clock::now();
-                    instance = std::make_unique<Instance>(program, line_buffer, environment, fs::absolute(folder), identity);
+                    instance =
+                        std::make_unique<Instance>(program, line_buffer, environment, fs::absolute(folder), identity);
                     log = instance->command("set noaskquit\nsource head.sp\nsource setup.sp\n");
                     mine.load_seconds +=
                         std::chrono::duration<double>(std::chrono::steady_clock::now() - loading).count();
@@ -1065,7 +1075,8 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                     for (auto& result : outcome)
                         if (result.ok) {
                             result.ok = false;
-                            result.error = fmt::format("ngspice printed an error in the batch (line {}: {})", n + 1, line);
+                            result.error =
+                                fmt::format("ngspice printed an error in the batch (line {}: {})", n + 1, line);
                         }
                 }
 

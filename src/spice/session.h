@@ -24,6 +24,9 @@ struct Point {
     // The most transients that the point may run, or 0 for no bound. A point past it fails, is
     // never stored in the cache, and fails the same way when a cached result is replayed.
     int transient_limit = 0;
+    // The transients that the point is expected to run, which sizes the instances that a run
+    // starts.
+    int expected_transients = 1;
 };
 
 struct PointResult {
@@ -81,9 +84,13 @@ struct RunOptions {
     std::string ngspice = "ngspice";
     int jobs = 1;
     int points_per_session = 40;
-    // A run starts one new instance for each of these points that it holds, since a load costs as
-    // much as some twenty delay transients.
-    int points_per_load = 80;
+    // A run cuts its points into this many batches for each worker, or fewer where a batch
+    // would pass points_per_session, so that a worker that finishes early takes another batch.
+    int batches_per_worker = 4;
+    // A run starts one new instance for each of these transients that its points are expected to
+    // run. A load costs about as much as 30 transients, and an instance kept over a stage's rounds
+    // serves many runs, so this keeps the loads below a tenth of a stage's core time.
+    int transients_per_load = 250;
     bool use_cache = true;
 };
 

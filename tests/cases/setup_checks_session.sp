@@ -44,7 +44,7 @@ let shift_before = -(-1) * x + 3.125e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 3.125e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.175e-09 + shift_before + -1 * x
+let te = 1.62e-09 + shift_before + -1 * x
 let te0 = te - 7.29167e-10
 let te1 = te + 7.29167e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -52,9 +52,9 @@ let te1 = te + 7.29167e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.591667e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -62,9 +62,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.741666667e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#ref"
 delete all
 save v(clk) v(q)
@@ -220,7 +220,7 @@ let shift_before = -(-1) * x + 3.125e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 3.125e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.175e-09 + shift_before + -1 * x
+let te = 1.62e-09 + shift_before + -1 * x
 let te0 = te - 7.29167e-10
 let te1 = te + 7.29167e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -228,9 +228,9 @@ let te1 = te + 7.29167e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.591667e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -238,9 +238,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.741666667e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#b$&t"
 delete all
 save v(clk) v(q)
@@ -506,7 +506,7 @@ let shift_before = -(-1) * x + 5.208333333e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 5.208333333e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.175e-09 + shift_before + -1 * x
+let te = 1.62e-09 + shift_before + -1 * x
 let te0 = te - 9.375e-10
 let te1 = te + 9.375e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -514,9 +514,9 @@ let te1 = te + 9.375e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.591667e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -524,9 +524,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.741666667e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#ref"
 delete all
 save v(clk) v(q)
@@ -682,7 +682,7 @@ let shift_before = -(-1) * x + 5.208333333e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 5.208333333e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.175e-09 + shift_before + -1 * x
+let te = 1.62e-09 + shift_before + -1 * x
 let te0 = te - 9.375e-10
 let te1 = te + 9.375e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -690,9 +690,9 @@ let te1 = te + 9.375e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.591667e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -700,9 +700,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.741666667e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#b$&t"
 delete all
 save v(clk) v(q)
@@ -968,7 +968,7 @@ let shift_before = -(-1) * x + 3.125e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 3.125e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.279167e-09 + shift_before + -1 * x
+let te = 1.724167e-09 + shift_before + -1 * x
 let te0 = te - 8.33333e-10
 let te1 = te + 8.33333e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -976,9 +976,9 @@ let te1 = te + 8.33333e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.8e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.245e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -986,9 +986,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.95e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#ref"
 delete all
 save v(clk) v(q)
@@ -1144,7 +1144,7 @@ let shift_before = -(-1) * x + 3.125e-10 - 0
 let shift_before = (shift_before + abs(shift_before)) / 2
 let shift_after = -1 * x + 3.125e-10 - 0
 let shift_after = (shift_after + abs(shift_after)) / 2
-let te = 2.279167e-09 + shift_before + -1 * x
+let te = 1.724167e-09 + shift_before + -1 * x
 let te0 = te - 8.33333e-10
 let te1 = te + 8.33333e-10
 * on the 1 fs grid of the other sources, since breakpoints a fraction of a femtosecond apart stop
@@ -1152,9 +1152,9 @@ let te1 = te + 8.33333e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
-compose pwl_clk values 0 0 5.75e-10 0 5.91667e-10 1.8 1.166667e-09 1.8 1.183333e-09 0 0 0 0 1.8
-let pwl_clk[10] = floor((1.758333e-09 + shift_before) * 1e15 + 0.5) / 1e15
-let pwl_clk[12] = floor((2.8e-09 + shift_before) * 1e15 + 0.5) / 1e15
+compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
+let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
+let pwl_clk[12] = floor((2.245e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
 compose pwl_d values 0 1.8 0 1.8 0 0
 let pwl_d[2] = te0
@@ -1162,9 +1162,9 @@ let pwl_d[4] = te1
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
 * ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.95e-09 + shift_before + shift_after) * 1e12) / 1e12
+let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
-let td = 1.758333333e-09 + shift_before
+let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#b$&t"
 delete all
 save v(clk) v(q)
