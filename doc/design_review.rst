@@ -353,8 +353,9 @@ their fixes follow.
      - medium
      - Kept midpoints and checks of held outputs run no reference, searches stop widening at ends
        the point already knows, and pulses take a failing ramp trial as their failing end. The
-       count still misses the bound, at 12,784 transients in the run that the characterisation
-       report names, and the miss stands in ``signoff/pending``.
+       count still misses the bound, at 12,784 transients in the CI run of commit 04fe602 and
+       12,189 in the run that the characterisation report now names, and the miss stands in
+       ``signoff/pending``.
      - ``reports/characterisation_tt.md``
    * - S3
      - A warm centre outside the search range was tried.
@@ -494,8 +495,9 @@ and the held-out points of the fits are not built yet.
        constraints of dfbbn_1 and dlclkp_1 overruns 60 minutes on two cores.
      - 10,000 transients a fresh corner at 0.17 core-s, the two cells' constraints outside CI.
      - The transient count and core time of each stage, printed by CI and given with the
-       two-core CI time in reports/characterisation_tt.md.
-     - measured
+       two-core CI time in reports/characterisation_tt.md. The bounds are missed, and
+       ``signoff/pending`` gives the measured figures under ``ebbage:budget``.
+     - listed
    * - 25
      - A fit adds its shift terms to a fresh table that nearly fills the 3 ps bound.
      - Held-out points at each fitted table's worst checked centre and line midpoint.
@@ -770,8 +772,9 @@ The plan estimated about 8,000 transients for a warm-started aged corner. The co
 the aged corner ran 12,529 in CI, against 12,784 for the fresh corner, because its grid points solve
 both criteria from a fresh value at another operating point, and no checked midpoint joins its
 grid. With it, ``.ci/run`` took 78.9 minutes on two cores, over the budget of 45 and the
-specification's ceiling of 60, and 31.4 minutes on eight. reports/aged_ten_year.md names the runs,
-and the miss stands in ``signoff/pending``.
+specification's ceiling of 60, and 31.4 minutes on eight, in the CI runs of commits 54cb707 and
+2a5f3ac. With the kept instances and trial windows of the sections above, it took 74.4 minutes on
+two cores, as reports/characterisation_tt.md gives, and the miss stands in ``signoff/pending``.
 
 Kept instances
 ~~~~~~~~~~~~~~

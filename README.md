@@ -22,7 +22,7 @@ installs Debian packages.
 | `make test` | builds and runs the unit and integration tests through ctest |
 
 Further targets serve the rest of the flow, and `bash .ci/run` does what CI does. The CI time on
-two cores is given in reports/aged_ten_year.md with the run that measured it.
+two cores is given in reports/characterisation_tt.md with the run that measured it.
 
 | command | what it does |
 |---|---|

@@ -2,53 +2,43 @@
 
 ## Run
 
-The fresh and aged values come from one run of `.ci/run` on a clean clone of commit 2a5f3ac with a
-copy of `shared/` beside it, made as `env -u HOME CI=true bash .ci/run` on all eight cores of this
-machine on 2026-12-20. It exited 0 after 1886 s, and both configurations ended SIGNOFF PASS. Its
-Liberty of the aged corner is committed as `samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib`.
+The fresh and aged values come from `make sample` and `make aged` with `JOBS=6`, run under
+`taskset -c 2-7` on 2026-12-20 from builds of the changes that became commit 12e82cb, with its deck
+templates and measurement code. Their libraries are committed as
+`samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib` and
+`samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib`. The two-core CI run of the same
+commit, named in reports/characterisation_tt.md, held both to its own libraries.
 
 The unshifted values come from `build/release/ebbage characterise --netlist extracted --scenario
-scenarios/ten_year_unshifted.xml --jobs 8` built from the same commit, outside CI, on the same
-machine and extraction and from the same fresh reports. That scenario is the ten-year one with
-every shift at 0 mV. Each of its points was read from the result cache of a run made earlier that
-day by a build whose decks and netlists were the same, as the cache key requires.
+scenarios/ten_year_unshifted.xml --fresh build/reports/extracted/tt_025C_1v80 --jobs 2`, run under
+`taskset -c 4,5` from the same build, on the same extraction and from the same fresh reports. That
+scenario is the ten-year one with every shift at 0 mV.
 
 `scripts/report/aged.py` wrote this report from the reports and libraries of these runs, with this
 section as its run text.
 
-| stage | corner | transients | time on eight cores (s) |
-|---|---|---|---|
-| capacitance | fresh | 3 | 5.8 |
-| delay and transition | fresh | 1062 | 81.5 |
-| constraints | fresh | 12,784 | 737.7 |
-| duty cross-check, active and idle | aged | 2 | about 18, the rest of the step |
-| capacitance | aged | 3 | 5.0 |
-| delay and transition | aged | 1062 | 77.9 |
-| constraints | aged | 12,529 | 740.9 |
+| stage | corner | transients | core time (core-s) | time (s) |
+|---|---|---|---|---|
+| delay and transition | fresh | 1062 | 328.9 | 79.8 |
+| capacitance | fresh | 3 | 0.3 | 0.1 |
+| constraints | fresh | 12,189 | 2843.6 | 646.0 |
+| delay and transition | aged | 1062 | 349.2 | 147.8 |
+| capacitance | aged | 3 | 0.5 | 0.2 |
+| constraints | aged | 11,791 | 4590.5 | 917.9 |
+| delay and transition | unshifted | 1166 | 465.1 | 249.1 |
+| capacitance | unshifted | 3 | 0.4 | 0.3 |
+| constraints | unshifted | 11,739 | 3316.8 | 1697.4 |
 
-The aged corner took 842 s of the run, from the end of the fresh characterisation at 936 s to
-1778 s. Its constraint stage ran 12,529 transients. A grid point of an aged table solves both
-criteria from the fresh value, and no checked midpoint joins its grid, so its grid points cost 10 to
-17 transients each where the fresh corner's cost 2 to 12.
+The fresh and aged runs had six cores and the unshifted run two, and all three shared the machine
+with CI runs on other cores, so their core times are higher than those of the two-core CI run.
 
 ### Time on two cores
 
-`.ci/run` on a clean clone of commit 54cb707, which measures as 2a5f3ac does, was also run as
-`taskset -c 0,1 env -u HOME CI=true bash .ci/run` on 2026-12-20. The other six cores ran two more
-CI runs on clean clones for most of that time. It exited 0 with both configurations signed off.
-
-| step | end of step (s) |
-|---|---|
-| build and 373 tests | 332 |
-| device check | 344 |
-| characterisation of the extracted dfrtp_1 at tt | 2378 |
-| aged corner, with its duty cross-check | 4536 |
-| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 4658 |
-| signoff of both configurations, with two faults | 4735 |
-
-The whole run took 4736 s, or 78.9 minutes, against the budget of 45 minutes and the
-specification's ceiling of 60. The aged corner alone took 2158 s of it, 1867.5 s in its constraint
-stage. `signoff/pending` lists the miss.
+The aged corner took 1963 s of the two-core CI run of commit 12e82cb, from the end of the
+fresh characterisation at 2255 s to 4218 s, 1768.3 s of it in its constraint stage, where
+the two-core CI run of commit 54cb707 spent 2158 s on the aged corner and 1867.5 s on its
+constraint stage with the other six cores running two more CI runs. `signoff/pending` lists the
+whole run's miss of the budget.
 
 ## Mission
 
@@ -108,13 +98,13 @@ Second criterion: push-out.
 
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -275.07 | -203.64 | -203.64 | -239.89 | -333.57 | -246.63 | -246.63 | -42.98 | -6.73 |
+| 0.01 | 0.01 | -275.07 | -203.63 | -203.63 | -239.89 | -333.57 | -246.61 | -246.61 | -42.98 | -6.72 |
 | 0.01 | 0.5 | -420.93 | -67.31 | -67.31 | -96.43 | -465.93 | -102.09 | -102.09 | -34.78 | -5.66 |
-| 0.01 | 1.5 | -698.27 | 264.17 | 264.17 | 260.75 | -726.27 | 257.68 | 257.68 | -6.50 | -3.07 |
-| 0.5 | 0.01 | -400.91 | -344.79 | -344.79 | -404.53 | -481.79 | -412.85 | -412.85 | -68.05 | -8.32 |
-| 0.5 | 0.5 | -544.66 | -224.48 | -224.48 | -278.29 | -612.66 | -284.85 | -284.85 | -60.37 | -6.56 |
-| 0.5 | 1.5 | -815.21 | 56.99 | 56.99 | 25.38 | -866.71 | 22.38 | 22.38 | -34.61 | -3.00 |
-| 1.5 | 0.01 | -497.74 | -447.15 | -447.15 | -558.26 | -626.15 | -566.68 | -566.68 | -119.53 | -8.42 |
+| 0.01 | 1.5 | -698.27 | 264.17 | 264.17 | 260.76 | -726.27 | 257.68 | 257.68 | -6.49 | -3.08 |
+| 0.5 | 0.01 | -400.91 | -344.79 | -344.79 | -404.55 | -481.79 | -412.83 | -412.83 | -68.03 | -8.28 |
+| 0.5 | 0.5 | -544.66 | -224.48 | -224.48 | -278.28 | -612.66 | -284.85 | -284.85 | -60.37 | -6.56 |
+| 0.5 | 1.5 | -815.21 | 57.02 | 57.02 | 25.38 | -866.71 | 22.39 | 22.39 | -34.63 | -2.98 |
+| 1.5 | 0.01 | -497.74 | -447.15 | -447.15 | -558.26 | -626.15 | -566.65 | -566.65 | -119.50 | -8.39 |
 | 1.5 | 0.5 | -635.96 | -335.85 | -335.85 | -443.32 | -751.96 | -449.60 | -449.60 | -113.75 | -6.28 |
 | 1.5 | 1.5 | -898.65 | -80.94 | -80.94 | -174.40 | -998.15 | -176.17 | -176.17 | -95.23 | -1.78 |
 
@@ -124,9 +114,9 @@ Second criterion: glitch.
 
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | 276.52 | 276.81 | 276.81 | 326.31 | 335.81 | 336.12 | 336.12 | +59.31 | +9.81 |
+| 0.01 | 0.01 | 276.52 | 276.81 | 276.81 | 326.34 | 335.81 | 336.12 | 336.12 | +59.31 | +9.78 |
 | 0.01 | 0.5 | 421.27 | 421.27 | 421.27 | 453.33 | 466.37 | 466.37 | 466.37 | +45.09 | +13.03 |
-| 0.01 | 1.5 | 698.58 | 698.58 | 698.58 | 700.21 | 726.52 | 726.52 | 726.52 | +27.94 | +26.31 |
+| 0.01 | 1.5 | 698.58 | 698.58 | 698.58 | 700.24 | 726.52 | 726.52 | 726.52 | +27.94 | +26.28 |
 | 0.5 | 0.01 | 402.38 | 402.68 | 402.68 | 473.12 | 483.68 | 483.97 | 483.97 | +81.28 | +10.84 |
 | 0.5 | 0.5 | 544.84 | 544.84 | 544.84 | 598.37 | 612.77 | 612.77 | 612.77 | +67.94 | +14.41 |
 | 0.5 | 1.5 | 815.45 | 815.45 | 815.45 | 839.23 | 866.76 | 866.76 | 866.76 | +51.31 | +27.53 |
@@ -140,7 +130,7 @@ Second criterion: push-out.
 
 | related slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 151.48 | 160.91 | 160.91 | 196.42 | 189.91 | 200.44 | 200.44 | +39.52 | +4.01 |
+| 0.01 | 151.48 | 160.91 | 160.91 | 196.45 | 189.91 | 200.44 | 200.44 | +39.53 | +3.99 |
 | 0.5 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | +0.00 | +0.00 |
 | 1.5 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | +0.00 | +0.00 |
 
@@ -160,7 +150,7 @@ Second criterion: push-out.
 
 | related slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 299.08 | 299.08 | 299.08 | 342.89 | 354.73 | 354.73 | 354.73 | +55.66 | +11.84 |
+| 0.01 | 299.05 | 299.05 | 299.05 | 342.86 | 354.71 | 354.71 | 354.71 | +55.66 | +11.84 |
 | 0.5 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | 833.33 | +0.00 | +0.00 |
 | 1.5 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | 2500.00 | +0.00 | +0.00 |
 
@@ -171,14 +161,14 @@ Second criterion: push-out.
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.01 | 0.01 | 45.94 | 74.81 | 74.81 | 92.59 | 60.38 | 95.60 | 95.60 | +20.79 | +3.01 |
-| 0.01 | 0.5 | 152.85 | 188.70 | 188.70 | 225.75 | 189.20 | 231.38 | 231.38 | +42.68 | +5.63 |
+| 0.01 | 0.5 | 152.85 | 188.70 | 188.70 | 225.75 | 189.70 | 231.38 | 231.38 | +42.68 | +5.64 |
 | 0.01 | 1.5 | 213.96 | 265.75 | 265.75 | 343.82 | 295.25 | 354.56 | 354.56 | +88.81 | +10.74 |
-| 0.5 | 0.01 | -14.16 | 1.58 | 1.58 | -2.03 | -20.82 | -0.27 | -0.27 | -1.84 | +1.77 |
-| 0.5 | 0.5 | 84.25 | 105.10 | 105.10 | 122.33 | 101.84 | 127.13 | 127.13 | +22.03 | +4.80 |
+| 0.5 | 0.01 | -14.16 | 1.58 | 1.58 | -2.03 | -20.82 | -0.24 | -0.24 | -1.82 | +1.79 |
+| 0.5 | 0.5 | 84.25 | 105.09 | 105.09 | 122.33 | 101.83 | 127.09 | 127.09 | +22.01 | +4.77 |
 | 0.5 | 1.5 | 137.10 | 167.97 | 167.97 | 225.14 | 197.97 | 234.71 | 234.71 | +66.73 | +9.56 |
 | 1.5 | 0.01 | -21.04 | -4.85 | -4.85 | -51.10 | -65.85 | -46.01 | -46.01 | -41.16 | +5.10 |
 | 1.5 | 0.5 | 74.43 | 94.06 | 94.06 | 69.03 | 53.80 | 76.96 | 76.96 | -17.10 | +7.94 |
-| 1.5 | 1.5 | 125.38 | 151.77 | 151.77 | 165.23 | 147.24 | 177.70 | 177.70 | +25.93 | +12.47 |
+| 1.5 | 1.5 | 125.38 | 151.77 | 151.77 | 165.25 | 147.24 | 177.70 | 177.70 | +25.93 | +12.45 |
 
 ### setup, D falling
 
@@ -186,15 +176,15 @@ Second criterion: push-out.
 
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | 95.64 | 111.94 | 111.94 | 134.04 | 115.45 | 139.81 | 139.81 | +27.87 | +5.78 |
-| 0.01 | 0.5 | 316.92 | 334.03 | 334.03 | 343.88 | 330.29 | 354.99 | 354.99 | +20.96 | +11.11 |
-| 0.01 | 1.5 | 644.56 | 667.81 | 667.81 | 649.90 | 648.20 | 678.74 | 678.74 | +10.93 | +28.84 |
-| 0.5 | 0.01 | -3.91 | 9.20 | 9.20 | 6.00 | -6.41 | 11.04 | 11.04 | +1.84 | +5.04 |
-| 0.5 | 0.5 | 210.44 | 224.59 | 224.59 | 209.99 | 201.96 | 220.58 | 220.58 | -4.00 | +10.59 |
-| 0.5 | 1.5 | 532.53 | 551.36 | 551.36 | 508.34 | 512.03 | 535.81 | 535.81 | -15.55 | +27.47 |
-| 1.5 | 0.01 | -68.93 | -57.93 | -57.93 | -106.94 | -114.43 | -100.90 | -100.90 | -42.97 | +6.04 |
-| 1.5 | 0.5 | 142.30 | 154.61 | 154.61 | 92.58 | 89.61 | 104.72 | 104.72 | -49.89 | +12.13 |
-| 1.5 | 1.5 | 458.71 | 475.70 | 475.70 | 384.25 | 392.70 | 412.76 | 412.76 | -62.93 | +28.51 |
+| 0.01 | 0.01 | 95.64 | 111.94 | 111.94 | 134.01 | 115.44 | 139.81 | 139.81 | +27.87 | +5.80 |
+| 0.01 | 0.5 | 316.92 | 334.03 | 334.03 | 343.86 | 330.29 | 354.99 | 354.99 | +20.96 | +11.12 |
+| 0.01 | 1.5 | 644.56 | 667.81 | 667.81 | 649.88 | 648.20 | 678.74 | 678.74 | +10.93 | +28.85 |
+| 0.5 | 0.01 | -3.91 | 9.20 | 9.20 | 5.98 | -6.41 | 11.04 | 11.04 | +1.84 | +5.05 |
+| 0.5 | 0.5 | 210.44 | 224.59 | 224.59 | 209.96 | 201.96 | 220.58 | 220.58 | -4.01 | +10.63 |
+| 0.5 | 1.5 | 532.53 | 551.35 | 551.35 | 508.26 | 512.03 | 535.81 | 535.81 | -15.53 | +27.55 |
+| 1.5 | 0.01 | -68.93 | -57.93 | -57.93 | -106.95 | -114.43 | -100.90 | -100.90 | -42.97 | +6.05 |
+| 1.5 | 0.5 | 142.30 | 154.61 | 154.61 | 92.58 | 89.61 | 104.72 | 104.72 | -49.89 | +12.14 |
+| 1.5 | 1.5 | 458.71 | 475.71 | 475.71 | 384.21 | 392.71 | 412.78 | 412.78 | -62.92 | +28.58 |
 
 ### hold, D rising
 
@@ -202,15 +192,15 @@ Second criterion: push-out.
 
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -40.45 | -37.50 | -37.50 | -46.73 | -52.50 | -47.78 | -47.78 | -10.28 | -1.05 |
-| 0.01 | 0.5 | -144.05 | -138.88 | -138.88 | -167.96 | -178.38 | -171.58 | -171.58 | -32.70 | -3.63 |
-| 0.01 | 1.5 | -198.29 | -188.77 | -188.77 | -256.20 | -276.77 | -264.17 | -264.17 | -75.40 | -7.97 |
-| 0.5 | 0.01 | 18.07 | 20.63 | 20.63 | 32.34 | 27.13 | 31.36 | 31.36 | +10.73 | -0.98 |
-| 0.5 | 0.5 | -78.74 | -74.83 | -74.83 | -84.19 | -93.27 | -87.87 | -87.87 | -13.04 | -3.68 |
-| 0.5 | 1.5 | -126.97 | -121.17 | -121.17 | -168.64 | -184.17 | -176.24 | -176.24 | -55.07 | -7.60 |
-| 1.5 | 0.01 | 22.38 | 24.91 | 24.91 | 78.22 | 70.41 | 73.89 | 73.89 | +48.99 | -4.33 |
-| 1.5 | 0.5 | -71.42 | -68.37 | -68.37 | -36.42 | -47.37 | -43.23 | -43.23 | +25.14 | -6.81 |
-| 1.5 | 1.5 | -118.62 | -114.61 | -114.61 | -120.91 | -136.62 | -131.57 | -131.57 | -16.95 | -10.65 |
+| 0.01 | 0.01 | -39.87 | -36.93 | -36.93 | -46.30 | -51.93 | -47.32 | -47.32 | -10.39 | -1.02 |
+| 0.01 | 0.5 | -144.05 | -138.82 | -138.82 | -167.87 | -178.32 | -171.54 | -171.54 | -32.73 | -3.68 |
+| 0.01 | 1.5 | -198.29 | -188.76 | -188.76 | -256.16 | -276.76 | -264.14 | -264.14 | -75.39 | -7.98 |
+| 0.5 | 0.01 | 18.07 | 20.65 | 20.65 | 32.37 | 27.15 | 31.41 | 31.41 | +10.76 | -0.96 |
+| 0.5 | 0.5 | -78.40 | -74.76 | -74.76 | -84.09 | -93.03 | -87.79 | -87.79 | -13.02 | -3.69 |
+| 0.5 | 1.5 | -126.97 | -121.17 | -121.17 | -168.61 | -184.17 | -176.23 | -176.23 | -55.06 | -7.62 |
+| 1.5 | 0.01 | 22.38 | 24.91 | 24.91 | 78.23 | 70.41 | 73.89 | 73.89 | +48.99 | -4.34 |
+| 1.5 | 0.5 | -71.42 | -68.37 | -68.37 | -36.40 | -47.37 | -43.22 | -43.22 | +25.15 | -6.83 |
+| 1.5 | 1.5 | -118.62 | -114.61 | -114.61 | -120.86 | -136.62 | -131.56 | -131.56 | -16.94 | -10.70 |
 
 ### hold, D falling
 
@@ -218,15 +208,15 @@ Second criterion: push-out.
 
 | related slew (ns) | constrained slew (ns) | fresh pass-fail | fresh second | fresh | unshifted | aged pass-fail | aged second | aged | change | ageing |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -61.25 | -27.93 | -27.93 | -26.97 | -68.25 | -28.45 | -28.45 | -0.52 | -1.48 |
-| 0.01 | 0.5 | -275.90 | -226.76 | -226.76 | -213.42 | -277.40 | -221.24 | -221.24 | +5.52 | -7.81 |
-| 0.01 | 1.5 | -576.97 | -470.54 | -470.54 | -432.67 | -563.97 | -452.61 | -452.61 | +17.93 | -19.94 |
-| 0.5 | 0.01 | 44.44 | 75.69 | 75.69 | 95.13 | 58.11 | 94.33 | 94.33 | +18.64 | -0.79 |
-| 0.5 | 0.5 | -165.73 | -126.84 | -126.84 | -93.94 | -145.80 | -101.35 | -101.35 | +25.49 | -7.40 |
-| 0.5 | 1.5 | -466.58 | -400.14 | -400.14 | -333.53 | -430.58 | -355.22 | -355.22 | +44.91 | -21.69 |
-| 1.5 | 0.01 | 109.67 | 137.78 | 137.78 | 197.67 | 164.28 | 196.59 | 196.59 | +58.80 | -1.08 |
-| 1.5 | 0.5 | -97.42 | -61.88 | -61.88 | 12.27 | -34.88 | 3.91 | 3.91 | +65.78 | -8.36 |
-| 1.5 | 1.5 | -394.89 | -338.48 | -338.48 | -230.52 | -315.98 | -253.62 | -253.62 | +84.86 | -23.10 |
+| 0.01 | 0.01 | -61.25 | -27.92 | -27.92 | -26.91 | -68.25 | -28.40 | -28.40 | -0.48 | -1.49 |
+| 0.01 | 0.5 | -275.90 | -226.71 | -226.71 | -213.25 | -276.90 | -221.07 | -221.07 | +5.64 | -7.82 |
+| 0.01 | 1.5 | -576.97 | -470.54 | -470.54 | -432.04 | -563.47 | -452.12 | -452.12 | +18.43 | -20.07 |
+| 0.5 | 0.01 | 44.44 | 75.69 | 75.69 | 95.19 | 58.11 | 94.34 | 94.34 | +18.65 | -0.85 |
+| 0.5 | 0.5 | -165.73 | -126.82 | -126.82 | -93.61 | -145.80 | -101.10 | -101.10 | +25.72 | -7.49 |
+| 0.5 | 1.5 | -466.30 | -400.12 | -400.12 | -332.74 | -429.80 | -354.61 | -354.61 | +45.51 | -21.87 |
+| 1.5 | 0.01 | 109.67 | 137.79 | 137.79 | 197.72 | 164.29 | 196.59 | 196.59 | +58.80 | -1.13 |
+| 1.5 | 0.5 | -97.42 | -61.87 | -61.87 | 12.59 | -34.87 | 4.14 | 4.14 | +66.01 | -8.45 |
+| 1.5 | 1.5 | -394.89 | -338.44 | -338.44 | -229.34 | -314.93 | -252.69 | -252.69 | +85.75 | -23.34 |
 
 ## Delays
 
@@ -280,15 +270,15 @@ Changes of the written value, aged less fresh, over every grid point that both t
 
 | table | grid points | least change (ps) | median change (ps) | largest change (ps) | median ageing (ps) | largest ageing (ps) |
 |---|---|---|---|---|---|---|
-| recovery, RESET_B rising | 48 | -119.53 | -53.53 | -6.50 | -6.18 | -8.86 |
+| recovery, RESET_B rising | 48 | -119.50 | -53.53 | -6.49 | -6.18 | -8.86 |
 | removal, RESET_B rising | 64 | 27.94 | 66.87 | 129.00 | 12.57 | 27.83 |
-| pulse width, CLK high | 10 | 0.00 | 29.31 | 40.38 | 3.04 | 4.01 |
-| pulse width, CLK low | 11 | 0.00 | 20.68 | 37.48 | 10.25 | 12.11 |
-| pulse width, RESET_B low | 12 | 0.00 | 41.09 | 55.66 | 12.03 | 16.04 |
-| setup, D rising | 64 | -41.16 | 23.99 | 88.81 | 5.25 | 12.47 |
-| setup, D falling | 64 | -62.93 | -3.10 | 27.87 | 14.47 | 28.84 |
-| hold, D rising | 64 | -75.40 | -14.26 | 48.99 | -3.93 | -10.65 |
-| hold, D falling | 64 | -0.52 | 24.92 | 84.86 | -9.86 | -23.10 |
+| pulse width, CLK high | 10 | 0.00 | 29.32 | 40.39 | 3.04 | 3.99 |
+| pulse width, CLK low | 11 | 0.00 | 20.70 | 37.48 | 10.24 | 12.11 |
+| pulse width, RESET_B low | 12 | 0.00 | 40.95 | 55.66 | 12.05 | 16.07 |
+| setup, D rising | 64 | -41.16 | 23.99 | 88.81 | 5.24 | 12.45 |
+| setup, D falling | 64 | -62.92 | -3.09 | 27.87 | 14.49 | 28.85 |
+| hold, D rising | 64 | -75.39 | -14.28 | 48.99 | -3.95 | -10.70 |
+| hold, D falling | 64 | -0.48 | 25.16 | 85.75 | -9.94 | -23.34 |
 
 ## Left out
 
@@ -299,4 +289,4 @@ These tables miss a bound and are left out of their libraries, as `signoff/pendi
 | aged | D setup_rising rise_constraint | a midpoint lies 3.05 ps from the table, over the 3.0 ps bound |
 | aged | RESET_B recovery_rising rise_constraint | a midpoint lies 3.19 ps from the table, over the 3.0 ps bound |
 | unshifted | RESET_B recovery_rising rise_constraint | a midpoint lies 3.10 ps from the table, over the 3.0 ps bound |
-| unshifted | RESET_B min_pulse_width fall_constraint | a midpoint lies 6.24 ps from the table, over the 3.0 ps bound |
+| unshifted | RESET_B min_pulse_width fall_constraint | a midpoint lies 6.66 ps from the table, over the 3.0 ps bound |
