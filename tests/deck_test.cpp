@@ -321,6 +321,26 @@ std::string setup_checks_session() {
     return text;
 }
 
+// Runs a whole deck with ngspice in batch mode in a folder of its own that holds the kit's spinit,
+// as a library engineer would, and returns what ngspice printed.
+std::string run_deck_by_hand(const fs::path& folder, const std::string& text) {
+    fs::create_directories(folder);
+    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit",
+                  fs::copy_options::overwrite_existing);
+    std::ofstream(folder / "deck.sp") << text;
+    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1";
+    std::string output;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        throw std::runtime_error("cannot run ngspice");
+    std::array<char, 2048> buffer;
+    while (fgets(buffer.data(), buffer.size(), pipe))
+        output += buffer.data();
+    if (pclose(pipe) != 0)
+        throw std::runtime_error("ngspice failed on the deck in " + folder.string() + ":\n" + output);
+    return output;
+}
+
 const fs::path setup_checks_case = root / "tests/cases/setup_checks_session.sp";
 const std::string generated_line = "* written by the test DeckCase.SetupChecksAreTheSessionTheCodeWrites of "
                                    "tests/deck_test.cpp, run with EBBAGE_WRITE_CASES=1\n";
@@ -449,20 +469,11 @@ TEST(DeckCase, SetupChecksAreTheSessionTheCodeWrites) {
 }
 
 TEST(DeckCase, SetupChecksTryNoOffsetTwiceAndAtMostEightTrialsASearch) {
-    const fs::path folder = scratch("setup_checks");
-    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
-    std::ofstream(folder / "session.sp")
-        << spice::render(spice::read_template(setup_checks_case),
-                         {{"models", models().string()},
-                          {"netlist", (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice").string()}});
-    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b session.sp 2>&1";
-    std::string output;
-    FILE* pipe = popen(command.c_str(), "r");
-    ASSERT_NE(pipe, nullptr);
-    std::array<char, 2048> buffer;
-    while (fgets(buffer.data(), buffer.size(), pipe))
-        output += buffer.data();
-    ASSERT_EQ(pclose(pipe), 0) << output;
+    const std::string output = run_deck_by_hand(
+        scratch("setup_checks"),
+        spice::render(spice::read_template(setup_checks_case),
+                      {{"models", models().string()},
+                       {"netlist", (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice").string()}}));
 
     const std::vector<std::string> keys{"constraint/D/setup_rising/fall_constraint/check/0.5/0.875",
                                         "constraint/D/setup_rising/fall_constraint/check/0.5/1.125",
@@ -506,16 +517,7 @@ TEST(DeckCase, KeptInstanceGivesTheResultsOfAWholeDeckByHand) {
     EXPECT_EQ(runner.stats().loads, 1);
     EXPECT_EQ(runner.stats().sessions, 3);
 
-    fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
-    std::ofstream(folder / "whole.sp") << spice::session_text(checks.deck(), checks.points);
-    const std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b whole.sp 2>&1";
-    std::string output;
-    FILE* pipe = popen(command.c_str(), "r");
-    ASSERT_NE(pipe, nullptr);
-    std::array<char, 2048> buffer;
-    while (fgets(buffer.data(), buffer.size(), pipe))
-        output += buffer.data();
-    ASSERT_EQ(pclose(pipe), 0) << output;
+    const std::string output = run_deck_by_hand(folder / "whole", spice::session_text(checks.deck(), checks.points));
     std::vector<std::string> keys;
     for (const auto& point : checks.points)
         keys.push_back(point.key);
