@@ -547,6 +547,7 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
      - Hold of D moves by more than 0.1 ps between windows of their own and windows for the whole
        cold bracket, -162.58 against -163.68 ps for hold_rising fall_constraint at 0.5 and 0.5 ns
        on the plain dfrtp_1.
+     - high
      - None in the window. The hold value follows the time from the step before the clock edge
        to the clock edge. In a probe of the same point made for this review, where that step
        releases RESET_B, it went from -162.74 ps at a gap of 0.575 ns to -163.95 ps at 4 ns and
@@ -559,12 +560,14 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
    * - 30
      - A kept instance carries the load of the last delay point into the capacitance stage, which
        moved the RESET_B capacitance by 0.1 %.
+     - medium
      - The capacitance deck sets its own load.
      - ``DeckCase.CapacitanceAfterALoadedDelayPointIsThatOfAFreshInstance``.
      - fixed
    * - 31
      - The delay stage's loads exceed 10 % of its core time at four jobs and more, since its first
        run starts an instance for each session's worth of points.
+     - medium
      - A run starts one new instance for each 250 transients that its points are expected to run,
        a delay point one and a constraint point a quarter of its transient limit. The duty
        cross-check's points each run one long transient and are counted as one.
@@ -574,6 +577,7 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
    * - 32
      - The transient limit was not set on constraint points, so an over-limit point would have
        been cached. ``read_constraint`` still refused it.
+     - medium
      - ``constraint_point`` sets the limit. A refused point keeps its instance.
      - ``Search.PointCarriesItsTrialLimitToTheRunner`` and
        ``Runner.PointPastItsTransientLimitIsRefusedAndNeverCached``.
