@@ -18,7 +18,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
 .PHONY: all deps configure build test sense sample aged plain plain-constraints devices extract signoff sta-checks \
-	lists aged-report clean
+	lists pulse-lines aged-report clean
 
 all: deps build sample
 
@@ -44,10 +44,15 @@ extract:
 sample: build extract
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 
-# the final state of the scenario, on the degraded extracted netlists, started from the fresh sample
+# The final state of the scenario, on the degraded extracted netlists, started from the fresh
+# sample. Its setup and hold tables take over half of its transients, so CI leaves them out to stay
+# within 60 minutes on two cores; AGED_LEFT_OUT= builds every table.
+AGED_LEFT_OUT ?= setup_rising hold_rising
+AGED_LEFT_OUT_REASON = left out of the aged corner in CI, which stays within 60 minutes on two cores without it; make aged AGED_LEFT_OUT= characterises it, as reports/characterisation_tt.md gives
 aged: build
 	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \
-		--jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+		--jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) $(addprefix --leave-out ,$(AGED_LEFT_OUT)) \
+		$(if $(strip $(AGED_LEFT_OUT)),--leave-out-reason "$(AGED_LEFT_OUT_REASON)")
 
 sense: configure
 	cmake --build $(BUILD) -j $(JOBS) --target measure_tests
@@ -83,6 +88,10 @@ lists: configure
 signoff:
 	signoff run signoff/hd_seq.toml
 	signoff run signoff/hd_seq_rc.toml
+
+# a pulse-width table is exact between two ramp-limited starting slews, so it gains no line there
+pulse-lines:
+	python3 scripts/check/pulse_lines.py build/reports/*/*/*.json
 
 sta-checks:
 	LIBERTY=$(LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl

@@ -31,6 +31,15 @@ let lo = {{second_lo}}
 let hi = {{second_hi}}
 let warm = {{second_warm}}
 let centre = {{second_centre}}
+* a failure or pass that a bound test saw here is an end that needs no trial
+if (most_fail2 ge lo) and (most_fail2 lt hi)
+  let lo = most_fail2
+  let lo_known = 1
+end
+if (least_pass2 le hi) and (least_pass2 gt lo)
+  let hi = least_pass2
+  let hi_known = 1
+end
 let second = {{second_known}}
 let second_lo = second
 let second_steps = 0

@@ -26,10 +26,11 @@ else
   let dref = -1
 end
 
-* pulse as narrow as its ramps; a checked midpoint on the grid knows the outcome from its check
+* pulse as narrow as its ramps, unless a check at this point has shown its outcome already
 let limited = 0
 let limited_first = 0
-if go and {{solve_second}}
+let ramp_known = (most_fail2 ge {{ramp_width}}) or (least_pass2 le {{ramp_width}} + 1e-16)
+if go and {{solve_second}} and (ramp_known eq 0)
   let x = {{ramp_width}}
 {{ramp}}
   if ok2
@@ -45,7 +46,7 @@ if go and {{solve_second}}
     let most_fail1 = x
   end
 end
-if {{solve_second}} eq 0
+if ({{solve_second}} eq 0) or ramp_known
   let limited = least_pass2 le {{ramp_width}} + 1e-16
   let limited_first = least_pass1 le {{ramp_width}} + 1e-16
 end
@@ -58,6 +59,10 @@ let centre = {{second_centre}}
 if (most_fail2 ge lo) and (most_fail2 lt hi)
   let lo = most_fail2
   let lo_known = 1
+end
+if (least_pass2 le hi) and (least_pass2 gt lo)
+  let hi = least_pass2
+  let hi_known = 1
 end
 let second = {{ramp_width}}
 let second_lo = second

@@ -13,9 +13,9 @@ let te1 = te + {{half_ramp}}
 * the transient
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
-{{sources}}
 * ngspice prints six digits, so the window ends on a whole picosecond
 let stop = ceil(({{stop}} + shift_before + shift_after) * 1e12) / 1e12
+{{sources}}
 echo "ebb begin {{key}}#{{tag}}"
 delete all
 save v({{out}})

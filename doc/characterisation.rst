@@ -236,7 +236,9 @@ ramp alone, and the trial at offset ``x`` makes room for its constrained ramp wh
 reaches beyond the related one. The edges from the related one on move later by the room needed
 before it, ``max(0, -sign * x + (r_con - r_rel) / 2)``, the edges after it by the room needed after
 it, ``max(0, sign * x + (r_con - r_rel) / 2)``, and the window ends that much later, rounded up to a
-whole picosecond. ``sign`` is -1 where the constrained step comes before the related one in the
+whole picosecond. The constrained pin's waveform holds a breakpoint half a time step before the
+window's end, at the level it holds there, because a transient whose full steps ran onto the end
+came within about 1e-23 s of it and stopped with ``Timestep too small``. ``sign`` is -1 where the constrained step comes before the related one in the
 template and 1 where it comes after. The constrained ramp therefore starts one gap after the
 previous step ends, or the related ramp does where it starts first, and the settling time follows
 whichever of the two ramps ends last. Neither the quiet span before the constrained edge nor the
@@ -272,8 +274,9 @@ may have run the points after it on a changed circuit.
 
 Tags name the transient within its point. ``ref`` is the reference run and ``run`` a delay or
 capacitance transient. Search trials are ``a`` for the pass-fail criterion or ``b`` for the second,
-followed by the trial's number within its search. ``ramp`` is a pulse as wide as its ramps, and
-``x`` the one trial of an offset point. Keys name the point.
+followed by the trial's number within its search. ``ramp`` is the narrowest pulse, ``x``
+the one trial of an offset point, and ``c1`` and ``c2`` the lower and upper trials of a bound test.
+Keys name the point.
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +291,15 @@ followed by the trial's number within its search. ``ramp`` is a pulse as wide as
    * - ``constraint/PIN/TYPE/TABLE/RELATED/CONSTRAINED``
      - one constraint table entry at its two slews, in ns
 
-A side state adds its number after the table, a midpoint check adds ``/check`` before the slews,
-and a cold retry adds ``/cold`` at the end.
+A side state adds its number after the table. A bound test adds ``/bound`` before the slews, and
+the search of a check whose test did not hold adds ``/check``. A cold retry adds ``/cold`` at the
+end.
 
 Every value is a number. Constraint trials print ``x``, ``delay`` and ``peak``. A constraint result
 prints ``first`` (pass-fail), ``first_lo``, ``second``, ``second_lo`` and ``dref`` each as ``NAME_ps``
 and ``NAME_fs``, the steps ``first_steps`` and ``second_steps``, and ``limited``, when it passes, and
-``code`` when it fails. Delay points print ``delay`` and ``slew``, and capacitance points ``rise`` and ``fall``.
+``code`` when it fails. A bound test prints ``low_ok``, ``high_ok`` and ``high_run``, ``dref``, and
+the least pass and greatest failure of each criterion. Delay points print ``delay`` and ``slew``, and capacitance points ``rise`` and ``fall``.
 
 Before each ``meas`` the deck sets its quantity to a sentinel, so a measurement that finds no
 event leaves a value that the verdict recognises. ngspice reports such a measurement with a line
@@ -389,16 +394,18 @@ A trial that passes the second criterion also passes pass-fail, so the second cr
 larger, safer ``x`` and is the value written to the Liberty. The report keeps both. For a held
 output the report names the glitch bound as the second criterion, because push-out does not apply.
 
-The method is in five deck templates. ``decks/trial_edge.sp`` and ``decks/trial_held.sp`` run one
+The method is in six deck templates. ``decks/trial_edge.sp`` and ``decks/trial_held.sp`` run one
 transient and judge it. ``decks/search.sp`` finds the least passing ``x`` of one criterion.
 ``decks/constraint.sp`` and ``decks/pulse.sp`` make a table point of a reference run and two
-searches. ``decks/offset.sp`` runs one trial at a given offset, for direct comparisons.
+searches. ``decks/bound.sp`` checks a table between its grid points, as *Refinement* describes.
+``decks/offset.sp`` runs one trial at a given offset, for direct comparisons.
 
 Each point first runs a reference transient with the constrained edge at the passing end of the
-cold bracket, in the window of that offset. A checked midpoint that joins the grid takes the reference
-delay of its check, and a midpoint check of a held output runs no reference, since a held output's
-reference gives no value and the search's passing end shows that the output is held. The reference must pass pass-fail, and for an output edge it
-sets the reference delay. Each trial then runs in the window of its own offset.
+cold bracket, in the window of that offset. A point that a check tested or searched before takes the
+reference delay of its check, and a check of a held output runs no reference, since a held output's
+reference gives no value and the passing trial shows that the output is held. The reference must
+pass pass-fail, and for an output edge it sets the reference delay. Each trial then runs in the
+window of its own offset.
 
 The second criterion is solved first. For an output edge it is the root of
 ``delay(x) = 1.1 * reference delay``, found by the interpolate, truncate and project method (ITP)
@@ -435,7 +442,7 @@ The cold bracket is sized from the ramps and the clock-to-output delay ``t_cq``.
      - ``-(r_rel + r_con + 2 t_cq)``
      - ``r_rel + r_con + 2 t_cq``
    * - min_pulse_width
-     - ``r_rel``
+     - ``r_rel`` and 3 fs
      - ``3 r_rel + 6 t_cq``
 
 A search checks that its failing end fails and its passing end passes before it narrows. A warm
@@ -458,8 +465,9 @@ Every trial of a point is judged by both criteria, and under each the passes mus
 the failures. A point where a trial passes below one that fails, in either search, fails as not
 monotonic, with its deck and log kept. Within one search no trial can show this, since each lies
 between the greatest failure and the least pass seen so far. The searches of the two criteria
-look at different offsets, so each checks the other. A checked midpoint that joins the grid starts
-from the least pass and greatest failure of its check.
+look at different offsets, so each checks the other. A point that a check tested or searched before
+starts from the least pass and greatest failure of its check under each criterion, and takes them
+as ends of its brackets that need no trial.
 
 Edge times that a trial moves are set as elements of a vector that is then given to
 ``alter @vin_PIN[pwl]``, since ``$&`` in an alter line would round them to the six digits that
@@ -488,19 +496,26 @@ A point whose result fails gives its reason as a code.
      - a trial passes below one that fails, so the point is not monotonic
 
 A point is also refused when its deck ran more transients than the point allows, when its result
-lacks a value or gives a time that is not whole picoseconds and femtoseconds, or when a checked
-midpoint on the grid did not keep its value.
+lacks a value or gives a time that is not whole picoseconds and femtoseconds, or when a searched
+check on the grid did not keep its value.
 
 Pulse width
 ~~~~~~~~~~~
 
 A pulse-width table has one axis, the slew of both edges of the pulse. A pulse cannot be narrower
-than its ramps, so the first trial after the reference is a pulse as wide as one ramp. Where it
-passes the second criterion, that width is the value of both criteria and the report marks the
-point ``ramp_limited``. Where it passes pass-fail only, pass-fail takes that width and the second
-criterion is searched above it. Otherwise both are searched above it, and the ramp width is their
-known failing end. A checked midpoint on the grid runs no ramp trial, since its check's trials
-hold the outcome.
+than its ramps, so the first trial after the reference is the narrowest pulse, which is three
+femtoseconds wider than one ramp. Each edge time is rounded to the 1 fs grid of the input
+breakpoints on its own, which can bring the end of the first ramp and the start of the second
+together by up to 2 fs. Where it passes the second
+criterion, that width is the value of both criteria and the report marks the point
+``ramp_limited``. Where it passes pass-fail only, pass-fail takes that width and the second
+criterion is searched above it. Otherwise both are searched above it, and the narrowest pulse is
+their known failing end. A point whose check has already shown the outcome of a pulse as wide as its
+ramps, or of a wider pulse that failed, runs no ramp trial. No trial is ever built narrower than
+the narrowest pulse. Below it the second ramp would start before the first one ends, and at the
+ramp width itself the two would share a time point. ngspice 45 takes either with only a warning
+about non-increasing PWL time points, so the code refuses such an offset and the runner fails a
+point whose log holds that warning.
 
 A pulse on an asynchronous pin is measured in every legal side state that its template lists, each
 a search of its own with its own warm starts, and the table keeps the widest value at each point.
@@ -522,23 +537,77 @@ Refinement
 
 A table starts from the ``[grid]`` values, a delay table over slew and load, a constraint table
 over related and constrained slew, and a pulse-width table over its one slew. Refinement runs in
-rounds. In each round the new grid points are simulated, and then the midpoint of every interval
-of every grid line that has not yet been checked. A midpoint misses when its simulated value lies
-further from the table's bilinear value than the refinement bound allows, in any table of the
-grid. Each axis then gains only its single worst missing midpoint. The misses that wait are judged
-again in the next round against the refined table. An axis that has reached its point cap takes no
-more points, and its misses are accepted and the refinement reported as capped.
+rounds. All arcs of a cell are refined in the same rounds, and so are all its constraint tables,
+so that the grid points of one round form one batch of sessions and its checks another.
 
-All arcs of a cell are refined in the same rounds, and so are all its constraint tables, so that
-the grid points of one round form one batch of sessions and its midpoints another. A delay midpoint
-that becomes a grid point keeps its simulated values. A constraint midpoint solves only the second
-criterion, which gives the Liberty value, from its interpolated value. A checked midpoint that
-becomes a grid point keeps that value and needs only its pass-fail search below it. No midpoint is
-searched twice.
+Delay tables
+~~~~~~~~~~~~
 
-After refinement every checked midpoint that is not a grid point is compared with the final table.
-The report gives the worst of them for every table. A constraint table whose worst remaining
-midpoint lies further from the table than the remaining-midpoint bound is left out.
+In each round the new grid points are simulated, and then the midpoint of every interval of every
+grid line that has not yet been checked. A midpoint misses when its simulated value lies further
+from the table's bilinear value than the refinement bound allows, in any table of the grid. Each
+axis then gains only its single worst missing midpoint, and that midpoint becomes a grid point with
+its simulated values. The misses that wait are judged again in the next round against the refined
+table. An axis that has reached its point cap takes no more points, and its misses are accepted and
+the refinement reported as capped.
+
+Constraint tables
+~~~~~~~~~~~~~~~~~
+
+A constraint table is checked at two kinds of point of its grid: the midpoint of every interval on
+every grid line, where one slew lies on the grid, and the centre of every cell, where both lie off
+it. Bilinear interpolation misses at a line midpoint by the error of one axis, and at a centre by
+about the sum of both, so neither kind covers the other. A pulse-width table has line midpoints
+only.
+
+Each check is a bound test, ``decks/bound.sp``. It runs the reference and two trials on the written
+criterion, the second, with the constrained edge at the table's interpolated value less the bound,
+which must fail, and plus the bound, which must pass. Three transients then show that the written
+value lies within the bound of the table, where a search would take about nine. A pulse's lower
+trial is never narrower than the narrowest pulse. Where the interpolated value less the bound lies
+below it, the lower trial is the narrowest pulse itself, and a pulse that passes there is
+ramp-limited and needs no upper trial. Between two ramp-limited grid points the table is exact,
+since ``s / 0.6`` is linear in ``s``, so such a check runs the narrowest pulse and nothing below it.
+
+A pulse-width value is the larger of the width that the cell needs and the narrowest pulse, so the
+table bends where the ramps begin to set the width. On an interval with one ramp-limited end the
+bend can lie up to twice the bound from the table while the midpoint lies within it. Such a check
+therefore also bisects the slew on the narrowest pulse, to the onset resolution, to find the least
+slew at which every side state is ramp-limited. Where the table lies further than the bound from the
+narrowest pulse there, that slew is the check's failing point, and its line goes through it. The
+onset of an interval end is found once.
+
+A point with several side states keeps the widest value, so its bound holds where every side passes
+the upper trial and some side fails the lower one. Where it does not hold, the sides that failed
+the upper trial are searched on the second criterion, or every side where all passed the lower
+trial. Each search starts from the trials of its test, which are ends of its bracket that need no
+trial, and from the test's reference delay. The widest searched value is the check's value. A
+trial that passes below one that fails makes the check fail as not monotonic, and its table is left
+out.
+
+Each axis then gains the grid line through its worst failing point. A line midpoint goes to the
+axis along which it lies. A failing centre goes to the axis whose second difference across the
+cell is larger, or to the other axis where that one is at its cap. The second difference of an
+axis is the largest second divided difference on the cell's two grid lines, over the cell's
+interval and each neighbouring one, times a quarter of the squared width of the cell, which is what
+that axis alone leaves at the middle of the cell. An axis of two points has none, and a tie goes
+to the first axis. A failing point that no axis with room can mend, a line midpoint whose own axis
+is at its cap or a centre with both axes at theirs, stops the table's refinement and leaves the
+table out, named with the largest error found.
+
+A check whose test held stays held while its interval or cell stands, since the bilinear value
+there depends only on the grid points around it. A searched check keeps its value. Where a new line
+passes through it, it becomes a grid point that needs only its pass-fail search below that value.
+Where a new line passes through a check that held, the grid point starts its search from the two
+trials of the test, six picoseconds apart, with the test's reference delay. Searched points that
+wait off the grid are judged again each round against the refined table. No point is searched
+twice.
+
+After refinement every searched point that is not a grid point is compared with the final table,
+and the report gives the worst of them for every table.
+
+An aged corner starts from the fresh corner's final grid and may add lines of its own up to the
+same caps.
 
 What is left out
 ----------------
@@ -556,10 +625,12 @@ still written with every other table.
      - the arc's refinement stops and the arc is left out
    * - a constraint point fails, after a cold retry when a warm search did not bracket
      - the table's refinement stops and the table is left out
-   * - a constraint table misses the remaining-midpoint bound
+   * - a check of a constraint table fails its bound where no axis with room can take its line
      - the table is left out
    * - the command is given ``--leave-out-constraints``
      - every constraint table of the cell is left out, as one class
+   * - the command is given ``--leave-out TYPE``
+     - every table of that timing type is left out by name, unmeasured
 
 Each table left out stands under ``missing`` in the cell's report with the first error that stopped
 it and the key of the row that ``signoff/pending`` must hold for it, and is named on standard
@@ -625,6 +696,14 @@ be on ``PATH``. ::
    * - ``--leave-out-constraints REASON``
      - not given
      - run no constraint stage and leave every constraint table out as a class, for this reason
+   * - ``--leave-out TYPE``
+     - not given
+     - measure no table of this timing type, such as ``setup_rising``, and leave each out by name,
+       given once for each type. The cell must have a constraint of that type.
+   * - ``--leave-out-reason REASON``
+     - not given
+     - the reason under which the tables of ``--leave-out`` are listed, given exactly when
+       ``--leave-out`` is
    * - ``--scenario FILE``
      - not given
      - characterise the final state of a mission scenario on the degraded netlist, as *Ageing a
@@ -673,14 +752,19 @@ The report of a cell holds the following.
    * - ``clock_to_output_ns``
      - the delay that sized the constraint windows and brackets
    * - ``constraints``
-     - for each table, its refinement rounds, counts of grid points and midpoints, axis lengths
-       and index values, cap flag and worst checked midpoint, ``worst_midpoint_error_ps``, its side states and
-       transients, the transients for each grid-point search and each midpoint check, and the
-       widest final bracket of each criterion. Under ``searches`` it lists every searched point
-       with its side state, what it solved (``both``, ``second`` or ``pass-fail``), both criteria
-       (pass-fail is empty on a midpoint check), each criterion's final bracket and steps, the
-       second criterion's name, the Liberty value, the reference delay, its transients and the
-       flags ``midpoint_check``, ``warm``, ``retried_cold`` and ``ramp_limited``.
+     - for each table, its refinement rounds, grid points, axis lengths and index values, the flags
+       ``met`` and ``capped``, and under ``checks`` the bound tests of line midpoints and of
+       centres, how many of each were searched and the largest error that a search found, with
+       ``worst_remaining_error_ps``, the searched point furthest from the final table. It gives the
+       side states, the transients, the bound tests and check searches with their transients each,
+       the transients for each grid-point search, the bisection steps and transients that found
+       the onsets of the ramp limit, and the widest final bracket of each criterion.
+       Under ``searches`` it lists every searched point with its side state, ``check`` (``line``
+       or ``centre`` for the search of a check, empty for a grid point), what it solved (``both``,
+       ``second`` or ``pass-fail``), both criteria (pass-fail is empty on a check), each
+       criterion's final bracket and steps, the second criterion's name, the Liberty value, the
+       reference delay, its transients and the flags ``warm``, ``retried_cold`` and
+       ``ramp_limited``.
    * - ``missing``
      - every arc and constraint table left out, with its first error
    * - ``scenario``, ``fresh_report``
@@ -762,18 +846,18 @@ Limits
    * - delay points an axis, at most
      - 12
      - ``Plan::delay_rule``
-   * - constraint refinement bound
-     - 1.5 ps
+   * - bound of a constraint check
+     - 3 ps
      - ``Plan::constraint_rule``
+   * - onset resolution of the ramp limit
+     - 0.5 ps of slew
+     - ``Plan::onset_resolution``
    * - constraint points an axis, at most
-     - 8 on two-axis tables, 12 on pulse-width tables
+     - 10 on two-axis tables, 12 on pulse-width tables
      - ``Plan::constraint_rule``, ``Plan::pulse_points``
    * - refinement rounds, at most
-     - 16
+     - 16 for delay tables, 24 for constraint tables
      - ``Plan::delay_rule``, ``Plan::constraint_rule``
-   * - remaining-midpoint bound of a constraint table
-     - 3 ps
-     - ``Plan::midpoint_bound``
    * - constraint load
      - 2 fF
      - ``Plan::constraint_load``

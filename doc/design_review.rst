@@ -9,8 +9,9 @@ changed measurements gave five more findings, numbered 13 to 17, in the third ta
 of the constraint searches as built gave five, in the fourth. A review of the shift assignment and
 the aged corner as built gave six, in the fifth. Findings 24 to 28 of the review of centre checks
 and cost are in the sixth table, and a review of the kept instances and trial windows gave four
-more, in the seventh. The last section records the changes made to the architecture since the
-plan, for the same review as the plan.
+more, in the seventh. A review of the centre checks as built gave five, in the eighth. The last
+section records the changes made to the architecture since the plan, for the same review as the
+plan.
 
 Tests are GoogleTest cases named ``Suite.Case``, in ``tests/NAME_test.cpp`` and run by ctest. A
 characterisation report is the JSON report that ``ebbage characterise`` writes for each cell, as
@@ -478,8 +479,9 @@ Review of centre checks and cost
 
 *Design review of the architecture*, section "Review of centre checks and cost", gives findings 24
 to 28 against the measurement plan with centre checks, saved vectors, trial-sized windows and
-bounded model loads. The cost parts are built. The centre checks, the refinement that they steer
-and the held-out points of the fits are not built yet.
+bounded model loads. The cost parts, the centre checks and the refinement that they steer are
+built, and "Centre checks as built" below records how. The held-out points of the fits are not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -494,10 +496,10 @@ and the held-out points of the fits are not built yet.
      - The constraint budget cannot be met with centre checks, and a CI sample with the
        constraints of dfbbn_1 and dlclkp_1 overruns 60 minutes on two cores.
      - 10,000 transients a fresh corner at 0.17 core-s, the two cells' constraints outside CI.
-     - The transient count and core time of each stage, printed by CI and given with the
-       two-core CI time in reports/characterisation_tt.md. The bounds are missed, and
-       ``signoff/pending`` gives the measured figures under ``ebbage:budget``.
-     - listed
+     - The transient count of each table and the core time of each stage, printed by CI and
+       given with the two-core CI time in reports/characterisation_tt.md. Where a bound is
+       missed, ``signoff/pending`` gives the measured figure under ``ebbage:budget``.
+     - built
    * - 25
      - A fit adds its shift terms to a fresh table that nearly fills the 3 ps bound.
      - Held-out points at each fitted table's worst checked centre and line midpoint.
@@ -515,13 +517,22 @@ and the held-out points of the fits are not built yet.
    * - 27
      - A bound test between two ramp-limited pulse points builds a trial below the ramp width.
      - The check runs the ramp width alone, and no trial is built below it.
-     - Part of the centre checks, not built yet.
-     - open
+     - ``BoundTest.PulseIsNeverTriedNarrowerThanItsRamps`` refuses a pulse below the narrowest
+       one, 3 fs wider than its ramps, and shows that a bound test about the ramp width tries
+       that pulse and stops where it passes. The runner fails a point whose log holds ngspice's
+       warning of non-increasing PWL time points
+       (``Ngspice45/ErrorLine.FailsThePointInProgressOnly``), so the CLK and RESET_B pulse tables of the CI run
+       show none, and CI fails where a pulse table of dfrtp_1 gains a line between 0.5 and
+       1.5 ns.
+     - fixed
    * - 28
      - A failing centre given to a capped axis drops a table that the other axis would save.
      - A centre goes to the other axis when its chosen one is capped.
-     - Part of the centre checks, not built yet.
-     - open
+     - ``RefineBounded.CentreGoesToTheOtherAxisWhereTheMoreCurvedOneIsCapped`` on
+       8 x^2 + 6 y^2 ps, whose line midpoints miss by 2 and 1.5 ps and centres by 3.5 ps, with the
+       first axis at its cap, and ``BoundTest.AxisAloneLeavesAQuarterOfItsSecondDifference`` for
+       the choice in both orders.
+     - fixed
 
 Review of kept instances and trial windows
 ------------------------------------------
@@ -582,6 +593,76 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
      - ``Search.PointCarriesItsTrialLimitToTheRunner`` and
        ``Runner.PointPastItsTransientLimitIsRefusedAndNeverCached``.
      - fixed
+
+Review of centre checks as built
+--------------------------------
+
+One reviewer, given *Ebbage architecture*, its review, the manual of the changed method, the deck
+templates, the code and the reports of a fresh and an aged run of the extracted dfrtp_1, worked
+cases through the centre checks with ngspice probes. It found the side-state rules, the held checks,
+the searches after a bound test and the choice of axis sound, and gave the findings below. The
+numbering is this review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - A trial whose window ends on a whole picosecond that its last full steps land on stops with
+       ``Timestep too small``. Eight of 40 window ends of one aged setup trial failed, 5 ps apart,
+       and the error failed its whole batch, so the aged setup_rising rise_constraint table was
+       left out. Ending half a picosecond later cleared that trial, but the same alignment showed
+       at another offset.
+     - high
+     - A breakpoint half a time step before the end of every trial's window, in the constrained
+       pin's waveform, as "Centre checks as built" below describes.
+     - The aged corner of the CI run, whose tables fail where a trial stops, and the hand runs of
+       the failing deck given below. No committed test reproduces the alignment.
+     - fixed
+   * - C2
+     - A batch that failed in a kept instance ran once more from a fresh load, but the failing
+       batch failed the same way as a whole deck by hand, so the rule mended nothing, cost a load
+       and would hide a kept instance that differs from a whole deck.
+     - medium
+     - The rule is withdrawn. An error line fails its batch, as the plan says.
+     - The runner's tests as before.
+     - fixed
+   * - C3
+     - A pulse-width table bends where the ramp limit sets in. Between a ramp-limited grid point
+       and one that is not, the bend lay 4.56 ps from the fresh CLK high-pulse table at a slew of
+       0.106 ns and 4.69 ps from the aged one at 0.137 ns, while the interval's midpoint held.
+     - medium
+     - Such an interval bisects the slew on the narrowest pulse to find the onset of the ramp
+       limit, and a line goes there where the table lies more than 3 ps from it.
+     - ``RefineBounded.PointThatAProbeFindsAwayFromItsOwnTakesTheLine``, and the onsets that the
+       CI run's reports give for each pulse table.
+     - fixed
+   * - C4
+     - A narrowest pulse 1 fs wider than its ramps still shared a time point between its two
+       ramps at some slews and clock-to-output delays, because each edge time is rounded on its
+       own.
+     - high
+     - The narrowest pulse is 3 fs wider than its ramps.
+     - ``BoundTest.NarrowestPulseKeepsItsRampsApartOnTheFemtosecondGrid``, which works the
+       templates' rounding at six clock-to-output delays and 300 slews and fails 2,220 cases with
+       1 fs, and ``Measure.NarrowestPulseRunsWithoutAWarningAtManySlews``.
+     - fixed
+   * - C5
+     - A constraint transient cost 0.211 core-s fresh and 0.363 aged in runs on eight shared
+       cores, over the bound of 0.17, and the aged setup and hold tables were 56 % of the aged
+       constraint transients, not the 70 % of *Ebbage architecture*, section "Budgets".
+     - low
+     - The CI sample is chosen from the two-core run, and the aged setup and hold tables leave
+       CI as the plan orders.
+     - The two-core CI run in reports/characterisation_tt.md, and ``ebbage:budget`` rows of
+       ``signoff/pending`` where a bound is missed.
+     - listed
 
 Changes to the architecture since the plan
 ------------------------------------------
@@ -838,6 +919,47 @@ which for a delay point at the largest load is 5 ns. The circuit starts from its
 so nothing settles in that time. On the three setup checks of
 ``tests/cases/setup_checks_session.sp`` every value came out the same to the femtosecond, and the
 transients took 7 % less time.
+
+Centre checks as built
+~~~~~~~~~~~~~~~~~~~~~~
+
+Constraint tables are checked at every line midpoint and every cell centre by a bound test on the
+written criterion, 3 ps below and above the table's value, as the plan of findings 24 to 28 asks.
+*Characterisation*, section "Refinement", gives the rules as built. They add four things to the
+plan.
+
+A point with several side states keeps the widest value, so its bound test holds where every side
+passes the upper trial and some side fails the lower one. Where it does not hold, only the sides
+that failed the upper trial are searched, or every side where all passed the lower trial, since
+the others cannot set the widest value. ``BoundTest.WidestSideDecidesInBothOrders`` covers the
+rule.
+
+A failing line midpoint can be mended only by a line on its own axis, so one that still fails with
+that axis at its cap leaves the table out, like a centre with both axes at their caps. The second
+difference that decides a centre's axis is the largest second divided difference on the cell's two
+grid lines, over the cell's interval and each neighbouring one, times a quarter of the squared
+width of the cell, which is the error that the axis alone leaves at the middle of the cell.
+
+The narrowest pulse is three femtoseconds wider than its ramps rather than as wide as them. At the
+ramp width itself the end of the first ramp and the start of the second share a time point, and
+each edge time is rounded to the 1 fs grid on its own, which can bring them together by up to 2 fs.
+ngspice 45 warns of non-increasing PWL time points in either case, and the runner now fails a point
+whose log holds that warning. The constraint searches of earlier commits ran their ramp trials at
+the ramp width itself and met this warning, which no rule caught then. A ramp-limited value in the
+Liberty is therefore 3 fs above ``s / 0.6``. ``Measure.NarrowestPulseRunsWithoutAWarningAtManySlews``
+runs the narrowest CLK pulses at sixteen slews on the plain dfrtp_1, where a margin of 1 fs gave
+eight warnings.
+
+Each constraint trial puts a breakpoint half a time step before the end of its window, in the
+constrained pin's waveform, which holds its level there. In the first aged run with centre checks,
+bound tests of setup_rising rise_constraint stopped with ``Timestep too small`` at 3.043 ns. The
+failing transient's window ended there, its last steps of the full 5 ps ran onto that end, and
+float rounding left a last step of about 1e-23 s, below ngspice's least step of 1e-11 times the
+largest. Over 30 window ends from 3.030 to 3.059 ns, the ends at 3.033, 3.038, 3.043, 3.048,
+3.053 and 3.058 ns failed. Ending the window half a picosecond later cleared those 30, but the
+reviewer below found the same alignment at another offset. With the breakpoint, the last step runs
+from it to the end, and none of the 30 ends failed. The failing deck was run by hand with
+``ngspice -b`` for this review.
 
 Saved vectors
 ~~~~~~~~~~~~~

@@ -186,6 +186,16 @@ const std::map<std::string, Values>& templates() {
           {"least_pass2", "1"},
           {"most_fail2", "-1"},
           {"first_search", "let hi = 4e-11"}}},
+        {"bound.sp",
+         {{"key", "bound"},
+          {"load", "2e-15"},
+          {"reference_x", "2.4e-09"},
+          {"reference", "let ok1 = 1\nlet delay = 3e-10"},
+          {"pushout", "1.1"},
+          {"low", "4.7e-11"},
+          {"high", "5.3e-11"},
+          {"low_is_ramp", "0"},
+          {"trial", "let ok1 = x gt 4e-11\nlet ok2 = x gt 5e-11"}}},
         {"duty.sp",
          {{"key", "duty/active"},
           {"level", "0.9"},
@@ -426,6 +436,33 @@ TEST(DelayDeck, RunsByHandAndPrintsItsResult) {
     EXPECT_LT(delay, 2e-9);
     EXPECT_GT(slew, 5e-12);
     EXPECT_LT(slew, 2e-9);
+}
+
+TEST(BoundDeck, RunsByHandAndPrintsItsResult) {
+    Plan plan = kit_plan();
+    CellTemplate cell = read_cell_template(plan.cell_template);
+    ConstraintPoint point;
+    point.key = "constraint/D/setup_rising/rise_constraint/bound/0.1/0.1";
+    point.constraint = &cell.constraints.at(0);
+    point.entry = &cell.constraints.at(0).cases.at(0);
+    point.related_slew = point.constrained_slew = 0.1e-9;
+    size_bracket(point, 0.4e-9);
+    Conditions conditions = plan.conditions;
+    conditions.gap = conditions.settle = 0.4e-9;
+    // far from any value that setup can take, so that both trials pass
+    ByHand run = run_by_hand("bound_by_hand", plan, cell,
+                             bound_point(point, conditions, plan.limits, 2e-15, plan.decks, 1e-9, 3e-12));
+    ASSERT_EQ(run.status, 0) << run.output;
+    spice::PointResult read = spice::parse_session(run.output, {point.key}, 0).front();
+    ASSERT_TRUE(read.ok) << read.error;
+    ASSERT_TRUE(read.pass) << run.result;
+    EXPECT_EQ(read.transients, 3);
+    BoundOutcome outcome = read_bound(point, read, 1e-9, 3e-12);
+    EXPECT_TRUE(outcome.low_passes);
+    EXPECT_TRUE(outcome.high_passes);
+    EXPECT_FALSE(bound_holds({outcome}));
+    EXPECT_GT(outcome.reference_delay, 100e-12);
+    EXPECT_NEAR(outcome.seen.least_pass2, 997e-12, 1e-18);
 }
 
 TEST(ConstraintDeck, RunsByHandAndPrintsItsResult) {

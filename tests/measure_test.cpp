@@ -142,6 +142,63 @@ TEST(Measure, PushOutAgreesWithADirectRun) {
     EXPECT_LT(below.at("final"), 0.9);
 }
 
+// Recovery at the centre of the kit's cell of slews 0.01 to 0.5 ns and 0.5 to 1.5 ns, searched by
+// a deck written by hand. A bound test holds 2.5 ps from that value and fails 3.5 ps from it, so a
+// bound with its sign turned round would find the two trials out of order.
+TEST(Measure, CentreBoundTestAgreesWithADirectSearch) {
+    const double clock = 4e-9, related = 0.255e-9, constrained = 1.0e-9;
+    auto direct = run_direct("direct_recovery_search.sp",
+                             {{"clock_start", ns(clock - ramp_of(related) / 2)},
+                              {"clock_end", ns(clock + ramp_of(related) / 2)},
+                              {"clock", fmt::format("{:g}", clock)},
+                              {"reset_ramp", fmt::format("{:.12g}", ramp_of(constrained))},
+                              {"far", "1.5e-9"},
+                              {"fail_end", "-1e-9"},
+                              {"stop", "8n"},
+                              {"final", "7.9n"},
+                              {"step", "5p"}},
+                             "recovery_search");
+    ASSERT_TRUE(direct.count("value") && direct.count("reference"));
+    const double value = direct.at("value") * 1e-12;
+
+    Bench bench;
+    ConstraintPoint point = bench.point(2, 0, related, constrained, 0.4e-9);
+    point.key = "recovery/bound";
+    const double inside = value - 2.5e-12, past = value - 3.5e-12;
+    ConstraintPoint beyond = point;
+    beyond.key = "recovery/beyond";
+    auto results = bench.run("centre_bound",
+                             {bound_point(point, bench.conditions, bench.limits, 2e-15, root / "decks", inside, 3e-12),
+                              bound_point(beyond, bench.conditions, bench.limits, 2e-15, root / "decks", past, 3e-12)});
+    BoundOutcome held = read_bound(point, results.at(0), inside, 3e-12);
+    EXPECT_NEAR(held.reference_delay, direct.at("reference") * 1e-12, 0.5e-12);
+    EXPECT_FALSE(held.low_passes);
+    EXPECT_TRUE(held.high_passes);
+    EXPECT_TRUE(bound_holds({held}));
+    BoundOutcome missed = read_bound(beyond, results.at(1), past, 3e-12);
+    EXPECT_FALSE(missed.high_passes);
+    EXPECT_FALSE(bound_holds({missed}));
+}
+
+// Each edge time is rounded to the 1 fs grid on its own, so a pulse just wider than its ramps can
+// still put the end of one ramp on the start of the next, which ngspice warns of and the runner
+// refuses. The narrowest pulse must stay clear of that at every slew.
+TEST(Measure, NarrowestPulseRunsWithoutAWarningAtManySlews) {
+    Bench bench;
+    std::vector<ConstraintPoint> points;
+    std::vector<spice::Point> decks;
+    for (int k = 0; k < 16; ++k) {
+        const double slew = (0.01 + 0.0937 * k + 0.000123 * k * k) * 1e-9;
+        for (int entry : {0, 1}) {
+            ConstraintPoint point = bench.point(4, entry, slew, slew, 0.4e-9);
+            point.key = fmt::format("narrowest/{}/{}", entry, k);
+            decks.push_back(offset_point(point, bench.conditions, bench.limits, 2e-15, root / "decks", point.fail_end));
+        }
+    }
+    for (const auto& result : bench.run("narrowest", decks))
+        EXPECT_TRUE(result.ok) << result.key << ": " << result.error;
+}
+
 TEST(Measure, GlitchBoundAgreesWithADirectRun) {
     Bench bench;
     ConstraintPoint point = bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9);
@@ -351,10 +408,12 @@ TEST(Fresh, ReadsGridsAndGridPointValues) {
         "constraints": {"D setup_rising rise_constraint": {
             "index1": [1e-11, 5e-10], "index2": [1e-11, 5e-10],
             "searches": [
-                {"midpoint_check": false, "related_slew_ns": 0.5, "constrained_slew_ns": 0.01, "side": "",
+                {"check": "", "related_slew_ns": 0.5, "constrained_slew_ns": 0.01, "side": "",
                  "pass_fail_ns": 0.02, "second_ns": 0.03},
-                {"midpoint_check": true, "related_slew_ns": 0.255, "constrained_slew_ns": 0.01, "side": "",
-                 "pass_fail_ns": null, "second_ns": 0.9}]}}})");
+                {"check": "line", "related_slew_ns": 0.255, "constrained_slew_ns": 0.01, "side": "",
+                 "pass_fail_ns": null, "second_ns": 0.9},
+                {"check": "centre", "related_slew_ns": 0.255, "constrained_slew_ns": 0.255, "side": "",
+                 "pass_fail_ns": null, "second_ns": 0.8}]}}})");
     const Fresh fresh = read_fresh(report);
     EXPECT_EQ(fresh.arcs.at("CLK->Q rising_edge").axis2.back(), 1e-13);
     const auto& solved = fresh.solved.at("D setup_rising rise_constraint").at("");

@@ -41,6 +41,10 @@ expect_refusal "a cell given twice" "given twice" --cell "$cell" --cell "$cell"
 expect_refusal "a storage group unknown to Liberty" "flipflop" --cell nokit__flipflop
 expect_refusal "an unknown key in a pin" "clok" --cell nokit__clok
 expect_refusal "a cell with no template" "nokit__missing" --cell nokit__missing
+expect_refusal "tables left out without a reason" "--leave-out-reason" --cell "$cell" --leave-out setup_rising
+expect_refusal "a reason without tables" "--leave-out-reason" --cell "$cell" --leave-out-reason "for time"
+expect_refusal "a timing type the cell lacks" "--leave-out setup_falling" --cell "$cell" --netlist plain \
+    --leave-out setup_falling --leave-out-reason "for time"
 
 # an aged corner starts from the fresh report of the same cell, style and netlist
 mkdir -p "$scratch/fresh"

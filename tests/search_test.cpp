@@ -79,7 +79,8 @@ struct Found {
 
 // Runs decks/search.sp on a synthetic trial in ngspice and reads its final bracket.
 Found run_search(const std::string& name, const std::string& judgement, double lo, double hi, bool secant,
-                 double resolution = 0.05e-12, double limit = 352e-12, std::optional<double> centre = {}) {
+                 double resolution = 0.05e-12, double limit = 352e-12, std::optional<double> centre = {},
+                 const TrialBounds& seen = {}) {
     const std::string search = spice::render(spice::read_template(root / "decks" / "search.sp"),
                                              {{"name", "b"},
                                               {"criterion", "ok2"},
@@ -92,10 +93,12 @@ Found run_search(const std::string& name, const std::string& judgement, double l
                                               {"lowest", "-5e-9"},
                                               {"highest", "5e-9"},
                                               {"trial", synthetic_trial(judgement)}});
-    std::string control = fmt::format("let go = 1\nlet code = 0\nlet limit = {}\nlet least_pass1 = 1\n"
-                                      "let most_fail1 = -1\nlet least_pass2 = 1\nlet most_fail2 = -1\n"
+    std::string control = fmt::format("let go = 1\nlet code = 0\nlet limit = {}\nlet least_pass1 = {}\n"
+                                      "let most_fail1 = {}\nlet least_pass2 = {}\nlet most_fail2 = {}\n"
                                       "let lo = {}\nlet hi = {}\nlet lo_known = 0\nlet hi_known = 0\nlet warm = {}\nlet centre = {}\n",
-                                      spice::seconds(limit), spice::seconds(lo), spice::seconds(hi),
+                                      spice::seconds(limit), spice::seconds(seen.least_pass1),
+                                      spice::seconds(seen.most_fail1), spice::seconds(seen.least_pass2),
+                                      spice::seconds(seen.most_fail2), spice::seconds(lo), spice::seconds(hi),
                                       centre ? 1 : 0, spice::seconds(centre.value_or(0.0)));
     control += search;
     control += "\nlet lo_ps = floor(lo * 1e12)\nlet lo_fs = (lo * 1e12 - lo_ps) * 1e3\n"
@@ -328,13 +331,6 @@ TEST(Search, WidestSideStateIsKeptInBothOrders) {
     EXPECT_THROW(widest({}), std::invalid_argument);
 }
 
-TEST(Search, MidpointBoundJustPastItsEdge) {
-    EXPECT_FALSE(misses_midpoint_bound(2.99e-12, 3e-12));
-    EXPECT_TRUE(misses_midpoint_bound(3.01e-12, 3e-12));
-    EXPECT_FALSE(misses_midpoint_bound(-2.99e-12, 3e-12));
-    EXPECT_TRUE(misses_midpoint_bound(-3.01e-12, 3e-12));
-}
-
 TEST(Search, MidpointCheckKeepsTheSecondCriterionOnly) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
@@ -372,7 +368,7 @@ TEST(Search, ColdBracketScalesWithSlewAndDelay) {
     pulse.entry = &cell.constraints.at(4).cases.at(0);
     pulse.related_slew = pulse.constrained_slew = 1.5e-9;
     size_bracket(pulse, 0.35e-9);
-    EXPECT_DOUBLE_EQ(pulse.fail_end, ramp_of(1.5e-9));
+    EXPECT_NEAR(pulse.fail_end, 2.5e-9 + 3e-15, 1e-21);
     EXPECT_GT(pulse.pass_end, pulse.fail_end + 2 * 0.35e-9);
 }
 
@@ -423,6 +419,28 @@ TEST(RootFinder, WarmSearchTriesItsCentreFirst) {
     EXPECT_NEAR(high.hi, metastable_root, 0.05e-12);
     EXPECT_TRUE(high.result.trials.at(0).pass);
     EXPECT_NEAR(high.result.trials.at(1).values.at("x"), above - 16e-12, 0.01e-12);
+}
+
+// A warm centre that passes takes a failure that the point has already seen as its failing end,
+// where it lies within twice the reach below the centre, and otherwise tries a reach below.
+TEST(RootFinder, EarlierFailureWithinTwiceTheReachIsReused) {
+    const double centre = metastable_root + 5e-12;
+    for (auto [offset, reused] : {std::pair{-31.99e-12, true}, std::pair{-32.01e-12, false}}) {
+        TrialBounds seen;
+        seen.most_fail2 = centre + offset;
+        Found found = run_search(reused ? "reuse_inside" : "reuse_past", metastable, centre - 48e-12,
+                                 centre + 16e-12, true, 0.05e-12, 352e-12, centre, seen);
+        EXPECT_EQ(found.code, 0);
+        EXPECT_NEAR(found.hi, metastable_root, 0.05e-12);
+        ASSERT_GE(found.result.trials.size(), 2u);
+        EXPECT_TRUE(found.result.trials.at(0).pass);
+        // a reused failure needs no trial of its own, so every trial after the centre narrows
+        const int ends = reused ? 1 : 2;
+        EXPECT_EQ(static_cast<int>(found.result.trials.size()), ends + found.steps);
+        if (!reused) {
+            EXPECT_NEAR(found.result.trials.at(1).values.at("x"), centre - 16e-12, 0.01e-12);
+        }
+    }
 }
 
 // The delay crosses its limit 0.3 fs below the passing end's grid offset of 402.948 ps. The

@@ -165,7 +165,8 @@ INSTANTIATE_TEST_SUITE_P(
                     "Error: Could not find include file nosuchfile.spice", "ERROR: fatal error in ngspice, exit(1)",
                     "Error: no such device or model name r9", "Error: RHS \"nosuchvec + 1\" invalid",
                     "doAnalyses: TRAN:  Timestep too small; time = 2.01123e-05, timestep = 0: cause unrecorded.",
-                    "tran simulation(s) aborted", "bsim4v5: fatal error: model parameter out of range"));
+                    "tran simulation(s) aborted", "bsim4v5: fatal error: model parameter out of range",
+                    "Warning : voltage source vin_clk has non-increasing PWL time points."));
 
 TEST(ParseSession, NgspiceNotesAndWarningsAreNotErrors) {
     auto result = only(text({"Note: No compatibility mode selected!", "ebb begin p0#ref", "Note: Starting dynamic gmin stepping",

@@ -44,7 +44,7 @@ def grid_values(report, table):
     pulse = found["index2"] == [0.0]
     points = {}
     for search in found["searches"]:
-        if search["midpoint_check"]:
+        if search["check"]:
             continue
         at = (round(search["related_slew_ns"], 6), 0.0 if pulse else round(search["constrained_slew_ns"], 6))
         if at not in points or search["value_ns"] > points[at]["value_ns"]:

@@ -225,8 +225,17 @@ struct Aging {
     fs::path fresh;
 };
 
+// constraint tables that a run does not measure, all of them or those of some timing types
+struct Leaving {
+    std::string all;
+    std::vector<std::string> kinds;
+    std::string kinds_reason;
+};
+
 int characterise(const std::vector<std::string>& cells, std::string corner_name, const std::string& style, int jobs,
-                 fs::path output, fs::path reports, const std::string& constraints_left_out, const Aging& aging) {
+                 fs::path output, fs::path reports, const Leaving& leaving, const Aging& aging) {
+    if (leaving.kinds.empty() != leaving.kinds_reason.empty())
+        throw std::runtime_error("--leave-out and --leave-out-reason are given together or not at all");
     std::optional<scenario::Scenario> mission;
     std::optional<scenario::ShiftPlugin> plugin;
     measure::Corner corner;
@@ -329,7 +338,14 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         plan.lef = kit_library() / "lef" / (kit + ".lef");
         plan.style = style;
         plan.corner = corner;
-        plan.constraints_left_out = constraints_left_out;
+        plan.constraints_left_out = leaving.all;
+        for (const auto& kind : leaving.kinds)
+            if (std::none_of(outline.constraints.begin(), outline.constraints.end(),
+                             [&](const measure::Constraint& constraint) { return constraint.timing_type == kind; }))
+                throw std::runtime_error(fmt::format("--leave-out {}: {} has no constraint of that timing type", kind,
+                                                     outline.name));
+        plan.kinds_left_out = leaving.kinds;
+        plan.kinds_left_out_reason = leaving.kinds_reason;
         library.cells.push_back(measure::cell_outline(plan, outline));
         plans.push_back(plan);
     }
@@ -463,9 +479,13 @@ int main(int argc, char** argv) {
     run->add_option("--jobs", jobs, "ngspice sessions at once");
     run->add_option("--output", output, "Liberty file to write");
     run->add_option("--reports", reports, "folder for the JSON reports");
-    std::string constraints_left_out;
-    run->add_option("--leave-out-constraints", constraints_left_out,
+    Leaving leaving;
+    run->add_option("--leave-out-constraints", leaving.all,
                     "measure no constraint, and list the cells' constraint tables as left out for this reason");
+    run->add_option("--leave-out", leaving.kinds,
+                    "a timing type whose constraint tables are not measured, given once for each");
+    run->add_option("--leave-out-reason", leaving.kinds_reason,
+                    "the reason under which the tables of --leave-out are listed as left out");
     Aging aging;
     aging.fresh = "build/reports/extracted/tt_025C_1v80";
     run->add_option("--scenario", aging.scenario,
@@ -499,7 +519,7 @@ int main(int argc, char** argv) {
             return check_goals(configuration, goal_libraries);
         if (*devices)
             return check_devices(device_cells, device_jobs);
-        return characterise(cells, corner, style, jobs, output, reports, constraints_left_out, aging);
+        return characterise(cells, corner, style, jobs, output, reports, leaving, aging);
     } catch (const std::exception& error) {
         std::cerr << "ebbage: " << error.what() << "\n";
         return 1;

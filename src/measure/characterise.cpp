@@ -14,6 +14,7 @@
 #include <cmath>
 #include <iostream>
 #include <optional>
+#include <set>
 #include <stdexcept>
 
 namespace ebbage::measure {
@@ -78,36 +79,6 @@ liberty::Table to_table(const Grid& grid, std::size_t table, bool two_axes, cons
     return out;
 }
 
-// A warm start for a point between known points on one grid line, by linear interpolation.
-std::optional<double> along_line(const std::map<Coordinate, double>& known, const Coordinate& at) {
-    for (int axis : {1, 2}) {
-        const std::pair<double, double>* below = nullptr;
-        const std::pair<double, double>* above = nullptr;
-        std::pair<double, double> low{0, 0}, high{0, 0};
-        for (const auto& [coordinate, value] : known) {
-            double line = axis == 1 ? coordinate.second : coordinate.first;
-            double position = axis == 1 ? coordinate.first : coordinate.second;
-            double target_line = axis == 1 ? at.second : at.first;
-            double target = axis == 1 ? at.first : at.second;
-            if (line != target_line)
-                continue;
-            if (position < target && (!below || position > low.first)) {
-                low = {position, value};
-                below = &low;
-            }
-            if (position > target && (!above || position < high.first)) {
-                high = {position, value};
-                above = &high;
-            }
-        }
-        if (below && above) {
-            double target = axis == 1 ? at.first : at.second;
-            return low.second + (high.second - low.second) * (target - low.first) / (high.first - low.first);
-        }
-    }
-    return std::nullopt;
-}
-
 std::string key_style(const Plan& plan) { return plan.aged ? plan.style + "/" + plan.corner.name : plan.style; }
 
 std::string arc_name(const Arc& arc) { return arc.related_pin + "->" + arc.pin + " " + arc.timing_type; }
@@ -166,7 +137,7 @@ Fresh read_fresh(const nlohmann::json& report) {
                 fresh.constraints[name] = grid;
                 const bool pulse = grid.axis2.size() == 1 && grid.axis2.front() == 0.0;
                 for (const auto& search : table.at("searches")) {
-                    if (search.at("midpoint_check").get<bool>())
+                    if (!search.at("check").get<std::string>().empty())
                         continue;
                     const Coordinate at{search.at("related_slew_ns").get<double>() * ns,
                                         pulse ? 0.0 : search.at("constrained_slew_ns").get<double>() * ns};
@@ -219,6 +190,35 @@ double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at)
         if (distance(it->first) < distance(nearest->first))
             nearest = it;
     return nearest->second;
+}
+
+std::optional<double> along_line(const std::map<Coordinate, double>& known, const Coordinate& at) {
+    for (int axis : {1, 2}) {
+        const std::pair<double, double>* below = nullptr;
+        const std::pair<double, double>* above = nullptr;
+        std::pair<double, double> low{0, 0}, high{0, 0};
+        for (const auto& [coordinate, value] : known) {
+            double line = axis == 1 ? coordinate.second : coordinate.first;
+            double position = axis == 1 ? coordinate.first : coordinate.second;
+            double target_line = axis == 1 ? at.second : at.first;
+            double target = axis == 1 ? at.first : at.second;
+            if (line != target_line)
+                continue;
+            if (position < target && (!below || position > low.first)) {
+                low = {position, value};
+                below = &low;
+            }
+            if (position > target && (!above || position < high.first)) {
+                high = {position, value};
+                above = &high;
+            }
+        }
+        if (below && above) {
+            double target = axis == 1 ? at.first : at.second;
+            return low.second + (high.second - low.second) * (target - low.first) / (high.first - low.first);
+        }
+    }
+    return std::nullopt;
 }
 
 void read_grid(const std::filesystem::path& cell_template, Plan& plan) {
@@ -415,6 +415,8 @@ const char* solve_name(Solve solve) {
     return solve == Solve::both ? "both" : solve == Solve::second ? "second" : "pass-fail";
 }
 
+const char* check_name(int axis) { return axis == 0 ? "centre" : "line"; }
+
 // A constraint table with every side state that it is measured in; the largest value is kept.
 struct ConstraintTable {
     const Constraint* constraint = nullptr;
@@ -422,86 +424,144 @@ struct ConstraintTable {
     std::string name;
 };
 
+// What the searches and bound tests of one table have found, by side state and point.
 struct TableRecord {
     std::vector<std::map<Coordinate, double>> first_of;
     std::vector<std::map<Coordinate, double>> second_of;
     std::vector<std::map<Coordinate, TrialBounds>> seen_of;
     std::vector<std::map<Coordinate, double>> reference_of;
+    std::vector<std::map<Coordinate, bool>> limited_of;
+    // ramp-limited slews of a pulse table below or above which the onset of the ramp limit is
+    // known to within its resolution
+    std::set<double> onsets;
     nlohmann::json searches = nlohmann::json::array();
     std::string failure;
     int transients = 0;
     int grid_transients = 0;
     int grid_searches = 0;
+    int bound_transients = 0;
+    int bound_tests = 0;
     int check_transients = 0;
     int check_searches = 0;
+    int onset_transients = 0;
+    int onset_searches = 0;
     double widest_second_bracket = 0.0;
     double widest_pass_fail_bracket = 0.0;
+
+    void resize(std::size_t sides) {
+        first_of.resize(sides);
+        second_of.resize(sides);
+        seen_of.resize(sides);
+        reference_of.resize(sides);
+        limited_of.resize(sides);
+    }
+
+    // every side state of the point ramp-limited
+    bool limited(const Coordinate& at) const {
+        return std::all_of(limited_of.begin(), limited_of.end(), [&](const std::map<Coordinate, bool>& side) {
+            auto found = side.find(at);
+            return found != side.end() && found->second;
+        });
+    }
 };
 
-ConstraintPoint plan_point(const ConstraintTable& table, std::size_t side, const TableRecord& record,
-                           const Request& request, const Plan& plan, double clock_to_output) {
-    const bool pulse = table.constraint->pulse();
-    auto [related, constrained] = request.at;
-    const ConstraintCase* entry = table.cases[side];
-    ConstraintPoint point;
-    point.key = key_of(fmt::format("constraint/{}/{}/{}{}{}", table.constraint->pin, table.constraint->timing_type,
-                                   entry->table, table.cases.size() > 1 ? "/" + std::to_string(side) : "",
-                                   request.check ? "/check" : ""),
-                       related, constrained, ns);
-    point.constraint = table.constraint;
-    point.entry = entry;
-    point.related_slew = related;
-    point.constrained_slew = pulse ? related : constrained;
-    size_bracket(point, clock_to_output);
+std::string point_key(const ConstraintTable& table, std::size_t side, const std::string& kind,
+                      const Coordinate& at) {
+    return key_of(fmt::format("constraint/{}/{}/{}{}{}", table.constraint->pin, table.constraint->timing_type,
+                              table.cases[side]->table, table.cases.size() > 1 ? "/" + std::to_string(side) : "",
+                              kind.empty() ? "" : "/" + kind),
+                  at.first, at.second, ns);
+}
 
+ConstraintPoint bare_point(const ConstraintTable& table, std::size_t side, const std::string& kind,
+                           const Coordinate& at, double clock_to_output) {
+    ConstraintPoint point;
+    point.key = point_key(table, side, kind, at);
+    point.constraint = table.constraint;
+    point.entry = table.cases[side];
+    point.related_slew = at.first;
+    point.constrained_slew = table.constraint->pulse() ? at.first : at.second;
+    size_bracket(point, clock_to_output);
+    return point;
+}
+
+ConstraintPoint plan_point(const ConstraintTable& table, std::size_t side, const TableRecord& record,
+                           const Coordinate& at, const Plan& plan, double clock_to_output) {
+    const ConstraintCase* entry = table.cases[side];
+    ConstraintPoint point = bare_point(table, side, "", at, clock_to_output);
+
+    // a point that a check searched keeps its value, and one that a check bounded starts from its
+    // trials
     const auto& seconds_known = record.second_of[side];
-    auto kept = seconds_known.find(request.at);
-    if (request.check)
-        point.solve = Solve::second;
-    else if (kept != seconds_known.end())
+    auto kept = seconds_known.find(at);
+    auto bounded = record.seen_of[side].find(at);
+    if (kept != seconds_known.end())
         point.solve = Solve::first;
 
     const double reach = plan.limits.warm_half_width;
     auto inside = [&](const std::optional<double>& guess) {
         return guess && *guess - reach > point.fail_end && *guess + reach < point.pass_end ? guess : std::nullopt;
     };
-    if (point.solve != Solve::first)
-        point.second_guess = inside(along_line(seconds_known, request.at));
-    if (point.solve != Solve::second)
-        point.guess = inside(along_line(record.first_of[side], request.at));
+    if (point.solve != Solve::first && bounded == record.seen_of[side].end())
+        point.second_guess = inside(along_line(seconds_known, at));
+    point.guess = inside(along_line(record.first_of[side], at));
 
     // An aged grid point without aged neighbours starts from the fresh value, moved by the
     // difference between aged and fresh values at the kit slews that are already solved.
-    if (plan.fresh && !request.check) {
+    if (plan.fresh) {
         auto table_found = plan.fresh->solved.find(table.name);
         if (table_found != plan.fresh->solved.end()) {
             auto side_found = table_found->second.find(entry->side);
             const Fresh::Solved* solved =
-                side_found == table_found->second.end() ? nullptr : fresh_at(side_found->second, request.at);
+                side_found == table_found->second.end() ? nullptr : fresh_at(side_found->second, at);
             auto moved = [&](double fresh_value, const std::map<Coordinate, double>& aged, bool pass_fail) {
                 std::map<Coordinate, double> drift;
-                for (const auto& [at, value] : aged)
-                    if (const Fresh::Solved* then = fresh_at(side_found->second, at)) {
+                for (const auto& [where, value] : aged)
+                    if (const Fresh::Solved* then = fresh_at(side_found->second, where)) {
                         double before = pass_fail ? then->pass_fail : then->second;
                         if (!std::isnan(before))
-                            drift[at] = value - before;
+                            drift[where] = value - before;
                     }
-                return fresh_value + drift_at(drift, request.at);
+                return fresh_value + drift_at(drift, at);
             };
-            if (solved && point.solve != Solve::first && !point.second_guess)
+            if (solved && point.solve != Solve::first && !point.second_guess &&
+                bounded == record.seen_of[side].end())
                 point.second_guess = inside(moved(solved->second, record.second_of[side], false));
-            if (solved && point.solve != Solve::second && !point.guess && !std::isnan(solved->pass_fail))
+            if (solved && !point.guess && !std::isnan(solved->pass_fail))
                 point.guess = inside(moved(solved->pass_fail, record.first_of[side], true));
         }
     }
-    if (point.solve == Solve::first) {
+    if (point.solve == Solve::first)
         point.known_second = kept->second;
-        point.seen = record.seen_of[side].at(request.at);
-        point.known_reference = record.reference_of[side].at(request.at);
+    if (bounded != record.seen_of[side].end()) {
+        point.seen = bounded->second;
+        point.known_reference = record.reference_of[side].at(at);
     }
-    if (point.solve == Solve::second && entry->outcome.held)
-        point.known_reference = 0.0;
     return point;
+}
+
+nlohmann::json search_entry(const ConstraintPoint& point, const ConstraintValue& value, const Coordinate& at,
+                            const std::string& check, bool retried, int transients) {
+    nlohmann::json entry = {{"related_slew_ns", at.first / ns},
+                            {"constrained_slew_ns", point.constrained_slew / ns},
+                            {"side", point.entry->side},
+                            {"check", check},
+                            {"solved", solve_name(point.solve)},
+                            {"second_ns", value.second / ns},
+                            {"second_criterion", value.pushout ? "push-out" : "glitch"},
+                            {"second_bracket_ps", value.second_bracket / 1e-12},
+                            {"second_steps", value.second_steps},
+                            {"value_ns", value.value / ns},
+                            {"reference_delay_ns", value.reference_delay / ns},
+                            {"ramp_limited", value.ramp_limited},
+                            {"pass_fail_ramp_limited", value.pass_fail_ramp_limited},
+                            {"warm", point.guess.has_value() || point.second_guess.has_value()},
+                            {"retried_cold", retried},
+                            {"transients", transients}};
+    entry["pass_fail_ns"] = std::isnan(value.pass_fail) ? nlohmann::json() : nlohmann::json(value.pass_fail / ns);
+    entry["pass_fail_bracket_ps"] = value.pass_fail_bracket / 1e-12;
+    entry["pass_fail_steps"] = value.pass_fail_steps;
+    return entry;
 }
 
 void constraint_stage(Work& work, double clock_to_output) {
@@ -509,6 +569,18 @@ void constraint_stage(Work& work, double clock_to_output) {
     std::vector<ConstraintTable> tables;
     for (const auto& constraint : work.cell.constraints)
         for (const auto& entry : constraint.cases) {
+            if (std::find(plan.kinds_left_out.begin(), plan.kinds_left_out.end(), constraint.timing_type) !=
+                plan.kinds_left_out.end()) {
+                const std::string name = constraint.pin + " " + constraint.timing_type + " " + entry.table;
+                if (std::none_of(work.report["missing"].begin(), work.report["missing"].end(),
+                                 [&](const nlohmann::json& item) { return item.value("constraint", "") == name; }))
+                    work.report["missing"].push_back(
+                        {{"constraint", name},
+                         {"key", missing_key("table", work.cell.name, key_style(plan),
+                                             fmt::format("{}/{}/{}", constraint.pin, constraint.timing_type, entry.table))},
+                         {"error", plan.kinds_left_out_reason}});
+                continue;
+            }
             auto found = std::find_if(tables.begin(), tables.end(), [&](const ConstraintTable& table) {
                 return table.constraint == &constraint && table.cases.front()->table == entry.table;
             });
@@ -532,13 +604,17 @@ void constraint_stage(Work& work, double clock_to_output) {
         }
         grid.most_points = pulse ? plan.pulse_points : plan.constraint_rule.most_points;
         grids.push_back(grid);
-        records[t].first_of.resize(tables[t].cases.size());
-        records[t].second_of.resize(tables[t].cases.size());
-        records[t].seen_of.resize(tables[t].cases.size());
-        records[t].reference_of.resize(tables[t].cases.size());
+        records[t].resize(tables[t].cases.size());
     }
+    auto fail = [&](std::size_t t, const std::string& why) {
+        if (records[t].failure.empty())
+            records[t].failure = why;
+        grids[t].failed = true;
+    };
 
     Stage stage("constraint", work.runner, work.report);
+
+    // grid points, each side state searched in full, or pass-fail alone where a check kept its value
     Measure measure_batch = [&](const std::vector<Request>& requests) {
         struct Planned {
             std::size_t request;
@@ -551,7 +627,7 @@ void constraint_stage(Work& work, double clock_to_output) {
             const Request& request = requests[r];
             for (std::size_t side = 0; side < tables[request.grid].cases.size(); ++side) {
                 planned.push_back({r, side,
-                                   plan_point(tables[request.grid], side, records[request.grid], request, plan,
+                                   plan_point(tables[request.grid], side, records[request.grid], request.at, plan,
                                               clock_to_output)});
                 decks.push_back(
                     constraint_point(planned.back().point, work.conditions, plan.limits, plan.constraint_load, plan.decks));
@@ -592,43 +668,22 @@ void constraint_stage(Work& work, double clock_to_output) {
             TableRecord& record = records[request.grid];
             const ConstraintPoint& point = planned[i].point;
             record.transients += spent[i];
-            (request.check ? record.check_transients : record.grid_transients) += spent[i];
-            ++(request.check ? record.check_searches : record.grid_searches);
+            record.grid_transients += spent[i];
+            ++record.grid_searches;
             try {
                 ConstraintValue value = read_constraint(point, results[i], plan.limits);
-                if (point.solve != Solve::second)
-                    record.first_of[planned[i].side][request.at] = value.pass_fail;
+                record.first_of[planned[i].side][request.at] = value.pass_fail;
                 record.second_of[planned[i].side][request.at] = value.second;
                 record.seen_of[planned[i].side][request.at] = value.seen;
                 record.reference_of[planned[i].side][request.at] = value.reference_delay;
+                record.limited_of[planned[i].side][request.at] = value.ramp_limited;
                 record.widest_second_bracket = std::max(record.widest_second_bracket,
                                                         point.solve == Solve::first ? 0.0 : value.second_bracket);
                 record.widest_pass_fail_bracket = std::max(record.widest_pass_fail_bracket, value.pass_fail_bracket);
-                nlohmann::json entry = {{"related_slew_ns", request.at.first / ns},
-                                        {"constrained_slew_ns", point.constrained_slew / ns},
-                                        {"side", point.entry->side},
-                                        {"midpoint_check", request.check},
-                                        {"solved", solve_name(point.solve)},
-                                        {"second_ns", value.second / ns},
-                                        {"second_criterion", value.pushout ? "push-out" : "glitch"},
-                                        {"second_bracket_ps", value.second_bracket / 1e-12},
-                                        {"second_steps", value.second_steps},
-                                        {"value_ns", value.value / ns},
-                                        {"reference_delay_ns", value.reference_delay / ns},
-                                        {"ramp_limited", value.ramp_limited},
-                                        {"pass_fail_ramp_limited", value.pass_fail_ramp_limited},
-                                        {"warm", point.guess.has_value() || point.second_guess.has_value()},
-                                        {"retried_cold", retried[i]},
-                                        {"transients", spent[i]}};
-                entry["pass_fail_ns"] = std::isnan(value.pass_fail) ? nlohmann::json() : nlohmann::json(value.pass_fail / ns);
-                entry["pass_fail_bracket_ps"] = value.pass_fail_bracket / 1e-12;
-                entry["pass_fail_steps"] = value.pass_fail_steps;
-                record.searches.push_back(entry);
+                record.searches.push_back(search_entry(point, value, request.at, "", retried[i], spent[i]));
                 sides[planned[i].request].push_back(value.value);
             } catch (const std::exception& error) {
-                if (record.failure.empty())
-                    record.failure = error.what();
-                grids[request.grid].failed = true;
+                fail(request.grid, error.what());
             }
         }
         std::vector<std::vector<double>> values;
@@ -648,7 +703,7 @@ void constraint_stage(Work& work, double clock_to_output) {
     Measure measure = [&](const std::vector<Request>& requests) {
         std::vector<Request> first, then;
         for (const auto& request : requests)
-            (plan.fresh && !request.check && at_kit_slews(request) ? first : then).push_back(request);
+            (plan.fresh && at_kit_slews(request) ? first : then).push_back(request);
         if (first.empty() || then.empty())
             return measure_batch(requests);
         auto first_values = measure_batch(first);
@@ -656,46 +711,258 @@ void constraint_stage(Work& work, double clock_to_output) {
         std::vector<std::vector<double>> values;
         std::size_t a = 0, b = 0;
         for (const auto& request : requests)
-            values.push_back(plan.fresh && !request.check && at_kit_slews(request) ? first_values[a++]
-                                                                                   : then_values[b++]);
+            values.push_back(plan.fresh && at_kit_slews(request) ? first_values[a++] : then_values[b++]);
         return values;
     };
-    auto refinements = refine(grids, measure, plan.constraint_rule);
+
+    // bound tests, and a search of each side that a failing test leaves open
+    ProbeMeasure probe = [&](const std::vector<Probe>& probes) {
+        struct Planned {
+            std::size_t probe;
+            std::size_t side;
+            ConstraintPoint point;
+        };
+        std::vector<Planned> planned;
+        std::vector<spice::Point> decks;
+        for (std::size_t p = 0; p < probes.size(); ++p) {
+            const ConstraintTable& table = tables[probes[p].grid];
+            for (std::size_t side = 0; side < table.cases.size(); ++side) {
+                ConstraintPoint point = bare_point(table, side, "bound", probes[p].at, clock_to_output);
+                if (point.entry->outcome.held)
+                    point.known_reference = 0.0;
+                decks.push_back(bound_point(point, work.conditions, plan.limits, plan.constraint_load, plan.decks,
+                                            probes[p].interpolated, plan.constraint_rule.bound));
+                planned.push_back({p, side, point});
+            }
+        }
+        auto results = work.runner.run(work.deck, decks);
+        std::vector<std::vector<BoundOutcome>> outcomes(probes.size());
+        std::vector<bool> broken(probes.size(), false);
+        for (std::size_t i = 0; i < planned.size(); ++i) {
+            const Probe& at = probes[planned[i].probe];
+            TableRecord& record = records[at.grid];
+            record.transients += results[i].transients;
+            record.bound_transients += results[i].transients;
+            ++record.bound_tests;
+            try {
+                BoundOutcome outcome = read_bound(planned[i].point, results[i], at.interpolated, plan.constraint_rule.bound);
+                record.seen_of[planned[i].side][at.at] = outcome.seen;
+                record.reference_of[planned[i].side][at.at] =
+                    planned[i].point.entry->outcome.held ? 0.0 : outcome.reference_delay;
+                if (outcome.ramp_limited()) {
+                    record.first_of[planned[i].side][at.at] = outcome.low;
+                    record.second_of[planned[i].side][at.at] = outcome.low;
+                }
+                outcomes[planned[i].probe].push_back(outcome);
+            } catch (const std::exception& error) {
+                broken[planned[i].probe] = true;
+                fail(at.grid, error.what());
+            }
+        }
+
+        // A pulse interval with one ramp-limited end bends where the ramps begin to set the width,
+        // which its midpoint can miss by twice the bound, so the slew where that happens is found
+        // by bisection on the narrowest pulse and judged against the table.
+        struct Onset {
+            std::size_t probe;
+            double free;
+            double limited;
+            std::vector<double> reference;
+        };
+        std::vector<Onset> onsets;
+        for (std::size_t p = 0; p < probes.size(); ++p) {
+            const ConstraintTable& table = tables[probes[p].grid];
+            const TableRecord& record = records[probes[p].grid];
+            const std::vector<double>& axis = grids[probes[p].grid].axis1;
+            auto upper = std::upper_bound(axis.begin(), axis.end(), probes[p].at.first);
+            if (broken[p] || !table.constraint->pulse() || upper == axis.begin() || upper == axis.end())
+                continue;
+            const double low = *std::prev(upper), high = *upper;
+            const bool low_limited = record.limited({low, 0.0}), high_limited = record.limited({high, 0.0});
+            const double limited = low_limited ? low : high;
+            if (low_limited != high_limited && !record.onsets.count(limited))
+                onsets.push_back({p, low_limited ? high : low, limited, std::vector<double>(table.cases.size(), 0.0)});
+        }
+        while (true) {
+            struct Trial {
+                std::size_t onset;
+                std::size_t side;
+                ConstraintPoint point;
+            };
+            std::vector<Trial> trials;
+            std::vector<spice::Point> decks;
+            std::vector<double> tried(onsets.size(), 0.0);
+            for (std::size_t o = 0; o < onsets.size(); ++o) {
+                if (broken[onsets[o].probe] || std::fabs(onsets[o].limited - onsets[o].free) <= plan.onset_resolution)
+                    continue;
+                const double slew = std::round((onsets[o].free + onsets[o].limited) / 2 * 1e15) / 1e15;
+                tried[o] = slew;
+                const ConstraintTable& table = tables[probes[onsets[o].probe].grid];
+                for (std::size_t side = 0; side < table.cases.size(); ++side) {
+                    ConstraintPoint point = bare_point(table, side, "onset", {slew, 0.0}, clock_to_output);
+                    decks.push_back(offset_point(point, work.conditions, plan.limits, plan.constraint_load, plan.decks,
+                                                 point.fail_end));
+                    trials.push_back({o, side, point});
+                }
+            }
+            if (trials.empty())
+                break;
+            auto found = work.runner.run(work.deck, decks);
+            std::vector<bool> all_limited(onsets.size(), true);
+            std::vector<std::vector<double>> references(onsets.size());
+            for (std::size_t i = 0; i < trials.size(); ++i) {
+                Onset& onset = onsets[trials[i].onset];
+                TableRecord& record = records[probes[onset.probe].grid];
+                record.transients += found[i].transients;
+                record.onset_transients += found[i].transients;
+                try {
+                    OffsetTrial trial = read_offset(trials[i].point, found[i]);
+                    all_limited[trials[i].onset] = all_limited[trials[i].onset] && trial.second;
+                    references[trials[i].onset].push_back(trial.reference_delay);
+                } catch (const std::exception& error) {
+                    broken[onset.probe] = true;
+                    fail(probes[onset.probe].grid, error.what());
+                }
+            }
+            for (std::size_t o = 0; o < onsets.size(); ++o) {
+                if (references[o].empty() || broken[onsets[o].probe])
+                    continue;
+                ++records[probes[onsets[o].probe].grid].onset_searches;
+                if (all_limited[o]) {
+                    onsets[o].limited = tried[o];
+                    onsets[o].reference = references[o];
+                } else {
+                    onsets[o].free = tried[o];
+                }
+            }
+        }
+        std::vector<bool> kinked(probes.size(), false);
+        std::vector<Verdict> verdicts(probes.size());
+        for (const auto& onset : onsets) {
+            const Probe& probe = probes[onset.probe];
+            TableRecord& record = records[probe.grid];
+            if (broken[onset.probe])
+                continue;
+            record.onsets.insert(onset.limited);
+            const Coordinate at{onset.limited, 0.0};
+            if (std::binary_search(grids[probe.grid].axis1.begin(), grids[probe.grid].axis1.end(), onset.limited))
+                continue;
+            const double narrowest = bare_point(tables[probe.grid], 0, "onset", at, clock_to_output).fail_end;
+            if (std::fabs(narrowest - interpolated_at(grids[probe.grid], at)) <= plan.constraint_rule.bound)
+                continue;
+            for (std::size_t side = 0; side < tables[probe.grid].cases.size(); ++side) {
+                record.first_of[side][at] = narrowest;
+                record.second_of[side][at] = narrowest;
+                record.seen_of[side][at] = {narrowest, -1.0, narrowest, -1.0};
+                record.reference_of[side][at] = onset.reference[side];
+                record.limited_of[side][at] = true;
+            }
+            kinked[onset.probe] = true;
+            verdicts[onset.probe] = {false, narrowest, at};
+        }
+
+        std::vector<Planned> searching;
+        std::vector<spice::Point> searches;
+        for (std::size_t p = 0; p < probes.size(); ++p) {
+            if (broken[p] || kinked[p])
+                continue;
+            if (bound_holds(outcomes[p])) {
+                verdicts[p].within = true;
+                continue;
+            }
+            for (std::size_t side : sides_to_search(outcomes[p])) {
+                ConstraintPoint point = search_after_bound(
+                    bare_point(tables[probes[p].grid], side, "check", probes[p].at, clock_to_output), outcomes[p][side]);
+                searches.push_back(
+                    constraint_point(point, work.conditions, plan.limits, plan.constraint_load, plan.decks));
+                searching.push_back({p, side, point});
+            }
+        }
+        auto found = work.runner.run(work.deck, searches);
+        std::vector<std::vector<double>> values(probes.size());
+        for (std::size_t i = 0; i < searching.size(); ++i) {
+            const Probe& at = probes[searching[i].probe];
+            TableRecord& record = records[at.grid];
+            const ConstraintPoint& point = searching[i].point;
+            record.transients += found[i].transients;
+            record.check_transients += found[i].transients;
+            ++record.check_searches;
+            try {
+                ConstraintValue value = read_constraint(point, found[i], plan.limits);
+                record.second_of[searching[i].side][at.at] = value.second;
+                record.seen_of[searching[i].side][at.at] = value.seen;
+                record.widest_second_bracket = std::max(record.widest_second_bracket, value.second_bracket);
+                record.searches.push_back(
+                    search_entry(point, value, at.at, check_name(at.axis), false, found[i].transients));
+                values[searching[i].probe].push_back(value.value);
+            } catch (const std::exception& error) {
+                broken[searching[i].probe] = true;
+                fail(at.grid, error.what());
+            }
+        }
+        for (std::size_t p = 0; p < probes.size(); ++p)
+            if (!verdicts[p].within && !broken[p] && !kinked[p])
+                verdicts[p].value = widest(values[p]);
+        return verdicts;
+    };
+    auto refinements = refine_bounded(grids, measure, probe, plan.constraint_rule);
 
     for (std::size_t t = 0; t < tables.size(); ++t) {
         const ConstraintTable& table = tables[t];
         const Grid& grid = grids[t];
-        const Refinement& refinement = refinements[t];
+        const BoundRefinement& refinement = refinements[t];
         const TableRecord& record = records[t];
-        nlohmann::json table_report = refinement_report(refinement, {table.cases.front()->table}, grid);
-        double remaining = refinement.worst.empty()
-                               ? 0.0
-                               : std::fabs(refinement.worst[0].simulated - refinement.worst[0].interpolated);
+        const double remaining = std::fabs(refinement.worst.simulated - refinement.worst.interpolated);
         auto per = [](int transients, int searches) { return searches ? double(transients) / searches : 0.0; };
+        auto tally = [](const CheckTally& checks) {
+            return nlohmann::json{{"bound_tests", checks.run},
+                                  {"searched", checks.searched},
+                                  {"worst_searched_error_ps", checks.worst / 1e-12}};
+        };
+        nlohmann::json table_report = {{"rounds", refinement.rounds},
+                                       {"points", refinement.points},
+                                       {"capped", refinement.capped},
+                                       {"met", refinement.met},
+                                       {"axis1", grid.axis1.size()},
+                                       {"axis2", grid.axis2.size()},
+                                       {"index1", grid.axis1},
+                                       {"index2", grid.axis2},
+                                       {"checks", {{"line", tally(refinement.lines)}, {"centre", tally(refinement.centres)}}},
+                                       {"worst_remaining_error_ps", remaining / 1e-12},
+                                       {"largest_error_ps", refinement.largest / 1e-12}};
+        if (remaining > 0)
+            table_report["worst_remaining"] = {{"at", {refinement.worst.at.first, refinement.worst.at.second}},
+                                               {"searched", refinement.worst.simulated},
+                                               {"interpolated", refinement.worst.interpolated}};
         table_report["searches"] = record.searches;
         table_report["sides"] = table.cases.size();
         table_report["transients"] = record.transients;
         table_report["grid_point_searches"] = record.grid_searches;
         table_report["transients_per_grid_point"] = per(record.grid_transients, record.grid_searches);
-        table_report["midpoint_checks"] = record.check_searches;
-        table_report["transients_per_midpoint_check"] = per(record.check_transients, record.check_searches);
+        table_report["bound_tests"] = record.bound_tests;
+        table_report["transients_per_bound_test"] = per(record.bound_transients, record.bound_tests);
+        table_report["check_searches"] = record.check_searches;
+        table_report["onset_steps"] = record.onset_searches;
+        table_report["onset_transients"] = record.onset_transients;
+        table_report["transients_per_check_search"] = per(record.check_transients, record.check_searches);
         table_report["widest_second_bracket_ps"] = record.widest_second_bracket / 1e-12;
         table_report["widest_pass_fail_bracket_ps"] = record.widest_pass_fail_bracket / 1e-12;
-        table_report["worst_midpoint_error_ps"] = remaining / 1e-12;
         work.report["constraints"][table.name] = table_report;
-        std::cout << fmt::format("constraint {}: grid {}x{}, {} transients, {:.1f} a grid point and {:.1f} a midpoint "
-                                 "check, brackets within {:.3f} and {:.2f} ps, worst midpoint {:.2f} ps{}",
+        std::cout << fmt::format("constraint {}: grid {}x{}, {} transients, {} line and {} centre checks, {} searched, "
+                                 "worst searched {:.2f} and {:.2f} ps, remaining {:.2f} ps{}",
                                  table.name, grid.axis1.size(), grid.axis2.size(), record.transients,
-                                 per(record.grid_transients, record.grid_searches),
-                                 per(record.check_transients, record.check_searches),
-                                 record.widest_second_bracket / 1e-12, record.widest_pass_fail_bracket / 1e-12,
-                                 remaining / 1e-12, refinement.capped ? ", capped" : "")
+                                 refinement.lines.run, refinement.centres.run,
+                                 refinement.lines.searched + refinement.centres.searched, refinement.lines.worst / 1e-12,
+                                 refinement.centres.worst / 1e-12, remaining / 1e-12,
+                                 refinement.met ? "" : ", not met")
                   << std::endl;
 
         std::string failure = record.failure;
-        if (failure.empty() && misses_midpoint_bound(remaining, plan.midpoint_bound))
-            failure = fmt::format("a midpoint lies {:.2f} ps from the table, over the {:.1f} ps bound",
-                                  remaining / 1e-12, plan.midpoint_bound / 1e-12);
+        if (failure.empty() && !refinement.met)
+            failure = fmt::format("a check lies {:.2f} ps from the table, over the {:.1f} ps bound, with no axis "
+                                  "left to take its line ({} and {} points)",
+                                  remaining / 1e-12, plan.constraint_rule.bound / 1e-12, grid.axis1.size(),
+                                  grid.axis2.size());
         if (!failure.empty()) {
             work.report["missing"].push_back(
                 {{"constraint", table.name},

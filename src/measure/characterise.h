@@ -11,6 +11,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -41,6 +42,10 @@ struct Fresh {
     std::map<std::string, std::map<std::string, std::map<Coordinate, Solved>>> solved;
 };
 
+// A warm start for a point between known points on one grid line, by linear interpolation along
+// the first axis that has a known point on each side of it.
+std::optional<double> along_line(const std::map<Coordinate, double>& known, const Coordinate& at);
+
 // Reads the final grids and grid point values of a characterisation report.
 Fresh read_fresh(const nlohmann::json& report);
 
@@ -59,9 +64,10 @@ struct Plan {
     Conditions conditions{1.8, 10e-12, 0.2e-9, 1.0e-9, 5e-12};
     SearchLimits limits;
     RefineRule delay_rule{0.025, 1e-12, 12, 16, true};
-    RefineRule constraint_rule{0.0, 1.5e-12, 8, 16, false};
+    BoundRule constraint_rule{3e-12, 10, 24};
     std::size_t pulse_points = 12;
-    double midpoint_bound = 3e-12;
+    // the slew interval to which a pulse table's onset of the ramp limit is bisected
+    double onset_resolution = 0.5e-12;
     double capacitance_slew = 0.1e-9;
     double constraint_load = 2e-15;
     std::vector<double> delay_slews;
@@ -70,6 +76,9 @@ struct Plan {
     // When set, the constraint stage is not run and the cell's constraint tables are left out as
     // a class, for this reason.
     std::string constraints_left_out;
+    // Timing types whose constraint tables are not measured, and are left out for this reason.
+    std::vector<std::string> kinds_left_out;
+    std::string kinds_left_out_reason;
     // An aged corner starts its grids and searches from the fresh corner's, and names its missing
     // items with the corner as well as the style.
     const Fresh* fresh = nullptr;

@@ -117,7 +117,10 @@ void size_bracket(ConstraintPoint& point, double clock_to_output) {
     double constrained = ramp_of(point.constrained_slew);
     double span = related + constrained + 2 * clock_to_output;
     if (point.constraint->pulse()) {
-        point.fail_end = related;
+        // Where the first ramp ends as the second starts, ngspice 45 warns of non-increasing PWL
+        // time points. Each edge time is rounded to the 1 fs grid on its own, which can bring the
+        // two together by up to 2 fs, so the narrowest pulse is 3 fs wider than its ramps.
+        point.fail_end = on_femtoseconds(related) + 3e-15;
         point.pass_end = related + span + 4 * clock_to_output;
     } else {
         point.fail_end = -span;
@@ -133,6 +136,37 @@ int bisection_steps(double width, double resolution) {
 
 int step_cap(double width, double resolution) { return bisection_steps(width, resolution) + 2; }
 
+namespace {
+
+// A pulse narrower than its ramps would need a second ramp that starts before the first one ends,
+// which ngspice takes with only a warning.
+void refuse_below_ramp(const ConstraintPoint& point, double x) {
+    if (point.constraint->pulse() && x < point.fail_end - 0.5e-15)
+        throw std::invalid_argument(fmt::format("{}: a pulse of {:.3f} ps is no wider than its ramps, {:.3f} ps",
+                                                point.key, x / 1e-12, point.fail_end / 1e-12));
+}
+
+struct BoundOffsets {
+    double low = 0.0;
+    double high = 0.0;
+    bool low_is_ramp = false;
+};
+
+BoundOffsets bound_offsets(const ConstraintPoint& point, double interpolated, double bound) {
+    BoundOffsets out{on_femtoseconds(interpolated - bound), on_femtoseconds(interpolated + bound), false};
+    if (point.constraint->pulse() && out.low <= point.fail_end) {
+        out.low = point.fail_end;
+        out.low_is_ramp = true;
+    }
+    if (!(out.high > out.low) || !std::isfinite(interpolated))
+        throw std::invalid_argument(fmt::format("{}: no bound test about {} s", point.key, interpolated));
+    return out;
+}
+
+int bound_limit(const ConstraintPoint& point) { return point.known_reference ? 2 : 3; }
+
+}
+
 std::pair<double, double> search_range(const ConstraintPoint& point, const SearchLimits& limits) {
     std::vector<double> starts;
     for (const auto& start : {point.guess, point.second_guess, point.known_second})
@@ -144,6 +178,26 @@ std::pair<double, double> search_range(const ConstraintPoint& point, const Searc
     double reach = limits.warm_half_width * ((1 << (limits.widenings + 1)) - 1);
     auto [low, high] = std::minmax_element(starts.begin(), starts.end());
     return {std::max(point.fail_end, *low - reach), std::min(point.pass_end, *high + reach)};
+}
+
+std::pair<double, double> second_bracket(const ConstraintPoint& point, const SearchLimits& limits) {
+    const auto [lowest, highest] = search_range(point, limits);
+    const double reach = limits.warm_half_width;
+    if (point.second_guess) {
+        const double low = std::max(lowest, *point.second_guess - reach);
+        const double high = std::min(highest, *point.second_guess + reach);
+        if (!(low < high))
+            throw std::runtime_error(point.key + ": warm start lies outside the cold bracket");
+        return {low, high};
+    }
+    // trials that a bound test ran at this point start the search, and the deck takes them as
+    // ends that need no trial of their own
+    const bool failed = point.seen.most_fail2 >= point.fail_end && point.seen.most_fail2 < point.pass_end;
+    const bool passed = point.seen.least_pass2 > point.fail_end && point.seen.least_pass2 <= point.pass_end;
+    if (point.solve == Solve::first || !(failed || passed))
+        return {point.fail_end, point.pass_end};
+    return {failed ? point.seen.most_fail2 : std::max(lowest, point.seen.least_pass2 - reach),
+            passed ? point.seen.least_pass2 : std::min(highest, point.seen.most_fail2 + reach)};
 }
 
 int trial_limit(const ConstraintPoint& point, const SearchLimits& limits) {
@@ -169,13 +223,7 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
     auto [lowest, highest] = search_range(point, limits);
     const Layout layout = trial_layout(point, conditions, lowest, highest);
 
-    double second_lo = point.fail_end, second_hi = point.pass_end;
-    if (point.second_guess) {
-        second_lo = std::max(lowest, *point.second_guess - limits.warm_half_width);
-        second_hi = std::min(highest, *point.second_guess + limits.warm_half_width);
-        if (!(second_lo < second_hi))
-            throw std::runtime_error(point.key + ": warm start lies outside the cold bracket");
-    }
+    const auto [second_lo, second_hi] = second_bracket(point, limits);
     double first_lo = point.guess ? std::max(lowest, *point.guess - limits.warm_half_width) : point.fail_end;
     const bool pushout = !point.entry->outcome.held;
 
@@ -224,6 +272,7 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
 
 spice::Point offset_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,
                           double load, const std::filesystem::path& decks, double x) {
+    refuse_below_ramp(point, x);
     const Templates templates = read_templates(decks, point.constraint->pulse());
     const Layout layout = trial_layout(point, conditions, std::min(x, point.pass_end), std::max(x, point.pass_end));
     return {point.key,
@@ -234,7 +283,97 @@ spice::Point offset_point(const ConstraintPoint& point, const Conditions& condit
                            {"reference", trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
                            {"pushout", number(1 + limits.pushout)},
                            {"x", seconds(x)},
-                           {"trial", trial(point, layout, conditions, limits, templates, "x", "trial", "ok1")}})};
+                           {"trial", trial(point, layout, conditions, limits, templates, "x", "trial", "ok1")}}),
+            2, 2};
+}
+
+spice::Point bound_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,
+                         double load, const std::filesystem::path& decks, double interpolated, double bound) {
+    const BoundOffsets offsets = bound_offsets(point, interpolated, bound);
+    refuse_below_ramp(point, offsets.low);
+    const Templates templates = read_templates(decks, point.constraint->pulse());
+    const Layout layout = trial_layout(point, conditions, offsets.low, point.pass_end);
+    const std::string text = spice::render(
+        spice::read_template(decks / "bound.sp"),
+        {{"key", point.key},
+         {"load", number(load)},
+         {"reference_x", seconds(point.pass_end)},
+         {"reference", point.known_reference
+                           ? fmt::format("let ok1 = 1\nlet delay = {}", seconds(*point.known_reference))
+                           : trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
+         {"pushout", number(1 + limits.pushout)},
+         {"low", seconds(offsets.low)},
+         {"high", seconds(offsets.high)},
+         {"low_is_ramp", flag(offsets.low_is_ramp)},
+         {"trial", trial(point, layout, conditions, limits, templates, "c$&t", "trial", "ok2")}});
+    const int limit = bound_limit(point);
+    return {point.key, text, limit, limit};
+}
+
+BoundOutcome read_bound(const ConstraintPoint& point, const spice::PointResult& result, double interpolated,
+                        double bound) {
+    if (!result.ok)
+        throw std::runtime_error(point.key + ": " + result.error);
+    if (!result.pass) {
+        auto code = result.values.count("code") ? static_cast<int>(result.values.at("code")) : 0;
+        throw std::runtime_error(point.key + ": " +
+                                 (code == 1   ? "the reference run does not show the expected outcome"
+                                  : code == 5 ? "a trial passes below one that fails, so the point is not monotonic"
+                                              : "the bound test failed"));
+    }
+    if (result.transients > bound_limit(point))
+        throw std::runtime_error(fmt::format("{}: {} transients, more than the {} allowed", point.key,
+                                             result.transients, bound_limit(point)));
+    for (const char* name : {"low_ok", "high_ok", "high_run"})
+        if (!result.values.count(name))
+            throw std::runtime_error(point.key + ": result has no " + name);
+    const BoundOffsets offsets = bound_offsets(point, interpolated, bound);
+    BoundOutcome outcome;
+    outcome.low = offsets.low;
+    outcome.high = offsets.high;
+    outcome.low_is_ramp = offsets.low_is_ramp;
+    outcome.low_passes = result.values.at("low_ok") != 0;
+    outcome.high_passes = result.values.at("high_ok") != 0;
+    outcome.high_run = result.values.at("high_run") != 0;
+    if (!outcome.high_run && !outcome.ramp_limited())
+        throw std::runtime_error(point.key + ": the bound test ran no upper trial");
+    outcome.reference_delay = split_time(point, result, "dref");
+    outcome.seen = {split_time(point, result, "least_pass1"), split_time(point, result, "most_fail1"),
+                    split_time(point, result, "least_pass2"), split_time(point, result, "most_fail2")};
+    return outcome;
+}
+
+bool bound_holds(const std::vector<BoundOutcome>& sides) {
+    if (sides.empty())
+        throw std::invalid_argument("no side state to judge");
+    const bool every_above = std::all_of(sides.begin(), sides.end(), [](const BoundOutcome& side) {
+        return side.ramp_limited() || (side.high_run && side.high_passes);
+    });
+    const bool some_below = std::any_of(sides.begin(), sides.end(), [](const BoundOutcome& side) {
+        return side.ramp_limited() || !side.low_passes;
+    });
+    return every_above && some_below;
+}
+
+std::vector<std::size_t> sides_to_search(const std::vector<BoundOutcome>& sides) {
+    std::vector<std::size_t> above, all;
+    for (std::size_t side = 0; side < sides.size(); ++side) {
+        if (sides[side].high_run && !sides[side].high_passes)
+            above.push_back(side);
+        if (!sides[side].ramp_limited())
+            all.push_back(side);
+    }
+    return above.empty() ? all : above;
+}
+
+ConstraintPoint search_after_bound(ConstraintPoint point, const BoundOutcome& outcome) {
+    point.solve = Solve::second;
+    point.guess.reset();
+    point.second_guess.reset();
+    point.known_second.reset();
+    point.seen = outcome.seen;
+    point.known_reference = point.entry->outcome.held ? 0.0 : outcome.reference_delay;
+    return point;
 }
 
 OffsetTrial read_offset(const ConstraintPoint& point, const spice::PointResult& result) {
@@ -265,8 +404,6 @@ double widest(const std::vector<double>& values) {
         throw std::invalid_argument("no side state to choose from");
     return *std::max_element(values.begin(), values.end());
 }
-
-bool misses_midpoint_bound(double worst, double bound) { return std::fabs(worst) > bound; }
 
 double safer(double pass_fail, double second) { return std::max(pass_fail, second); }
 

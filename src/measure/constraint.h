@@ -21,9 +21,9 @@ struct SearchLimits {
     double rail = 0.10;
 };
 
-// What a point searches. A grid point solves both criteria. A midpoint check solves only the
-// second criterion, which gives the Liberty value, and a checked midpoint that joins the grid
-// keeps that value and solves only pass-fail below it.
+// What a point searches. A grid point solves both criteria. A check that fails its bound test
+// solves only the second criterion, which gives the Liberty value, and a searched check that joins
+// the grid keeps that value and solves only pass-fail below it.
 enum class Solve { both, second, first };
 
 // The least passing and greatest failing offsets of a point's trials under each criterion.
@@ -68,6 +68,10 @@ int step_cap(double width, double resolution);
 // widenings go. A warm search that cannot bracket within it is run again cold.
 std::pair<double, double> search_range(const ConstraintPoint& point, const SearchLimits& limits);
 
+// The bracket that the second criterion's search starts from: around its warm start, from the
+// trials of a bound test at the point, or the cold bracket.
+std::pair<double, double> second_bracket(const ConstraintPoint& point, const SearchLimits& limits);
+
 // The most transients that a point may take: the reference, a pulse's ramp trial, both ends of
 // each bracket with their widenings, and the capped steps of each criterion that it solves.
 int trial_limit(const ConstraintPoint& point, const SearchLimits& limits);
@@ -88,6 +92,40 @@ struct OffsetTrial {
 };
 
 OffsetTrial read_offset(const ConstraintPoint& point, const spice::PointResult& result);
+
+// A bound test: the reference and two trials on the written criterion, the bound below and above
+// the table's interpolated value. A pulse's lower trial is no narrower than its ramps.
+spice::Point bound_point(const ConstraintPoint& point, const Conditions& conditions, const SearchLimits& limits,
+                         double load, const std::filesystem::path& decks, double interpolated, double bound);
+
+struct BoundOutcome {
+    double low = 0.0;
+    double high = 0.0;
+    bool low_passes = false;
+    bool high_passes = false;
+    bool high_run = false;
+    // the lower trial was a pulse as wide as its ramps, which then is the value where it passes
+    bool low_is_ramp = false;
+    double reference_delay = 0.0;
+    TrialBounds seen;
+
+    bool ramp_limited() const { return low_is_ramp && low_passes; }
+};
+
+BoundOutcome read_bound(const ConstraintPoint& point, const spice::PointResult& result, double interpolated,
+                        double bound);
+
+// Of a point measured in several side states the widest value counts, so its bound holds where
+// every side passes above it and some side lies at or above the lower trial.
+bool bound_holds(const std::vector<BoundOutcome>& sides);
+
+// The sides of a point whose bound does not hold that need a search: those that failed above the
+// bound, or every side where all passed below it. A ramp-limited side has its value already.
+std::vector<std::size_t> sides_to_search(const std::vector<BoundOutcome>& sides);
+
+// The search of one side after its bound test, on the second criterion, from the bracket that the
+// test found and with the test's reference delay.
+ConstraintPoint search_after_bound(ConstraintPoint point, const BoundOutcome& outcome);
 
 struct ConstraintValue {
     double pass_fail = 0.0;
@@ -112,9 +150,6 @@ double split_time(const ConstraintPoint& point, const spice::PointResult& result
 
 // Of a table point measured in several side states, the widest value is kept.
 double widest(const std::vector<double>& values);
-
-// A table whose worst remaining midpoint lies further than the bound from it is left out.
-bool misses_midpoint_bound(double worst, double bound);
 
 // The Liberty value is the larger, safer, of the two criteria.
 double safer(double pass_fail, double second);

@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <utility>
 #include <vector>
 
@@ -66,5 +67,71 @@ std::vector<double> grid_table(const Grid& grid, std::size_t table);
 // are checked in the next round. Every round of every grid is measured in one call. Refinement::worst
 // holds, for each table, the checked midpoint furthest from the final table.
 std::vector<Refinement> refine(std::vector<Grid>& grids, const Measure& measure, const RefineRule& rule);
+
+// A check of a grid between its points: the midpoint of an interval on a grid line, named by the
+// axis that the interval runs along, or the centre of a cell, axis 0.
+struct Probe {
+    std::size_t grid = 0;
+    Coordinate at;
+    int axis = 0;
+    double interpolated = 0.0;
+};
+
+// A probe either holds its interpolated value within the bound, or gives the value searched in
+// full at its point, or at another point where it found the table further off.
+struct Verdict {
+    bool within = false;
+    double value = 0.0;
+    std::optional<Coordinate> at;
+};
+
+// The bilinear value of a grid's first table, linear on a one-axis grid.
+double interpolated_at(const Grid& grid, const Coordinate& at);
+
+using ProbeMeasure = std::function<std::vector<Verdict>(const std::vector<Probe>&)>;
+
+struct BoundRule {
+    double bound = 3e-12;
+    std::size_t most_points = 10;
+    int most_rounds = 24;
+};
+
+// bound tests of one kind of check, those searched in full, and the largest error found
+struct CheckTally {
+    int run = 0;
+    int searched = 0;
+    double worst = 0.0;
+};
+
+struct BoundRefinement {
+    int rounds = 0;
+    int points = 0;
+    CheckTally lines;
+    CheckTally centres;
+    bool capped = false;
+    bool met = false;
+    // the searched point furthest from the final table, and the largest error found at any time
+    Midpoint worst;
+    double largest = 0.0;
+};
+
+// What the axis alone leaves at the middle of the cell around at: the largest second divided
+// difference on the cell's two lines, over the cell's interval and each neighbouring one, times a
+// quarter of the cell's squared width. It is 0 on an axis of two points.
+double axis_error(const Grid& grid, int axis, const Coordinate& at);
+
+// The axis that a failing point inside a cell goes to: the one whose second difference across
+// the cell is larger, the first on a tie, or the other one where that is at its cap. 0 where both
+// are at their caps.
+int centre_axis(const Grid& grid, const Coordinate& at, std::size_t most_points);
+
+// Measures each grid, then checks it at the midpoint of every interval on every grid line and at
+// the centre of every cell. A probe that does not hold its bound comes back searched, and each
+// axis gains the grid line through its worst failing point while it has room. A line midpoint
+// goes to its own axis, and a point inside a cell to centre_axis(). A grid stops as not met when
+// a failing point has no axis with room. The misses that wait are judged again against the refined
+// table, and probes that held are kept while their interval or cell stands.
+std::vector<BoundRefinement> refine_bounded(std::vector<Grid>& grids, const Measure& measure,
+                                            const ProbeMeasure& probe, const BoundRule& rule);
 
 }

@@ -103,7 +103,8 @@ struct TimePoint {
 
 // Control lines that set each pin's source to its waveform, given the time points of every edge.
 std::string waveforms(const Layout& layout, const Conditions& conditions,
-                      const std::function<std::pair<TimePoint, TimePoint>(std::size_t)>& times_of) {
+                      const std::function<std::pair<TimePoint, TimePoint>(std::size_t)>& times_of,
+                      const std::string& end_mark = "") {
     std::string out;
     for (const auto& [pin, level] : layout.start) {
         // edges of this pin in time order; the constrained one sorts by its slot in the stimulus
@@ -129,6 +130,11 @@ std::string waveforms(const Layout& layout, const Conditions& conditions,
                 points.push_back(fmt::format("{:g}", level_there));
             }
             value = to;
+        }
+        if (!end_mark.empty() && layout.constrained >= 0 && layout.steps[layout.constrained].step.pin == pin) {
+            slots.emplace_back(points.size(), end_mark);
+            points.push_back("0");
+            points.push_back(fmt::format("{:g}", value));
         }
         std::string joined;
         for (const auto& point : points)
@@ -177,7 +183,12 @@ std::string trial_sources(const Layout& layout, const Conditions& conditions) {
                                  : TimePoint{"", fmt::format("floor(({} + {}) * 1e15 + 0.5) / 1e15", fixed, shift)};
         };
         return std::pair{point(edge.time - edge.ramp / 2), point(edge.time + edge.ramp / 2)};
-    });
+    },
+                     // Where steps of the full size run onto the end of the window, float rounding can
+                     // leave a last step of 1e-23 s, which stops the transient with "Timestep too small".
+                     // A breakpoint half a step before the end, where the constrained pin's waveform
+                     // holds its level, lets the last step end on the window's end.
+                     fmt::format("stop - {}", seconds(conditions.step / 2)));
 }
 
 }

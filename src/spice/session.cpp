@@ -81,8 +81,10 @@ bool contains(const std::string& text, const std::string& part) { return text.fi
 
 bool is_failed_measure(const std::string& line) { return starts_with(trim_left(line), "Error: measure"); }
 
-// ngspice 45 reports a bad netlist line as a warning and carries on without the device, so
-// those warnings count as errors here along with everything it marks as an error.
+// ngspice 45 reports a bad netlist line as a warning and carries on without the device, and a PWL
+// whose times do not increase, as a pulse no wider than its ramps would need, as a warning before
+// it simulates a waveform that no one asked for. Those warnings count as errors here along with
+// everything it marks as an error.
 bool is_error(const std::string& line) {
     const std::string text = trim_left(line);
     const std::string folded = lower(text);
@@ -90,7 +92,8 @@ bool is_error(const std::string& line) {
            starts_with(text, "doAnalyses:") || contains(folded, "timestep too small") ||
            contains(folded, "simulation(s) aborted") || contains(folded, "simulation interrupted due to error") ||
            contains(folded, "could not find a valid modelname") || contains(folded, "can't find model") ||
-           (contains(folded, "is not a valid") && contains(folded, "ignored"));
+           (contains(folded, "is not a valid") && contains(folded, "ignored")) ||
+           contains(folded, "non-increasing pwl time points");
 }
 
 bool is_name(const std::string& text) {

@@ -52,17 +52,18 @@ let te1 = te + 7.29167e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#ref"
@@ -112,6 +113,15 @@ let lo = 3.44965e-10
 let hi = 3.76965e-10
 let warm = 1
 let centre = 3.60965e-10
+* a failure or pass that a bound test saw here is an end that needs no trial
+if (most_fail2 ge lo) and (most_fail2 lt hi)
+  let lo = most_fail2
+  let lo_known = 1
+end
+if (least_pass2 le hi) and (least_pass2 gt lo)
+  let hi = least_pass2
+  let hi_known = 1
+end
 let second = 0
 let second_lo = second
 let second_steps = 0
@@ -228,17 +238,18 @@ let te1 = te + 7.29167e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#b$&t"
@@ -514,17 +525,18 @@ let te1 = te + 9.375e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#ref"
@@ -574,6 +586,15 @@ let lo = 4.25386e-10
 let hi = 4.57386e-10
 let warm = 1
 let centre = 4.41386e-10
+* a failure or pass that a bound test saw here is an end that needs no trial
+if (most_fail2 ge lo) and (most_fail2 lt hi)
+  let lo = most_fail2
+  let lo_known = 1
+end
+if (least_pass2 le hi) and (least_pass2 gt lo)
+  let hi = least_pass2
+  let hi_known = 1
+end
 let second = 0
 let second_lo = second
 let second_steps = 0
@@ -690,17 +711,18 @@ let te1 = te + 9.375e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.036667e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.186666667e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#b$&t"
@@ -976,17 +998,18 @@ let te1 = te + 8.33333e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.245e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#ref"
@@ -1036,6 +1059,15 @@ let lo = 3.7293e-10
 let hi = 4.0493e-10
 let warm = 1
 let centre = 3.8893e-10
+* a failure or pass that a bound test saw here is an end that needs no trial
+if (most_fail2 ge lo) and (most_fail2 lt hi)
+  let lo = most_fail2
+  let lo_known = 1
+end
+if (least_pass2 le hi) and (least_pass2 gt lo)
+  let hi = least_pass2
+  let hi_known = 1
+end
 let second = 0
 let second_lo = second
 let second_steps = 0
@@ -1152,17 +1184,18 @@ let te1 = te + 8.33333e-10
 let te0 = floor(te0 * 1e15 + 0.5) / 1e15
 let te1 = floor(te1 * 1e15 + 0.5) / 1e15
 let tdc = te0 - 1e-12
+* ngspice prints six digits, so the window ends on a whole picosecond
+let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 compose pwl_clk values 0 0 2e-11 0 3.6667e-11 1.8 6.11667e-10 1.8 6.28333e-10 0 0 0 0 1.8
 let pwl_clk[10] = floor((1.203333e-09 + shift_before) * 1e15 + 0.5) / 1e15
 let pwl_clk[12] = floor((2.245e-09 + shift_before) * 1e15 + 0.5) / 1e15
 alter @vin_clk[pwl] = pwl_clk
-compose pwl_d values 0 1.8 0 1.8 0 0
+compose pwl_d values 0 1.8 0 1.8 0 0 0 0
 let pwl_d[2] = te0
 let pwl_d[4] = te1
+let pwl_d[6] = stop - 2.5e-12
 alter @vin_d[pwl] = pwl_d
 alter @vin_reset_b[pwl] = [ 0 1.8 ]
-* ngspice prints six digits, so the window ends on a whole picosecond
-let stop = ceil((3.395e-09 + shift_before + shift_after) * 1e12) / 1e12
 let end_at = stop - 5e-12
 let td = 1.203333333e-09 + shift_before
 echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#b$&t"

@@ -26,13 +26,14 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 
 | command | what it does |
 |---|---|
-| `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values |
+| `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values, leaving out its setup and hold tables as CI does; `make aged AGED_LEFT_OUT=` characterises every table |
 | `make aged-report RUN=...` | prints the fresh and aged values side by side in Markdown, as in reports/aged_ten_year.md |
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
 | `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
 | `make devices` | the device check of the gate-offset source |
 | `make sta-checks` | has OpenSTA read the extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
 | `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when the plain library and `signoff/hd_seq.toml` do not pair their constraint tables and goal |
+| `make pulse-lines` | fails when a pulse-width table gained a grid line between two of its starting slews that are both ramp-limited, where the table is exact |
 | `make signoff` | `signoff run` on both configurations |
 
 ## Sign-off
@@ -135,6 +136,7 @@ checks catch a wrong class and a wrong sign on value.
 | `cells/` | cell templates |
 | `scenarios/` | mission scenarios, in the format of doc/scenario.rst |
 | `scripts/report/` | the generator of the aged report |
+| `scripts/check/` | checks of a run's reports that CI makes |
 | `signoff/` | sign-off configurations, locked limits and `pending` |
 | `tests/` | GoogleTest sources, `cases/` written here and `fixtures/` taken from the kit and from `signoff extract` |
 | `doc/` | reference manual and design review |
