@@ -18,7 +18,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
 .PHONY: all deps configure build test sense sample aged plain plain-constraints devices extract signoff sta-checks \
-	lists pulse-lines aged-report clean
+	lists pulse-lines aged-report history-study clean
 
 all: deps build sample
 
@@ -108,6 +108,14 @@ aged-report:
 		$(if $(UNSHIFTED),--unshifted build/reports/extracted/$(UNSHIFTED)/sky130_fd_sc_hd__dfrtp_1.json \
 			--unshifted-lib build/lib/extracted/$(UNSHIFTED)/ebbage_hd_seq__$(UNSHIFTED).lib) \
 		--run "$(RUN)"
+
+# every history of the study template at two slew pairs, in Markdown on standard output, for
+# reports/history_study.md; RUN names the run
+history-study:
+	@test -n "$(RUN)" || { echo "make history-study needs RUN=..., the run that the report names" >&2; exit 2; }
+	@$(MAKE) -s build >&2
+	@$(EBBAGE) history --study cells/studies/$(firstword $(SAMPLE_CELLS)).history.toml --pair 0.1,0.1 \
+		--pair 0.5,0.5 --jobs $(JOBS) --run "$(RUN)"
 
 clean:
 	rm -rf build

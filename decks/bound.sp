@@ -19,7 +19,9 @@ if ok1
   let limit = {{pushout}} * delay
 else
   let go = 0
-  let code = 1
+  if code eq 0
+    let code = 1
+  end
   let dref = -1
 end
 

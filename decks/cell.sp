@@ -8,3 +8,4 @@ vsupply vpwr 0 {{vdd}}
 {{sources}}
 {{loads}}
 xcell {{connections}} {{cell}}
+{{picks}}

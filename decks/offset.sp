@@ -1,5 +1,7 @@
 * one trial of {{key}} with the constrained edge at a given offset, judged by both criteria
 alter @cload[capacitance] = {{load}}
+let go = 1
+let code = 0
 let limit = 1
 let dref = -1
 
@@ -16,8 +18,11 @@ let x = {{x}}
 let t = 1
 {{trial}}
 
-if reference_ok
+if reference_ok and go
   echo "ebb {{key}} kind=result status=pass pass_fail=$&ok1 second=$&ok2 delay=$&delay peak=$&peak dref=$&dref"
 else
-  echo "ebb {{key}} kind=result status=fail"
+  if code eq 0
+    let code = 1
+  end
+  echo "ebb {{key}} kind=result status=fail code=$&code"
 end

@@ -21,24 +21,35 @@ let end_at = stop - {{step}}
 let td = {{td}}
 echo "ebb begin {{key}}#{{tag}}"
 delete all
-save v({{in}}) v({{out}})
+save v({{in}}) v({{out}}){{saves}}
 tran {{step}} $&stop
+{{pick_test}}
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v({{in}}) val={{half_vdd}} td=$&td {{in_edge}}=1 targ v({{out}}) val={{half_vdd}} td=$&td {{out_edge}}=1
-meas tran s_level when v({{out}})={{level}} td=$&td {{out_edge}}=1
-if s_level gt 0
-  meas tran s_hold {{extreme}} v({{out}}) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v({{in}}) val={{half_vdd}} td=$&td {{in_edge}}=1 targ v({{out}}) val={{half_vdd}} td=$&td {{out_edge}}=1
+  meas tran s_level when v({{out}})={{level}} td=$&td {{out_edge}}=1
+  if s_level gt 0
+    meas tran s_hold {{extreme}} v({{out}}) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v({{out}}) at=$&end_at
 end
-meas tran s_end find v({{out}}) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak {{compare}} {{half_vdd}}) and (final {{compare}} {{level}})

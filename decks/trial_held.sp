@@ -18,14 +18,25 @@ let stop = ceil(({{stop}} + shift_before + shift_after) * 1e12) / 1e12
 {{sources}}
 echo "ebb begin {{key}}#{{tag}}"
 delete all
-save v({{out}})
+save v({{out}}){{saves}}
 tran {{step}} $&stop
+{{pick_test}}
 let s_peak = {{no_peak}}
-meas tran s_peak {{extreme}} v({{out}}) from={{from}} to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_peak {{extreme}} v({{out}}) from={{from}} to=$&stop
+end
 setplot const
+let picked = tran1.s_picked
 let peak = tran1.s_peak
 let delay = 0
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 let ok1 = peak {{compare}} {{rail}}
 let ok2 = ok1 and (peak {{compare}} {{glitch}})
 * a held output jumps rail to rail within a fraction of a picosecond, so it gives the search no

@@ -111,6 +111,40 @@ second clock edge, which is the constrained one.
 A ``min_pulse_width`` constraint names the same pin as ``pin`` and ``related_pin``. Its related
 step opens the pulse and its constrained step closes it.
 
+Histories
+~~~~~~~~~
+
+Some constraints depend on how long the cell has idled before the measured edges, because a node
+that no channel drives creeps towards its operating-point level below threshold. A case therefore
+states the history that it is measured at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - key
+     - history
+   * - ``history = "steps"``
+     - the default: the steps run one gap apart, from the operating point of the starting levels
+   * - ``history = "settled"``
+     - the steps before the first measured step are held at the operating point. The inputs start
+       at the levels that those steps leave, the storage nets start at the rails that those steps
+       leave them at, and the transient runs from the first measured step on.
+   * - ``quiet_ns``
+     - time in ns added before the first measured edge, where steps come before it
+
+The storage nets are the gate nets that the netlist tracer of *Ageing a cell* names as stored. The
+switch model of the kit's netlist gives the rail of each after the steps before the first measured
+step, from every state that the cell can reach, and a net whose rail those steps leave open stops
+the command before the first simulation. The deck head holds two switches of 1 kΩ for each storage
+net, one to each rail, and every point sets every switch with ``alter``. A settled case closes the
+switch to each net's rail at the operating point and opens it at the first time step, and every
+other point leaves all switches open, so that no kept instance carries a pick from one point to the
+next. A weak current pull did not pick the state of dfrtp_1, and a ``.nodeset`` cannot change
+between points of one deck head. Each transient of a settled case checks every picked net at its
+first time point, and a net further than the pass-fail band from its rail fails the point with
+code 6, since the case would then run from another state than the one it names.
+
 Grid
 ~~~~
 
@@ -494,6 +528,8 @@ A point whose result fails gives its reason as a code.
      - the search ran out of steps
    * - 5
      - a trial passes below one that fails, so the point is not monotonic
+   * - 6
+     - a picked storage net lies off its rail at the operating point
 
 A point is also refused when its deck ran more transients than the point allows, when its result
 lacks a value or gives a time that is not whole picoseconds and femtoseconds, or when a searched
@@ -772,6 +808,25 @@ The report of a cell holds the following.
        temperatures, every device's signal, duty and shift, the duty cross-check of each state,
        and the fresh report it started from
 
+History study
+-------------
+
+``ebbage history`` searches every case of a study template in full at each slew pair given, and
+prints the results side by side in Markdown. A study template is a cell template whose cases each
+name a history in ``side``, such as ``cells/studies/sky130_fd_sc_hd__dfrtp_1.history.toml``, which
+``scripts/study/history_template.py`` writes from the cell template with the layout's own history,
+quiet times of 45 and 200 ns, the settled history, and for recovery and removal the time since
+RESET_B fell from either level of Q. For each table the report gives both criteria and the written
+value of each history at each pair, its move from the table's first history, and the history with
+the largest written value at each pair. ::
+
+   build/release/ebbage history --study cells/studies/sky130_fd_sc_hd__dfrtp_1.history.toml \
+       --pair 0.1,0.1 --pair 0.5,0.5 --run "..." > report.md
+
+The command reads the clock-to-output delay that sizes windows and brackets from the fresh report
+of the same netlist, ``build/reports/extracted/tt_025C_1v80/CELL.json`` unless ``--fresh`` names
+another folder.
+
 Limits
 ------
 
@@ -852,6 +907,12 @@ Limits
    * - onset resolution of the ramp limit
      - 0.5 ps of slew
      - ``Plan::onset_resolution``
+   * - pick switch, closed and open
+     - 1 kΩ and 1e16 Ω
+     - ``cell_deck``
+   * - pick switches open
+     - at the first time step
+     - ``pick_sources``
    * - constraint points an axis, at most
      - 10 on two-axis tables, 12 on pulse-width tables
      - ``Plan::constraint_rule``, ``Plan::pulse_points``

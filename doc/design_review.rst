@@ -9,7 +9,8 @@ changed measurements gave five more findings, numbered 13 to 17, in the third ta
 of the constraint searches as built gave five, in the fourth. A review of the shift assignment and
 the aged corner as built gave six, in the fifth. Findings 24 to 28 of the review of centre checks
 and cost are in the sixth table, and a review of the kept instances and trial windows gave four
-more, in the seventh. A review of the centre checks as built gave five, in the eighth. The last
+more, in the seventh. Findings 38 to 41 of the review of the cell's worst history are in the
+eighth table, and a review of the centre checks as built gave five, in the ninth. The last
 section records the changes made to the architecture since the plan, for the same review as the
 plan.
 
@@ -594,6 +595,53 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
        ``Runner.PointPastItsTransientLimitIsRefusedAndNeverCached``.
      - fixed
 
+Review of the cell's worst history
+----------------------------------
+
+*Design review of the architecture*, section "Review of the cell's worst history", gives findings
+38 to 41 against the rule that each constraint kind is characterised at the history worst for it,
+with the settled state set at the operating point. All four are built. reports/history_study.md
+gives the study and the history that each kind of dfrtp_1 takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 28 8
+
+   * - #
+     - finding
+     - fix in the plan
+     - covered by
+     - status
+   * - 38
+     - 1 µs of quiet time is not the settled state, and a long transient costs 40 to 65 s.
+     - The settled search is held to a whole deck written by hand with ``.nodeset``.
+     - ``Measure.SettledResetPulseAgreesWithAHandWrittenDeck``, against
+       ``tests/cases/settled_reset_pulse_search.sp``, to 0.2 ps. Long quiet times appear only in
+       the study.
+     - fixed
+   * - 39
+     - A weak current pull does not pick the stored state.
+     - A switch of 1 kΩ to the stored rail, opened at the first time step, and a check of each
+       picked net at the operating point.
+     - ``History.KeptInstanceAlternatesStoredStatesAsFreshOnesDo`` picks each rail in turn at
+       CLK = 1 and D = 1, and ``Measure.SettledCaseWithoutItsPickFailsTheOperatingPointCheck``
+       leaves the switches open and must fail with code 6.
+     - fixed
+   * - 40
+     - ``.nodeset`` needs two deck heads for dfrtp_1, and a change of head costs a model load.
+     - The switches sit in the one head, and every point sets every switch with ``alter``.
+     - ``History.KeptInstanceAlternatesStoredStatesAsFreshOnesDo``, which runs both states
+       alternately on one head with one load and matches each to a fresh instance, and
+       ``History.PickSourcesCloseOnlyThePickedRail``.
+     - fixed
+   * - 41
+     - Recovery depends on the time since RESET_B fell, which the quiet time cannot see.
+     - A history axis of time since RESET_B fell from both levels of Q, and the larger written
+       value.
+     - The recovery and removal rows of reports/history_study.md, and
+       ``History.WorstHistoryTakesTheLargerWrittenValueInBothOrders`` with criteria that disagree.
+     - fixed
+
 Review of centre checks as built
 --------------------------------
 
@@ -960,6 +1008,29 @@ largest. Over 30 window ends from 3.030 to 3.059 ns, the ends at 3.033, 3.038, 3
 reviewer below found the same alignment at another offset. With the breakpoint, the last step runs
 from it to the end, and none of the 30 ends failed. The failing deck was run by hand with
 ``ngspice -b`` for this review.
+
+Histories as built
+~~~~~~~~~~~~~~~~~~
+
+The settled state follows *Ebbage architecture* (section "Measurements"): switches of 1 kΩ from each
+storage net that the netlist tracer names to each rail, in the one deck head, set by every point
+with ``alter`` and opened at the first time step. They connect to the nets inside the cell instance
+by their hierarchical names, ``xcell.a_543_47``, so the simulated netlist is the one that signoff
+simulates, unchanged. Each transient checks the picked nets at its first time point, its operating
+point, rather than in an ``op`` analysis of its own, since the inputs of a point are set trial by
+trial. A check that fails skips the transient's measures and fails the point with code 6.
+
+Two things are added to the plan. A constraint case may add ``quiet_ns``, time before its first
+measured edge, which the study uses for its quiet times and the template for the time since RESET_B
+fell. ``ebbage history`` runs the study from a study template, a cell template whose cases name
+their histories, which ``scripts/study/history_template.py`` writes from the cell template.
+
+The study sampled the time since RESET_B fell at about 0.6 and 3.6 ns and in the settled state.
+Recovery of dfrtp_1 rose by up to 0.12 ps from the first to the second and fell by about 2 ps to
+the third, so its worst time may lie beyond 3.6 ns. ``Measure.TrialWindowsGiveTheValuesOfFixedWindows``
+found recovery 0.40 ps larger in windows cut for the whole search range, which lengthen that time,
+at slews of 0.01 and 1.5 ns on the plain netlist, and lists it with hold of D. ``signoff/pending``
+gives both.
 
 Saved vectors
 ~~~~~~~~~~~~~

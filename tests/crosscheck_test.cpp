@@ -81,7 +81,8 @@ spice::Deck extracted_bench(const fs::path& netlist_file) {
                        {"vdd", "1.8"},
                        {"sources", sources},
                        {"loads", "cload q 0 2e-15\n"},
-                       {"connections", connections}});
+                       {"connections", connections},
+                       {"picks", ""}});
     return {head, "op\nsetplot const\ndestroy all"};
 }
 

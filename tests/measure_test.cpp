@@ -1,10 +1,12 @@
 #include "measure/characterise.h"
 #include "measure/constraint.h"
 #include "measure/delay.h"
+#include "measure/history.h"
 #include "netlist/degrade.h"
 #include "netlist/netlist.h"
 #include "spice/deck.h"
 #include "spice/session.h"
+#include "support.h"
 
 #include <fmt/format.h>
 #include <gtest/gtest.h>
@@ -52,6 +54,7 @@ struct Bench {
     explicit Bench(const std::string& corner = "tt", double vdd = 1.8, double temperature = 25) {
         plan.cell_template = root / "cells/sky130_fd_sc_hd__dfrtp_1.toml";
         plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.kit.spice";
+        plan.kit_netlist = plan.netlist;
         plan.models = models();
         plan.decks = root / "decks";
         plan.style = "plain";
@@ -67,7 +70,27 @@ struct Bench {
         options.jobs = 2;
         options.transients_per_load = 1;
         spice::Runner runner(options);
-        return runner.run(cell_deck(plan, cell), points);
+        return runner.run(cell_deck(plan, cell, conditions.storage), points);
+    }
+
+    // Recovery and removal with RESET_B low from the operating point, as the hand-written decks run
+    // them, where the template measures them after a recent reset.
+    void from_operating_point(int constraint) {
+        ConstraintCase& entry = cell.constraints.at(constraint).cases.at(0);
+        entry.stimulus.start = {{"CLK", 0}, {"D", 1}, {"RESET_B", 0}};
+        const Step release{"RESET_B", Edge::rise, false, true}, clock{"CLK", Edge::rise, true, false};
+        entry.stimulus.steps = cell.constraints.at(constraint).timing_type == "recovery_rising"
+                                   ? std::vector<Step>{release, clock}
+                                   : std::vector<Step>{clock, release};
+        entry.quiet = 0.0;
+    }
+
+    // the extracted fixture, with the stored state of each settled case picked at the operating point
+    void settle_on_extraction() {
+        plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice";
+        plan.style = "extracted";
+        conditions.storage = settle_cases(cell, netlist::read_subckt(plan.kit_netlist, cell.name),
+                                          netlist::read_subckt(plan.netlist, cell.name));
     }
 
     ConstraintPoint point(int constraint, int entry, double related, double constrained, double clock_to_output) {
@@ -89,7 +112,7 @@ std::map<std::string, double> run_direct(const std::string& deck, const std::map
     fs::copy_file(pdk_root() / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit");
     std::map<std::string, std::string> all = values;
     all["models"] = models().string();
-    all["netlist"] = (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.kit.spice").string();
+    all.emplace("netlist", (root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.kit.spice").string());
     std::ofstream(folder / "direct.sp") << spice::render(spice::read_template(root / "tests/cases" / deck), all);
     std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b direct.sp 2>&1";
     std::map<std::string, double> out;
@@ -162,6 +185,7 @@ TEST(Measure, CentreBoundTestAgreesWithADirectSearch) {
     const double value = direct.at("value") * 1e-12;
 
     Bench bench;
+    bench.from_operating_point(2);
     ConstraintPoint point = bench.point(2, 0, related, constrained, 0.4e-9);
     point.key = "recovery/bound";
     const double inside = value - 2.5e-12, past = value - 3.5e-12;
@@ -199,8 +223,47 @@ TEST(Measure, NarrowestPulseRunsWithoutAWarningAtManySlews) {
         EXPECT_TRUE(result.ok) << result.key << ": " << result.error;
 }
 
+// The low pulse of RESET_B with CLK and D high, searched from the operating point with the stored
+// state picked by the deck head's switches, against a deck written by hand with .nodeset.
+TEST(Measure, SettledResetPulseAgreesWithAHandWrittenDeck) {
+    Bench bench;
+    bench.cell.constraints.at(5).cases.at(0).settled = true;
+    bench.settle_on_extraction();
+    const ConstraintCase& settled = bench.cell.constraints.at(5).cases.at(0);
+    EXPECT_EQ(settled.picks.size(), 4u);
+    EXPECT_EQ(settled.stimulus.steps.size(), 2u);
+    ConstraintPoint point = bench.point(5, 0, 0.1e-9, 0.1e-9, 0.4e-9);
+    auto results =
+        bench.run("settled_pulse", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
+    ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+
+    auto direct = run_direct("settled_reset_pulse_search.sp", {{"netlist", bench.plan.netlist.string()}},
+                             "settled_direct");
+    ASSERT_TRUE(direct.count("value") && direct.count("reference"));
+    EXPECT_NEAR(value.value, direct.at("value") * 1e-12, 0.2e-12);
+    EXPECT_NEAR(value.reference_delay, direct.at("reference") * 1e-12, 0.2e-12);
+}
+
+// The same point with its switches left open starts in the state that the operating point finds
+// by itself, where the master holds a low, so its picked nets lie off their rails.
+TEST(Measure, SettledCaseWithoutItsPickFailsTheOperatingPointCheck) {
+    Bench bench;
+    bench.cell.constraints.at(5).cases.at(0).settled = true;
+    bench.settle_on_extraction();
+    ConstraintPoint point = bench.point(5, 0, 0.1e-9, 0.1e-9, 0.4e-9);
+    spice::Point deck = constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks");
+    const std::string closed = "[ 0 1 5e-12 0 ]";
+    ASSERT_NE(deck.control.find(closed), std::string::npos);
+    for (std::size_t at = deck.control.find(closed); at != std::string::npos; at = deck.control.find(closed))
+        deck.control.replace(at, closed.size(), "[ 0 0 1 0 ]");
+    auto results = bench.run("unpicked_pulse", {deck});
+    ebbage::testing::expect_error([&] { read_constraint(point, results.at(0), bench.limits); },
+                                  {point.key, "picked storage net lies off its rail"});
+}
+
 TEST(Measure, GlitchBoundAgreesWithADirectRun) {
     Bench bench;
+    bench.from_operating_point(3);
     ConstraintPoint point = bench.point(3, 0, 0.5e-9, 0.5e-9, 0.4e-9);
     auto results = bench.run("glitch", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
@@ -267,7 +330,7 @@ TEST(Measure, TrialWindowsGiveTheValuesOfFixedWindows) {
                                   {"setup fall", 0, 1, 0.5e-9, 0.5e-9, false},
                                   {"hold rise", 1, 0, 0.5e-9, 0.5e-9, true},
                                   {"hold fall", 1, 1, 0.5e-9, 0.5e-9, true},
-                                  {"recovery", 2, 0, 0.01e-9, 1.5e-9, false},
+                                  {"recovery", 2, 0, 0.01e-9, 1.5e-9, true},
                                   {"removal", 3, 0, 0.5e-9, 0.5e-9, false},
                                   {"CLK high pulse", 4, 0, 0.01e-9, 0.01e-9, false},
                                   {"CLK low pulse", 4, 1, 0.01e-9, 0.01e-9, false},

@@ -102,8 +102,8 @@ TEST_F(TemplateReader, RefusesAnUnknownPinKey) {
 TEST_F(TemplateReader, RefusesAMisspeltEdgeInAStep) {
     refuses(edited("\"CLK rise*\"", "\"CLK rose*\""), {"arc[0].case[0].steps[1]", "CLK rose*"});
     refuses(edited("\"D rise~\"", "\"D rise~*\""), {"constraint[0].case[0].steps[1]", "D rise~*"});
-    refuses(edited("steps = [\"RESET_B rise~\", \"CLK rise*\"]", "steps = [\"RESET_B rise~\", \"Q rise*\"]"),
-            {"constraint[2].case[0].steps[1]", "Q", "output"});
+    refuses(edited("\"RESET_B rise~\", \"CLK rise*\"]", "\"RESET_B rise~\", \"Q rise*\"]"),
+            {"constraint[2].case[0].steps[4]", "Q", "output"});
 }
 
 TEST_F(TemplateReader, RefusesAStorageGroupTheWriterDoesNotKnow) {

@@ -3,6 +3,7 @@
 #include "liberty/kit.h"
 #include "liberty/writer.h"
 #include "measure/characterise.h"
+#include "measure/history.h"
 #include "netlist/degrade.h"
 #include "netlist/netlist.h"
 #include "scenario/assign.h"
@@ -23,6 +24,7 @@
 #include <iostream>
 #include <regex>
 #include <set>
+#include <sstream>
 #include <unistd.h>
 #include <thread>
 
@@ -334,6 +336,7 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
             }
             plan.aged = true;
         }
+        plan.kit_netlist = kit_netlist_file();
         plan.models = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
         plan.lef = kit_library() / "lef" / (kit + ".lef");
         plan.style = style;
@@ -432,6 +435,103 @@ int check_goals(const fs::path& configuration, const std::vector<std::string>& l
     return 0;
 }
 
+// Searches every case of a study template, each named by its side label, at each slew pair on
+// the cell's fresh netlist, and prints the histories side by side in Markdown.
+int study_history(const fs::path& study, const std::string& style, const std::string& corner_name,
+                  const fs::path& fresh, const std::vector<std::string>& pairs, int jobs, const std::string& run) {
+    if (jobs < 1)
+        throw std::runtime_error(fmt::format("--jobs is {}, at least 1 is needed", jobs));
+    if (pairs.empty())
+        throw std::runtime_error("no --pair of slews is given");
+    if (run.empty())
+        throw std::runtime_error("--run must name the run for the report");
+    measure::CellTemplate cell = measure::read_cell_template(study);
+    measure::Plan plan;
+    plan.cell_template = study;
+    plan.corner = parse_corner(corner_name);
+    plan.netlist = prepare_netlist(cell.name, style, corner_name);
+    plan.kit_netlist = kit_netlist_file();
+    plan.models = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
+    plan.style = style;
+
+    std::vector<measure::Coordinate> slews;
+    for (const auto& pair : pairs) {
+        double related = 0, constrained = 0;
+        char comma = 0, rest = 0;
+        std::istringstream in(pair);
+        if (!(in >> related >> comma >> constrained) || comma != ',' || (in >> rest) || !(related > 0) ||
+            !(constrained > 0))
+            throw std::runtime_error("--pair " + pair + " is not two slews in ns, as 0.1,0.5");
+        slews.push_back({related * 1e-9, constrained * 1e-9});
+    }
+
+    // the clock-to-output delay that sizes windows and brackets, from the fresh report of the netlist
+    const fs::path report = fresh / (cell.name + ".json");
+    double clock_to_output = 0;
+    try {
+        const auto json = nlohmann::json::parse(spice::read_whole_file(report));
+        const std::string hash = netlist::content_hash(netlist::write_subckt(netlist::read_subckt(plan.netlist, cell.name)));
+        if (json.at("netlist_hash") != hash)
+            throw std::runtime_error("is a report of another netlist");
+        clock_to_output = json.at("clock_to_output_ns").get<double>() * 1e-9;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(report.string() + ": " + error.what());
+    }
+
+    const auto storage = measure::settle_cases(cell, netlist::read_subckt(plan.kit_netlist, cell.name),
+                                               netlist::read_subckt(plan.netlist, cell.name));
+    const spice::Deck deck = measure::cell_deck(plan, cell, storage);
+    measure::Conditions conditions = plan.conditions;
+    conditions.vdd = plan.corner.vdd;
+    conditions.gap = std::max(conditions.gap, clock_to_output);
+    conditions.settle = 2 * clock_to_output;
+    conditions.storage = storage;
+
+    std::vector<measure::ConstraintPoint> points;
+    std::vector<measure::HistoryPoint> rows;
+    std::vector<spice::Point> decks;
+    for (const auto& constraint : cell.constraints)
+        for (std::size_t k = 0; k < constraint.cases.size(); ++k) {
+            const auto& entry = constraint.cases[k];
+            if (entry.side.empty())
+                throw std::runtime_error(fmt::format("{}: a case of {} {} names no history in its side", study.string(),
+                                                     constraint.pin, constraint.timing_type));
+            for (const auto& pair : slews) {
+                measure::ConstraintPoint point;
+                point.key = fmt::format("history/{}/{}/{}/{}/{:g}/{:g}", constraint.pin, constraint.timing_type,
+                                        entry.table, k, pair.first / 1e-9, pair.second / 1e-9);
+                point.constraint = &constraint;
+                point.entry = &entry;
+                point.related_slew = pair.first;
+                point.constrained_slew = constraint.pulse() ? pair.first : pair.second;
+                measure::size_bracket(point, clock_to_output);
+                points.push_back(point);
+                decks.push_back(measure::constraint_point(point, conditions, plan.limits, plan.constraint_load, plan.decks));
+                rows.push_back({constraint.pin + " " + constraint.timing_type + " " + entry.table, entry.side,
+                                {pair.first, constraint.pulse() ? 0.0 : pair.second}, {}});
+            }
+        }
+
+    spice::RunOptions options;
+    options.jobs = jobs;
+    options.spiceinit = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit";
+    options.run_root = fs::path("build") / "runs" / style / "history" / cell.name;
+    spice::Runner runner(options);
+    const auto results = runner.run(deck, decks);
+    int transients = 0;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        rows[i].value = measure::read_constraint(points[i], results[i], plan.limits);
+        transients += results[i].transients;
+    }
+    std::cout << fmt::format("# History study of {} at {}\n\nGenerated by `ebbage history --study {}` from {}. Each "
+                             "history was searched in full on the {} netlist, {} transients in all, with the "
+                             "clock-to-output delay of {:.3f} ns from {}.\n\n",
+                             cell.name, corner_name, study.string(), run, style, transients, clock_to_output / 1e-9,
+                             report.string())
+              << measure::history_markdown(rows);
+    return 0;
+}
+
 int check_devices(std::vector<std::string> cells, int jobs) {
     const auto start = std::chrono::steady_clock::now();
     if (cells.empty())
@@ -505,6 +605,20 @@ int main(int argc, char** argv) {
     pending->add_option("--pending", pending_file, "the pending list");
     pending->add_option("reports", pending_reports, "characterisation reports")->required();
 
+    fs::path study;
+    std::string study_style = "extracted", study_corner = "tt_025C_1v80", study_run;
+    fs::path study_fresh = "build/reports/extracted/tt_025C_1v80";
+    std::vector<std::string> study_pairs;
+    int study_jobs = jobs;
+    auto* history = app.add_subcommand("history", "search every history of a study template at each slew pair");
+    history->add_option("--study", study, "study template, whose cases name their histories in side")->required();
+    history->add_option("--netlist", study_style, "plain or extracted");
+    history->add_option("--corner", study_corner, "kit corner name");
+    history->add_option("--fresh", study_fresh, "folder of the fresh report that gives the clock-to-output delay");
+    history->add_option("--pair", study_pairs, "related and constrained slew in ns, as 0.1,0.5, given once for each");
+    history->add_option("--jobs", study_jobs, "ngspice sessions at once");
+    history->add_option("--run", study_run, "the run that the report names");
+
     std::string configuration;
     std::vector<std::string> goal_libraries;
     auto* goals = app.add_subcommand("goals", "fail unless a configuration bounds the constraint median exactly when its library holds a constraint table");
@@ -519,6 +633,8 @@ int main(int argc, char** argv) {
             return check_goals(configuration, goal_libraries);
         if (*devices)
             return check_devices(device_cells, device_jobs);
+        if (*history)
+            return study_history(study, study_style, study_corner, study_fresh, study_pairs, study_jobs, study_run);
         return characterise(cells, corner, style, jobs, output, reports, leaving, aging);
     } catch (const std::exception& error) {
         std::cerr << "ebbage: " << error.what() << "\n";

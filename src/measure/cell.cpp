@@ -155,6 +155,16 @@ public:
         return value;
     }
 
+    double number(const std::string& name) const {
+        const toml::node* node = find(name, true);
+        if (!node->is_number())
+            fail(node, name, "is " + kind(*node) + ", not a number");
+        const double value = node->value<double>().value_or(std::nan(""));
+        if (!std::isfinite(value))
+            fail(node, name, "is not a finite number");
+        return value;
+    }
+
     bool flag(const std::string& name) const {
         const toml::node* node = find(name, false);
         if (!node)
@@ -445,7 +455,8 @@ void read_constraints(const Entry& top, CellTemplate& cell) {
                                           constraint.pin + " as both pin and related_pin");
 
         for (const Entry& item : entry.tables("case", true)) {
-            item.allow({"table", "side", "start", "steps", "expect", "delay_from"}, "[[constraint.case]]");
+            item.allow({"table", "side", "start", "steps", "expect", "delay_from", "history", "quiet_ns"},
+                       "[[constraint.case]]");
             ConstraintCase entry_case;
             entry_case.table = item.word("table", constraint_tables);
             entry_case.side = item.text("side", false);
@@ -454,6 +465,13 @@ void read_constraints(const Entry& top, CellTemplate& cell) {
             if (item.find("delay_from", false))
                 entry_case.delay_from_constrained = item.word("delay_from", {"constrained", "related"}) ==
                                                     "constrained";
+            if (item.find("history", false))
+                entry_case.settled = item.word("history", {"steps", "settled"}) == "settled";
+            if (item.find("quiet_ns", false)) {
+                entry_case.quiet = item.number("quiet_ns") * 1e-9;
+                if (!(entry_case.quiet >= 0))
+                    item.fail("quiet_ns", "is below 0");
+            }
             int related = 0, constrained = 0;
             for (const auto& step : entry_case.stimulus.steps) {
                 related += step.related;

@@ -54,6 +54,13 @@ struct ConstraintCase {
     Stimulus stimulus;
     Outcome outcome;
     bool delay_from_constrained = false;
+    // A settled case holds the steps before its first measured edge at the operating point, with
+    // the stored nets that those steps leave picked to their rails there, and runs from the first
+    // measured edge on. picks names those nets in the simulated netlist's spelling.
+    bool settled = false;
+    std::map<std::string, int> picks;
+    // time added before the first measured edge, where steps come before it
+    double quiet = 0.0;
 };
 
 struct Constraint {

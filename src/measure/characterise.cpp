@@ -4,6 +4,7 @@
 #include "liberty/table.h"
 #include "measure/capacitance.h"
 #include "measure/delay.h"
+#include "measure/history.h"
 #include "netlist/netlist.h"
 #include "spice/deck.h"
 
@@ -225,7 +226,7 @@ void read_grid(const std::filesystem::path& cell_template, Plan& plan) {
     std::tie(plan.delay_slews, plan.delay_loads, plan.constraint_slews) = read_grid_values(cell_template);
 }
 
-spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
+spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell, const std::vector<std::string>& storage) {
     netlist::Subckt subckt = netlist::read_subckt(plan.netlist, cell.name);
     std::string sources, loads, connections;
     for (const auto& input : cell.inputs())
@@ -242,6 +243,16 @@ spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
             net = "0";
         connections += net + " ";
     }
+    // A switch of 1 kOhm from each storage net to each rail, closed at the operating point where a
+    // point picks that net's rail, since a weak current pull did not pick the state of dfrtp_1.
+    std::string picks;
+    for (std::size_t i = 0; i < storage.size(); ++i)
+        for (int level : {0, 1})
+            picks += fmt::format("s{0} xcell.{1} {2} c{0} 0 ebbage_pick\n{3} c{0} 0 pwl(0 0 1 0)\n",
+                                 pick_source(i, level).substr(1), storage[i], level ? "vpwr" : "0",
+                                 pick_source(i, level));
+    if (!picks.empty())
+        picks += ".model ebbage_pick sw vt=0.5 vh=0 ron=1k roff=1e16\n";
     std::string head = spice::render(spice::read_template(plan.decks / "cell.sp"),
                                      {{"cell", cell.name},
                                       {"corner", plan.corner.name},
@@ -254,7 +265,8 @@ spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell) {
                                       {"vdd", fmt::format("{:g}", plan.corner.vdd)},
                                       {"sources", sources},
                                       {"loads", loads},
-                                      {"connections", connections}});
+                                      {"connections", connections},
+                                      {"picks", picks}});
     // A point whose outcome its check already holds runs no transient, and ngspice in batch mode
     // calls a session without any analysis an empty netlist, so each session starts with one
     // operating point. Its plot is destroyed at once, since the points keep their vectors in
@@ -1018,7 +1030,11 @@ std::string missing_key(const std::string& kind, const std::string& cell, const 
 
 Characterised characterise(const Plan& plan, spice::Runner& runner) {
     CellTemplate cell = read_cell_template(plan.cell_template);
-    spice::Deck deck = cell_deck(plan, cell);
+    std::vector<std::string> storage;
+    if (has_settled_case(cell))
+        storage = settle_cases(cell, netlist::read_subckt(plan.kit_netlist, cell.name),
+                               netlist::read_subckt(plan.netlist, cell.name));
+    spice::Deck deck = cell_deck(plan, cell, storage);
 
     Characterised result;
     nlohmann::json& report = result.report;
@@ -1033,6 +1049,7 @@ Characterised characterise(const Plan& plan, spice::Runner& runner) {
 
     Work work{plan, cell, runner, deck, plan.conditions, report, out};
     work.conditions.vdd = plan.corner.vdd;
+    work.conditions.storage = storage;
 
     // The delay stage starts the instances that the capacitance and constraint stages keep
     // using, so that the three capacitance points do not each load the models.

@@ -56,12 +56,14 @@ double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at)
 struct Plan {
     std::filesystem::path cell_template;
     std::filesystem::path netlist;
+    // the kit's netlist of the cell, whose tracer names the storage nets of settled cases
+    std::filesystem::path kit_netlist;
     std::filesystem::path models;
     std::filesystem::path lef;
     std::filesystem::path decks = "decks";
     std::string style;
     Corner corner;
-    Conditions conditions{1.8, 10e-12, 0.2e-9, 1.0e-9, 5e-12};
+    Conditions conditions;
     SearchLimits limits;
     RefineRule delay_rule{0.025, 1e-12, 12, 16, true};
     BoundRule constraint_rule{3e-12, 10, 24};
@@ -88,7 +90,8 @@ struct Plan {
 // Reads [grid] of the cell template: index values in ns and pF.
 void read_grid(const std::filesystem::path& cell_template, Plan& plan);
 
-spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell);
+// The deck head of a cell, with a pick switch to each rail for every storage net given.
+spice::Deck cell_deck(const Plan& plan, const CellTemplate& cell, const std::vector<std::string>& storage = {});
 
 struct Characterised {
     liberty::Cell cell;

@@ -58,6 +58,14 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
         {"step", seconds(conditions.step)},
         {"stop", seconds(layout.tstop)},
     };
+    std::string saves, test = "let s_picked = 1";
+    for (const auto& [net, level] : layout.picks) {
+        saves += " v(xcell." + net + ")";
+        test += fmt::format("\nlet s_picked = s_picked and (v(xcell.{})[0] {} {})", net, level ? "ge" : "le",
+                            number(level ? vdd * (1 - limits.rail) : vdd * limits.rail));
+    }
+    values["saves"] = saves;
+    values["pick_test"] = test;
 
     if (outcome.held) {
         values["level_name"] = outcome.high ? "high" : "low";
@@ -90,7 +98,10 @@ Layout trial_layout(const ConstraintPoint& point, const Conditions& conditions, 
     std::optional<std::pair<double, double>> range;
     if (conditions.fixed_windows)
         range = std::pair{lowest, highest};
-    return lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, range);
+    Layout layout = lay_out(point.entry->stimulus, conditions, point.related_slew, point.constrained_slew, range,
+                            point.entry->quiet);
+    layout.picks = point.entry->picks;
+    return layout;
 }
 
 std::string search(const Templates& templates, const std::string& name, const std::string& criterion,
@@ -319,6 +330,7 @@ BoundOutcome read_bound(const ConstraintPoint& point, const spice::PointResult& 
         throw std::runtime_error(point.key + ": " +
                                  (code == 1   ? "the reference run does not show the expected outcome"
                                   : code == 5 ? "a trial passes below one that fails, so the point is not monotonic"
+                                  : code == 6 ? "a picked storage net lies off its rail at the operating point"
                                               : "the bound test failed"));
     }
     if (result.transients > bound_limit(point))
@@ -380,7 +392,9 @@ OffsetTrial read_offset(const ConstraintPoint& point, const spice::PointResult& 
     if (!result.ok)
         throw std::runtime_error(point.key + ": " + result.error);
     if (!result.pass)
-        throw std::runtime_error(point.key + ": the reference run does not show the expected outcome");
+        throw std::runtime_error(point.key + (result.values.count("code") && result.values.at("code") == 6
+                                                  ? ": a picked storage net lies off its rail at the operating point"
+                                                  : ": the reference run does not show the expected outcome"));
     for (const char* name : {"pass_fail", "second", "delay", "peak", "dref"})
         if (!result.values.count(name))
             throw std::runtime_error(point.key + ": result has no " + name);
@@ -418,6 +432,7 @@ ConstraintValue read_constraint(const ConstraintPoint& point, const spice::Point
                           : code == 3 ? "the passing end of the bracket fails"
                           : code == 4 ? "the search ran out of steps"
                           : code == 5 ? "a trial passes below one that fails, so the point is not monotonic"
+                          : code == 6 ? "a picked storage net lies off its rail at the operating point"
                                       : "the search failed";
         throw std::runtime_error(point.key + ": " + why);
     }

@@ -27,7 +27,7 @@ std::string node_name(const std::string& pin) {
 std::string source_name(const std::string& pin) { return "vin_" + node_name(pin); }
 
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,
-               double constrained_slew, std::optional<std::pair<double, double>> range) {
+               double constrained_slew, std::optional<std::pair<double, double>> range, double quiet) {
     Layout layout;
     layout.start = stimulus.start;
     const double sharp = ramp_of(conditions.sharp_slew);
@@ -69,7 +69,7 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
         double ramp = step.related ? related_ramp : sharp;
         double gap = conditions.gap + (previous_ramp + ramp) / 2;
         if (step.related)
-            gap += before;
+            gap += before + quiet;
         if (after_related)
             gap += after;
         time += layout.steps.empty() ? ramp / 2 + (step.related ? before : 0.0) : gap;
@@ -149,9 +149,28 @@ std::string waveforms(const Layout& layout, const Conditions& conditions,
             out += fmt::format("let {}[{}] = {}\n", vector, index, expression);
         out += fmt::format("alter @{}[pwl] = {}\n", source_name(pin), vector);
     }
-    return out;
+    return out + pick_sources(conditions, layout.picks);
 }
 
+}
+
+std::string pick_source(std::size_t index, int level) { return fmt::format("vpick{}_{}", index, level); }
+
+std::string pick_sources(const Conditions& conditions, const std::map<std::string, int>& picks) {
+    for (const auto& [net, level] : picks)
+        if (std::find(conditions.storage.begin(), conditions.storage.end(), net) == conditions.storage.end() ||
+            (level != 0 && level != 1))
+            throw std::invalid_argument("no pick source for storage net " + net + " at level " + std::to_string(level));
+    std::string out;
+    for (std::size_t i = 0; i < conditions.storage.size(); ++i) {
+        auto picked = picks.find(conditions.storage[i]);
+        for (int level : {0, 1}) {
+            const bool closed = picked != picks.end() && picked->second == level;
+            out += fmt::format("alter @{}[pwl] = [ 0 {} {} 0 ]\n", pick_source(i, level), closed ? 1 : 0,
+                               closed ? seconds(conditions.step) : "1");
+        }
+    }
+    return out;
 }
 
 std::string alter_sources(const Layout& layout, const Conditions& conditions) {

@@ -20,6 +20,9 @@ struct Conditions {
     // trial of a search the window of the widest offset that the search may reach, as trials had
     // before, so that the two can be compared.
     bool fixed_windows = false;
+    // storage nets of the cell that the deck head can pick to a rail at the operating point, in
+    // the simulated netlist's spelling
+    std::vector<std::string> storage;
 };
 
 // Full rail-to-rail ramp of a straight input whose 20 % to 80 % slew is slew.
@@ -50,12 +53,23 @@ struct Layout {
     double room_after = 0.0;
     double tstop = 0.0;
     double observe_from = 0.0;
+    // storage nets picked to a rail at the operating point, by level
+    std::map<std::string, int> picks;
 };
 
 // A constrained edge gets room for every offset in range, and none without a range, where each
-// trial makes its own room.
+// trial makes its own room. quiet is time added before the first measured edge where steps come
+// before it.
 Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double related_slew,
-               double constrained_slew, std::optional<std::pair<double, double>> range = std::nullopt);
+               double constrained_slew, std::optional<std::pair<double, double>> range = std::nullopt,
+               double quiet = 0.0);
+
+// The control lines that set every pick source of the deck head: closed to the picked rail at the
+// operating point and opened at the first time step for a picked net, open throughout for the rest.
+std::string pick_sources(const Conditions& conditions, const std::map<std::string, int>& picks);
+
+// The names of a storage net's two pick sources and switches, by its place in Conditions::storage.
+std::string pick_source(std::size_t index, int level);
 
 std::string source_name(const std::string& pin);
 

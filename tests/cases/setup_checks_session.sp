@@ -13,6 +13,7 @@ vin_reset_b reset_b 0 pwl(0 0 1 0)
 cload q 0 2e-15
 
 xcell clk d reset_b 0 0 vpwr vpwr q  sky130_fd_sc_hd__dfrtp_1
+
 .control
 set num_threads=1
 op
@@ -70,22 +71,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#ref"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)
@@ -104,7 +116,9 @@ if ok1
   let limit = 1.1 * delay
 else
   let go = 0
-  let code = 1
+  if code eq 0
+    let code = 1
+  end
   let dref = -1
 end
 
@@ -256,22 +270,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/0.875#b$&t"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)
@@ -543,22 +568,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#ref"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)
@@ -577,7 +613,9 @@ if ok1
   let limit = 1.1 * delay
 else
   let go = 0
-  let code = 1
+  if code eq 0
+    let code = 1
+  end
   let dref = -1
 end
 
@@ -729,22 +767,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.5/1.125#b$&t"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)
@@ -1016,22 +1065,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#ref"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)
@@ -1050,7 +1110,9 @@ if ok1
   let limit = 1.1 * delay
 else
   let go = 0
-  let code = 1
+  if code eq 0
+    let code = 1
+  end
   let dref = -1
 end
 
@@ -1202,22 +1264,33 @@ echo "ebb begin constraint/D/setup_rising/fall_constraint/check/0.625/1#b$&t"
 delete all
 save v(clk) v(q)
 tran 5e-12 $&stop
+let s_picked = 1
 let s_delay = -1
 let s_level = -1
 let s_hold = -1
 let s_end = -1
-meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
-meas tran s_level when v(q)=0.18 td=$&td fall=1
-if s_level gt 0
-  meas tran s_hold max v(q) from=$&s_level to=$&stop
+* a transient that did not start from the picked state measures nothing
+if s_picked
+  meas tran s_delay trig v(clk) val=0.9 td=$&td rise=1 targ v(q) val=0.9 td=$&td fall=1
+  meas tran s_level when v(q)=0.18 td=$&td fall=1
+  if s_level gt 0
+    meas tran s_hold max v(q) from=$&s_level to=$&stop
+  end
+  meas tran s_end find v(q) at=$&end_at
 end
-meas tran s_end find v(q) at=$&end_at
 setplot const
+let picked = tran1.s_picked
 let delay = tran1.s_delay
 let reached = tran1.s_level
 let peak = tran1.s_hold
 let final = tran1.s_end
 destroy all
+* a picked storage net off its rail at the operating point fails the point, since its transients
+* would not start from the stored state that the case names
+if picked eq 0
+  let go = 0
+  let code = 6
+end
 * once in its band the output must not fall back across half the swing, and it must end in the
 * band; a coupling dip of a few millivolts just after the crossing is no failure
 let ok1 = (delay gt 0) and (reached gt 0) and (final gt -0.5) and (peak le 0.9) and (final le 0.18)

@@ -33,6 +33,7 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 | `make devices` | the device check of the gate-offset source |
 | `make sta-checks` | has OpenSTA read the extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
 | `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when the plain library and `signoff/hd_seq.toml` do not pair their constraint tables and goal |
+| `make history-study RUN=...` | searches every history of `cells/studies/CELL.history.toml` and prints them side by side in Markdown, as in reports/history_study.md |
 | `make pulse-lines` | fails when a pulse-width table gained a grid line between two of its starting slews that are both ramp-limited, where the table is exact |
 | `make signoff` | `signoff run` on both configurations |
 
