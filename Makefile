@@ -109,13 +109,14 @@ aged-report:
 			--unshifted-lib build/lib/extracted/$(UNSHIFTED)/ebbage_hd_seq__$(UNSHIFTED).lib) \
 		--run "$(RUN)"
 
-# every history of the study template at two slew pairs, in Markdown on standard output, for
-# reports/history_study.md; RUN names the run
+# every history of the study template at the corners of the starting grid and two pairs between,
+# in Markdown on standard output, for reports/history_study.md; RUN names the run
+HISTORY_PAIRS ?= 0.01,0.01 0.01,1.5 1.5,0.01 1.5,1.5 0.1,0.1 0.5,0.5
 history-study:
 	@test -n "$(RUN)" || { echo "make history-study needs RUN=..., the run that the report names" >&2; exit 2; }
 	@$(MAKE) -s build >&2
-	@$(EBBAGE) history --study cells/studies/$(firstword $(SAMPLE_CELLS)).history.toml --pair 0.1,0.1 \
-		--pair 0.5,0.5 --jobs $(JOBS) --run "$(RUN)"
+	@$(EBBAGE) history --study cells/studies/$(firstword $(SAMPLE_CELLS)).history.toml \
+		$(addprefix --pair ,$(HISTORY_PAIRS)) --jobs $(JOBS) --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -130,6 +130,9 @@ states the history that it is measured at.
      - the steps before the first measured step are held at the operating point. The inputs start
        at the levels that those steps leave, the storage nets start at the rails that those steps
        leave them at, and the transient runs from the first measured step on.
+   * - ``settled_steps``
+     - with a settled history, the count of leading steps held at the operating point, where the
+       steps after them up to the first measured step still run. It defaults to all of them.
    * - ``quiet_ns``
      - time in ns added before the first measured edge, where steps come before it
 
@@ -142,8 +145,11 @@ switch to each net's rail at the operating point and opens it at the first time 
 other point leaves all switches open, so that no kept instance carries a pick from one point to the
 next. A weak current pull did not pick the state of dfrtp_1, and a ``.nodeset`` cannot change
 between points of one deck head. Each transient of a settled case checks every picked net at its
-first time point, and a net further than the pass-fail band from its rail fails the point with
-code 6, since the case would then run from another state than the one it names.
+first time point, the operating point, and again where its first edge starts, four time steps in,
+after the switches have opened. A net further than the pass-fail band from its rail at either time
+fails the point with code 6, since the case would then run from another state than the one it
+names: the first check catches a pick that the operating point did not take, and the second a
+state that the cell holds only while the switches force it.
 
 Grid
 ~~~~

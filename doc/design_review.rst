@@ -10,7 +10,8 @@ of the constraint searches as built gave five, in the fourth. A review of the sh
 the aged corner as built gave six, in the fifth. Findings 24 to 28 of the review of centre checks
 and cost are in the sixth table, and a review of the kept instances and trial windows gave four
 more, in the seventh. Findings 38 to 41 of the review of the cell's worst history are in the
-eighth table, and a review of the centre checks as built gave five, in the ninth. The last
+eighth table. A review of the worst histories as built gave five, in the ninth, and a review of
+the centre checks as built gave five, in the tenth. The last
 section records the changes made to the architecture since the plan, for the same review as the
 plan.
 
@@ -642,6 +643,75 @@ gives the study and the history that each kind of dfrtp_1 takes.
        ``History.WorstHistoryTakesTheLargerWrittenValueInBothOrders`` with criteria that disagree.
      - fixed
 
+Review of the worst histories as built
+--------------------------------------
+
+One reviewer, given *Ebbage architecture*, its review, the manual of the history rule as built, the
+code, the cell and study templates, the first study and the analysis of the nets behind each
+drift, worked cases through the rule with ngspice probes on the extracted dfrtp_1. It found the
+settled RESET_B pulse an upper bound that real histories approach, the picks and open switches
+harmless, no pick carried from one point to the next, and the aged corner's nets picked under
+their own names, and gave the findings below. The numbering is this review's own. The study of
+reports/history_study.md was run again with the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - W1
+     - Every history of the first study kept CLK low while RESET_B was low. With CLK high during
+       the reset, or a clock pulse in it, recovery came out 13.9 ps larger at slews of 0.1 ns and
+       40.2 ps larger at 1.5 and 0.01 ns than the history that the template had taken.
+     - high
+     - The study adds histories with the clock high, or pulsed, while RESET_B is low, and recovery
+       takes the one with a clock pulse.
+     - The recovery rows of reports/history_study.md, and
+       ``Measure.RecoveryAfterAClockInResetNeedsTheLargerValue``, where a release at the earlier
+       written value pushes Q out past its limit.
+     - fixed
+   * - W2
+     - Two slew pairs on the diagonal did not rank the histories over the whole table. At slews of
+       0.01 and 1.5 ns recovery was largest with RESET_B low from the operating point, by 0.31 ps.
+     - medium
+     - The study runs at the four corners of the starting grid and two pairs between, and a table
+       takes the fewest histories that hold the worst at every pair, each a side state of its own.
+       Recovery takes two.
+     - ``History.FewestHistoriesHoldTheWorstAtEveryPair``,
+       ``History.StudyReportGivesEachHistoryAndTheWorstAtEachPair`` and the study.
+     - fixed
+   * - W3
+     - Setup of a falling D grew by up to 2.0 ps with the time that CLK was high before it fell,
+       which no quiet time lengthened, since quiet time comes just before the measured edges.
+     - medium
+     - ``settled_steps`` holds only the first steps at the operating point. Setup of a falling D
+       and hold of a rising D start settled with CLK high, which the study found worst.
+     - ``History.SettledAfterTheFirstFewStepsKeepsTheRest``, ``History.TemplateTakesAHistoryAndAQuietTime``
+       and the study.
+     - fixed
+   * - W4
+     - The 3 ns of quiet time before recovery and removal made each of their transients about
+       twice as dear and bought at most 0.12 ps, which would have taken two-core CI to about its
+       ceiling of 60 minutes.
+     - high
+     - No quiet time in the template. Removal runs one gap after RESET_B fell.
+     - The two-core CI run in reports/characterisation_tt.md.
+     - fixed
+   * - W5
+     - The operating-point check read each picked net while its switch still held it. A pick of
+       two loops in states that the open slave cannot hold passed it at 125 °C and 1.62 V on the
+       aged netlist and left the picked state before the first edge.
+     - low
+     - Each picked net is checked again where the first edge starts, after the switches open.
+     - ``Measure.PickThatTheCellCannotHoldFailsBeforeTheFirstEdge`` at 25 °C and 1.8 V and at
+       125 °C and 1.62 V.
+     - fixed
+
 Review of centre checks as built
 --------------------------------
 
@@ -1025,12 +1095,11 @@ measured edge, which the study uses for its quiet times and the template for the
 fell. ``ebbage history`` runs the study from a study template, a cell template whose cases name
 their histories, which ``scripts/study/history_template.py`` writes from the cell template.
 
-The study sampled the time since RESET_B fell at about 0.6 and 3.6 ns and in the settled state.
-Recovery of dfrtp_1 rose by up to 0.12 ps from the first to the second and fell by about 2 ps to
-the third, so its worst time may lie beyond 3.6 ns. ``Measure.TrialWindowsGiveTheValuesOfFixedWindows``
-found recovery 0.40 ps larger in windows cut for the whole search range, which lengthen that time,
-at slews of 0.01 and 1.5 ns on the plain netlist, and lists it with hold of D. ``signoff/pending``
-gives both.
+A case may also hold only its first few steps at the operating point, ``settled_steps``, so that a
+history can start settled in one phase and run the rest. The study runs at the four corners of the
+starting grid and two slew pairs between them, and a table that no one history holds at its worst
+at every pair takes the fewest that do, each as a side state of its own, whose widest value is
+kept, as the plan asks where slew pairs disagree.
 
 Saved vectors
 ~~~~~~~~~~~~~

@@ -296,6 +296,8 @@ struct SetupChecks {
         plan.style = "extracted";
         plan.corner = {"tt_025C_1v80", "tt", 1.8, 25};
         cell = read_cell_template(plan.cell_template);
+        // the committed session holds setup of a falling D with its steps, as it was first written
+        cell.constraints.at(0).cases.at(1).settled = false;
         const double clock_to_output = 0.575e-9;
         conditions = plan.conditions;
         conditions.gap = std::max(conditions.gap, clock_to_output);

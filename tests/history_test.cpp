@@ -82,6 +82,26 @@ TEST(History, SettledStimulusStartsWhereTheStepsBeforeTheMeasuredEdgesLeaveIt) {
     EXPECT_EQ(settled_stimulus(measured).steps.size(), measured.steps.size());
 }
 
+TEST(History, SettledAfterTheFirstFewStepsKeepsTheRest) {
+    CellTemplate cell = dfrtp();
+    // setup of a falling D settled with CLK high: the clock's fall still runs before the measured edges
+    const Stimulus& setup = cell.constraints.at(0).cases.at(1).stimulus;
+    const Stimulus high = settled_stimulus(setup, 1);
+    EXPECT_EQ(high.start.at("CLK"), 1);
+    ASSERT_EQ(high.steps.size(), 3u);
+    EXPECT_EQ(high.steps.at(0).pin, "CLK");
+    EXPECT_EQ(high.steps.at(0).edge, Edge::fall);
+    EXPECT_EQ(settled_stimulus(setup, 2).steps.size(), 2u);
+    ebbage::testing::expect_error([&] { settled_stimulus(setup, 3); }, {"3 steps", "2 come before"});
+    ebbage::testing::expect_error([&] { settled_stimulus(setup, 0); }, {"0 steps"});
+
+    const netlist::Subckt subckt = kit();
+    const netlist::SwitchModel model(subckt);
+    const auto storage = storage_nets(model, subckt);
+    // with CLK high after the clock rise, the master holds what D gave it
+    EXPECT_EQ(stored_levels(model, storage, setup, 1).at("a_543_47"), 0);
+}
+
 TEST(History, StoredLevelsFollowTheStepsAndRefuseAnUndeterminedNet) {
     CellTemplate cell = dfrtp();
     const netlist::Subckt subckt = kit();
@@ -188,6 +208,14 @@ TEST(History, TemplateTakesAHistoryAndAQuietTime) {
                                   {"constraint[0].case[0].quiet_ns", "below 0"});
     ebbage::testing::expect_error([&] { read_cell_template(write_case("text", base + "quiet_ns = \"45\"\n")); },
                                   {"constraint[0].case[0].quiet_ns", "not a number"});
+    EXPECT_EQ(read_cell_template(write_case("held", base + "history = \"settled\"\nsettled_steps = 2\n"))
+                  .constraints.at(0).cases.at(0).settled_steps,
+              2);
+    ebbage::testing::expect_error([&] { read_cell_template(write_case("unsettled", base + "settled_steps = 1\n")); },
+                                  {"constraint[0].case[0].settled_steps", "not settled"});
+    ebbage::testing::expect_error(
+        [&] { read_cell_template(write_case("half", base + "history = \"settled\"\nsettled_steps = 1.5\n")); },
+        {"constraint[0].case[0].settled_steps", "count"});
 }
 
 // Both stored states that CLK and D high allow, one after the other on one deck head: Q high,
@@ -270,7 +298,7 @@ TEST(History, StudyReportGivesEachHistoryAndTheWorstAtEachPair) {
     const std::string text = history_markdown(points);
     EXPECT_NE(text.find("### RESET_B min_pulse_width fall_constraint"), std::string::npos) << text;
     EXPECT_NE(text.find("| settled | 352.05 | 352.05 | 352.05 | +8.05 |"), std::string::npos) << text;
-    EXPECT_NE(text.find("disagree on the worst history: settled, layout."), std::string::npos) << text;
+    EXPECT_NE(text.find("the table needs layout and settled."), std::string::npos) << text;
     // a tie within the resolution at the wide pair leaves settled the worst at both
     points[3].value = written(830e-12, 833.31e-12);
     EXPECT_NE(history_markdown(points).find("The worst history is settled at every slew pair."), std::string::npos);
@@ -279,5 +307,18 @@ TEST(History, StudyReportGivesEachHistoryAndTheWorstAtEachPair) {
     std::swap(points[2], points[3]);
     points[2].value = written(830e-12, 833.4e-12);
     EXPECT_NE(history_markdown(points).find("The worst history is settled at every slew pair."), std::string::npos);
+}
+
+TEST(History, FewestHistoriesHoldTheWorstAtEveryPair) {
+    const std::vector<std::string> histories{"layout", "settled", "clock in reset"};
+    // one history ties for the worst at every pair
+    EXPECT_EQ(covering_histories(histories, {{"layout", "settled"}, {"settled"}, {"settled", "clock in reset"}}),
+              std::vector<std::string>{"settled"});
+    // no one history does, and the one worst at more pairs comes first in both orders
+    EXPECT_EQ(covering_histories(histories, {{"clock in reset"}, {"clock in reset"}, {"layout"}}),
+              (std::vector<std::string>{"clock in reset", "layout"}));
+    EXPECT_EQ(covering_histories(histories, {{"layout"}, {"clock in reset"}, {"clock in reset"}}),
+              (std::vector<std::string>{"clock in reset", "layout"}));
+    EXPECT_THROW(covering_histories(histories, {{}}), std::invalid_argument);
 }
 

@@ -60,6 +60,8 @@ struct Bench {
         plan.style = "plain";
         plan.corner = {corner, corner, vdd, temperature};
         conditions.vdd = vdd;
+        conditions.storage = settle_cases(cell, netlist::read_subckt(plan.kit_netlist, cell.name),
+                                          netlist::read_subckt(plan.netlist, cell.name));
     }
 
     std::vector<spice::PointResult> run(const std::string& name, const std::vector<spice::Point>& points) {
@@ -89,6 +91,7 @@ struct Bench {
     void settle_on_extraction() {
         plan.netlist = root / "tests/fixtures/sky130_fd_sc_hd__dfrtp_1.extracted.spice";
         plan.style = "extracted";
+        cell = read_cell_template(plan.cell_template);
         conditions.storage = settle_cases(cell, netlist::read_subckt(plan.kit_netlist, cell.name),
                                           netlist::read_subckt(plan.netlist, cell.name));
     }
@@ -227,7 +230,6 @@ TEST(Measure, NarrowestPulseRunsWithoutAWarningAtManySlews) {
 // state picked by the deck head's switches, against a deck written by hand with .nodeset.
 TEST(Measure, SettledResetPulseAgreesWithAHandWrittenDeck) {
     Bench bench;
-    bench.cell.constraints.at(5).cases.at(0).settled = true;
     bench.settle_on_extraction();
     const ConstraintCase& settled = bench.cell.constraints.at(5).cases.at(0);
     EXPECT_EQ(settled.picks.size(), 4u);
@@ -248,7 +250,6 @@ TEST(Measure, SettledResetPulseAgreesWithAHandWrittenDeck) {
 // by itself, where the master holds a low, so its picked nets lie off their rails.
 TEST(Measure, SettledCaseWithoutItsPickFailsTheOperatingPointCheck) {
     Bench bench;
-    bench.cell.constraints.at(5).cases.at(0).settled = true;
     bench.settle_on_extraction();
     ConstraintPoint point = bench.point(5, 0, 0.1e-9, 0.1e-9, 0.4e-9);
     spice::Point deck = constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks");
@@ -259,6 +260,49 @@ TEST(Measure, SettledCaseWithoutItsPickFailsTheOperatingPointCheck) {
     auto results = bench.run("unpicked_pulse", {deck});
     ebbage::testing::expect_error([&] { read_constraint(point, results.at(0), bench.limits); },
                                   {point.key, "picked storage net lies off its rail"});
+}
+
+// With CLK high the slave is open and follows the master, so a pick of the two loops in opposite
+// states is one that the switches hold and the cell does not. At 125 C and 1.62 V the picked nets
+// sat within their bands at the operating point and left them before the first edge.
+TEST(Measure, PickThatTheCellCannotHoldFailsBeforeTheFirstEdge) {
+    for (auto [temperature, vdd] : {std::pair{25.0, 1.8}, std::pair{125.0, 1.62}}) {
+        SCOPED_TRACE(temperature);
+        Bench bench("tt", vdd, temperature);
+        bench.settle_on_extraction();
+        ConstraintCase& entry = bench.cell.constraints.at(5).cases.at(0);
+        entry.picks = {{"a_543_47", 1}, {"a_761_289", 0}, {"a_1108_47", 1}, {"a_1283_21", 0}};
+        ConstraintPoint point = bench.point(5, 0, 0.1e-9, 0.1e-9, 0.4e-9);
+        auto results = bench.run(fmt::format("unheld_{:g}", temperature),
+                                 {offset_point(point, bench.conditions, bench.limits, 2e-15, root / "decks", 0.5e-9)});
+        ASSERT_TRUE(results.at(0).ok) << results.at(0).error;
+        EXPECT_FALSE(results.at(0).pass);
+        ebbage::testing::expect_error([&] { read_offset(point, results.at(0)); },
+                                      {"picked storage net lies off its rail"});
+    }
+}
+
+// Recovery after a clock pulsed while RESET_B was low, at slews of 0.1 ns on the extracted cell. The
+// history study gave -214.58 ps for a reset 3 ns old from Q high, without a clock in it, and
+// -200.10 ps for this one. A release at the older value pushes Q out past its limit, and one at
+// the new value does not.
+TEST(Measure, RecoveryAfterAClockInResetNeedsTheLargerValue) {
+    Bench bench;
+    bench.settle_on_extraction();
+    ASSERT_EQ(bench.cell.constraints.at(2).cases.at(0).side, "clock pulsed in reset");
+    ConstraintPoint point = bench.point(2, 0, 0.1e-9, 0.1e-9, 0.575e-9);
+    bench.conditions.gap = 0.575e-9;
+    bench.conditions.settle = 2 * 0.575e-9;
+    ConstraintPoint older = point, newer = point;
+    older.key = "recovery/older";
+    newer.key = "recovery/newer";
+    auto results =
+        bench.run("clock_in_reset", {offset_point(older, bench.conditions, bench.limits, 2e-15, root / "decks", -214.58e-12),
+                                     offset_point(newer, bench.conditions, bench.limits, 2e-15, root / "decks", -200.05e-12)});
+    const OffsetTrial at_older = read_offset(older, results.at(0));
+    const OffsetTrial at_newer = read_offset(newer, results.at(1));
+    EXPECT_FALSE(at_older.second) << at_older.delay << " against " << at_older.reference_delay;
+    EXPECT_TRUE(at_newer.second) << at_newer.delay << " against " << at_newer.reference_delay;
 }
 
 TEST(Measure, GlitchBoundAgreesWithADirectRun) {

@@ -103,7 +103,7 @@ TEST_F(TemplateReader, RefusesAMisspeltEdgeInAStep) {
     refuses(edited("\"CLK rise*\"", "\"CLK rose*\""), {"arc[0].case[0].steps[1]", "CLK rose*"});
     refuses(edited("\"D rise~\"", "\"D rise~*\""), {"constraint[0].case[0].steps[1]", "D rise~*"});
     refuses(edited("\"RESET_B rise~\", \"CLK rise*\"]", "\"RESET_B rise~\", \"Q rise*\"]"),
-            {"constraint[2].case[0].steps[4]", "Q", "output"});
+            {"constraint[2].case[0].steps[6]", "Q", "output"});
 }
 
 TEST_F(TemplateReader, RefusesAStorageGroupTheWriterDoesNotKnow) {

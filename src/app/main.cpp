@@ -496,7 +496,11 @@ int study_history(const fs::path& study, const std::string& style, const std::st
             if (entry.side.empty())
                 throw std::runtime_error(fmt::format("{}: a case of {} {} names no history in its side", study.string(),
                                                      constraint.pin, constraint.timing_type));
+            std::set<std::pair<double, double>> done;
             for (const auto& pair : slews) {
+                // a pulse has one slew, so pairs with the same first slew are one point
+                if (!done.insert({pair.first, constraint.pulse() ? 0.0 : pair.second}).second)
+                    continue;
                 measure::ConstraintPoint point;
                 point.key = fmt::format("history/{}/{}/{}/{}/{:g}/{:g}", constraint.pin, constraint.timing_type,
                                         entry.table, k, pair.first / 1e-9, pair.second / 1e-9);

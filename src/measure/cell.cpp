@@ -455,7 +455,8 @@ void read_constraints(const Entry& top, CellTemplate& cell) {
                                           constraint.pin + " as both pin and related_pin");
 
         for (const Entry& item : entry.tables("case", true)) {
-            item.allow({"table", "side", "start", "steps", "expect", "delay_from", "history", "quiet_ns"},
+            item.allow({"table", "side", "start", "steps", "expect", "delay_from", "history", "settled_steps",
+                        "quiet_ns"},
                        "[[constraint.case]]");
             ConstraintCase entry_case;
             entry_case.table = item.word("table", constraint_tables);
@@ -467,6 +468,14 @@ void read_constraints(const Entry& top, CellTemplate& cell) {
                                                     "constrained";
             if (item.find("history", false))
                 entry_case.settled = item.word("history", {"steps", "settled"}) == "settled";
+            if (item.find("settled_steps", false)) {
+                const double count = item.number("settled_steps");
+                if (!entry_case.settled)
+                    item.fail("settled_steps", "is given for a case whose history is not settled");
+                if (count != std::floor(count) || count < 1)
+                    item.fail("settled_steps", "is not a count of one or more steps");
+                entry_case.settled_steps = static_cast<int>(count);
+            }
             if (item.find("quiet_ns", false)) {
                 entry_case.quiet = item.number("quiet_ns") * 1e-9;
                 if (!(entry_case.quiet >= 0))

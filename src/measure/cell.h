@@ -58,6 +58,8 @@ struct ConstraintCase {
     // the stored nets that those steps leave picked to their rails there, and runs from the first
     // measured edge on. picks names those nets in the simulated netlist's spelling.
     bool settled = false;
+    // the leading steps held at the operating point, or all those before the first measured step
+    int settled_steps = -1;
     std::map<std::string, int> picks;
     // time added before the first measured edge, where steps come before it
     double quiet = 0.0;

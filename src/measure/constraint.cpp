@@ -58,11 +58,17 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
         {"step", seconds(conditions.step)},
         {"stop", seconds(layout.tstop)},
     };
+    // each picked net at the operating point, where its switch still holds it, and again where the
+    // first edge starts, after the switch has opened, so that a state the cell cannot hold fails
     std::string saves, test = "let s_picked = 1";
+    int index = 0;
     for (const auto& [net, level] : layout.picks) {
+        const std::string band = fmt::format("{} {}", level ? "ge" : "le",
+                                             number(level ? vdd * (1 - limits.rail) : vdd * limits.rail));
         saves += " v(xcell." + net + ")";
-        test += fmt::format("\nlet s_picked = s_picked and (v(xcell.{})[0] {} {})", net, level ? "ge" : "le",
-                            number(level ? vdd * (1 - limits.rail) : vdd * limits.rail));
+        test += fmt::format("\nmeas tran s_pick{0} find v(xcell.{1}) at={2}\n"
+                            "let s_picked = s_picked and (v(xcell.{1})[0] {3}) and (s_pick{0} {3})",
+                            index++, net, seconds(layout.lead), band);
     }
     values["saves"] = saves;
     values["pick_test"] = test;
@@ -95,6 +101,9 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
 // The layout that every trial of a point shifts by its own offset: with no room around the
 // related edge, or, for fixed windows, with room for the whole search range.
 Layout trial_layout(const ConstraintPoint& point, const Conditions& conditions, double lowest, double highest) {
+    if (point.entry->settled && point.entry->picks.empty())
+        throw std::invalid_argument(point.key + ": a settled case has no picked storage nets, so it would run "
+                                                "from the steps it holds at the operating point");
     std::optional<std::pair<double, double>> range;
     if (conditions.fixed_windows)
         range = std::pair{lowest, highest};

@@ -18,6 +18,19 @@ std::size_t first_measured(const Stimulus& stimulus) {
     throw std::runtime_error("a stimulus has no measured step");
 }
 
+// the steps held at the operating point: all those before the first measured step, or the first
+// count of them
+std::size_t held_steps(const Stimulus& stimulus, int count) {
+    const std::size_t first = first_measured(stimulus);
+    if (count < 0)
+        return first;
+    if (count == 0 || static_cast<std::size_t>(count) > first)
+        throw std::runtime_error(fmt::format("{} steps cannot be held at the operating point where {} come before "
+                                             "the first measured step",
+                                             count, first));
+    return static_cast<std::size_t>(count);
+}
+
 std::uint64_t pattern_of(const netlist::SwitchModel& model, const std::map<std::string, int>& levels) {
     std::uint64_t pattern = 0;
     for (const auto& [pin, level] : levels) {
@@ -32,8 +45,8 @@ std::uint64_t pattern_of(const netlist::SwitchModel& model, const std::map<std::
 
 }
 
-Stimulus settled_stimulus(const Stimulus& stimulus) {
-    const std::size_t first = first_measured(stimulus);
+Stimulus settled_stimulus(const Stimulus& stimulus, int count) {
+    const std::size_t first = held_steps(stimulus, count);
     Stimulus out;
     out.start = stimulus.start;
     for (std::size_t i = 0; i < first; ++i)
@@ -51,8 +64,8 @@ std::vector<std::string> storage_nets(const netlist::SwitchModel& model, const n
 }
 
 std::map<std::string, int> stored_levels(const netlist::SwitchModel& model, const std::vector<std::string>& storage,
-                                         const Stimulus& stimulus) {
-    const std::size_t first = first_measured(stimulus);
+                                         const Stimulus& stimulus, int count) {
+    const std::size_t first = held_steps(stimulus, count);
     std::vector<std::uint64_t> patterns{pattern_of(model, stimulus.start)};
     std::map<std::string, int> levels = stimulus.start;
     for (std::size_t i = 0; i < first; ++i) {
@@ -112,11 +125,11 @@ std::vector<std::string> settle_cases(CellTemplate& cell, const netlist::Subckt&
             if (!entry.settled)
                 continue;
             try {
-                const auto levels = stored_levels(model, storage, entry.stimulus);
+                const auto levels = stored_levels(model, storage, entry.stimulus, entry.settled_steps);
                 entry.picks.clear();
                 for (std::size_t i = 0; i < storage.size(); ++i)
                     entry.picks[spelled[i]] = levels.at(storage[i]);
-                entry.stimulus = settled_stimulus(entry.stimulus);
+                entry.stimulus = settled_stimulus(entry.stimulus, entry.settled_steps);
             } catch (const std::exception& error) {
                 throw std::runtime_error(fmt::format("{}: the settled {} {} case{}: {}", cell.name, constraint.pin,
                                                      constraint.timing_type,
@@ -124,6 +137,33 @@ std::vector<std::string> settle_cases(CellTemplate& cell, const netlist::Subckt&
             }
         }
     return spelled;
+}
+
+std::vector<std::string> covering_histories(const std::vector<std::string>& histories,
+                                            const std::vector<std::vector<std::string>>& worst) {
+    std::vector<std::string> needed;
+    std::vector<bool> covered(worst.size(), false);
+    while (std::find(covered.begin(), covered.end(), false) != covered.end()) {
+        std::string best;
+        std::size_t most = 0;
+        for (const auto& history : histories) {
+            std::size_t count = 0;
+            for (std::size_t p = 0; p < worst.size(); ++p)
+                if (!covered[p] && std::find(worst[p].begin(), worst[p].end(), history) != worst[p].end())
+                    ++count;
+            if (count > most) {
+                most = count;
+                best = history;
+            }
+        }
+        if (most == 0)
+            throw std::invalid_argument("a slew pair has no worst history");
+        needed.push_back(best);
+        for (std::size_t p = 0; p < worst.size(); ++p)
+            if (std::find(worst[p].begin(), worst[p].end(), best) != worst[p].end())
+                covered[p] = true;
+    }
+    return needed;
 }
 
 std::vector<std::size_t> worst_histories(const std::vector<ConstraintValue>& values, double tie) {
@@ -193,9 +233,7 @@ std::string history_markdown(const std::vector<HistoryPoint>& points) {
             out += "\n";
         }
         out += "\n";
-        // the histories that every slew pair ranks worst, ties within the resolution included
-        std::vector<std::string> shared = histories;
-        std::vector<std::string> worst;
+        std::vector<std::vector<std::string>> worst;
         for (const auto& pair : pairs) {
             std::vector<ConstraintValue> values;
             std::vector<std::string> names;
@@ -207,20 +245,16 @@ std::string history_markdown(const std::vector<HistoryPoint>& points) {
             std::vector<std::string> tied;
             for (std::size_t i : worst_histories(values, history_tie))
                 tied.push_back(names[i]);
-            worst.push_back(tied.front());
-            std::vector<std::string> kept;
-            for (const auto& name : shared)
-                if (std::find(tied.begin(), tied.end(), name) != tied.end())
-                    kept.push_back(name);
-            shared = kept;
+            worst.push_back(tied);
         }
-        if (!shared.empty()) {
-            out += "The worst history is " + shared.front() + " at every slew pair.\n\n";
+        const std::vector<std::string> needed = covering_histories(histories, worst);
+        if (needed.size() == 1) {
+            out += "The worst history is " + needed.front() + " at every slew pair.\n\n";
         } else {
             std::string list;
-            for (const auto& name : worst)
-                list += (list.empty() ? "" : ", ") + name;
-            out += "The slew pairs disagree on the worst history: " + list + ".\n\n";
+            for (std::size_t i = 0; i < needed.size(); ++i)
+                list += (i == 0 ? "" : i + 1 == needed.size() ? " and " : ", ") + needed[i];
+            out += "No one history is the worst at every slew pair, and the table needs " + list + ".\n\n";
         }
     }
     return out;

@@ -59,7 +59,8 @@ Layout lay_out(const Stimulus& stimulus, const Conditions& conditions, double re
 
     // The circuit starts from its operating point, so the first edge needs no gap before it and
     // starts four time steps in. A gap there cost every transient its length and moved no value.
-    double time = 4 * conditions.step;
+    layout.lead = 4 * conditions.step;
+    double time = layout.lead;
     double previous_ramp = 0.0;
     bool after_related = false;
     for (std::size_t i = 0; i < stimulus.steps.size(); ++i) {

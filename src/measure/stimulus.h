@@ -53,6 +53,8 @@ struct Layout {
     double room_after = 0.0;
     double tstop = 0.0;
     double observe_from = 0.0;
+    // the start of the first edge
+    double lead = 0.0;
     // storage nets picked to a rail at the operating point, by level
     std::map<std::string, int> picks;
 };
