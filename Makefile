@@ -3,6 +3,10 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 CORNER ?= tt_025C_1v80
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfrtp_1
 LIB ?= build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
+AGED_CORNER ?= ten_year_tt_125C_1v62
+AGED_LIB = build/lib/extracted/$(AGED_CORNER)/ebbage_hd_seq__$(AGED_CORNER).lib
+KIT_REFERENCE = build/signoff/hd_seq_rc_kit/models/reference.$(CORNER).csv
+KIT_MEDIAN_BOUND = 10
 PLAIN_LIB = build/lib/plain/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
 PLAIN_LEFT_OUT = the plain constraint median misses its bound of 25 %, as signoff/pending records
 SCENARIO ?= scenarios/ten_year.xml
@@ -41,8 +45,13 @@ test: build
 extract:
 	signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
 
+# signoff compares the whole library with the kit, and the second run, whose points all come from
+# the cache, leaves out the constraint tables of each cell whose own median misses the bound
 sample: build extract
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+	signoff run signoff/hd_seq_rc_kit.toml --only reference
+	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) \
+		--kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
 
 # The final state of the scenario, on the degraded extracted netlists, started from the fresh
 # sample. Its setup and hold tables take over half of its transients, so CI leaves them out to stay
@@ -79,11 +88,12 @@ plain-constraints: build
 		>> build/plain-constraints/hd_seq_constraints.toml
 	signoff run build/plain-constraints/hd_seq_constraints.toml || true
 
-# every left-out item stands in signoff/pending, and the plain goal stands with a plain constraint table
+# every left-out item stands in signoff/pending, and each constraint goal stands with a constraint table
 lists: configure
 	cmake --build $(BUILD) -j $(JOBS) --target ebbage
 	$(EBBAGE) pending --pending signoff/pending build/reports/*/*/*.json
 	$(EBBAGE) goals --configuration signoff/hd_seq.toml $(PLAIN_LIB)
+	$(EBBAGE) goals --configuration signoff/hd_seq_rc.toml $(LIB)
 
 signoff:
 	signoff run signoff/hd_seq.toml
@@ -93,11 +103,11 @@ signoff:
 pulse-lines:
 	python3 scripts/check/pulse_lines.py build/reports/*/*/*.json
 
+# the aged library, since the fresh one may leave its constraint tables out by the kit median
 sta-checks:
-	LIBERTY=$(LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
+	LIBERTY=$(AGED_LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
 
 # fresh and aged values side by side, for reports/; RUN names the run in Markdown
-AGED_CORNER ?= ten_year_tt_125C_1v62
 aged-report:
 	python3 scripts/report/aged.py \
 		--fresh build/reports/extracted/$(CORNER)/sky130_fd_sc_hd__dfrtp_1.json \

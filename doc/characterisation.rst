@@ -697,6 +697,32 @@ A plain cell whose constraint tables miss the kit median is characterised with
 and pin capacitances, and its constraint tables are left out as a class, with one entry under
 ``missing`` that gives the reason.
 
+An extracted cell keeps its constraint tables at a kit corner only while its own constraint median
+against the kit's tables is 10 % or less. ``make sample`` decides this in three steps. The first
+run characterises every table and writes the whole library. ``signoff run
+signoff/hd_seq_rc_kit.toml --only reference`` then compares that library with the kit and writes
+``build/signoff/hd_seq_rc_kit/models/reference.CORNER.csv``, one row for each grid point of each
+written table. The second run is given the CSV with ``--kit-reference`` and the bound with
+``--kit-median-bound``, and takes every point from the cache.
+
+For each cell, the median is taken over the CSV's ``rise_constraint`` and ``fall_constraint``
+rows of that cell alone, of ``|own - kit| / |kit|``. A kit value of 0 counts as infinitely far
+unless the cell's own value is 0 too. A cell whose median lies above the bound loses every timing
+group that holds a constraint table, including its pulse widths. The library comment names the
+cell, its median and its ``signoff/pending`` key, ``ebbage:constraints:CELL/STYLE/CORNER``, and the
+report lists the same key under ``missing``. Each cell is judged alone, so neither the order of the
+cells nor that of the rows changes the library. The report of every judged cell gains
+``kit_median`` with the median, the entry count, the bound and the CSV.
+
+The second run composes the whole library first and stops, before writing anything, unless it is
+byte for byte the library at ``--output``, since a comparison of another library decides nothing
+about this one. As it simulates nothing, its reports keep the stage figures of the run that did.
+An aged corner has no kit corner to compare with, so ``--kit-reference`` is refused with
+``--scenario``, and the aged library keeps the constraint tables of a cell that the fresh library
+leaves out. The goal on ``kit_median_error_CORNER_constraints_pct`` in ``signoff/hd_seq_rc.toml``
+stands exactly when the fresh extracted library holds a constraint table, and ``make lists`` fails
+otherwise, as it does for the plain library.
+
 Running ebbage characterise
 ---------------------------
 
@@ -753,6 +779,14 @@ be on ``PATH``. ::
    * - ``--fresh DIR``
      - ``build/reports/extracted/tt_025C_1v80``
      - the fresh reports from which an aged corner starts
+   * - ``--kit-reference CSV``
+     - not given
+     - signoff's reference CSV of the library at ``--output``. A cell whose own constraint
+       median in it lies above ``--kit-median-bound`` has its constraint tables left out.
+   * - ``--kit-median-bound PCT``
+     - not given
+     - the bound on each cell's constraint median, in per cent, given exactly when
+       ``--kit-reference`` is
 
 .. list-table::
    :header-rows: 1
@@ -821,13 +855,17 @@ History study
 prints the results side by side in Markdown. A study template is a cell template whose cases each
 name a history in ``side``, such as ``cells/studies/sky130_fd_sc_hd__dfrtp_1.history.toml``, which
 ``scripts/study/history_template.py`` writes from the cell template with the layout's own history,
-quiet times of 45 and 200 ns, the settled history, and for recovery and removal the time since
-RESET_B fell from either level of Q. For each table the report gives both criteria and the written
-value of each history at each pair, its move from the table's first history, and the history with
-the largest written value at each pair. ::
+quiet times of 45 and 200 ns, the settled history and each settled prefix of the steps, and for
+recovery and removal the time since RESET_B fell, from either level of Q, with and without a clock
+pulse while it was low. For each table the report gives both criteria and the written value of each
+history at each pair and its move from the table's first history. It names the fewest histories
+that hold the largest written value, within 0.05 ps, at every pair, which are the histories that the
+cell template should give the table, each as a side state of its own where there are several. ``make
+history-study RUN=...`` runs it at the four corners of the starting grid and at 0.1 and 0.5 ns on
+both pins. ::
 
    build/release/ebbage history --study cells/studies/sky130_fd_sc_hd__dfrtp_1.history.toml \
-       --pair 0.1,0.1 --pair 0.5,0.5 --run "..." > report.md
+       --pair 0.01,0.01 --pair 0.01,1.5 --run "..." > report.md
 
 The command reads the clock-to-output delay that sizes windows and brackets from the fresh report
 of the same netlist, ``build/reports/extracted/tt_025C_1v80/CELL.json`` unless ``--fresh`` names

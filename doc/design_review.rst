@@ -1101,6 +1101,24 @@ starting grid and two slew pairs between them, and a table that no one history h
 at every pair takes the fewest that do, each as a side state of its own, whose widest value is
 kept, as the plan asks where slew pairs disagree.
 
+Kit median of each cell as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The per-cell rule of finding 36 is built ahead of the second cell, because dfrtp_1 alone missed
+it. With recovery taken after a clock pulse in reset, the fresh extracted constraint median came
+to 10.45 % over 371 entries in CI of commit 65fc20c, and the library goal of 10 % failed.
+``make sample`` now characterises the library whole, has signoff compare it with the kit through
+``signoff/hd_seq_rc_kit.toml``, a configuration of the fresh library alone that runs before the
+aged corner exists, and runs ``ebbage characterise`` again from the cache with the CSV. The second
+run refuses a library at ``--output`` that differs from the one that its points make. Three
+decisions go beyond the plan. The aged library keeps the tables that the fresh one leaves out,
+since the kit has no aged corner and signoff's arcs check simulates them again there. The goal of
+``signoff/hd_seq_rc.toml`` follows the rule that finding 17 gave the plain goal, standing exactly
+when the fresh library holds a constraint table. ``make sta-checks`` reads the aged library, which
+holds recovery and removal. ``KitMedian.OneCellAgreesWithSignoffsFigure`` holds the per-cell median
+of a one-cell library to signoff's own figure, and ``KitMedian.EachCellIsJudgedAloneInEitherOrder``
+gives three cells in both orders.
+
 Saved vectors
 ~~~~~~~~~~~~~
 

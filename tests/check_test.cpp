@@ -1,12 +1,16 @@
+#include "check/kit.h"
 #include "check/lists.h"
 
 #include "support.h"
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <unistd.h>
 
 #include <filesystem>
+#include <cmath>
 #include <fstream>
+#include <sstream>
 
 using namespace ebbage::check;
 using ebbage::testing::expect_error;
@@ -88,4 +92,112 @@ TEST(Goals, PairingFailsInBothDirections) {
     expect_error([] { constraint_goals(write_case("flat.toml", "goal = 3\n")); }, {"flat.toml", "goal"});
     fs::remove(with_goal);
     fs::remove(without);
+}
+
+namespace {
+
+const std::string reference_header = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+
+std::string reference_row(const std::string& cell, const std::string& table, double own, double kit) {
+    return fmt::format("{},CLK-D,setup_rising,{},0 0,{},{}\r\n", cell, table, own, kit);
+}
+
+}
+
+TEST(KitMedian, HandCalculatedMedianOfOddAndEvenCounts) {
+    // a: 1, 4, 20, 10 and 0 % sort to 0 1 4 10 20, so 4 %; b: 10 and 30 %, so 20 %; the delay row
+    // of a (100 %) is no constraint entry
+    const std::string csv = reference_header + reference_row("a", "rise_constraint", 101, 100) +
+                            reference_row("a", "fall_constraint", 104, 100) +
+                            reference_row("a", "rise_constraint", -120, -100) +
+                            reference_row("a", "cell_rise", 200, 100) + reference_row("a", "fall_constraint", 45, 50) +
+                            reference_row("a", "rise_constraint", 0, 0) + reference_row("b", "rise_constraint", 110, 100) +
+                            reference_row("b", "fall_constraint", 130, 100);
+    const auto medians = constraint_medians(csv, "reference.csv");
+    ASSERT_EQ(medians.size(), 2u);
+    EXPECT_EQ(medians.at("a").entries, 5u);
+    EXPECT_NEAR(medians.at("a").median_pct, 4.0, 1e-9);
+    EXPECT_EQ(medians.at("b").entries, 2u);
+    EXPECT_NEAR(medians.at("b").median_pct, 20.0, 1e-9);
+}
+
+TEST(KitMedian, OppositeSignAndZeroKitValues) {
+    const auto medians = constraint_medians(reference_header + reference_row("a", "rise_constraint", 100, -100) +
+                                                reference_row("b", "rise_constraint", 0.001, 0),
+                                            "reference.csv");
+    EXPECT_NEAR(medians.at("a").median_pct, 200.0, 1e-9);
+    EXPECT_TRUE(std::isinf(medians.at("b").median_pct));
+}
+
+// The per-cell median of a library of one cell is signoff's own figure, up to the CSV's rounding of
+// each entry to 1 fs.
+TEST(KitMedian, OneCellAgreesWithSignoffsFigure) {
+    const auto file = ebbage::testing::fixture("signoff_reference_dfrtp_1_tt_025C_1v80.csv");
+    std::ifstream in(file);
+    std::stringstream text;
+    text << in.rdbuf();
+    const auto medians = constraint_medians(text.str(), file.string());
+    ASSERT_EQ(medians.size(), 1u);
+    EXPECT_EQ(medians.at("sky130_fd_sc_hd__dfrtp_1").entries, 371u);
+    EXPECT_NEAR(medians.at("sky130_fd_sc_hd__dfrtp_1").median_pct, 10.445189965046147, 0.001);
+}
+
+TEST(KitMedian, BoundIsExceededOnlyAbove) {
+    const auto medians = constraint_medians(reference_header + reference_row("at", "rise_constraint", 12.5, 10) +
+                                                reference_row("past", "rise_constraint", 12.5001, 10),
+                                            "reference.csv");
+    EXPECT_EQ(medians.at("at").median_pct, 25.0);
+    EXPECT_EQ(cells_over(medians, 25.0), std::set<std::string>{"past"});
+}
+
+TEST(KitMedian, EachCellIsJudgedAloneInEitherOrder) {
+    // x alone is at 8 %, y at 12 % and z at 9 %; together their 9 entries have a median of 9 %
+    std::vector<std::string> rows;
+    for (double own : {108.0, 107.0, 109.0})
+        rows.push_back(reference_row("x", "rise_constraint", own, 100));
+    for (double own : {112.0, 111.0, 113.0})
+        rows.push_back(reference_row("y", "fall_constraint", own, 100));
+    for (double own : {109.0, 108.5, 109.5})
+        rows.push_back(reference_row("z", "rise_constraint", own, 100));
+    std::string forward = reference_header, backward = reference_header;
+    for (const auto& row : rows)
+        forward += row;
+    for (auto row = rows.rbegin(); row != rows.rend(); ++row)
+        backward += *row;
+    const auto one = cells_over(constraint_medians(forward, "forward.csv"), 10.0);
+    const auto other = cells_over(constraint_medians(backward, "backward.csv"), 10.0);
+    EXPECT_EQ(one, std::set<std::string>{"y"});
+    EXPECT_EQ(one, other);
+}
+
+TEST(KitMedian, GarbledReferenceFails) {
+    expect_error([] { constraint_medians("", "empty.csv"); }, {"empty.csv:1", "header"});
+    expect_error([] { constraint_medians("cell,arc,table,own_ps,kit_ps\n", "other.csv"); }, {"other.csv:1", "header"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 0,1\n", "short.csv"); },
+                 {"short.csv:2", "6 fields"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 0,1,2,3\n", "long.csv"); },
+                 {"long.csv:2", "8 fields"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 0,1x,2\n", "text.csv"); },
+                 {"text.csv:2", "'1x'"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 0,1,nan\n", "nan.csv"); },
+                 {"nan.csv:2", "'nan'"});
+    expect_error([] { constraint_medians(reference_header + reference_row("a", "rise_constraint", 1, 2) + "\n", "blank.csv"); },
+                 {"blank.csv:3", "empty line"});
+}
+
+TEST(KitMedian, DropsEveryConstraintTimingAndNoOther) {
+    ebbage::liberty::Cell cell;
+    cell.pins.resize(2);
+    ebbage::liberty::Timing delay, setup, pulse;
+    delay.tables["cell_rise"] = {};
+    setup.tables["rise_constraint"] = {};
+    setup.tables["fall_constraint"] = {};
+    pulse.tables["fall_constraint"] = {};
+    cell.pins[0].timings = {delay, setup};
+    cell.pins[1].timings = {pulse};
+    EXPECT_EQ(drop_constraint_tables(cell), 2);
+    ASSERT_EQ(cell.pins[0].timings.size(), 1u);
+    EXPECT_TRUE(cell.pins[0].timings[0].tables.count("cell_rise"));
+    EXPECT_TRUE(cell.pins[1].timings.empty());
+    EXPECT_EQ(drop_constraint_tables(cell), 0);
 }

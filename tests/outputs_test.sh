@@ -46,6 +46,20 @@ expect_refusal "a reason without tables" "--leave-out-reason" --cell "$cell" --l
 expect_refusal "a timing type the cell lacks" "--leave-out setup_falling" --cell "$cell" --netlist plain \
     --leave-out setup_falling --leave-out-reason "for time"
 
+# the kit step reads signoff's comparison of the earlier library before it simulates
+printf 'cell,arc,timing_type,table,index,own_ps,kit_ps\r\n' > "$scratch/no_cell.csv"
+printf 'cell,arc,table,own_ps,kit_ps\n' > "$scratch/garbled.csv"
+expect_refusal "a missing kit comparison" "nokit.csv" --cell "$cell" --kit-reference nokit.csv --kit-median-bound 10
+expect_refusal "a kit comparison of another form" "garbled.csv:1" --cell "$cell" --kit-reference garbled.csv \
+    --kit-median-bound 10
+expect_refusal "a kit comparison without the cell" "no constraint entry of $cell" --cell "$cell" \
+    --kit-reference no_cell.csv --kit-median-bound 10
+expect_refusal "a kit bound of zero" "--kit-median-bound is 0" --cell "$cell" --kit-reference no_cell.csv \
+    --kit-median-bound 0
+expect_refusal "a kit comparison without its bound" "--kit-median-bound" --cell "$cell" --kit-reference no_cell.csv
+expect_refusal "a kit comparison of an aged corner" "an aged corner has none" --cell "$cell" \
+    --scenario "$root/scenarios/ten_year.xml" --kit-reference no_cell.csv --kit-median-bound 10
+
 # an aged corner starts from the fresh report of the same cell, style and netlist
 mkdir -p "$scratch/fresh"
 printf '{"cell": "%s", "style": "extracted", "netlist_hash": "0"}\n' "$cell" > "$scratch/fresh/$cell.json"

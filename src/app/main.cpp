@@ -1,3 +1,4 @@
+#include "check/kit.h"
 #include "check/lists.h"
 #include "device/check.h"
 #include "liberty/kit.h"
@@ -227,6 +228,14 @@ struct Aging {
     fs::path fresh;
 };
 
+// signoff's comparison of the written library with the kit, which decides the cells whose
+// constraint tables stay in it
+struct KitRule {
+    fs::path reference;
+    double bound_pct = 0.0;
+    bool given() const { return !reference.empty(); }
+};
+
 // constraint tables that a run does not measure, all of them or those of some timing types
 struct Leaving {
     std::string all;
@@ -235,9 +244,14 @@ struct Leaving {
 };
 
 int characterise(const std::vector<std::string>& cells, std::string corner_name, const std::string& style, int jobs,
-                 fs::path output, fs::path reports, const Leaving& leaving, const Aging& aging) {
+                 fs::path output, fs::path reports, const Leaving& leaving, const Aging& aging, const KitRule& kit_rule) {
     if (leaving.kinds.empty() != leaving.kinds_reason.empty())
         throw std::runtime_error("--leave-out and --leave-out-reason are given together or not at all");
+    if (kit_rule.given() && !aging.scenario.empty())
+        throw std::runtime_error("--kit-reference judges a kit corner, and an aged corner has none");
+    if (kit_rule.given() && !(kit_rule.bound_pct > 0 && std::isfinite(kit_rule.bound_pct)))
+        throw std::runtime_error(fmt::format("--kit-median-bound is {}, a positive percentage is needed",
+                                             kit_rule.bound_pct));
     std::optional<scenario::Scenario> mission;
     std::optional<scenario::ShiftPlugin> plugin;
     measure::Corner corner;
@@ -257,6 +271,12 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         reports = fmt::format("build/reports/{}/{}", style, corner_name);
 
     // every input is read and checked before the first simulation
+    std::map<std::string, check::KitMedian> kit_medians;
+    std::string compared_library;
+    if (kit_rule.given()) {
+        kit_medians = check::constraint_medians(spice::read_whole_file(kit_rule.reference), kit_rule.reference.string());
+        compared_library = spice::read_whole_file(output);
+    }
     std::set<std::string> seen;
     for (const auto& cell : cells)
         if (!seen.insert(cell).second)
@@ -303,6 +323,10 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         measure::CellTemplate outline = measure::read_cell_template(plan.cell_template);
         if (outline.name != cell)
             throw std::runtime_error(plan.cell_template.string() + ": name is " + outline.name + ", not " + cell);
+        if (kit_rule.given() && leaving.all.empty() && !outline.constraints.empty() && !kit_medians.count(cell))
+            throw std::runtime_error(fmt::format("{} holds no constraint entry of {}, so no median can decide on its "
+                                                 "constraint tables",
+                                                 kit_rule.reference.string(), cell));
         if (!mission) {
             plan.netlist = prepare_netlist(cell, style, corner_name);
         } else {
@@ -384,6 +408,49 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
     const auto& stats = runner.stats();
     std::cout << fmt::format("total {} transients in {} sessions, {} points ({} cached), {:.1f} s\n",
                              stats.transients, stats.sessions, stats.points, stats.cached_points, stats.seconds);
+
+    // The comparison judged the library that the points make, so that library must be the one that
+    // was compared; a cell over the bound then loses its constraint tables and lists them as left out.
+    if (kit_rule.given()) {
+        if (liberty::library_text(library) != compared_library)
+            throw std::runtime_error(fmt::format("{} is not the library that these points make, so {} does not "
+                                                 "judge it; characterise without --kit-reference and compare again",
+                                                 output.string(), kit_rule.reference.string()));
+        const auto over = check::cells_over(kit_medians, kit_rule.bound_pct);
+        for (std::size_t c = 0; c < library.cells.size(); ++c) {
+            auto& cell = library.cells[c];
+            const auto median = kit_medians.find(cell.name);
+            if (median == kit_medians.end())
+                continue;
+            auto& [file, text] = report_texts[shift_tables.size() + c];
+            auto report = nlohmann::json::parse(text);
+            report["kit_median"] = {{"reference", kit_rule.reference.string()},
+                                    {"entries", median->second.entries},
+                                    {"median_pct", median->second.median_pct},
+                                    {"bound_pct", kit_rule.bound_pct}};
+            std::cout << fmt::format("{}: constraint median {:.2f} % from the kit's over {} entries, bound {:g} %\n",
+                                     cell.name, median->second.median_pct, median->second.entries, kit_rule.bound_pct);
+            if (over.count(cell.name) && check::drop_constraint_tables(cell)) {
+                const std::string key = fmt::format("ebbage:constraints:{}/{}/{}", cell.name, style, corner_name);
+                const std::string error =
+                    fmt::format("its constraint median lies {:.2f} % from the kit's over {} entries, against the "
+                                "bound of {:g} %",
+                                median->second.median_pct, median->second.entries, kit_rule.bound_pct);
+                library.comments.push_back(fmt::format("Left out: the constraint tables of {}, since {}; listed in "
+                                                       "signoff/pending as {}.",
+                                                       cell.name, error, key));
+                std::cout << fmt::format("{}: constraint tables left out\n", cell.name);
+                report["missing"].push_back({{"constraints", "all"}, {"key", key}, {"error", error}});
+            }
+            // a run from the cache simulates nothing, so the stage figures stay those of the run that did
+            if (stats.transients == 0 && fs::exists(file)) {
+                const auto previous = nlohmann::json::parse(spice::read_whole_file(file));
+                if (previous.contains("stages"))
+                    report["stages"] = previous["stages"];
+            }
+            text = report.dump(1) + "\n";
+        }
+    }
 
     // the library is composed whole before either file is touched
     const std::string liberty_text = liberty::library_text(library);
@@ -596,6 +663,13 @@ int main(int argc, char** argv) {
                     "age the cells by this mission scenario and characterise its final state as the corner")
         ->excludes(corner_option);
     run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
+    KitRule kit_rule;
+    auto* reference_option = run->add_option(
+        "--kit-reference", kit_rule.reference,
+        "signoff's reference CSV of the library at --output; a cell whose constraint median exceeds the bound has its "
+        "constraint tables left out");
+    auto* bound_option =
+        run->add_option("--kit-median-bound", kit_rule.bound_pct, "bound on each cell's constraint median, in per cent");
 
     std::vector<std::string> device_cells;
     int device_jobs = 2;
@@ -639,7 +713,9 @@ int main(int argc, char** argv) {
             return check_devices(device_cells, device_jobs);
         if (*history)
             return study_history(study, study_style, study_corner, study_fresh, study_pairs, study_jobs, study_run);
-        return characterise(cells, corner, style, jobs, output, reports, leaving, aging);
+        if (reference_option->count() != bound_option->count())
+            throw std::runtime_error("--kit-reference and --kit-median-bound are given together or not at all");
+        return characterise(cells, corner, style, jobs, output, reports, leaving, aging, kit_rule);
     } catch (const std::exception& error) {
         std::cerr << "ebbage: " << error.what() << "\n";
         return 1;

@@ -98,6 +98,13 @@ std::string trial(const ConstraintPoint& point, const Layout& layout, const Cond
     return spice::render(templates.edge, values);
 }
 
+// the reference run, or the delay that a run at this point already gave
+std::string reference(const ConstraintPoint& point, const Layout& layout, const Conditions& conditions,
+                      const SearchLimits& limits, const Templates& templates) {
+    return point.known_reference ? fmt::format("let ok1 = 1\nlet delay = {}", seconds(*point.known_reference))
+                                 : trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1");
+}
+
 // The layout that every trial of a point shifts by its own offset: with no room around the
 // related edge, or, for fixed windows, with room for the whole search range.
 Layout trial_layout(const ConstraintPoint& point, const Conditions& conditions, double lowest, double highest) {
@@ -251,9 +258,7 @@ spice::Point constraint_point(const ConstraintPoint& point, const Conditions& co
         {"key", point.key},
         {"load", number(load)},
         {"reference_x", seconds(point.pass_end)},
-        {"reference", point.known_reference
-                          ? fmt::format("let ok1 = 1\nlet delay = {}", seconds(*point.known_reference))
-                          : trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
+        {"reference", reference(point, layout, conditions, limits, templates)},
         {"pushout", number(1 + limits.pushout)},
         {"second_lo", seconds(second_lo)},
         {"second_hi", seconds(second_hi)},
@@ -318,9 +323,7 @@ spice::Point bound_point(const ConstraintPoint& point, const Conditions& conditi
         {{"key", point.key},
          {"load", number(load)},
          {"reference_x", seconds(point.pass_end)},
-         {"reference", point.known_reference
-                           ? fmt::format("let ok1 = 1\nlet delay = {}", seconds(*point.known_reference))
-                           : trial(point, layout, conditions, limits, templates, "ref", "ref", "ok1")},
+         {"reference", reference(point, layout, conditions, limits, templates)},
          {"pushout", number(1 + limits.pushout)},
          {"low", seconds(offsets.low)},
          {"high", seconds(offsets.high)},

@@ -58,6 +58,12 @@ std::vector<Check> unchecked(const Grid& grid, const std::set<Check>& checked) {
     return pending;
 }
 
+void check_grids(const std::vector<Grid>& grids) {
+    for (const auto& grid : grids)
+        if (grid.axis1.size() < 2 || grid.axis2.empty())
+            throw std::invalid_argument("a grid needs two points on its first axis");
+}
+
 // largest error over tables where a midpoint misses, or a negative number where none does
 double missed_by(const Grid& grid, const Coordinate& at, const RefineRule& rule) {
     const auto& simulated = grid.checks.at(at);
@@ -92,9 +98,7 @@ std::vector<double> grid_table(const Grid& grid, std::size_t table) {
 }
 
 std::vector<Refinement> refine(std::vector<Grid>& grids, const Measure& measure, const RefineRule& rule) {
-    for (const auto& grid : grids)
-        if (grid.axis1.size() < 2 || grid.axis2.empty())
-            throw std::invalid_argument("a grid needs two points on its first axis");
+    check_grids(grids);
     std::vector<Refinement> results(grids.size());
     std::vector<std::set<Check>> checked(grids.size());
     std::vector<bool> done(grids.size(), false);
@@ -319,9 +323,7 @@ int centre_axis(const Grid& grid, const Coordinate& at, std::size_t most_points)
 
 std::vector<BoundRefinement> refine_bounded(std::vector<Grid>& grids, const Measure& measure,
                                             const ProbeMeasure& probe, const BoundRule& rule) {
-    for (const auto& grid : grids)
-        if (grid.axis1.size() < 2 || grid.axis2.empty())
-            throw std::invalid_argument("a grid needs two points on its first axis");
+    check_grids(grids);
     std::vector<BoundRefinement> results(grids.size());
     std::vector<std::set<CheckId>> held(grids.size());
     std::vector<bool> done(grids.size(), false);

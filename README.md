@@ -18,7 +18,7 @@ installs Debian packages.
 
 | command | what it does |
 |---|---|
-| `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, and characterises it at tt_025C_1v80 on the extracted netlist |
+| `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, characterises it at tt_025C_1v80 on the extracted netlist, and leaves out the constraint tables of a cell whose constraint median lies more than 10 % from the kit's |
 | `make test` | builds and runs the unit and integration tests through ctest |
 
 Further targets serve the rest of the flow, and `bash .ci/run` does what CI does. The CI time on
@@ -31,8 +31,8 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
 | `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
 | `make devices` | the device check of the gate-offset source |
-| `make sta-checks` | has OpenSTA read the extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
-| `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when the plain library and `signoff/hd_seq.toml` do not pair their constraint tables and goal |
+| `make sta-checks` | has OpenSTA read the aged extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
+| `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when a library and its configuration do not pair their constraint tables and goal |
 | `make history-study RUN=...` | searches every history of `cells/studies/CELL.history.toml` and prints them side by side in Markdown, as in reports/history_study.md |
 | `make pulse-lines` | fails when a pulse-width table gained a grid line between two of its starting slews that are both ramp-limited, where the table is exact |
 | `make signoff` | `signoff run` on both configurations |
@@ -49,6 +49,10 @@ list of unmet figures and unbuilt parts, which CI prints.
 | `signoff/hd_seq.toml` | the kit's plain subcircuit | `signoff/hd_seq.limits.toml` |
 | `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only, and at the aged corner the same netlist degraded | `signoff/hd_seq_rc.limits.toml` |
 
+`signoff/hd_seq_rc_kit.toml` names the fresh extracted library alone. `make sample` runs only its
+reference check, whose CSV decides which cells keep their constraint tables, and it is not a
+sign-off.
+
 The limits files are locked copies and are not edited here. Each configuration holds its committed
 Liberty sample in `samples/` to the library that the run has just written, through `[[rebuilt]]`.
 
@@ -59,6 +63,12 @@ kit's tables than the specification's 25 % at the median. `signoff/pending` give
 median and the run that made it. Its delays and slews meet their bound, so the plain corner is
 signed off on them. The plain configuration carries a goal on its constraint median exactly when
 the plain library holds a constraint table, and `make lists` fails CI otherwise.
+
+The fresh extracted library holds no constraint table either. dfrtp_1, characterised at its worst
+history, has a constraint median further than 10 % from the kit's, so `make sample` leaves its
+constraint tables out of that library, and `signoff/pending` gives the median. The aged library
+keeps them, since the kit has no aged corner to compare with. Each configuration carries its goal
+on the constraint median exactly when its fresh library holds a constraint table.
 
 ## Characterising a cell
 
