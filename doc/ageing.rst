@@ -26,7 +26,7 @@ Flow
    * - shifts
      - the shift of each transistor, from the given shifts or from a plug-in
    * - degraded netlist
-     - ``build/netlists/CORNER/CELL.sp``, the characterised netlist with a source ``vsh_NAME`` in
+     - ``build/netlists/STYLE/CORNER/CELL.sp``, the characterised netlist with a source ``vsh_NAME`` in
        series with every gate, valued by its shift
    * - characterisation
      - delay, transition, capacitance and constraint tables on the degraded netlist, started from
@@ -141,8 +141,11 @@ Aged corner
 The degraded netlist keeps the characterised netlist's devices and parasitics under the kit's
 device names, and adds one source a transistor, named ``vsh_`` and the kit name, whose value is the
 parameter ``sh_`` and the kit name, declared before the subcircuit with the shift in volts. signoff
-simulates the corner on this netlist through ``netlist = "build/netlists/{corner}/{cell}.sp"`` in
-``signoff/hd_seq_rc.toml``. The fresh corner's netlist at the same path is the extraction itself.
+simulates the corner on this netlist through ``netlist = "build/netlists/extracted/{corner}/{cell}.sp"``
+in ``signoff/hd_seq_rc.toml``. The fresh corner's netlist at the same path is the extraction
+itself. Each netlist style has a folder of its own, so a plain aged run never replaces the
+extracted netlist that signoff simulates. The degraded netlist is written only once every input of
+the run has been read and checked.
 
 The kit has no Liberty at 125 °C, so the header of an aged corner whose operating point the kit
 lacks takes units and thresholds from the tt corner, and writes ``nom_voltage``,
@@ -186,7 +189,7 @@ Running it
    * - shift table in Markdown
      - ``build/reports/extracted/CORNER/CELL.shifts.md``
    * - degraded netlist
-     - ``build/netlists/CORNER/CELL.sp``
+     - ``build/netlists/extracted/CORNER/CELL.sp``
 
 ``make aged-report RUN="..."`` writes fresh and aged values side by side in Markdown with
 ``scripts/report/aged.py``, as in reports/aged_ten_year.md.

@@ -684,11 +684,16 @@ that ``signoff/pending`` does not list, and fails on a report or pending list th
 *Ebbage architecture* (section "Liberty") requires, a table left out stands in ``signoff/pending``
 by name with its measured error until it passes.
 
-Some failures stop the command instead, with status 1, leaving the library and reports of an
-earlier run as they were. A cell given twice, a template or grid that does not read, a kit file
-that cannot be read, an extracted netlist that is missing or does not map one to one onto the kit's
+Some failures stop the command instead, with status 1, leaving every file of an earlier run as it
+was and adding none. A cell given twice, a template or grid that does not read, a kit file that
+cannot be read, an extracted netlist that is missing or does not map one to one onto the kit's
 devices, and a cell that the Liberty writer would refuse, all stop the command before the first
-simulation. A capacitance point that fails, and constraints with no measured clock-to-output delay,
+file is written and the first simulation starts. So do ``--jobs`` below 1, a ``--netlist`` other
+than plain or extracted, an empty ``--scenario`` or ``--fresh``, ``--fresh`` without
+``--scenario``, and an ``--output`` or report that cannot be written, which the command finds by
+creating and removing a probe file in the nearest folder that exists. An aged run also reads the
+scenario, runs its plug-in for every device, reads the fresh reports and composes each report of
+shifts before it writes a netlist. A capacitance point that fails, and constraints with no measured clock-to-output delay,
 stop it after simulating. The reports and the library are composed whole, written under temporary
 names and renamed, so that each file is either complete or as it was.
 

@@ -965,7 +965,7 @@ An aged table starts from the fresh corner's final grid rather than from the kit
 it needs no refinement where the fresh table had none, and its grid points at the kit's slews are
 solved before the others, which start from the fresh values moved by the ageing seen there. The
 netlist key of ``signoff/hd_seq_rc.toml`` applies to every corner, so the fresh corner's netlist is
-also written to ``build/netlists/tt_025C_1v80/``, as a copy of the extraction.
+also written to ``build/netlists/extracted/tt_025C_1v80/``, as a copy of the extraction.
 
 The duty cross-check runs at the kit's tt corner, 25 °C and 1.8 V, for each system state, on the
 characterised netlist before it is degraded, with a half period of 2 ns and 200 steps after a
@@ -1118,6 +1118,19 @@ when the fresh library holds a constraint table. ``make sta-checks`` reads the a
 holds recovery and removal. ``KitMedian.OneCellAgreesWithSignoffsFigure`` holds the per-cell median
 of a one-cell library to signoff's own figure, and ``KitMedian.EachCellIsJudgedAloneInEitherOrder``
 gives three cells in both orders.
+
+Netlist paths by style
+~~~~~~~~~~~~~~~~~~~~~~
+
+*Ebbage architecture* (section "Sign-off") names every corner's netlist
+``build/netlists/{corner}/{cell}.sp``, whatever the netlist style. A plain aged run then replaced
+the extracted degraded netlist that signoff simulates, even on a refused run, while the Liberty
+beside it stayed as it was. Each style now has a folder of its own,
+``build/netlists/STYLE/CORNER/CELL.sp``, and ``signoff/hd_seq_rc.toml`` names the extracted one. A
+run writes its netlists only after every input has been read and checked, and the duty check
+simulates the extraction where it lies rather than writing a copy at the fresh corner's path.
+``tests/outputs_test.sh`` holds each refused run to checksums of every file that was there before
+and to the same list of files and folders.
 
 Saved vectors
 ~~~~~~~~~~~~~

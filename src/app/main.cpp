@@ -67,11 +67,9 @@ fs::path extracted_file(const std::string& cell) {
     return extracted;
 }
 
-// signoff simulates a corner's netlist at build/netlists/CORNER/CELL.sp
-fs::path corner_netlist(const std::string& corner, const std::string& cell) {
-    return fs::path("build") / "netlists" / corner / (cell + ".sp");
+fs::path corner_netlist(const std::string& style, const std::string& corner, const std::string& cell) {
+    return fs::path("build") / "netlists" / style / corner / (cell + ".sp");
 }
-
 
 // Writes text under a temporary name beside the file and renames it over the file, so that a file
 // is either whole or as it was.
@@ -92,37 +90,77 @@ void write_whole(const fs::path& file, const std::string& text) {
     fs::rename(temporary, file);
 }
 
-// Writes the netlist that is characterised, and checks an extraction against the kit's devices.
-// The extracted netlist is also copied to the corner's netlist path, where signoff takes it.
-fs::path prepare_netlist(const std::string& cell, const std::string& style, const std::string& corner) {
+// A file that a run will write and the text it will hold. Files are written only once every
+// input has been read and checked, so that a refused run leaves each earlier file as it was.
+struct Pending {
+    fs::path file;
+    std::string text;
+};
+
+// Fails unless a file could be created at path, by creating and removing a probe in the nearest
+// folder that exists. A folder that a run would create is not made here.
+void check_writable(const fs::path& path, const std::string& what) {
+    if (path.empty())
+        throw std::runtime_error(what + " is empty");
+    if (fs::is_directory(path))
+        throw std::runtime_error(fmt::format("{} {} is a folder, not a file", what, path.string()));
+    fs::path folder = fs::absolute(path).parent_path();
+    while (!fs::exists(folder))
+        folder = folder.parent_path();
+    if (!fs::is_directory(folder))
+        throw std::runtime_error(fmt::format("{} {}: {} is not a folder", what, path.string(), folder.string()));
+    const fs::path probe = folder / fmt::format(".ebbage_probe.{}", ::getpid());
+    std::ofstream out(probe, std::ios::binary | std::ios::trunc);
+    const bool opened = static_cast<bool>(out);
+    out.close();
+    std::error_code ignored;
+    fs::remove(probe, ignored);
+    if (!opened)
+        throw std::runtime_error(fmt::format("{} {} cannot be written: {} takes no new file", what, path.string(),
+                                             folder.string()));
+}
+
+// The netlist that a fresh corner simulates, checking an extraction against the kit's devices.
+// The plain netlist is the kit's subcircuit, and an extraction is also copied to the corner's
+// netlist path, where signoff takes it; both are returned as pending writes.
+fs::path fresh_netlist(const std::string& cell, const std::string& style, const std::string& corner,
+                       std::vector<Pending>& writes, bool corner_copy = true) {
     netlist::Subckt kit_subckt = netlist::read_subckt(kit_netlist_file(), cell);
     if (style == "plain") {
         fs::path out = fs::path("build") / "netlists" / "plain" / (cell + ".sp");
-        write_whole(out, netlist::write_subckt(kit_subckt));
+        writes.push_back({out, netlist::write_subckt(kit_subckt)});
         return out;
     }
     if (style == "extracted") {
         fs::path extracted = extracted_file(cell);
         netlist::map_to_kit(kit_subckt, netlist::read_subckt(extracted, cell));
-        write_whole(corner_netlist(corner, cell), spice::read_whole_file(extracted));
+        if (corner_copy)
+            writes.push_back({corner_netlist(style, corner, cell), spice::read_whole_file(extracted)});
         return extracted;
     }
     throw std::runtime_error("netlist style '" + style + "' is not plain or extracted");
 }
 
+// Writes the netlist of a fresh corner at once, for the commands that check nothing further.
+fs::path prepare_netlist(const std::string& cell, const std::string& style, const std::string& corner) {
+    std::vector<Pending> writes;
+    const fs::path netlist = fresh_netlist(cell, style, corner, writes);
+    for (const auto& write : writes)
+        write_whole(write.file, write.text);
+    return netlist;
+}
+
 // The degraded netlist of an aged corner, with devices under their kit names and each shift
-// written as the value of its gate source.
-fs::path prepare_aged_netlist(const std::string& cell, const std::string& style, const std::string& corner,
-                              const scenario::Assignment& assignment) {
+// written as the value of its gate source, as a pending write.
+Pending aged_netlist(const std::string& cell, const std::string& style, const std::string& corner,
+                     const scenario::Assignment& assignment) {
     netlist::Subckt kit_subckt = netlist::read_subckt(kit_netlist_file(), cell);
     netlist::Subckt subckt = kit_subckt;
     if (style == "extracted")
         subckt = netlist::rename_to_kit(kit_subckt, netlist::read_subckt(extracted_file(cell), cell));
     else if (style != "plain")
         throw std::runtime_error("netlist style '" + style + "' is not plain or extracted");
-    fs::path out = corner_netlist(corner, cell);
-    write_whole(out, netlist::write_degraded(subckt, scenario::shifts_in_volts(assignment)));
-    return out;
+    return {corner_netlist(style, corner, cell), netlist::write_degraded(subckt, scenario::shifts_in_volts(assignment))};
 }
 
 std::vector<std::string> template_pins(const std::string& cell) {
@@ -184,10 +222,11 @@ std::vector<std::pair<std::string, std::string>> states_in_order(const scenario:
 // The transient cross-check of the gate duties, on the characterised netlist at the kit's tt
 // corner, one state at a time with a seed of its own.
 nlohmann::json check_duties(const scenario::Scenario& mission, const std::string& cell,
-                            const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style) {
+                            const std::vector<std::string>& clocks, const measure::Plan& aged, const std::string& style,
+                            const fs::path& fresh_netlist) {
     measure::Plan plan = aged;
     plan.corner = parse_corner("tt_025C_1v80");
-    plan.netlist = prepare_netlist(cell, style, plan.corner.name);
+    plan.netlist = fresh_netlist;
     const spice::Deck deck = measure::cell_deck(plan, measure::read_cell_template(plan.cell_template));
 
     spice::RunOptions options;
@@ -226,6 +265,8 @@ nlohmann::json check_duties(const scenario::Scenario& mission, const std::string
 struct Aging {
     fs::path scenario;
     fs::path fresh;
+    bool scenario_given = false;
+    bool fresh_given = false;
 };
 
 // signoff's comparison of the written library with the kit, which decides the cells whose
@@ -245,6 +286,16 @@ struct Leaving {
 
 int characterise(const std::vector<std::string>& cells, std::string corner_name, const std::string& style, int jobs,
                  fs::path output, fs::path reports, const Leaving& leaving, const Aging& aging, const KitRule& kit_rule) {
+    if (jobs < 1)
+        throw std::runtime_error(fmt::format("--jobs is {}, at least 1 is needed", jobs));
+    if (style != "plain" && style != "extracted")
+        throw std::runtime_error("--netlist is '" + style + "', not plain or extracted");
+    if (aging.scenario_given && aging.scenario.empty())
+        throw std::runtime_error("--scenario is empty; name a mission scenario file");
+    if (aging.fresh_given && !aging.scenario_given)
+        throw std::runtime_error("--fresh names the fresh reports of an aged corner, and is given only with --scenario");
+    if (aging.fresh_given && aging.fresh.empty())
+        throw std::runtime_error("--fresh is empty; name the folder of the fresh reports");
     if (leaving.kinds.empty() != leaving.kinds_reason.empty())
         throw std::runtime_error("--leave-out and --leave-out-reason are given together or not at all");
     if (kit_rule.given() && !aging.scenario.empty())
@@ -269,6 +320,11 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         output = fmt::format("build/lib/{}/{}/ebbage_hd_seq__{}.lib", style, corner_name, corner_name);
     if (reports.empty())
         reports = fmt::format("build/reports/{}/{}", style, corner_name);
+    check_writable(output, "--output");
+    if (fs::exists(reports) && !fs::is_directory(reports))
+        throw std::runtime_error(fmt::format("--reports {} is a file, not a folder", reports.string()));
+    for (const auto& cell : cells)
+        check_writable(reports / (cell + ".json"), "the report");
 
     // every input is read and checked before the first simulation
     std::map<std::string, check::KitMedian> kit_medians;
@@ -315,6 +371,8 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
     std::vector<nlohmann::json> aged_reports(cells.size());
     std::vector<std::vector<std::string>> clocks_of(cells.size());
     std::vector<std::pair<fs::path, std::string>> shift_tables;
+    std::vector<Pending> netlists;
+    std::vector<fs::path> duty_netlists(cells.size());
     for (std::size_t c = 0; c < cells.size(); ++c) {
         const std::string& cell = cells[c];
         measure::Plan plan;
@@ -328,7 +386,7 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
                                                  "constraint tables",
                                                  kit_rule.reference.string(), cell));
         if (!mission) {
-            plan.netlist = prepare_netlist(cell, style, corner_name);
+            plan.netlist = fresh_netlist(cell, style, corner_name, netlists);
         } else {
             std::vector<std::string>& clocks = clocks_of[c];
             for (const auto& pin : outline.pins)
@@ -336,8 +394,17 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
                     clocks.push_back(pin.name);
             const auto assignment = scenario::assign(*mission, "", netlist::read_subckt(kit_netlist_file(), cell), clocks,
                                                      plugin ? &*plugin : nullptr);
-            plan.netlist = prepare_aged_netlist(cell, style, corner_name, assignment);
+            netlists.push_back(aged_netlist(cell, style, corner_name, assignment));
+            plan.netlist = netlists.back().file;
+            duty_netlists[c] = fresh_netlist(cell, style, "tt_025C_1v80", netlists, false);
             aged_reports[c] = assignment_report(*mission, assignment);
+            // the report is written only after every simulation, so its text is tried here
+            try {
+                static_cast<void>(aged_reports[c].dump());
+            } catch (const nlohmann::json::exception& error) {
+                throw std::runtime_error(fmt::format("{}: the aged report of {} cannot be written: {}",
+                                                     aging.scenario.string(), cell, error.what()));
+            }
             shift_tables.emplace_back(reports / (cell + ".shifts.md"), shift_table(assignment));
             library.comments.push_back(fmt::format("Shift source of {}: {}.", cell, assignment.source));
             // the fresh report must come from the same cell, style and netlist
@@ -382,9 +449,14 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
     liberty::library_text(library);
     library.cells.clear();
 
+    // every input has been checked, so the netlists are written
+    for (const auto& write : netlists)
+        write_whole(write.file, write.text);
+
     if (mission)
         for (std::size_t c = 0; c < plans.size(); ++c)
-            aged_reports[c]["duty_check"] = check_duties(*mission, cells[c], clocks_of[c], plans[c], style);
+            aged_reports[c]["duty_check"] =
+                check_duties(*mission, cells[c], clocks_of[c], plans[c], style, duty_netlists[c]);
 
     spice::RunOptions options;
     options.jobs = jobs;
@@ -659,10 +731,12 @@ int main(int argc, char** argv) {
                     "the reason under which the tables of --leave-out are listed as left out");
     Aging aging;
     aging.fresh = "build/reports/extracted/tt_025C_1v80";
-    run->add_option("--scenario", aging.scenario,
-                    "age the cells by this mission scenario and characterise its final state as the corner")
-        ->excludes(corner_option);
-    run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
+    auto* scenario_option =
+        run->add_option("--scenario", aging.scenario,
+                        "age the cells by this mission scenario and characterise its final state as the corner")
+            ->excludes(corner_option);
+    auto* fresh_option =
+        run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
     KitRule kit_rule;
     auto* reference_option = run->add_option(
         "--kit-reference", kit_rule.reference,
@@ -713,6 +787,8 @@ int main(int argc, char** argv) {
             return check_devices(device_cells, device_jobs);
         if (*history)
             return study_history(study, study_style, study_corner, study_fresh, study_pairs, study_jobs, study_run);
+        aging.scenario_given = scenario_option->count() > 0;
+        aging.fresh_given = fresh_option->count() > 0;
         if (reference_option->count() != bound_option->count())
             throw std::runtime_error("--kit-reference and --kit-median-bound are given together or not at all");
         return characterise(cells, corner, style, jobs, output, reports, leaving, aging, kit_rule);

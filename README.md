@@ -99,7 +99,7 @@ The scenario gives the mission's phases, each pin's signal probability and trans
 system state, the final worst-case state and the source of the shifts, either shifts given as is or
 a plug-in that computes them by a law the user states. The command traces each gate net to the pin
 that drives it, works out each transistor's stress duty over the mission, takes its shift from the
-source, writes the degraded netlist to `build/netlists/CORNER/CELL.sp` and characterises it at the
+source, writes the degraded netlist to `build/netlists/extracted/CORNER/CELL.sp` and characterises it at the
 final state's process, temperature and supply, starting from the fresh corner's grids and values in
 `build/reports/extracted/tt_025C_1v80/`. The corner is named after the scenario and the final state,
 as `ten_year_tt_125C_1v62`.
@@ -109,7 +109,7 @@ as `ten_year_tt_125C_1v62`.
 | Liberty corner, whose comment names the shift source and any extrapolated temperature | `build/lib/extracted/CORNER/ebbage_hd_seq__CORNER.lib` |
 | report, with every device's kit name, model, gate signal, duty and shift | `build/reports/extracted/CORNER/CELL.json` |
 | the same shift table in Markdown | `build/reports/extracted/CORNER/CELL.shifts.md` |
-| degraded netlist, which signoff simulates for the corner | `build/netlists/CORNER/CELL.sp` |
+| degraded netlist, which signoff simulates for the corner | `build/netlists/extracted/CORNER/CELL.sp` |
 
 `signoff/hd_seq_rc.toml` signs off the aged corner with `unlike_kit`, since no kit table describes
 it. doc/ageing.rst gives the method and the plug-in interface.
