@@ -4,7 +4,7 @@ CORNER ?= tt_025C_1v80
 SAMPLE_CELLS ?= sky130_fd_sc_hd__dfrtp_1
 LIB ?= build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
 AGED_CORNER ?= ten_year_tt_125C_1v62
-AGED_LIB = build/lib/extracted/$(AGED_CORNER)/ebbage_hd_seq__$(AGED_CORNER).lib
+KIT_LIB = build/kit/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
 KIT_REFERENCE = build/signoff/hd_seq_rc_kit/models/reference.$(CORNER).csv
 KIT_MEDIAN_BOUND = 10
 PLAIN_LIB = build/lib/plain/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
@@ -45,13 +45,15 @@ test: build
 extract:
 	signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
 
-# signoff compares the whole library with the kit, and the second run, whose points all come from
-# the cache, leaves out the constraint tables of each cell whose own median misses the bound
+# The whole library goes to build/kit/, where signoff compares it with the kit. The second run,
+# whose points all come from the cache, makes it again and writes the library without the
+# constraint tables of each cell whose own median misses the bound.
 sample: build extract
-	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
+	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) \
+		--output $(KIT_LIB)
 	signoff run signoff/hd_seq_rc_kit.toml --only reference
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) \
-		--kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
+		--kit-library $(KIT_LIB) --kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
 
 # The final state of the scenario, on the degraded extracted netlists, started from the fresh
 # sample. Its setup and hold tables take over half of its transients, so CI leaves them out to stay
@@ -103,9 +105,10 @@ signoff:
 pulse-lines:
 	python3 scripts/check/pulse_lines.py build/reports/*/*/*.json
 
-# the aged library, since the fresh one may leave its constraint tables out by the kit median
+# the whole fresh library that signoff compared with the kit, which holds recovery and removal
+# whatever the kit step leaves out of the written one
 sta-checks:
-	LIBERTY=$(AGED_LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
+	LIBERTY=$(KIT_LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
 
 # fresh and aged values side by side, for reports/; RUN names the run in Markdown
 aged-report:

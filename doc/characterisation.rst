@@ -704,15 +704,17 @@ and pin capacitances, and its constraint tables are left out as a class, with on
 
 An extracted cell keeps its constraint tables at a kit corner only while its own constraint median
 against the kit's tables is 10 % or less. ``make sample`` decides this in three steps. The first
-run characterises every table and writes the whole library. ``signoff run
+run characterises every table and writes the whole library to
+``build/kit/extracted/CORNER/ebbage_hd_seq__CORNER.lib``. ``signoff run
 signoff/hd_seq_rc_kit.toml --only reference`` then compares that library with the kit and writes
 ``build/signoff/hd_seq_rc_kit/models/reference.CORNER.csv``, one row for each grid point of each
-written table. The second run is given the CSV with ``--kit-reference`` and the bound with
-``--kit-median-bound``, and takes every point from the cache.
+table that lies within the kit's slews. The second run is given the whole library with
+``--kit-library``, the CSV with ``--kit-reference`` and the bound with ``--kit-median-bound``,
+takes every point from the cache, and writes the library to its usual place.
 
 For each cell, the median is taken over the CSV's ``rise_constraint`` and ``fall_constraint``
-rows of that cell alone, of ``|own - kit| / |kit|``. A kit value of 0 counts as infinitely far
-unless the cell's own value is 0 too. A cell whose median lies above the bound loses every timing
+rows of that cell alone, of ``|own - kit| / max(|kit|, 0.001 ps)``, as signoff takes its own
+figure. A cell whose median lies above the bound loses every timing
 group that holds a constraint table, including its pulse widths. The library comment names the
 cell, its median and its ``signoff/pending`` key, ``ebbage:constraints:CELL/STYLE/CORNER``, and the
 report lists the same key under ``missing``. Each cell is judged alone, so neither the order of the
@@ -720,11 +722,14 @@ cells nor that of the rows changes the library. The report of every judged cell 
 ``kit_median`` with the median, the entry count, the bound and the CSV.
 
 The second run composes the whole library first and stops, before writing anything, unless it is
-byte for byte the library at ``--output``, since a comparison of another library decides nothing
+byte for byte the library given by ``--kit-library``, and unless every constraint row of the CSV
+holds that library's value at its grid point within the CSV's six significant digits and every
+constraint table of a judged cell has a row, since a comparison of another library decides nothing
 about this one. As it simulates nothing, its reports keep the stage figures of the run that did.
 An aged corner has no kit corner to compare with, so ``--kit-reference`` is refused with
-``--scenario``, and the aged library keeps the constraint tables of a cell that the fresh library
-leaves out. The goal on ``kit_median_error_CORNER_constraints_pct`` in ``signoff/hd_seq_rc.toml``
+``--scenario``. The aged library keeps the constraint tables of a cell that the fresh library
+leaves out, and its comment names the fresh corner's miss and says that its tables come from the
+same method. ``make sta-checks`` reads the whole library in ``build/kit/``. The goal on ``kit_median_error_CORNER_constraints_pct`` in ``signoff/hd_seq_rc.toml``
 stands exactly when the fresh extracted library holds a constraint table, and ``make lists`` fails
 otherwise, as it does for the plain library.
 
@@ -788,10 +793,13 @@ be on ``PATH``. ::
      - not given
      - signoff's reference CSV of the library at ``--output``. A cell whose own constraint
        median in it lies above ``--kit-median-bound`` has its constraint tables left out.
+   * - ``--kit-library FILE``
+     - not given
+     - the whole library that signoff compared, which the run must make again byte for byte
    * - ``--kit-median-bound PCT``
      - not given
-     - the bound on each cell's constraint median, in per cent, given exactly when
-       ``--kit-reference`` is
+     - the bound on each cell's constraint median, in per cent. The three ``--kit-`` options are
+       given together or not at all.
 
 .. list-table::
    :header-rows: 1

@@ -782,6 +782,85 @@ numbering is this review's own.
        ``signoff/pending`` where a bound is missed.
      - listed
 
+Review of the kit step as built
+-------------------------------
+
+One reviewer, given *Ebbage architecture*, its review and the commit that built the kit step, ran
+the step from the cache on altered CSVs in a clone and compared its median with signoff's figure.
+The numbering is this review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - K1
+     - No library that CI writes holds a setup or hold table of dfrtp_1. The tables that take the
+       cell past 10 % are pessimistic against the kit's, recovery at every entry, so leaving them
+       out trades a safe value for no check at all.
+     - high
+     - The aged Liberty comment names the fresh corner's miss and says that its tables come from
+       the same method. No library that CI writes holds setup and hold until the fresh tables pass
+       or the aged setup and hold tables fit CI. Leaving pessimistic tables out is the rule of the
+       specification and the plan, and is not changed here.
+     - the ``ebbage:constraints`` row of ``signoff/pending``
+     - open
+   * - K2
+     - The CSV was not tied to the library it judged. Own values set to the kit's, a CSV cut at a
+       line end, or one of another library passed.
+     - medium
+     - Every constraint row must hold the library's value at its grid point within the CSV's six
+       significant digits, name a table and point the library has, and every constraint table of a
+       judged cell must have a row. A kit value changed in the CSV still passes.
+     - ``KitMedian.RowsOfAnotherLibraryAreRefused``
+     - fixed in part
+   * - K3
+     - Stage figures were kept only for a cell with constraint rows.
+     - low
+     - Every cell of a run from the cache keeps its stage figures.
+     - the fresh stage rows of the CI run
+     - fixed
+   * - K4
+     - ``signoff/hd_seq_rc_kit.toml`` fixes the cells and the corner, while the Makefile takes
+       ``SAMPLE_CELLS`` and ``CORNER``, and a cell with constraint tables but no row inside the
+       kit's ranges can only stop the run.
+     - medium
+     - none yet
+     - none
+     - open
+   * - K5
+     - The second run compared the library with its own output, so it could not run twice, and the
+       library follows the order of ``--cell``.
+     - low
+     - The whole library goes to ``build/kit/``, so the second run repeats. Cell order is open.
+     - ``make sample`` run twice
+     - fixed in part
+   * - K6
+     - signoff divides by the kit value but never by less than 0.001 ps, where the median counted
+       a kit value of 0 as infinitely far.
+     - low
+     - The median takes signoff's floor.
+     - ``KitMedian.OppositeSignAndZeroKitValues``
+     - fixed
+   * - K7
+     - ``ebbage goals`` accepts a goal of another corner, and ``ebbage pending`` does not fail on a
+       row that no report gives.
+     - low
+     - none yet
+     - none
+     - open
+   * - K8
+     - The run's last line did not count the tables that the kit step left out.
+     - low
+     - The count includes them.
+     - ``make sample`` output
+     - fixed
+
 Changes to the architecture since the plan
 ------------------------------------------
 
@@ -1107,17 +1186,15 @@ Kit median of each cell as built
 The per-cell rule of finding 36 is built ahead of the second cell, because dfrtp_1 alone missed
 it. With recovery taken after a clock pulse in reset, the fresh extracted constraint median came
 to 10.45 % over 371 entries in CI of commit 65fc20c, and the library goal of 10 % failed.
-``make sample`` now characterises the library whole, has signoff compare it with the kit through
-``signoff/hd_seq_rc_kit.toml``, a configuration of the fresh library alone that runs before the
-aged corner exists, and runs ``ebbage characterise`` again from the cache with the CSV. The second
-run refuses a library at ``--output`` that differs from the one that its points make. Three
-decisions go beyond the plan. The aged library keeps the tables that the fresh one leaves out,
-since the kit has no aged corner and signoff's arcs check simulates them again there. The goal of
+``make sample`` now writes the whole library to ``build/kit/``, has signoff compare it with the kit
+through ``signoff/hd_seq_rc_kit.toml``, and runs ``ebbage characterise`` again from the cache with
+the CSV. The second run refuses a compared library that differs from the one that its points make,
+and a CSV whose rows do not describe it. Three decisions go beyond the plan. The aged library keeps
+the tables that the fresh one leaves out, since the kit has no aged corner, and its comment says
+that they come from the method that missed at the fresh corner. The goal of
 ``signoff/hd_seq_rc.toml`` follows the rule that finding 17 gave the plain goal, standing exactly
-when the fresh library holds a constraint table. ``make sta-checks`` reads the aged library, which
-holds recovery and removal. ``KitMedian.OneCellAgreesWithSignoffsFigure`` holds the per-cell median
-of a one-cell library to signoff's own figure, and ``KitMedian.EachCellIsJudgedAloneInEitherOrder``
-gives three cells in both orders.
+when the fresh library holds a constraint table. ``make sta-checks`` reads the whole library in
+``build/kit/``, which holds recovery and removal.
 
 Netlist paths by style
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -121,16 +121,19 @@ TEST(KitMedian, HandCalculatedMedianOfOddAndEvenCounts) {
     EXPECT_NEAR(medians.at("b").median_pct, 20.0, 1e-9);
 }
 
+// signoff divides by the kit value but never by less than 0.001 ps
 TEST(KitMedian, OppositeSignAndZeroKitValues) {
     const auto medians = constraint_medians(reference_header + reference_row("a", "rise_constraint", 100, -100) +
-                                                reference_row("b", "rise_constraint", 0.001, 0),
+                                                reference_row("b", "rise_constraint", 0.002, 0) +
+                                                reference_row("c", "rise_constraint", 0.0015, 0.0005),
                                             "reference.csv");
     EXPECT_NEAR(medians.at("a").median_pct, 200.0, 1e-9);
-    EXPECT_TRUE(std::isinf(medians.at("b").median_pct));
+    EXPECT_NEAR(medians.at("b").median_pct, 200.0, 1e-9);
+    EXPECT_NEAR(medians.at("c").median_pct, 100.0, 1e-9);
 }
 
 // The per-cell median of a library of one cell is signoff's own figure, up to the CSV's rounding of
-// each entry to 1 fs.
+// each entry to six significant digits.
 TEST(KitMedian, OneCellAgreesWithSignoffsFigure) {
     const auto file = ebbage::testing::fixture("signoff_reference_dfrtp_1_tt_025C_1v80.csv");
     std::ifstream in(file);
@@ -183,6 +186,10 @@ TEST(KitMedian, GarbledReferenceFails) {
                  {"nan.csv:2", "'nan'"});
     expect_error([] { constraint_medians(reference_header + reference_row("a", "rise_constraint", 1, 2) + "\n", "blank.csv"); },
                  {"blank.csv:3", "empty line"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 x,1,2\n", "index.csv"); },
+                 {"index.csv:2", "'0 x'"});
+    expect_error([] { constraint_medians(reference_header + "a,CLK-D,setup_rising,rise_constraint,0 1 2,1,2\n", "three.csv"); },
+                 {"three.csv:2", "'0 1 2'"});
 }
 
 TEST(KitMedian, DropsEveryConstraintTimingAndNoOther) {
@@ -200,4 +207,63 @@ TEST(KitMedian, DropsEveryConstraintTimingAndNoOther) {
     EXPECT_TRUE(cell.pins[0].timings[0].tables.count("cell_rise"));
     EXPECT_TRUE(cell.pins[1].timings.empty());
     EXPECT_EQ(drop_constraint_tables(cell), 0);
+}
+
+namespace {
+
+// a cell with a 2 x 2 setup table on D and a 2-point pulse width on CLK, in ns
+ebbage::liberty::Library judged_library() {
+    ebbage::liberty::Library library;
+    ebbage::liberty::Cell cell;
+    cell.name = "a";
+    ebbage::liberty::Pin d, clk;
+    d.name = "D";
+    clk.name = "CLK";
+    ebbage::liberty::Timing setup, pulse;
+    setup.related_pin = "CLK";
+    setup.timing_type = "setup_rising";
+    setup.tables["rise_constraint"] = {"", "", {0.01, 0.5}, {0.01, 0.5}, {0.1, 0.2, 0.3, 0.4}};
+    pulse.related_pin = "CLK";
+    pulse.timing_type = "min_pulse_width";
+    pulse.tables["fall_constraint"] = {"", "", {0.01, 0.5}, {}, {0.25, 0.8333}};
+    d.timings = {setup};
+    clk.timings = {pulse};
+    cell.pins = {d, clk};
+    library.cells = {cell};
+    return library;
+}
+
+const std::string judged_rows = reference_header + "a,CLK-D,setup_rising,rise_constraint,0 0,100,90\r\n"
+                                "a,CLK-D,setup_rising,rise_constraint,0 1,200,190\r\n"
+                                "a,CLK-D,setup_rising,rise_constraint,1 0,300,290\r\n"
+                                "a,CLK-D,setup_rising,rise_constraint,1 1,400,390\r\n"
+                                "a,CLK-CLK,min_pulse_width,fall_constraint,0,250,240\r\n"
+                                "a,CLK-CLK,min_pulse_width,fall_constraint,1,833.3,800\r\n";
+
+}
+
+TEST(KitMedian, RowsThatDescribeTheLibraryMatch) {
+    EXPECT_EQ(reference_mismatch(judged_library(), read_reference(judged_rows, "r.csv"), "r.csv"), "");
+}
+
+TEST(KitMedian, RowsOfAnotherLibraryAreRefused) {
+    auto changed = judged_rows;
+    changed.replace(changed.find(",300,"), 5, ",300.01,");
+    EXPECT_NE(reference_mismatch(judged_library(), read_reference(changed, "r.csv"), "r.csv").find("r.csv:4"),
+              std::string::npos);
+
+    // a table that no row names, as in a CSV cut short
+    const std::string cut = judged_rows.substr(0, judged_rows.find("a,CLK-CLK"));
+    EXPECT_NE(reference_mismatch(judged_library(), read_reference(cut, "r.csv"), "r.csv").find("no row names"),
+              std::string::npos);
+
+    const std::string other = reference_header + "a,CLK-D,hold_rising,rise_constraint,0 0,100,90\r\n";
+    EXPECT_NE(reference_mismatch(judged_library(), read_reference(other, "r.csv"), "r.csv").find("has no"),
+              std::string::npos);
+    const std::string outside = reference_header + "a,CLK-D,setup_rising,rise_constraint,2 0,100,90\r\n";
+    EXPECT_NE(reference_mismatch(judged_library(), read_reference(outside, "r.csv"), "r.csv").find("no grid point"),
+              std::string::npos);
+    const std::string flat = reference_header + "a,CLK-D,setup_rising,rise_constraint,1,100,90\r\n";
+    EXPECT_NE(reference_mismatch(judged_library(), read_reference(flat, "r.csv"), "r.csv").find("no grid point"),
+              std::string::npos);
 }

@@ -71,16 +71,22 @@ expect_refusal "a timing type the cell lacks" "--leave-out setup_falling" --cell
 # the kit step reads signoff's comparison of the earlier library before it simulates
 printf 'cell,arc,timing_type,table,index,own_ps,kit_ps\r\n' > "$scratch/no_cell.csv"
 printf 'cell,arc,table,own_ps,kit_ps\n' > "$scratch/garbled.csv"
-expect_refusal "a missing kit comparison" "nokit.csv" --cell "$cell" --kit-reference nokit.csv --kit-median-bound 10
+expect_refusal "a missing kit comparison" "nokit.csv" --cell "$cell" --kit-reference nokit.csv --kit-median-bound 10 \
+    --kit-library earlier.lib
 expect_refusal "a kit comparison of another form" "garbled.csv:1" --cell "$cell" --kit-reference garbled.csv \
-    --kit-median-bound 10
+    --kit-median-bound 10 --kit-library earlier.lib
 expect_refusal "a kit comparison without the cell" "no constraint entry of $cell" --cell "$cell" \
-    --kit-reference no_cell.csv --kit-median-bound 10
+    --kit-reference no_cell.csv --kit-median-bound 10 --kit-library earlier.lib
+expect_refusal "a missing compared library" "nokit.lib" --cell "$cell" --kit-reference no_cell.csv \
+    --kit-median-bound 10 --kit-library nokit.lib
 expect_refusal "a kit bound of zero" "--kit-median-bound is 0" --cell "$cell" --kit-reference no_cell.csv \
-    --kit-median-bound 0
-expect_refusal "a kit comparison without its bound" "--kit-median-bound" --cell "$cell" --kit-reference no_cell.csv
+    --kit-median-bound 0 --kit-library earlier.lib
+expect_refusal "a kit comparison without its bound" "--kit-median-bound" --cell "$cell" --kit-reference no_cell.csv \
+    --kit-library earlier.lib
+expect_refusal "a kit comparison without its library" "--kit-library" --cell "$cell" --kit-reference no_cell.csv \
+    --kit-median-bound 10
 expect_refusal "a kit comparison of an aged corner" "an aged corner has none" --cell "$cell" \
-    --scenario "$root/scenarios/ten_year.xml" --kit-reference no_cell.csv --kit-median-bound 10
+    --scenario "$root/scenarios/ten_year.xml" --kit-reference no_cell.csv --kit-median-bound 10 --kit-library earlier.lib
 
 # an aged corner starts from the fresh report of the same cell, style and netlist
 mkdir -p "$scratch/fresh"

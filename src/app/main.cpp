@@ -273,6 +273,7 @@ struct Aging {
 // constraint tables stay in it
 struct KitRule {
     fs::path reference;
+    fs::path library;
     double bound_pct = 0.0;
     bool given() const { return !reference.empty(); }
 };
@@ -327,11 +328,13 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         check_writable(reports / (cell + ".json"), "the report");
 
     // every input is read and checked before the first simulation
+    std::vector<check::ReferenceRow> kit_rows;
     std::map<std::string, check::KitMedian> kit_medians;
     std::string compared_library;
     if (kit_rule.given()) {
-        kit_medians = check::constraint_medians(spice::read_whole_file(kit_rule.reference), kit_rule.reference.string());
-        compared_library = spice::read_whole_file(output);
+        kit_rows = check::read_reference(spice::read_whole_file(kit_rule.reference), kit_rule.reference.string());
+        kit_medians = check::constraint_medians(kit_rows);
+        compared_library = spice::read_whole_file(kit_rule.library);
     }
     std::set<std::string> seen;
     for (const auto& cell : cells)
@@ -422,6 +425,14 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
                                                          json.at("netlist_hash").get<std::string>(), style, cell,
                                                          hash));
                 fresh[c] = measure::read_fresh(json);
+                // the tables below come from the method that the kit step judged at the fresh corner
+                for (const auto& item : json.at("missing"))
+                    if (item.value("key", "").rfind("ebbage:constraints:" + cell + "/" + style + "/", 0) == 0)
+                        library.comments.push_back(fmt::format("Fresh corner: the constraint tables of {} are left "
+                                                               "out of the fresh library, since {} ({}); those of "
+                                                               "this corner come from the same method.",
+                                                               cell, item.at("error").get<std::string>(),
+                                                               item.at("key").get<std::string>()));
             } catch (const std::exception& error) {
                 throw std::runtime_error(fresh_report.string() + ": " + error.what());
             }
@@ -487,15 +498,26 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         if (liberty::library_text(library) != compared_library)
             throw std::runtime_error(fmt::format("{} is not the library that these points make, so {} does not "
                                                  "judge it; characterise without --kit-reference and compare again",
-                                                 output.string(), kit_rule.reference.string()));
+                                                 kit_rule.library.string(), kit_rule.reference.string()));
+        const std::string mismatch = check::reference_mismatch(library, kit_rows, kit_rule.reference.string());
+        if (!mismatch.empty())
+            throw std::runtime_error(mismatch + ", so the comparison is not of " + kit_rule.library.string());
         const auto over = check::cells_over(kit_medians, kit_rule.bound_pct);
         for (std::size_t c = 0; c < library.cells.size(); ++c) {
             auto& cell = library.cells[c];
-            const auto median = kit_medians.find(cell.name);
-            if (median == kit_medians.end())
-                continue;
             auto& [file, text] = report_texts[shift_tables.size() + c];
             auto report = nlohmann::json::parse(text);
+            // a run from the cache simulates nothing, so the stage figures stay those of the run that did
+            if (stats.transients == 0 && fs::exists(file)) {
+                const auto previous = nlohmann::json::parse(spice::read_whole_file(file));
+                if (previous.contains("stages"))
+                    report["stages"] = previous["stages"];
+            }
+            const auto median = kit_medians.find(cell.name);
+            if (median == kit_medians.end()) {
+                text = report.dump(1) + "\n";
+                continue;
+            }
             report["kit_median"] = {{"reference", kit_rule.reference.string()},
                                     {"entries", median->second.entries},
                                     {"median_pct", median->second.median_pct},
@@ -513,12 +535,7 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
                                                        cell.name, error, key));
                 std::cout << fmt::format("{}: constraint tables left out\n", cell.name);
                 report["missing"].push_back({{"constraints", "all"}, {"key", key}, {"error", error}});
-            }
-            // a run from the cache simulates nothing, so the stage figures stay those of the run that did
-            if (stats.transients == 0 && fs::exists(file)) {
-                const auto previous = nlohmann::json::parse(spice::read_whole_file(file));
-                if (previous.contains("stages"))
-                    report["stages"] = previous["stages"];
+                ++missing;
             }
             text = report.dump(1) + "\n";
         }
@@ -744,6 +761,8 @@ int main(int argc, char** argv) {
         "constraint tables left out");
     auto* bound_option =
         run->add_option("--kit-median-bound", kit_rule.bound_pct, "bound on each cell's constraint median, in per cent");
+    auto* compared_option = run->add_option("--kit-library", kit_rule.library,
+                                            "the whole library that signoff compared, which this run must make again");
 
     std::vector<std::string> device_cells;
     int device_jobs = 2;
@@ -789,8 +808,9 @@ int main(int argc, char** argv) {
             return study_history(study, study_style, study_corner, study_fresh, study_pairs, study_jobs, study_run);
         aging.scenario_given = scenario_option->count() > 0;
         aging.fresh_given = fresh_option->count() > 0;
-        if (reference_option->count() != bound_option->count())
-            throw std::runtime_error("--kit-reference and --kit-median-bound are given together or not at all");
+        if (reference_option->count() != bound_option->count() || reference_option->count() != compared_option->count())
+            throw std::runtime_error("--kit-reference, --kit-library and --kit-median-bound are given together or not "
+                                     "at all");
         return characterise(cells, corner, style, jobs, output, reports, leaving, aging, kit_rule);
     } catch (const std::exception& error) {
         std::cerr << "ebbage: " << error.what() << "\n";

@@ -1,6 +1,7 @@
 #include "check/kit.h"
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <cmath>
@@ -43,7 +44,7 @@ bool constraint_table(const std::string& table) { return table == "rise_constrai
 
 }
 
-std::map<std::string, KitMedian> constraint_medians(const std::string& csv, const std::string& source) {
+std::vector<ReferenceRow> read_reference(const std::string& csv, const std::string& source) {
     std::istringstream lines(csv);
     std::string line;
     // signoff writes the CSV with CRLF line ends
@@ -57,7 +58,7 @@ std::map<std::string, KitMedian> constraint_medians(const std::string& csv, cons
     if (!next() || line != header)
         throw std::runtime_error(fmt::format("{}:1: the header is not signoff's '{}'", source, header));
 
-    std::map<std::string, std::vector<double>> errors;
+    std::vector<ReferenceRow> out;
     for (int number = 2; next(); ++number) {
         const std::string where = fmt::format("{}:{}", source, number);
         if (line.empty())
@@ -67,26 +68,85 @@ std::map<std::string, KitMedian> constraint_medians(const std::string& csv, cons
             throw std::runtime_error(fmt::format("{}: {} fields where the header has 7", where, row.size()));
         if (row[0].empty())
             throw std::runtime_error(where + ": no cell");
-        const double own = finite(row[5], where);
-        const double kit = finite(row[6], where);
-        if (!constraint_table(row[3]))
-            continue;
-        double error = 0.0;
-        if (kit != 0.0)
-            error = std::fabs(own - kit) / std::fabs(kit) * 100.0;
-        else if (own != 0.0)
-            error = std::numeric_limits<double>::infinity();
-        errors[row[0]].push_back(error);
+        ReferenceRow entry{row[0], row[1], row[2], row[3], {}, finite(row[5], where), finite(row[6], where), number};
+        std::istringstream index(row[4]);
+        std::string part;
+        while (index >> part) {
+            if (part.find_first_not_of("0123456789") != std::string::npos)
+                throw std::runtime_error(fmt::format("{}: index '{}' is not one or two whole numbers", where, row[4]));
+            entry.index.push_back(std::stoul(part));
+        }
+        if (entry.index.empty() || entry.index.size() > 2)
+            throw std::runtime_error(fmt::format("{}: index '{}' is not one or two whole numbers", where, row[4]));
+        out.push_back(entry);
     }
+    return out;
+}
+
+std::map<std::string, KitMedian> constraint_medians(const std::vector<ReferenceRow>& rows) {
+    std::map<std::string, std::vector<double>> errors;
+    for (const auto& row : rows)
+        if (constraint_table(row.table))
+            errors[row.cell].push_back(std::fabs(row.own_ps - row.kit_ps) / std::max(std::fabs(row.kit_ps), 0.001));
 
     std::map<std::string, KitMedian> out;
     for (auto& [cell, values] : errors) {
         std::sort(values.begin(), values.end());
         const std::size_t n = values.size();
         const double median = n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2.0;
-        out[cell] = {n, median};
+        out[cell] = {n, median * 100.0};
     }
     return out;
+}
+
+std::map<std::string, KitMedian> constraint_medians(const std::string& csv, const std::string& source) {
+    return constraint_medians(read_reference(csv, source));
+}
+
+std::string reference_mismatch(const liberty::Library& library, const std::vector<ReferenceRow>& rows,
+                               const std::string& source) {
+    struct Found {
+        const liberty::Table* table = nullptr;
+        bool named = false;
+    };
+    // every constraint table of the library, by cell, arc, timing type and table name
+    std::map<std::string, Found> tables;
+    auto key = [](const std::string& cell, const std::string& arc, const std::string& type, const std::string& name) {
+        return cell + " " + arc + " " + type + " " + name;
+    };
+    for (const auto& cell : library.cells)
+        for (const auto& pin : cell.pins)
+            for (const auto& timing : pin.timings)
+                for (const auto& [name, table] : timing.tables)
+                    if (constraint_table(name))
+                        tables[key(cell.name, timing.related_pin + "-" + pin.name, timing.timing_type, name)].table =
+                            &table;
+
+    std::set<std::string> judged;
+    for (const auto& row : rows) {
+        if (!constraint_table(row.table))
+            continue;
+        judged.insert(row.cell);
+        const std::string where = fmt::format("{}:{}", source, row.line);
+        const auto found = tables.find(key(row.cell, row.arc, row.timing_type, row.table));
+        if (found == tables.end())
+            return fmt::format("{}: the library has no {} {} {} of {}", where, row.arc, row.timing_type, row.table,
+                               row.cell);
+        found->second.named = true;
+        const liberty::Table& table = *found->second.table;
+        const std::size_t columns = table.two_axes() ? table.index2.size() : 1;
+        const std::size_t first = row.index[0], second = row.index.size() > 1 ? row.index[1] : 0;
+        if (row.index.size() != (table.two_axes() ? 2u : 1u) || first >= table.index1.size() || second >= columns)
+            return fmt::format("{}: the {} {} of {} has no grid point {}", where, row.timing_type, row.table,
+                               row.cell, fmt::join(row.index, " "));
+        const double own_ps = table.values.at(first * columns + second) * 1000.0;
+        if (std::fabs(own_ps - row.own_ps) > 6e-6 * std::fabs(own_ps) + 1e-9)
+            return fmt::format("{}: {} ps where the library holds {:.6f} ps", where, row.own_ps, own_ps);
+    }
+    for (const auto& [name, found] : tables)
+        if (!found.named && judged.count(name.substr(0, name.find(' '))))
+            return fmt::format("{}: no row names the {}", source, name);
+    return {};
 }
 
 std::set<std::string> cells_over(const std::map<std::string, KitMedian>& medians, double bound_pct) {

@@ -31,7 +31,7 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
 | `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
 | `make devices` | the device check of the gate-offset source |
-| `make sta-checks` | has OpenSTA read the aged extracted Liberty with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
+| `make sta-checks` | has OpenSTA read the whole fresh extracted Liberty in `build/kit/` with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
 | `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when a library and its configuration do not pair their constraint tables and goal |
 | `make history-study RUN=...` | searches every history of `cells/studies/CELL.history.toml` and prints them side by side in Markdown, as in reports/history_study.md |
 | `make pulse-lines` | fails when a pulse-width table gained a grid line between two of its starting slews that are both ramp-limited, where the table is exact |
@@ -49,9 +49,9 @@ list of unmet figures and unbuilt parts, which CI prints.
 | `signoff/hd_seq.toml` | the kit's plain subcircuit | `signoff/hd_seq.limits.toml` |
 | `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only, and at the aged corner the same netlist degraded | `signoff/hd_seq_rc.limits.toml` |
 
-`signoff/hd_seq_rc_kit.toml` names the fresh extracted library alone. `make sample` runs only its
-reference check, whose CSV decides which cells keep their constraint tables, and it is not a
-sign-off.
+`signoff/hd_seq_rc_kit.toml` names the whole fresh extracted library in `build/kit/`, before
+anything is left out of it. `make sample` runs only its reference check, whose CSV decides which
+cells keep their constraint tables, and it is not a sign-off.
 
 The limits files are locked copies and are not edited here. Each configuration holds its committed
 Liberty sample in `samples/` to the library that the run has just written, through `[[rebuilt]]`.
