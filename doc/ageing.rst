@@ -189,4 +189,6 @@ Running it
      - ``build/netlists/CORNER/CELL.sp``
 
 ``make aged-report RUN="..."`` writes fresh and aged values side by side in Markdown with
-``scripts/report/aged.py``, as in reports/aged_ten_year.md.
+``scripts/report/aged.py``, as in reports/aged_ten_year.md. A table that a library leaves out is
+named in place of its comparison, and a row that cannot be placed on both grids stops the report
+with a message naming it. ``scripts/report/aged.py --help`` gives every case.
