@@ -37,15 +37,57 @@ bool blank(const char* text)
                        [](unsigned char c) { return std::isspace(c); });
 }
 
+bool letter(char c)
+{
+    return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || c == '_';
+}
+
+bool plain_name(const std::string& name)
+{
+    return !name.empty() && letter(name.front()) &&
+           std::all_of(name.begin(), name.end(), [](char c) { return letter(c) || (c >= '0' && c <= '9'); });
+}
+
+// The power of ten of the leading digit of a number as written, 1 for 12.5 and -3 for 0.004e0,
+// which tells a value too large for a double from one too small.
+long long leading_power(const std::string& value)
+{
+    const auto exponent_at = value.find_first_of("eE");
+    const std::string mantissa = value.substr(0, exponent_at);
+    long long exponent = 0;
+    if (exponent_at != std::string::npos) {
+        const std::string digits = value.substr(exponent_at + 1);
+        const bool negative = !digits.empty() && digits.front() == '-';
+        for (char c : digits) {
+            if (c >= '0' && c <= '9' && exponent < 1000000) {
+                exponent = exponent * 10 + (c - '0');
+            }
+        }
+        exponent = negative ? -exponent : exponent;
+    }
+    const auto point = std::min(mantissa.find('.'), mantissa.size());
+    const auto first = mantissa.find_first_of("123456789");
+    if (first == std::string::npos) {
+        return exponent;
+    }
+    const long long place = first < point ? static_cast<long long>(point - first) - 1
+                                          : -static_cast<long long>(first - point);
+    return place + exponent;
+}
+
 class Reader {
 public:
-    Reader(const std::filesystem::path& file, const CellPins& pins) : file_(file), pins_(pins) {}
+    Reader(const std::filesystem::path& file, const CellPins& pins, const std::vector<std::string>* cells)
+        : file_(file), pins_(pins), cells_(cells)
+    {
+    }
 
     Scenario read();
 
 private:
     std::filesystem::path file_;
     const CellPins& pins_;
+    const std::vector<std::string>* cells_;
     std::string text_;
     std::vector<std::size_t> line_starts_;
     std::map<std::string, std::vector<std::string>> pins_of_cell_;
@@ -56,14 +98,21 @@ private:
     std::runtime_error error(const pugi::xml_node& node, const std::string& what) const;
     std::runtime_error error(const pugi::xml_node& node, const char* attribute, const std::string& what) const;
 
+    void check_bytes() const;
+    void check_declaration(const pugi::xml_document& document) const;
+    void check_utf8() const;
     void check_attributes(const pugi::xml_node& node, const std::set<std::string>& allowed) const;
     void check_leaf(const pugi::xml_node& node) const;
     std::string text(const pugi::xml_node& node, const char* attribute) const;
     double number(const pugi::xml_node& node, const char* attribute) const;
     double probability(const pugi::xml_node& node, const char* attribute) const;
+    void check_range(const pugi::xml_node& node, const char* attribute, double value, double lowest, double highest,
+                     const std::string& unit, const std::string& what) const;
+    const std::vector<std::string>& pins_of(const std::string& cell);
     const std::vector<std::string>& cell_pins(const pugi::xml_node& node, const std::string& cell);
     void check_pin(const pugi::xml_node& node, const char* attribute, const std::string& cell,
                    const std::string& pin);
+    void check_pin_of_any_cell(const pugi::xml_node& node, const std::string& pin, const std::string& entry);
 
     Phase phase(const pugi::xml_node& node) const;
     PinEntry pin(const pugi::xml_node& node);
@@ -89,6 +138,57 @@ std::runtime_error Reader::error(const pugi::xml_node& node, const std::string& 
 std::runtime_error Reader::error(const pugi::xml_node& node, const char* attribute, const std::string& what) const
 {
     return error(node, fmt::format("{}=\"{}\" {}", attribute, node.attribute(attribute).value(), what));
+}
+
+void Reader::check_bytes() const
+{
+    const auto starts_with = [this](const std::string& mark) { return text_.compare(0, mark.size(), mark) == 0; };
+    if (starts_with("\xFF\xFE") || starts_with("\xFE\xFF")) {
+        throw std::runtime_error(fmt::format("{}:1: starts with the byte order mark of UTF-16, where a scenario is "
+                                             "UTF-8 text",
+                                             file_.string()));
+    }
+
+    // XML 1.0 allows tab, line feed and carriage return alone of the control characters
+    for (std::size_t i = 0; i < text_.size(); ++i) {
+        const auto byte = static_cast<unsigned char>(text_[i]);
+        if (byte >= 0x20 || byte == '\t' || byte == '\n' || byte == '\r') {
+            continue;
+        }
+        const auto where = fmt::format("{}:{}:", file_.string(), line_at(static_cast<std::ptrdiff_t>(i)));
+        if (byte == 0) {
+            throw std::runtime_error(fmt::format("{} holds a NUL byte, as UTF-16 text does, where a scenario is UTF-8 "
+                                                 "text",
+                                                 where));
+        }
+        throw std::runtime_error(
+            fmt::format("{} holds the control character 0x{:02X}, which XML does not allow", where, byte));
+    }
+}
+
+void Reader::check_declaration(const pugi::xml_document& document) const
+{
+    const auto declaration = document.first_child();
+    if (declaration.type() != pugi::node_declaration) {
+        return;
+    }
+    const auto encoding = declaration.attribute("encoding");
+    std::string name = encoding.value();
+    std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (encoding && name != "utf-8") {
+        throw std::runtime_error(fmt::format("{}:{}: <?xml?> declares encoding=\"{}\", where a scenario is UTF-8 text",
+                                             file_.string(), line_of(declaration), encoding.value()));
+    }
+}
+
+void Reader::check_utf8() const
+{
+    const auto outside = first_byte_outside_utf8(text_);
+    if (outside) {
+        throw std::runtime_error(fmt::format("{}:{}: byte 0x{:02X} is not UTF-8, where a scenario is UTF-8 text",
+                                             file_.string(), line_at(static_cast<std::ptrdiff_t>(*outside)),
+                                             static_cast<unsigned char>(text_[*outside])));
+    }
 }
 
 void Reader::check_attributes(const pugi::xml_node& node, const std::set<std::string>& allowed) const
@@ -135,11 +235,22 @@ std::string Reader::text(const pugi::xml_node& node, const char* attribute) cons
 double Reader::number(const pugi::xml_node& node, const char* attribute) const
 {
     const std::string value = text(node, attribute);
+    if (value.front() == '+') {
+        throw error(node, attribute, "starts with a plus sign, which a number here does not take");
+    }
     double result = 0.0;
     const char* end = value.data() + value.size();
     const auto [stop, failure] = std::from_chars(value.data(), end, result);
-    if (failure != std::errc() || stop != end || !std::isfinite(result)) {
+    if (failure == std::errc::result_out_of_range && stop == end) {
+        throw error(node, attribute,
+                    leading_power(value) > 0 ? "is out of range, larger than any double-precision number"
+                                             : "is out of range, nearer to zero than any double-precision number");
+    }
+    if (failure != std::errc() || stop != end) {
         throw error(node, attribute, "is not a number");
+    }
+    if (!std::isfinite(result)) {
+        throw error(node, attribute, "is not a finite number");
     }
     return result;
 }
@@ -153,16 +264,35 @@ double Reader::probability(const pugi::xml_node& node, const char* attribute) co
     return value;
 }
 
-const std::vector<std::string>& Reader::cell_pins(const pugi::xml_node& node, const std::string& cell)
+void Reader::check_range(const pugi::xml_node& node, const char* attribute, double value, double lowest,
+                         double highest, const std::string& unit, const std::string& what) const
+{
+    if (value < lowest) {
+        throw error(node, attribute,
+                    fmt::format("lies below {} {}, the lowest {} that a scenario takes", lowest, unit, what));
+    }
+    if (value > highest) {
+        throw error(node, attribute,
+                    fmt::format("lies above {} {}, the highest {} that a scenario takes", highest, unit, what));
+    }
+}
+
+const std::vector<std::string>& Reader::pins_of(const std::string& cell)
 {
     auto found = pins_of_cell_.find(cell);
     if (found == pins_of_cell_.end()) {
         found = pins_of_cell_.emplace(cell, pins_ ? pins_(cell) : std::vector<std::string>{}).first;
     }
-    if (found->second.empty()) {
+    return found->second;
+}
+
+const std::vector<std::string>& Reader::cell_pins(const pugi::xml_node& node, const std::string& cell)
+{
+    const auto& pins = pins_of(cell);
+    if (pins.empty()) {
         throw error(node, "cell", "has no cell template");
     }
-    return found->second;
+    return pins;
 }
 
 void Reader::check_pin(const pugi::xml_node& node, const char* attribute, const std::string& cell,
@@ -173,6 +303,31 @@ void Reader::check_pin(const pugi::xml_node& node, const char* attribute, const 
         throw error(node, attribute,
                     fmt::format("is not a pin of {}, whose pins are {}", cell, listed(names, " and ")));
     }
+}
+
+void Reader::check_pin_of_any_cell(const pugi::xml_node& node, const std::string& pin, const std::string& entry)
+{
+    if (!cells_) {
+        throw error(node, "name",
+                    fmt::format("cannot be checked, since the reader was given no list of cell templates for {}",
+                                entry));
+    }
+    std::vector<std::string> with_template;
+    for (const auto& cell : *cells_) {
+        const auto& names = pins_of(cell);
+        if (std::find(names.begin(), names.end(), pin) != names.end()) {
+            return;
+        }
+        if (!names.empty()) {
+            with_template.push_back(cell);
+        }
+    }
+    if (with_template.empty()) {
+        throw error(node, "name", fmt::format("cannot be checked for {}, since there is no cell template", entry));
+    }
+    throw error(node, "name",
+                fmt::format("is a pin of no cell template, so {} reaches no pin; the templates are {}", entry,
+                            listed(with_template, " and ")));
 }
 
 Phase Reader::phase(const pugi::xml_node& node) const
@@ -186,7 +341,9 @@ Phase Reader::phase(const pugi::xml_node& node) const
     if (phase.hours <= 0.0) {
         throw error(node, "hours", "is not a positive length");
     }
+    check_range(node, "hours", phase.hours, 0.0, longest_hours, "h", "number of hours");
     phase.temp_c = number(node, "temp_c");
+    check_range(node, "temp_c", phase.temp_c, lowest_temp_c, highest_temp_c, "C", "temperature");
     phase.vdd = number(node, "vdd");
     phase.state = text(node, "state");
     if (phase.state == off_state && phase.vdd != 0.0) {
@@ -195,6 +352,7 @@ Phase Reader::phase(const pugi::xml_node& node) const
     if (phase.state != off_state && phase.vdd <= 0.0) {
         throw error(node, "vdd", fmt::format("is no supply for the powered state {}", phase.state));
     }
+    check_range(node, "vdd", phase.vdd, 0.0, highest_vdd, "V", "supply");
     return phase;
 }
 
@@ -219,7 +377,11 @@ PinEntry Reader::pin(const pugi::xml_node& node)
     }
 
     entry.pin = text(node, "name");
-    if (!entry.cell.empty() && entry.cell != "*") {
+    if (entry.cell.empty()) {
+        check_pin_of_any_cell(node, entry.pin, "the entry for instance " + entry.instance);
+    } else if (entry.cell == "*") {
+        check_pin_of_any_cell(node, entry.pin, "the entry for every cell");
+    } else {
         check_pin(node, "name", entry.cell, entry.pin);
     }
 
@@ -251,11 +413,14 @@ FinalState Reader::final_state(const pugi::xml_node& node) const
     if (state.hours <= 0.0) {
         throw error(node, "hours", "is not a positive length");
     }
+    check_range(node, "hours", state.hours, 0.0, longest_hours, "h", "number of hours");
     state.temp_c = number(node, "temp_c");
+    check_range(node, "temp_c", state.temp_c, lowest_temp_c, highest_temp_c, "C", "temperature");
     state.vdd = number(node, "vdd");
     if (state.vdd <= 0.0) {
         throw error(node, "vdd", "is no supply to evaluate timing at");
     }
+    check_range(node, "vdd", state.vdd, lowest_final_vdd, highest_vdd, "V", "final supply");
     state.process = text(node, "process");
     if (std::find(processes.begin(), processes.end(), state.process) == processes.end()) {
         throw error(node, "process", fmt::format("is not one of {}", listed(processes, " and ")));
@@ -307,6 +472,7 @@ GivenShift Reader::shift(const pugi::xml_node& node)
     }
 
     shift.mv = number(node, "mv");
+    check_range(node, "mv", shift.mv, lowest_shift_mv, highest_shift_mv, "mV", "shift");
     return shift;
 }
 
@@ -349,12 +515,19 @@ Scenario Reader::read()
 {
     const std::string source = file_.string();
 
+    std::error_code failure;
+    if (std::filesystem::is_directory(file_, failure)) {
+        throw std::runtime_error(source + ": is a folder, not a scenario file");
+    }
     std::ifstream stream(file_, std::ios::binary);
     if (!stream) {
         throw std::runtime_error(source + ": cannot be read");
     }
     std::ostringstream buffer;
     buffer << stream.rdbuf();
+    if (stream.bad()) {
+        throw std::runtime_error(source + ": cannot be read to its end");
+    }
     text_ = buffer.str();
 
     line_starts_.assign(1, 0);
@@ -364,13 +537,17 @@ Scenario Reader::read()
         }
     }
 
-    // parse and find the root
+    // check the encoding, parse and find the root
+    check_bytes();
     pugi::xml_document document;
-    const auto parsed = document.load_buffer(text_.data(), text_.size(), pugi::parse_default, pugi::encoding_utf8);
+    const auto parsed = document.load_buffer(text_.data(), text_.size(), pugi::parse_default | pugi::parse_declaration,
+                                             pugi::encoding_utf8);
     if (!parsed) {
         throw std::runtime_error(
             fmt::format("{}:{}: garbled XML, {}", source, line_at(parsed.offset), parsed.description()));
     }
+    check_declaration(document);
+    check_utf8();
 
     pugi::xml_node root;
     for (const auto& node : document.children()) {
@@ -397,6 +574,15 @@ Scenario Reader::read()
     scenario.file = file_;
     check_attributes(root, {"name"});
     scenario.name = text(root, "name");
+    if (!plain_name(scenario.name)) {
+        throw error(root, "name",
+                    "is not a plain name of ASCII letters, digits and underscores that starts with a letter or an "
+                    "underscore, as the corner, its folders and its Liberty library take their names from it");
+    }
+    if (scenario.name.size() > longest_name) {
+        throw error(root, "name", fmt::format("has {} characters, more than the {} that a mission name may have",
+                                              scenario.name.size(), longest_name));
+    }
 
     // read the elements in file order
     pugi::xml_node final_node;
@@ -456,6 +642,10 @@ Scenario Reader::read()
     }
     if (!shift_node && !plugin_node) {
         throw error(root, "has no shift source, neither given <shift> elements nor a <plugin>");
+    }
+    if (scenario.total_hours() > longest_hours) {
+        throw error(root, fmt::format("lasts {} h in all, above {} h, the longest mission that a scenario takes",
+                                      scenario.total_hours(), longest_hours));
     }
 
     std::set<std::string> states;
@@ -591,17 +781,89 @@ std::optional<double> Scenario::given_shift_mv(const std::string& cell, const st
     return std::nullopt;
 }
 
-Scenario read(const std::filesystem::path& file, const CellPins& pins)
+std::vector<std::string> Scenario::shifted_cells() const
 {
-    return Reader(file, pins).read();
+    std::vector<std::string> cells;
+    for (const auto& shift : shifts) {
+        if (shift.cell != "*" && std::find(cells.begin(), cells.end(), shift.cell) == cells.end()) {
+            cells.push_back(shift.cell);
+        }
+    }
+    return cells;
 }
 
-Scenario read(const std::filesystem::path& file, const std::map<std::string, std::vector<std::string>>& pins)
+Scenario read(const std::filesystem::path& file, const std::map<std::string, std::vector<std::string>>& templates)
 {
-    return read(file, [&pins](const std::string& cell) {
-        const auto found = pins.find(cell);
-        return found == pins.end() ? std::vector<std::string>{} : found->second;
-    });
+    std::vector<std::string> cells;
+    for (const auto& [cell, pins] : templates) {
+        cells.push_back(cell);
+    }
+    return read(
+        file,
+        [&templates](const std::string& cell) {
+            const auto found = templates.find(cell);
+            return found == templates.end() ? std::vector<std::string>{} : found->second;
+        },
+        cells);
+}
+
+Scenario read(const std::filesystem::path& file, const CellPins& pins, const std::vector<std::string>& cells)
+{
+    return Reader(file, pins, &cells).read();
+}
+
+Scenario read(const std::filesystem::path& file, const CellPins& pins)
+{
+    return Reader(file, pins, nullptr).read();
+}
+
+std::optional<std::size_t> first_byte_outside_utf8(std::string_view text)
+{
+    std::size_t at = 0;
+    while (at < text.size()) {
+        const auto lead = static_cast<unsigned char>(text[at]);
+        if (lead < 0x80) {
+            ++at;
+            continue;
+        }
+
+        // the second byte's range excludes overlong forms, surrogates and code points past U+10FFFF
+        std::size_t following = 0;
+        unsigned char low = 0x80;
+        unsigned char high = 0xBF;
+        if (lead >= 0xC2 && lead <= 0xDF) {
+            following = 1;
+        } else if (lead == 0xE0) {
+            following = 2;
+            low = 0xA0;
+        } else if (lead == 0xED) {
+            following = 2;
+            high = 0x9F;
+        } else if (lead >= 0xE1 && lead <= 0xEF) {
+            following = 2;
+        } else if (lead == 0xF0) {
+            following = 3;
+            low = 0x90;
+        } else if (lead >= 0xF1 && lead <= 0xF3) {
+            following = 3;
+        } else if (lead == 0xF4) {
+            following = 3;
+            high = 0x8F;
+        } else {
+            return at;
+        }
+        for (std::size_t k = 1; k <= following; ++k) {
+            if (at + k >= text.size()) {
+                return at;
+            }
+            const auto next = static_cast<unsigned char>(text[at + k]);
+            if (next < (k == 1 ? low : 0x80) || next > (k == 1 ? high : 0xBF)) {
+                return at;
+            }
+        }
+        at += following + 1;
+    }
+    return std::nullopt;
 }
 
 bool extrapolated(double temp_c)
@@ -627,16 +889,43 @@ std::vector<std::string> extrapolated_states(const Scenario& scenario)
     return states;
 }
 
+namespace {
+
+// fixed notation with the fewest decimals, and at least the given number, that reads back as the value
+std::string exact_decimals(double value, int least)
+{
+    for (int decimals = least;; ++decimals) {
+        const std::string text = fmt::format("{:.{}f}", value, decimals);
+        double back = 0.0;
+        std::from_chars(text.data(), text.data() + text.size(), back);
+        if (back == value) {
+            return text;
+        }
+    }
+}
+
+}
+
 std::string kit_corner_name(const FinalState& state)
 {
-    const double magnitude = std::fabs(state.temp_c);
-    // the kit writes three characters, 025C, 100C and n40C
-    std::string temperature = std::fabs(magnitude - std::round(magnitude)) < 1e-9
-                                  ? fmt::format(state.temp_c < 0 ? "{:02d}" : "{:03d}",
-                                                static_cast<int>(std::lround(magnitude)))
-                                  : fmt::format("{:g}", magnitude);
+    if (!(state.temp_c >= lowest_temp_c && state.temp_c <= highest_temp_c)) {
+        throw std::runtime_error(fmt::format("a corner at {} C has no name, since the temperature lies outside {} to "
+                                             "{} C",
+                                             state.temp_c, lowest_temp_c, highest_temp_c));
+    }
+    if (!(state.vdd >= lowest_final_vdd && state.vdd <= highest_vdd)) {
+        throw std::runtime_error(fmt::format("a corner at {} V has no name, since the supply lies outside {} to {} V",
+                                             state.vdd, lowest_final_vdd, highest_vdd));
+    }
+
+    // the kit writes whole temperatures in three characters, 025C, 100C and n40C
+    std::string temperature = exact_decimals(std::fabs(state.temp_c), 0);
+    const std::size_t width = state.temp_c < 0 ? 2 : 3;
+    if (temperature.find('.') == std::string::npos && temperature.size() < width) {
+        temperature.insert(0, width - temperature.size(), '0');
+    }
     std::replace(temperature.begin(), temperature.end(), '.', 'p');
-    std::string supply = fmt::format("{:.2f}", state.vdd);
+    std::string supply = exact_decimals(state.vdd, 2);
     std::replace(supply.begin(), supply.end(), '.', 'v');
     return fmt::format("{}_{}{}C_{}", state.process, state.temp_c < 0 ? "n" : "", temperature, supply);
 }

@@ -2,15 +2,27 @@
 
 #include "netlist/netlist.h"
 
+#include <cstddef>
 #include <filesystem>
 #include <functional>
 #include <map>
 #include <optional>
 #include <string>
+#include <string_view>
 #include <utility>
 #include <vector>
 
 namespace ebbage::scenario {
+
+// The limits of what a scenario may give. doc/scenario.rst gives the reason for each.
+inline constexpr double lowest_temp_c = -55.0;
+inline constexpr double highest_temp_c = 150.0;
+inline constexpr double lowest_final_vdd = 1.28;
+inline constexpr double highest_vdd = 1.95;
+inline constexpr double longest_hours = 1e6;
+inline constexpr double lowest_shift_mv = -100.0;
+inline constexpr double highest_shift_mv = 100.0;
+inline constexpr std::size_t longest_name = 64;
 
 // The pin names of a cell's template, or none when the cell has no template.
 using CellPins = std::function<std::vector<std::string>(const std::string& cell)>;
@@ -96,13 +108,29 @@ struct Scenario {
     // else its polarity in its cell, else its polarity in "*".
     std::optional<double> given_shift_mv(const std::string& cell, const std::string& device,
                                          netlist::DeviceClass polarity, const std::string& signal) const;
+
+    // The cells that given shifts name, without "*", in file order.
+    std::vector<std::string> shifted_cells() const;
 };
 
+// The pins of every cell template by cell name. An entry of "*" or of an instance without a cell
+// must name a pin of at least one of them.
+Scenario read(const std::filesystem::path& file, const std::map<std::string, std::vector<std::string>>& templates);
+
+// The same, with the pins of a named cell from pins and the cells that have a template listed.
+Scenario read(const std::filesystem::path& file, const CellPins& pins, const std::vector<std::string>& cells);
+
+// Without the list of cells, an entry of "*" or of an instance without a cell is refused, since
+// its pin cannot be checked.
 Scenario read(const std::filesystem::path& file, const CellPins& pins);
-Scenario read(const std::filesystem::path& file, const std::map<std::string, std::vector<std::string>>& pins);
+
+// The offset of the first byte that does not belong to well-formed UTF-8, or none.
+std::optional<std::size_t> first_byte_outside_utf8(std::string_view text);
 
 // The operating point of a state in the kit's manner of naming corners, as tt_125C_1v62 or
-// ss_n40C_1v28.
+// ss_n40C_1v28. A value is written with as many decimals as it needs to read back unchanged, as
+// tt_100p5C_1v625, so two operating points never share a name. Throws for a temperature or
+// supply outside the limits above.
 std::string kit_corner_name(const FinalState& state);
 
 // Whether a temperature lies outside the models' range of -40 to 125 C.
