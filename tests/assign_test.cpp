@@ -216,3 +216,46 @@ TEST(Shift, APluginScenarioWithoutItsPluginFails) {
     mission.plugin = scenario::Plugin{"missing.so", {}, 0};
     expect_error([&] { scenario::assign(mission, "", kit_cell(dfrtp), {"CLK"}); }, {"names a plug-in"});
 }
+
+TEST(Shift, ADeviceThatTheKitCellLacksFails) {
+    expect_error([] { scenario::assign(read_case("scenario_unknown_device.xml"), "", kit_cell(dfrtp), {"CLK"}); },
+                 {"tests/cases/scenario_unknown_device.xml:10:", "<shift>", "device=\"X99\"", "no device of " + dfrtp,
+                  "whose devices are X0 X1 X2", "X27"});
+}
+
+TEST(Shift, ADeviceNameInAnotherCaseFails) {
+    expect_error([] { scenario::assign(read_case("scenario_device_case.xml"), "", kit_cell(dfrtp), {"CLK"}); },
+                 {"tests/cases/scenario_device_case.xml:10:", "<shift>", "device=\"x18\"", "no device of " + dfrtp,
+                  "which writes it X18"});
+}
+
+TEST(Shift, ASignalThatNoGateOfItsPolarityCarriesFails) {
+    expect_error([] { scenario::assign(read_case("scenario_unknown_signal.xml"), "", kit_cell(dfrtp), {"CLK"}); },
+                 {"tests/cases/scenario_unknown_signal.xml:10:", "<shift>", "signal=\"!D\"", "reaches no device",
+                  "no pmos gate of " + dfrtp, "!CLK, CLK, D, RESET_B"});
+}
+
+// The check passes over the shifts of other cells and every entry that reaches a device.
+TEST(Shift, NamesThatReachADeviceAreTaken) {
+    const auto mission = read_case("scenario_unknown_device.xml");
+    EXPECT_NO_THROW(scenario::check_given_shifts(mission, kit_cell(dlclkp)));
+    EXPECT_NO_THROW(scenario::check_given_shifts(read_case("duty_clock_stopped.xml"), kit_cell(dfrtp)));
+    EXPECT_EQ(mission.shifted_cells(), std::vector<std::string>{dfrtp});
+}
+
+TEST(Duty, AStateWithoutPinEntriesNamesItsElement) {
+    expect_error([] { scenario::assign(read_case("scenario_unpinned_final.xml"), "", kit_cell(dfrtp), {"CLK"}); },
+                 {"tests/cases/scenario_unpinned_final.xml:4:", "<phase>", "state=\"burst\"", "no <pin> gives",
+                  "in state burst"});
+}
+
+// A final state whose pins change in a way that sp cannot carry is named by its own line.
+TEST(Duty, AFinalStateWithAnImpossiblePinNamesItsLine) {
+    auto mission = read_case("duty_latch.xml");
+    mission.phases.front().state = "warm";
+    mission.pins.push_back({"", dlclkp, "CLK", "warm", {0.5, 1.0}, 0});
+    mission.pins.push_back({"", dlclkp, "GATE", "warm", {0.3, 0.2}, 0});
+    mission.pins[1].activity = {0.3, 0.61};
+    expect_error([&] { scenario::gate_stress(mission, "", kit_cell(dlclkp), {"CLK"}); },
+                 {"duty_latch.xml:9:", "<final>", "state=\"active\"", "GATE", "tp 0.61"});
+}

@@ -3,7 +3,9 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <set>
 #include <stdexcept>
 
 namespace ebbage::scenario {
@@ -18,17 +20,25 @@ constexpr int most_steps = 1000000;
 // A net whose probability differs by more than this between two starts is set by no state.
 constexpr double start_spread = 1e-6;
 
-// The chain of a pin in a state of the scenario.
+// The file, line and element of a phase of mission_phases, where the final state is the last.
+std::string place(const Scenario& scenario, const std::vector<Phase>& phases, std::size_t phase) {
+    return fmt::format("{}:{}: <{}>", scenario.file.string(), phases[phase].line,
+                       phase + 1 == phases.size() ? "final" : "phase");
+}
+
+// The chain of a pin in a phase of mission_phases.
 PinChain state_chain(const Scenario& scenario, const std::string& instance, const std::string& cell,
-                     const std::string& pin, const std::string& state) {
+                     const std::string& pin, const std::vector<Phase>& phases, std::size_t phase) {
+    const std::string& state = phases[phase].state;
     auto activity = scenario.activity(instance, cell, pin, state);
     if (!activity)
-        throw std::runtime_error(fmt::format("{}: no <pin> gives {} of {} in state {}", scenario.file.string(), pin,
-                                             cell, state));
+        throw std::runtime_error(fmt::format("{} state=\"{}\": no <pin> gives {} of {} in state {}",
+                                             place(scenario, phases, phase), state, pin, cell, state));
     try {
         return pin_chain(fmt::format("{} of {} in state {}", pin, cell, state), *activity);
     } catch (const std::runtime_error& error) {
-        throw std::runtime_error(scenario.file.string() + ": " + error.what());
+        throw std::runtime_error(
+            fmt::format("{} state=\"{}\": {}", place(scenario, phases, phase), state, error.what()));
     }
 }
 
@@ -95,7 +105,7 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
             std::vector<PinChain> chains;
             std::uint64_t frozen_bits = 0;
             for (std::size_t i = 0; i < inputs.size(); ++i) {
-                chains.push_back(state_chain(scenario, instance, kit.name, inputs[i], now.state));
+                chains.push_back(state_chain(scenario, instance, kit.name, inputs[i], phases, phase));
                 if (chains[i].fall == 0.0 && chains[i].rise == 0.0 && chains[i].sp > 0.0 && chains[i].sp < 1.0)
                     frozen_bits |= bit(i);
             }
@@ -167,7 +177,7 @@ Walk walk(const Scenario& scenario, const std::string& instance, const netlist::
                     throw std::runtime_error(fmt::format(
                         "{}: {} does not settle within {} half clock periods in phase {} ({}); its rarest pin "
                         "changes too seldom",
-                        scenario.file.string(), kit.name, most_steps, phase + 1, now.state));
+                        place(scenario, phases, phase), kit.name, most_steps, phase + 1, now.state));
             }
             joint = advance(advance(joint, step, true), step, true);
 
@@ -214,7 +224,7 @@ std::map<std::string, std::vector<NetStress>> gate_stress(const Scenario& scenar
                 throw std::runtime_error(fmt::format(
                     "{}: {} net {} is high {:.4f} or {:.4f} of phase {} ({}) as the cell powered up low or high, "
                     "since no state of the mission before it sets the net",
-                    scenario.file.string(), kit.name, gate, a.high, b.high, phase + 1, phases[phase].state));
+                    place(scenario, phases, phase), kit.name, gate, a.high, b.high, phase + 1, phases[phase].state));
         }
     return low.stress;
 }
@@ -255,6 +265,58 @@ DeviceStress device_stress(const Scenario& scenario, const std::string& cell, co
     return out;
 }
 
+void check_given_shifts(const Scenario& scenario, const netlist::Subckt& kit) {
+    const netlist::SwitchModel model(kit);
+    const auto signals = netlist::trace_signals(model, kit);
+    const auto lower = [](std::string text) {
+        std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+        return text;
+    };
+
+    for (const auto& shift : scenario.shifts) {
+        if (shift.cell != kit.name)
+            continue;
+        const std::string where = fmt::format("{}:{}: <shift>", scenario.file.string(), shift.line);
+
+        // device names as the kit writes them
+        if (!shift.device.empty()) {
+            const auto& devices = kit.devices;
+            const auto named = [&](const netlist::Device& device) { return device.name == shift.device; };
+            if (std::any_of(devices.begin(), devices.end(), named))
+                continue;
+            const auto alike = std::find_if(devices.begin(), devices.end(), [&](const netlist::Device& device) {
+                return lower(device.name) == lower(shift.device);
+            });
+            if (alike != devices.end())
+                throw std::runtime_error(fmt::format("{} device=\"{}\" is no device of {}, which writes it {}, and "
+                                                     "device names are compared as the kit writes them",
+                                                     where, shift.device, kit.name, alike->name));
+            std::string all;
+            for (const auto& device : devices)
+                all += (all.empty() ? "" : " ") + device.name;
+            throw std::runtime_error(fmt::format("{} device=\"{}\" is no device of {}, whose devices are {}", where,
+                                                 shift.device, kit.name, all));
+        }
+
+        // signals that gates of the polarity carry
+        if (!shift.signal.empty()) {
+            std::set<std::string> carried;
+            for (const auto& device : kit.devices)
+                if (netlist::classify(device.model) == *shift.polarity)
+                    carried.insert(signals.at(netlist::normalise_net(device.gate)));
+            if (carried.count(shift.signal))
+                continue;
+            const std::string polarity = *shift.polarity == netlist::DeviceClass::nmos ? "nmos" : "pmos";
+            std::string all;
+            for (auto signal = carried.begin(); signal != carried.end(); ++signal)
+                all += (signal == carried.begin() ? "" : std::next(signal) == carried.end() ? " and " : ", ") + *signal;
+            throw std::runtime_error(fmt::format("{} signal=\"{}\" reaches no device, since no {} gate of {} carries "
+                                                 "it; its {} gates carry {}",
+                                                 where, shift.signal, polarity, kit.name, polarity, all));
+        }
+    }
+}
+
 std::string given_source(const Scenario& scenario) {
     return fmt::format("shifts given in {}", scenario.file.string());
 }
@@ -267,6 +329,8 @@ Assignment assign(const Scenario& scenario, const std::string& instance, const n
     if (!scenario.plugin && plugin)
         throw std::runtime_error(fmt::format("{}: the scenario gives its shifts, and a plug-in was loaded as well",
                                              scenario.file.string()));
+    if (!plugin)
+        check_given_shifts(scenario, kit);
     Assignment out;
     out.cell = kit.name;
     out.nets = gate_stress(scenario, instance, kit, clocks);

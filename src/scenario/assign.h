@@ -79,6 +79,11 @@ DeviceStress device_stress(const Scenario& scenario, const std::string& cell, co
 Assignment assign(const Scenario& scenario, const std::string& instance, const netlist::Subckt& kit,
                   const std::vector<std::string>& clocks, ShiftPlugin* plugin = nullptr);
 
+// Every given shift of the kit cell must reach a device. A device entry names one of its devices
+// as the kit writes it, and a signal entry a signal that a gate of its polarity carries. Throws
+// naming the file, the line and the name. assign makes the check for its own cell.
+void check_given_shifts(const Scenario& scenario, const netlist::Subckt& kit);
+
 // Shifts in volts by kit device name, as the degraded netlist writer takes them.
 std::map<std::string, double> shifts_in_volts(const Assignment& assignment);
 
