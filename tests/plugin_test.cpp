@@ -218,3 +218,35 @@ TEST_F(ShiftPlugin, ChangedLawFails)
                   "dV = 1 mV for X13"});
     EXPECT_NE(law.law().find("for X12"), std::string::npos) << law.law();
 }
+
+TEST_F(ShiftPlugin, LawTextThatIsNotUtf8Fails)
+{
+    scenario::ShiftPlugin law(plugin("shift_plugin_latin1_law", {}));
+    expect_error([&] { law.shift_volts(stressed(DeviceClass::nmos)); },
+                 {file("shift_plugin_latin1_law"), "law text for device X12 of " + dfrtp, "not UTF-8", "byte 0xB5",
+                  "offset 19"});
+    EXPECT_TRUE(law.law().empty());
+}
+
+TEST_F(ShiftPlugin, ShiftFarOutsideTheLimitsFails)
+{
+    scenario::ShiftPlugin negative(plugin("shift_plugin_constant", {{"volts", "-0.5"}}));
+    expect_error([&] { negative.shift_volts(stressed(DeviceClass::nmos)); },
+                 {file("shift_plugin_constant"), "returned -0.5 V for device X12 of " + dfrtp,
+                  "below -0.1 V, the lowest shift"});
+    scenario::ShiftPlugin huge(plugin("shift_plugin_constant", {{"volts", "1e6"}}));
+    expect_error([&] { huge.shift_volts(stressed(DeviceClass::pmos)); },
+                 {file("shift_plugin_constant"), "returned 1000000 V", "above 0.1 V, the highest shift"});
+}
+
+TEST_F(ShiftPlugin, ShiftLimits)
+{
+    for (const std::string volts : {"-0.1", "0.1"}) {
+        scenario::ShiftPlugin law(plugin("shift_plugin_constant", {{"volts", volts}}));
+        EXPECT_EQ(law.shift_volts(stressed(DeviceClass::nmos)), std::stod(volts));
+    }
+    scenario::ShiftPlugin below(plugin("shift_plugin_constant", {{"volts", "-0.1001"}}));
+    expect_error([&] { below.shift_volts(stressed(DeviceClass::nmos)); }, {"returned -0.1001 V", "below -0.1 V"});
+    scenario::ShiftPlugin above(plugin("shift_plugin_constant", {{"volts", "0.1001"}}));
+    expect_error([&] { above.shift_volts(stressed(DeviceClass::nmos)); }, {"returned 0.1001 V", "above 0.1 V"});
+}

@@ -123,6 +123,13 @@ double ShiftPlugin::shift_volts(const DeviceStress& stress)
     const double volts = entry_(&request, &law);
     const std::string text = law ? law : "";
 
+    const auto outside = first_byte_outside_utf8(text);
+    if (outside) {
+        throw std::runtime_error(fmt::format("{}: the plug-in gave a law text for {} that is not UTF-8, with byte "
+                                             "0x{:02X} at offset {}",
+                                             path_.string(), device, static_cast<unsigned char>(text[*outside]),
+                                             *outside));
+    }
     if (!std::isfinite(volts)) {
         const std::string reason = blank(text) ? "" : fmt::format(", with the law text \"{}\"", text);
         throw std::runtime_error(fmt::format("{}: the plug-in returned {} for {}, where a finite shift is due{}",
@@ -140,6 +147,15 @@ double ShiftPlugin::shift_volts(const DeviceStress& stress)
     } else if (text != law_) {
         throw std::runtime_error(fmt::format("{}: the plug-in changed its law text for {}, from \"{}\" to \"{}\"",
                                              path_.string(), device, law_, text));
+    }
+
+    const double lowest = lowest_shift_mv / 1e3;
+    const double highest = highest_shift_mv / 1e3;
+    if (volts < lowest || volts > highest) {
+        throw std::runtime_error(fmt::format("{}: the plug-in returned {} V for {}, {} {} V, the {} shift that a "
+                                             "scenario takes",
+                                             path_.string(), volts, device, volts < lowest ? "below" : "above",
+                                             volts < lowest ? lowest : highest, volts < lowest ? "lowest" : "highest"));
     }
     return volts;
 }

@@ -49,8 +49,9 @@ public:
     ShiftPlugin& operator=(const ShiftPlugin&) = delete;
 
     // The shift in volts, as the plug-in returns it, where a positive value raises the threshold
-    // magnitude. Throws naming the plug-in and the device when the value is not finite, when the
-    // law text is missing or blank, or when it differs from the one of the first call.
+    // magnitude. Throws naming the plug-in and the device when the value is not finite or lies
+    // outside the shift limits, when the law text is missing, blank or not UTF-8, or when it
+    // differs from the one of the first call.
     double shift_volts(const DeviceStress& stress);
 
     // The law text of the first call, empty before it.
