@@ -173,6 +173,16 @@ std::vector<std::string> template_pins(const std::string& cell) {
     return pins;
 }
 
+// The cells that have a template in cells/.
+std::vector<std::string> template_cells() {
+    std::vector<std::string> out;
+    for (const auto& entry : fs::directory_iterator("cells"))
+        if (entry.is_regular_file() && entry.path().extension() == ".toml")
+            out.push_back(entry.path().stem().string());
+    std::sort(out.begin(), out.end());
+    return out;
+}
+
 nlohmann::json assignment_report(const scenario::Scenario& mission, const scenario::Assignment& assignment) {
     nlohmann::json out = {{"file", mission.file.string()},
                           {"name", mission.name},
@@ -310,7 +320,11 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
     if (aging.scenario.empty()) {
         corner = parse_corner(corner_name);
     } else {
-        mission = scenario::read(aging.scenario, template_pins);
+        mission = scenario::read(aging.scenario, template_pins, template_cells());
+        // a shift of a cell outside the run must still name what that cell has
+        for (const auto& cell : mission->shifted_cells())
+            if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+                scenario::check_given_shifts(*mission, netlist::read_subckt(kit_netlist_file(), cell));
         const auto& final_state = mission->final_state;
         corner_name = mission->name + "_" + scenario::kit_corner_name(final_state);
         corner = {corner_name, final_state.process, final_state.vdd, final_state.temp_c};

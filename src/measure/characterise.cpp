@@ -119,22 +119,24 @@ nlohmann::json refinement_report(const Refinement& refinement, const std::vector
 
 Fresh read_fresh(const nlohmann::json& report) {
     Fresh fresh;
-    auto axes = [](const nlohmann::json& table) {
+    auto axes = [](const std::string& name, const nlohmann::json& table) {
         Fresh::Axes out;
         for (double x : table.at("index1"))
             out.axis1.push_back(x);
         for (double x : table.at("index2"))
             out.axis2.push_back(x);
         if (out.axis1.size() < 2 || out.axis2.empty())
-            throw std::runtime_error("a fresh table has fewer than two points on its first axis");
+            throw std::runtime_error(fmt::format("the fresh table {} has {} points on its first axis and {} on its "
+                                                 "second, where at least two and one are needed",
+                                                 name, out.axis1.size(), out.axis2.size()));
         return out;
     };
     try {
         for (const auto& [name, arc] : report.at("arcs").items())
-            fresh.arcs[name] = axes(arc);
+            fresh.arcs[name] = axes(name, arc);
         if (report.contains("constraints"))
             for (const auto& [name, table] : report.at("constraints").items()) {
-                const Fresh::Axes grid = axes(table);
+                const Fresh::Axes grid = axes(name, table);
                 fresh.constraints[name] = grid;
                 const bool pulse = grid.axis2.size() == 1 && grid.axis2.front() == 0.0;
                 for (const auto& search : table.at("searches")) {
