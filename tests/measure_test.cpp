@@ -1,3 +1,4 @@
+#include "measure/capacitance.h"
 #include "measure/characterise.h"
 #include "measure/constraint.h"
 #include "measure/delay.h"
@@ -136,6 +137,53 @@ std::map<std::string, double> run_direct(const std::string& deck, const std::map
 
 std::string ns(double seconds) { return fmt::format("{:.6f}n", seconds * 1e9); }
 
+// a time on the 1 fs grid of the input breakpoints, as a number that an alter vector takes
+std::string femtoseconds(double seconds) { return fmt::format("{:.9g}", on_femtoseconds(seconds)); }
+
+// One transient of a hand-written deck that prints NAME_delay, NAME_reached, NAME_dip and
+// NAME_final, judged as the trial decks judge a rising Q.
+struct DirectTrial {
+    double delay = -1;
+    double reached = -1;
+    double dip = -1;
+    double final = -1;
+
+    bool pass_fail() const { return delay > 0 && reached > 0 && dip >= 0.9 && final >= 1.62; }
+    bool second(double reference) const { return pass_fail() && delay <= 1.1 * reference; }
+};
+
+DirectTrial direct_trial(const std::map<std::string, double>& out, const std::string& name) {
+    DirectTrial trial;
+    for (auto [field, value] : {std::pair{"_delay", &trial.delay}, std::pair{"_reached", &trial.reached},
+                                std::pair{"_dip", &trial.dip}, std::pair{"_final", &trial.final}}) {
+        auto found = out.find(name + field);
+        if (found == out.end())
+            throw std::runtime_error("the direct deck printed no " + name + field);
+        *value = found->second;
+    }
+    return trial;
+}
+
+// the reference, the trial at the searched value and the trial 2 ps short of it, against the product
+void expect_holds_at_the_value(const std::string& name, const ConstraintValue& value,
+                               const std::map<std::string, double>& out) {
+    const DirectTrial reference = direct_trial(out, "reference");
+    const DirectTrial at_value = direct_trial(out, "value");
+    const DirectTrial short_of = direct_trial(out, "short");
+    std::cout << fmt::format("{}: value {:.3f} ps (pass-fail {:.3f} ps, second {:.3f} ps), reference {:.4f} ps "
+                             "against {:.4f} ps, limit {:.4f} ps, delay {:.4f} ps at the value and {:.4f} ps 2 ps "
+                             "short\n",
+                             name, value.value / 1e-12, value.pass_fail / 1e-12, value.second / 1e-12,
+                             reference.delay / 1e-12, value.reference_delay / 1e-12, 1.1 * reference.delay / 1e-12,
+                             at_value.delay / 1e-12, short_of.delay / 1e-12);
+    EXPECT_TRUE(reference.pass_fail());
+    EXPECT_NEAR(reference.delay, value.reference_delay, 0.01e-12);
+    EXPECT_TRUE(at_value.second(reference.delay))
+        << "delay " << at_value.delay << " against the limit " << 1.1 * reference.delay;
+    EXPECT_FALSE(short_of.second(reference.delay))
+        << "delay " << short_of.delay << " against the limit " << 1.1 * reference.delay;
+}
+
 }
 
 TEST(Measure, PushOutAgreesWithADirectRun) {
@@ -166,6 +214,98 @@ TEST(Measure, PushOutAgreesWithADirectRun) {
 
     auto below = trial(value.pass_fail - 2e-12, "pushout_below");
     EXPECT_LT(below.at("final"), 0.9);
+}
+
+// Recovery of RESET_B in its case "clock pulsed in reset", at slews of 0.1 ns on CLK and RESET_B on
+// the extracted cell, where the history study found that clock to move the value, against a deck
+// written by hand with the same history: CLK rises, RESET_B falls, and CLK falls, rises and falls
+// again before the release and the measured clock edge. The gap and settling time are those of a
+// clock-to-output delay of 0.575 ns, as in RecoveryAfterAClockInResetNeedsTheLargerValue. The
+// direct deck places each edge where the search's layout does and steps as the search does, 5 ps,
+// so that the two differ only in their text.
+TEST(Measure, RecoveryAgreesWithADirectRunAtItsValue) {
+    Bench bench;
+    bench.settle_on_extraction();
+    ASSERT_EQ(bench.cell.constraints.at(2).cases.at(0).side, "clock pulsed in reset");
+    bench.conditions.gap = 0.575e-9;
+    bench.conditions.settle = 2 * 0.575e-9;
+    ConstraintPoint point = bench.point(2, 0, 0.1e-9, 0.1e-9, 0.575e-9);
+    auto results =
+        bench.run("recovery", {constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks")});
+    ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
+    EXPECT_FALSE(value.ramp_limited);
+
+    // Edges from a lead of 20 ps, gaps of 0.575 ns and ramps of 16.667 ps and 166.667 ps. x is the
+    // release before the clock edge. The layout leaves no room around the clock edge, so a release
+    // before it moves the clock edge and the window's end later by x, and one after it moves the
+    // window's end by -x.
+    const double clock_start = 2978.333e-12, clock_end = 3145e-12, half_ramp = 83.333e-12;
+    const double centre = 3061.667e-12, stop = 4295e-12;
+    std::map<std::string, std::string> values;
+    auto place = [&](const std::string& name, double x) {
+        x = on_femtoseconds(x);
+        const double before = std::max(0.0, x), after = std::max(0.0, -x);
+        const double end = std::ceil((stop + before + after) * 1e12) / 1e12;
+        values[name + "_clock"] = fmt::format("{} 0 {} 1.8", femtoseconds(clock_start + before),
+                                              femtoseconds(clock_end + before));
+        values[name + "_release"] =
+            fmt::format("{} 0 {} 1.8 {:.12g} 1.8", femtoseconds(centre + before - x - half_ramp),
+                        femtoseconds(centre + before - x + half_ramp), end - 2.5e-12);
+        values[name + "_stop"] = fmt::format("{:.12g}", end);
+        values[name + "_end"] = fmt::format("{:.12g}", end - 5e-12);
+        values[name + "_td"] = fmt::format("{:.12g}", 2978.333333e-12 + before);
+    };
+    place("reference", point.pass_end);
+    place("value", value.value);
+    place("short", value.value - 2e-12);
+    values["netlist"] = bench.plan.netlist.string();
+    expect_holds_at_the_value("recovery", value, run_direct("direct_recovery.sp", values, "recovery_direct"));
+}
+
+// The high and the low pulse width of CLK at a slew of 0.01 ns, where neither is as narrow as its
+// ramps, against decks written by hand that place and step each edge as the search does. For the
+// high pulse RESET_B rises and CLK rises 0.2 ns later, and the delay runs from that rising edge.
+// For the low pulse CLK starts high, RESET_B and D rise 0.2 ns apart, CLK falls 0.2 ns later, and
+// the delay runs from the rising edge that ends the pulse.
+TEST(Measure, ClockPulseWidthAgreesWithADirectRunAtItsValue) {
+    Bench bench;
+    const std::vector<ConstraintPoint> points{bench.point(4, 0, 0.01e-9, 0.01e-9, 0.4e-9),
+                                              bench.point(4, 1, 0.01e-9, 0.01e-9, 0.4e-9)};
+    std::vector<spice::Point> decks;
+    for (const auto& point : points)
+        decks.push_back(constraint_point(point, bench.conditions, bench.limits, 2e-15, root / "decks"));
+    auto results = bench.run("clock_pulse", decks);
+    const double half_ramp = 8.333e-12;
+    for (int entry : {0, 1}) {
+        const bool high = entry == 0;
+        SCOPED_TRACE(high ? "high pulse" : "low pulse");
+        const ConstraintPoint& point = points[entry];
+        const std::string name = high ? "clock_high" : "clock_low";
+        ConstraintValue value = read_constraint(point, results.at(entry), bench.limits);
+        EXPECT_FALSE(value.ramp_limited);
+
+        // Edges from a lead of 20 ps, gaps of 0.2 ns and ramps of 16.667 ps. x is the width,
+        // midpoint to midpoint, and the window ends that much later.
+        const double centre = high ? 245e-12 : 461.667e-12, stop = high ? 1253.333333e-12 : 1470e-12;
+        std::map<std::string, std::string> values;
+        auto place = [&](const std::string& trial, double x) {
+            x = on_femtoseconds(x);
+            const double end = std::ceil((stop + x) * 1e12) / 1e12;
+            const double start = on_femtoseconds(centre + x - half_ramp);
+            values[trial + (high ? "_fall" : "_rise")] =
+                fmt::format(high ? "{} 1.8 {} 0 {:.12g} 0" : "{} 0 {} 1.8 {:.12g} 1.8", femtoseconds(start),
+                            femtoseconds(centre + x + half_ramp), end - 2.5e-12);
+            values[trial + "_stop"] = fmt::format("{:.12g}", end);
+            values[trial + "_end"] = fmt::format("{:.12g}", end - 5e-12);
+            if (!high)
+                values[trial + "_td"] = fmt::format("{:.12g}", start - 1e-12);
+        };
+        place("reference", point.pass_end);
+        place("value", value.value);
+        place("short", value.value - 2e-12);
+        const std::string deck = high ? "direct_clock_high_pulse.sp" : "direct_clock_low_pulse.sp";
+        expect_holds_at_the_value(name, value, run_direct(deck, values, name + "_direct"));
+    }
 }
 
 // Recovery at the centre of the kit's cell of slews 0.01 to 0.5 ns and 0.5 to 1.5 ns, searched by
@@ -438,6 +578,74 @@ TEST(Measure, RemovalSearchHoldsAtTheSlowCorner) {
     ConstraintValue value = read_constraint(point, results.at(0), bench.limits);
     EXPECT_GT(value.value, 0.0);
     EXPECT_LT(value.value, point.pass_end);
+}
+
+// A pin that sees only a linear 2 fF capacitor to ground, through the deck and the reader of the
+// capacitance stage.
+TEST(Capacitance, LinearCapacitorReadsAsItsValueOnBothEdges) {
+    Bench bench;
+    bench.plan.netlist = root / "tests/cases/capacitance_linear_cell.sp";
+    bench.cell = CellTemplate{};
+    bench.cell.name = "linear_capacitor_cell";
+    for (auto [name, direction] : {std::pair{"A", "input"}, std::pair{"Y", "output"}}) {
+        liberty::Pin pin;
+        pin.name = name;
+        pin.direction = direction;
+        bench.cell.pins.push_back(pin);
+    }
+    bench.cell.capacitance = {{"A", {{"A", 0}}}};
+    bench.conditions.storage.clear();
+    CapacitancePoint point{"capacitance/A", &bench.cell.capacitance.at(0), 0.1e-9, 2e-15};
+    auto results = bench.run("linear_capacitor", {capacitance_point(point, bench.conditions, root / "decks")});
+    CapacitanceValue value = read_capacitance(point, results.at(0));
+    std::cout << fmt::format("A: rise {:.5f} fF, fall {:.5f} fF\n", value.rise / 1e-15, value.fall / 1e-15);
+    EXPECT_NEAR(value.rise, 2e-15, 0.02e-15);
+    EXPECT_NEAR(value.fall, 2e-15, 0.02e-15);
+}
+
+// D of the extracted dfrtp_1 with CLK low and RESET_B high, against a deck written by hand that
+// integrates the current of D with meas over the same windows. The two edges lie more than twice
+// the bound of 1 % apart, so edges swapped or a charge off by a factor of 2 fail.
+TEST(Capacitance, DPinAgreesWithADirectRunOnEachEdge) {
+    Bench bench;
+    bench.settle_on_extraction();
+    ASSERT_EQ(bench.cell.capacitance.at(1).pin, "D");
+    CapacitancePoint point{"capacitance/D", &bench.cell.capacitance.at(1), 0.1e-9, 2e-15};
+    auto results = bench.run("d_capacitance", {capacitance_point(point, bench.conditions, root / "decks")});
+    CapacitanceValue value = read_capacitance(point, results.at(0));
+    auto direct =
+        run_direct("capacitance_d_pin.sp", {{"netlist", bench.plan.netlist.string()}}, "d_capacitance_direct");
+    ASSERT_TRUE(direct.count("rise") && direct.count("fall"));
+    const double rise = direct.at("rise"), fall = direct.at("fall");
+    std::cout << fmt::format("D: rise {:.5f} fF against {:.5f} fF, fall {:.5f} fF against {:.5f} fF\n",
+                             value.rise / 1e-15, rise / 1e-15, value.fall / 1e-15, fall / 1e-15);
+    EXPECT_GT(std::fabs(rise - fall), 2 * 0.01 * std::max(rise, fall));
+    EXPECT_NEAR(value.rise, rise, 0.01 * rise);
+    EXPECT_NEAR(value.fall, fall, 0.01 * fall);
+}
+
+TEST(Capacitance, ReadingRefusesAResultWithoutAFallValue) {
+    CapacitanceCase entry{"D", {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}};
+    CapacitancePoint point{"capacitance/D", &entry, 0.1e-9, 2e-15};
+    spice::PointResult result;
+    result.key = point.key;
+    result.ok = true;
+    result.pass = true;
+    result.values = {{"rise", 1.8e-15}};
+    ebbage::testing::expect_error([&] { read_capacitance(point, result); },
+                                  {"capacitance/D", "no charge was measured"});
+}
+
+TEST(Capacitance, ReadingRefusesARiseOfZero) {
+    CapacitanceCase entry{"D", {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}};
+    CapacitancePoint point{"capacitance/D", &entry, 0.1e-9, 2e-15};
+    spice::PointResult result;
+    result.key = point.key;
+    result.ok = true;
+    result.pass = true;
+    result.values = {{"rise", 0.0}, {"fall", 1.8e-15}};
+    ebbage::testing::expect_error([&] { read_capacitance(point, result); },
+                                  {"capacitance/D", "capacitance is not positive"});
 }
 
 TEST(Aged, ShiftSlowsTheOutputEdgeOfItsClass) {
