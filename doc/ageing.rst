@@ -131,6 +131,10 @@ deliberately simple law for testing the interface only.
      - the value returned is NaN or infinite
    * - no law
      - the law text is missing, empty or blank, or differs from the first device's
+   * - law text not UTF-8
+     - the law text holds a byte that is not UTF-8, which the report could not write
+   * - shift past its limit
+     - the value returned lies outside the limits of a shift that doc/scenario.rst gives
 
 The source is named in the report, in a comment of the Liberty corner and in the shift table: the
 scenario file for given shifts, or the plug-in's path and law text.
