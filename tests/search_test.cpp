@@ -1,4 +1,5 @@
 #include "measure/cell.h"
+#include "measure/characterise.h"
 #include "measure/constraint.h"
 #include "measure/delay.h"
 #include "measure/grid.h"
@@ -15,6 +16,8 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <limits>
+#include <map>
 #include <optional>
 #include <set>
 
@@ -34,6 +37,17 @@ ConstraintPoint setup_point(const CellTemplate& cell) {
     point.entry = &cell.constraints.at(0).cases.at(0);
     point.related_slew = 0.5e-9;
     point.constrained_slew = 0.5e-9;
+    size_bracket(point, 0.35e-9);
+    return point;
+}
+
+ConstraintPoint pulse_point(const CellTemplate& cell) {
+    ConstraintPoint point;
+    point.key = "pulse";
+    point.constraint = &cell.constraints.at(4);
+    point.entry = &cell.constraints.at(4).cases.at(0);
+    point.related_slew = 1.5e-9;
+    point.constrained_slew = 1.5e-9;
     size_bracket(point, 0.35e-9);
     return point;
 }
@@ -136,6 +150,7 @@ struct SyntheticPoint {
     bool solve_second = true, solve_first = true;
     double known_second = 0;
     TrialBounds seen;
+    std::optional<double> first_centre, second_centre;
 };
 
 spice::PointResult run_point(const std::string& name, const SyntheticPoint& point) {
@@ -170,10 +185,10 @@ spice::PointResult run_point(const std::string& name, const SyntheticPoint& poin
         {"second_search", point.solve_second ? search_of("b", "ok2", 0.05e-12, true) : std::string()},
         {"solve_first", point.solve_first ? "1" : "0"},
         {"first_lo", spice::seconds(point.first_lo)},
-        {"first_warm", "0"},
-        {"first_centre", "0"},
-        {"second_warm", "0"},
-        {"second_centre", "0"},
+        {"first_warm", point.first_centre ? "1" : "0"},
+        {"first_centre", spice::seconds(point.first_centre.value_or(0.0))},
+        {"second_warm", point.second_centre ? "1" : "0"},
+        {"second_centre", spice::seconds(point.second_centre.value_or(0.0))},
         {"reach", "16e-12"},
         {"lowest", spice::seconds(point.lowest)},
         {"first_search", point.solve_first ? search_of("a", "ok1", 0.5e-12, false) : std::string()},
@@ -248,19 +263,26 @@ TEST(Search, PointCarriesItsTrialLimitToTheRunner) {
     EXPECT_EQ(deck.expected_transients, deck.transient_limit / 4);
 }
 
+// The setup point's cold bracket is 4733.333 ps wide. The second criterion bisects it to 0.05 ps in
+// ceil(log2(94666.7)) = 17 steps and pass-fail to 0.5 ps in ceil(log2(9466.67)) = 14, and each
+// search has 2 spare steps. Each end of a bracket with its 3 widenings is allowed 5 transients, and
+// the second criterion twice that. With the reference, both criteria take 1 + 10 + 19 + 5 + 16 = 51,
+// the second alone 1 + 10 + 19 = 30, and pass-fail below a kept value 1 + 5 + 16 = 22. The pulse
+// point's bracket is 7099.997 ps wide, ceil(log2(141999.9)) = 18 and ceil(log2(14199.99)) = 14
+// steps, and its ramp trial adds one: 1 + 1 + 10 + 20 + 5 + 16 = 53.
 TEST(Search, TrialLimitCountsOnlyTheCriteriaSolved) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
     SearchLimits limits;
-    const double width = point.pass_end - point.fail_end;
-    const int ends = 2 + limits.widenings;
-    EXPECT_EQ(trial_limit(point, limits),
-              1 + 2 * ends + step_cap(width, 0.05e-12) + ends + step_cap(width, 0.5e-12));
+    EXPECT_EQ(trial_limit(point, limits), 51);
     point.solve = Solve::second;
-    EXPECT_EQ(trial_limit(point, limits), 1 + 2 * ends + step_cap(width, 0.05e-12));
+    EXPECT_EQ(trial_limit(point, limits), 30);
     point.solve = Solve::first;
     point.known_second = 52e-12;
-    EXPECT_EQ(trial_limit(point, limits), 1 + ends + step_cap(width, 0.5e-12));
+    EXPECT_EQ(trial_limit(point, limits), 22);
+
+    ConstraintPoint pulse = pulse_point(cell);
+    EXPECT_EQ(trial_limit(pulse, limits), 53);
 }
 
 TEST(Search, FailedSearchesNameTheirCause) {
@@ -331,6 +353,100 @@ TEST(Search, WidestSideStateIsKeptInBothOrders) {
     EXPECT_THROW(widest({}), std::invalid_argument);
 }
 
+// Clock-to-output tables over slews of 0.1 and 0.5 ns and loads of 1 and 3 fF, read at the
+// constraint load of 2 fF, halfway between. The rising table gives 300 ps at the fast slew and
+// 320 ps at the slow one, the falling table the reverse, and the flat one 300 ps throughout.
+TEST(Search, SlowestClockToOutputIsKeptInBothOrders) {
+    const std::vector<double> slews{0.1e-9, 0.5e-9}, loads{1e-15, 3e-15};
+    const liberty::Table rising{"", "", slews, loads, {290e-12, 310e-12, 300e-12, 340e-12}};
+    const liberty::Table falling{"", "", slews, loads, {310e-12, 330e-12, 280e-12, 320e-12}};
+    const liberty::Table flat{"", "", slews, loads, {300e-12, 300e-12, 300e-12, 300e-12}};
+    EXPECT_NEAR(slowest_clock_to_output({flat, rising}, 2e-15), 320e-12, 1e-18);
+    EXPECT_NEAR(slowest_clock_to_output({rising, flat}, 2e-15), 320e-12, 1e-18);
+    EXPECT_NEAR(slowest_clock_to_output({flat, falling}, 2e-15), 320e-12, 1e-18);
+    EXPECT_NEAR(slowest_clock_to_output({falling, flat}, 2e-15), 320e-12, 1e-18);
+    EXPECT_NEAR(slowest_clock_to_output({flat}, 2e-15), 300e-12, 1e-18);
+    // no measured clock arc gives 0, which characterise refuses for a cell with constraints
+    EXPECT_EQ(slowest_clock_to_output({}, 2e-15), 0.0);
+
+    liberty::Table unmeasured = rising;
+    unmeasured.values[3] = std::nan("");
+    EXPECT_THROW(slowest_clock_to_output({flat, unmeasured}, 2e-15), std::invalid_argument);
+    EXPECT_THROW(slowest_clock_to_output({unmeasured, flat}, 2e-15), std::invalid_argument);
+}
+
+// second-criterion brackets of 0.040 and 0.046 ps, pass-fail brackets of 0.45 and 0.30 ps
+TEST(Search, WidestBracketsAreKeptInBothOrders) {
+    ConstraintValue narrow, wide;
+    narrow.second_bracket = 0.040e-12;
+    narrow.pass_fail_bracket = 0.45e-12;
+    wide.second_bracket = 0.046e-12;
+    wide.pass_fail_bracket = 0.30e-12;
+    for (const auto& order : {std::vector{narrow, wide}, std::vector{wide, narrow}}) {
+        Brackets widest;
+        for (const auto& value : order)
+            keep_widest(widest, value);
+        EXPECT_DOUBLE_EQ(widest.second, 0.046e-12);
+        EXPECT_DOUBLE_EQ(widest.pass_fail, 0.45e-12);
+    }
+
+    // a kept value adds its pass-fail bracket only, and a check search its second bracket only
+    ConstraintValue kept;
+    kept.solve = Solve::first;
+    kept.second_bracket = 0.049e-12;
+    kept.pass_fail_bracket = 0.48e-12;
+    ConstraintValue check;
+    check.solve = Solve::second;
+    check.second_bracket = 0.047e-12;
+    for (const auto& order : {std::vector{wide, kept, check}, std::vector{check, kept, wide}}) {
+        Brackets widest;
+        for (const auto& value : order)
+            keep_widest(widest, value);
+        EXPECT_DOUBLE_EQ(widest.second, 0.047e-12);
+        EXPECT_DOUBLE_EQ(widest.pass_fail, 0.48e-12);
+    }
+}
+
+TEST(Search, GarbledBracketIsRefused) {
+    ConstraintValue good;
+    good.second_bracket = 0.040e-12;
+    good.pass_fail_bracket = 0.40e-12;
+    ConstraintValue crossed = good;
+    crossed.second_bracket = -0.04e-12;
+    ConstraintValue unknown = good;
+    unknown.pass_fail_bracket = std::nan("");
+    ConstraintValue endless = good;
+    endless.second_bracket = std::numeric_limits<double>::infinity();
+    for (const auto& garbled : {crossed, unknown, endless}) {
+        Brackets widest;
+        EXPECT_THROW(keep_widest(widest, garbled), std::invalid_argument);
+        keep_widest(widest, good);
+        EXPECT_THROW(keep_widest(widest, garbled), std::invalid_argument);
+        EXPECT_DOUBLE_EQ(widest.second, 0.040e-12);
+        EXPECT_DOUBLE_EQ(widest.pass_fail, 0.40e-12);
+    }
+
+    // a failing end printed 0.04 ps above its value, or femtoseconds that are no number, are
+    // refused where the deck's result is read, naming the point
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    SearchLimits limits;
+    for (const auto& [name, picoseconds] : {std::pair{"second_lo", 52.0}, std::pair{"first_lo", 40.0}}) {
+        spice::PointResult above = passing_result(10);
+        above.values[std::string(name) + "_ps"] = picoseconds;
+        above.values[std::string(name) + "_fs"] = 40;
+        ebbage::testing::expect_error([&] { read_constraint(point, above, limits); }, {"setup", "failing end"});
+    }
+    for (const char* name : {"second_lo_fs", "first_lo_fs"}) {
+        spice::PointResult garbled = passing_result(10);
+        garbled.values[name] = std::nan("");
+        ebbage::testing::expect_error([&] { read_constraint(point, garbled, limits); }, {"setup", "femtoseconds"});
+    }
+    spice::PointResult unbounded = passing_result(10);
+    unbounded.values["second_lo_ps"] = -std::numeric_limits<double>::infinity();
+    ebbage::testing::expect_error([&] { read_constraint(point, unbounded, limits); }, {"setup", "femtoseconds"});
+}
+
 TEST(Search, MidpointCheckKeepsTheSecondCriterionOnly) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
@@ -350,26 +466,32 @@ TEST(Search, CheckedMidpointKeepsItsValueOnTheGrid) {
     ConstraintValue value = read_constraint(point, passing_result(10), limits);
     EXPECT_DOUBLE_EQ(value.value, 52e-12);
     EXPECT_DOUBLE_EQ(value.pass_fail, 40e-12);
-    point.known_second = 53e-12;
-    ebbage::testing::expect_error([&] { read_constraint(point, passing_result(10), limits); }, {"setup", "checked value"});
+    // the deck's value may lie up to 0.01 ps from the checked one
+    for (double kept : {52.009e-12, 51.991e-12}) {
+        point.known_second = kept;
+        EXPECT_DOUBLE_EQ(read_constraint(point, passing_result(10), limits).value, 52e-12) << kept;
+    }
+    for (double moved : {52.011e-12, 51.989e-12}) {
+        point.known_second = moved;
+        ebbage::testing::expect_error([&] { read_constraint(point, passing_result(10), limits); },
+                                      {"setup", "checked value"});
+    }
     point.known_second.reset();
     EXPECT_THROW(constraint_point(point, Conditions{}, limits, 2e-15, root / "decks"), std::invalid_argument);
 }
 
+// A slew of 0.5 ns is a full ramp of 0.5 / 0.6 = 0.833333 ns, so the setup point's ends lie at
+// 0.833333 + 0.833333 + 2 * 0.35 = 2.366667 ns either side. The pulse point's ramps of 1.5 / 0.6 =
+// 2.5 ns give a failing end of 2.5 ns and 3 fs and a passing end of 3 * 2.5 + 6 * 0.35 = 9.6 ns.
 TEST(Search, ColdBracketScalesWithSlewAndDelay) {
     CellTemplate cell = dfrtp();
     ConstraintPoint point = setup_point(cell);
-    double span = 2 * ramp_of(0.5e-9) + 2 * 0.35e-9;
-    EXPECT_NEAR(point.fail_end, -span, 1e-15);
-    EXPECT_NEAR(point.pass_end, span, 1e-15);
+    EXPECT_NEAR(point.fail_end, -2.3666667e-9, 1e-15);
+    EXPECT_NEAR(point.pass_end, 2.3666667e-9, 1e-15);
 
-    ConstraintPoint pulse;
-    pulse.constraint = &cell.constraints.at(4);
-    pulse.entry = &cell.constraints.at(4).cases.at(0);
-    pulse.related_slew = pulse.constrained_slew = 1.5e-9;
-    size_bracket(pulse, 0.35e-9);
-    EXPECT_NEAR(pulse.fail_end, 2.5e-9 + 3e-15, 1e-21);
-    EXPECT_GT(pulse.pass_end, pulse.fail_end + 2 * 0.35e-9);
+    ConstraintPoint pulse = pulse_point(cell);
+    EXPECT_NEAR(pulse.fail_end, 2.500003e-9, 1e-21);
+    EXPECT_NEAR(pulse.pass_end, 9.6e-9, 1e-15);
 }
 
 TEST(RootFinder, MetastableDelayConvergesFromAWarmBracket) {
@@ -634,6 +756,73 @@ TEST(Deck, RenderRefusesMissingAndUnusedValues) {
     EXPECT_THROW(spice::render("a {{x}} b", {}), std::runtime_error);
     EXPECT_THROW(spice::render("a b", {{"x", "1"}}), std::runtime_error);
     EXPECT_THROW(spice::render("a {{x b", {{"x", "1"}}), std::runtime_error);
+}
+
+// The setup point starts warm, pass-fail at 0 ps and the second criterion at 1000 ps. Its search
+// range reaches 240 ps beyond both, the warm half-width of 16 ps doubled over the 3 widenings
+// (16 + 32 + 64 + 128), so it runs from -240 to 1240 ps. Over those 1480 ps the steps are
+// ceil(log2(29600)) = 15 and ceil(log2(2960)) = 12, each with 2 spare, and the limit is
+// 1 + 10 + 17 + 5 + 14 = 47.
+//
+// Pass-fail passes above 250.3004 ps and the second criterion above 500.0123 ps. Neither gives a
+// value to interpolate, so every step bisects. After the reference, the second criterion tries its
+// centre at 1000 ps and the ends 984, 952, 888 and 760 ps, which all pass, and then the range's
+// edge at -240 ps, which fails. These 6 trials leave 1000 ps, which 15 steps bring below 0.05 ps.
+// Pass-fail tries its centre at 0 ps and the ends 16, 48, 112 and 240 ps, which all fail. These 5
+// trials stop at the least pass of 260 ps that the second criterion's first step found, and 6 steps
+// bring the 20 ps below 0.5 ps. The last step, at 250.3125 ps, lies at 250.313 ps on the 1 fs grid.
+// The point runs 1 + 6 + 15 + 5 + 6 = 33 transients, with every widening of both criteria.
+TEST(PointFinder, EveryWideningStaysWithinTheTrialLimit) {
+    CellTemplate cell = dfrtp();
+    ConstraintPoint point = setup_point(cell);
+    point.guess = 0.0;
+    point.second_guess = 1000e-12;
+    SearchLimits limits;
+    const auto [lowest, highest] = search_range(point, limits);
+    EXPECT_NEAR(lowest, -240e-12, 1e-18);
+    EXPECT_NEAR(highest, 1240e-12, 1e-18);
+    const auto [second_lo, second_hi] = second_bracket(point, limits);
+    EXPECT_NEAR(second_lo, 984e-12, 1e-18);
+    EXPECT_NEAR(second_hi, 1016e-12, 1e-18);
+    EXPECT_EQ(trial_limit(point, limits), 47);
+
+    SyntheticPoint synthetic;
+    synthetic.judgement = "let ok1 = x gt 250.3004e-12\nlet ok2 = x gt 500.0123e-12\nlet delay = 300e-12\n"
+                          "let usable = 0\nlet f = 0";
+    synthetic.lowest = -240e-12;
+    synthetic.highest = 1240e-12;
+    synthetic.second_lo = 984e-12;
+    synthetic.second_hi = 1016e-12;
+    synthetic.second_centre = 1000e-12;
+    synthetic.first_lo = -16e-12;
+    synthetic.first_centre = 0.0;
+    auto result = run_point("every_widening", synthetic);
+    ASSERT_TRUE(result.pass) << result.error;
+    EXPECT_EQ(result.transients, 33);
+    EXPECT_EQ(result.values.at("second_steps"), 15);
+    EXPECT_EQ(result.values.at("first_steps"), 6);
+    // trials in picoseconds by search, ends first and then steps
+    std::map<char, std::vector<double>> offsets;
+    for (const auto& trial : result.trials)
+        offsets[trial.tag.at(0)].push_back(trial.values.at("x") * 1e12);
+    ASSERT_EQ(offsets['b'].size(), 6u + 15u);
+    ASSERT_EQ(offsets['a'].size(), 5u + 6u);
+    const std::vector<double> second_ends{1000, 984, 952, 888, 760, -240}, first_ends{0, 16, 48, 112, 240};
+    for (std::size_t i = 0; i < second_ends.size(); ++i)
+        EXPECT_NEAR(offsets['b'][i], second_ends[i], 1e-6) << "second criterion's trial " << i;
+    for (std::size_t i = 0; i < first_ends.size(); ++i)
+        EXPECT_NEAR(offsets['a'][i], first_ends[i], 1e-6) << "pass-fail trial " << i;
+    EXPECT_NEAR(offsets['b'][6], 260, 1e-6);
+    EXPECT_NEAR(offsets['a'][5], 250, 1e-6);
+
+    const ConstraintValue value = read_constraint(point, result, limits);
+    EXPECT_EQ(value.trials, 33);
+    EXPECT_LE(value.trials, trial_limit(point, limits));
+    EXPECT_NEAR(value.pass_fail, 250.313e-12, printed);
+    EXPECT_NEAR(value.pass_fail_bracket, 0.313e-12, printed);
+    EXPECT_GE(value.second, 500.0123e-12);
+    EXPECT_LE(value.second, 500.0123e-12 + 0.05e-12);
+    EXPECT_LE(value.second_bracket, 0.05e-12);
 }
 
 // Pass-fail passes as narrow as the ramps and fails just wider, up to 140 ps. The delay falls to

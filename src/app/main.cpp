@@ -246,11 +246,9 @@ nlohmann::json check_duties(const scenario::Scenario& mission, const std::string
         const auto check = scenario::check_duty(mission, "", kit_subckt, clocks, state, preceding, deck, runner, settings);
         nlohmann::json entry = {{"state", state}, {"preceding", preceding}, {"seed", settings.seed},
                                 {"steps", settings.steps}, {"bound", settings.bound}};
-        double worst = 0.0;
-        for (const auto& net : check.nets) {
+        for (const auto& net : check.nets)
             entry["nets"].push_back({{"net", net.net}, {"switch_model", net.expected}, {"transient", net.measured}});
-            worst = std::max(worst, std::fabs(net.measured - net.expected));
-        }
+        const double worst = scenario::worst_difference(check.nets);
         for (const auto& pin : check.pins)
             entry["pins"].push_back({{"pin", pin.pin}, {"sp", pin.activity.sp}, {"tp", pin.activity.tp}});
         entry["worst_difference"] = worst;

@@ -222,6 +222,14 @@ std::optional<double> along_line(const std::map<Coordinate, double>& known, cons
     return std::nullopt;
 }
 
+double slowest_clock_to_output(const std::vector<liberty::Table>& tables, double load) {
+    double slowest = 0.0;
+    for (const auto& table : tables)
+        for (double slew : table.index1)
+            slowest = std::max(slowest, liberty::interpolate(table, slew, load));
+    return slowest;
+}
+
 void read_grid(const std::filesystem::path& cell_template, Plan& plan) {
     std::tie(plan.delay_slews, plan.delay_loads, plan.constraint_slews) = read_grid_values(cell_template);
 }
@@ -410,17 +418,14 @@ double delay_stage(Work& work) {
         work.pin(arc.pin).timings.push_back(timing);
     }
 
-    double clock_to_output = 0.0;
+    std::vector<liberty::Table> clock_tables;
     for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
         if (!work.pin(cell.arcs[a].related_pin).clock || !failures[a].empty())
             continue;
-        for (std::size_t t = 0; t < names_of[a].size(); t += 2) {
-            liberty::Table table = to_table(grids[a], t, true, "", "", 1.0, 1.0, 1.0);
-            for (double slew : grids[a].axis1)
-                clock_to_output = std::max(clock_to_output, liberty::interpolate(table, slew, plan.constraint_load));
-        }
+        for (std::size_t t = 0; t < names_of[a].size(); t += 2)
+            clock_tables.push_back(to_table(grids[a], t, true, "", "", 1.0, 1.0, 1.0));
     }
-    return clock_to_output;
+    return slowest_clock_to_output(clock_tables, plan.constraint_load);
 }
 
 const char* solve_name(Solve solve) {
@@ -457,8 +462,7 @@ struct TableRecord {
     int check_searches = 0;
     int onset_transients = 0;
     int onset_searches = 0;
-    double widest_second_bracket = 0.0;
-    double widest_pass_fail_bracket = 0.0;
+    Brackets widest;
 
     void resize(std::size_t sides) {
         first_of.resize(sides);
@@ -689,9 +693,7 @@ void constraint_stage(Work& work, double clock_to_output) {
                 record.seen_of[planned[i].side][request.at] = value.seen;
                 record.reference_of[planned[i].side][request.at] = value.reference_delay;
                 record.limited_of[planned[i].side][request.at] = value.ramp_limited;
-                record.widest_second_bracket = std::max(record.widest_second_bracket,
-                                                        point.solve == Solve::first ? 0.0 : value.second_bracket);
-                record.widest_pass_fail_bracket = std::max(record.widest_pass_fail_bracket, value.pass_fail_bracket);
+                keep_widest(record.widest, value);
                 record.searches.push_back(search_entry(point, value, request.at, "", retried[i], spent[i]));
                 sides[planned[i].request].push_back(value.value);
             } catch (const std::exception& error) {
@@ -903,7 +905,7 @@ void constraint_stage(Work& work, double clock_to_output) {
                 ConstraintValue value = read_constraint(point, found[i], plan.limits);
                 record.second_of[searching[i].side][at.at] = value.second;
                 record.seen_of[searching[i].side][at.at] = value.seen;
-                record.widest_second_bracket = std::max(record.widest_second_bracket, value.second_bracket);
+                keep_widest(record.widest, value);
                 record.searches.push_back(
                     search_entry(point, value, at.at, check_name(at.axis), false, found[i].transients));
                 values[searching[i].probe].push_back(value.value);
@@ -957,8 +959,8 @@ void constraint_stage(Work& work, double clock_to_output) {
         table_report["onset_steps"] = record.onset_searches;
         table_report["onset_transients"] = record.onset_transients;
         table_report["transients_per_check_search"] = per(record.check_transients, record.check_searches);
-        table_report["widest_second_bracket_ps"] = record.widest_second_bracket / 1e-12;
-        table_report["widest_pass_fail_bracket_ps"] = record.widest_pass_fail_bracket / 1e-12;
+        table_report["widest_second_bracket_ps"] = record.widest.second / 1e-12;
+        table_report["widest_pass_fail_bracket_ps"] = record.widest.pass_fail / 1e-12;
         work.report["constraints"][table.name] = table_report;
         std::cout << fmt::format("constraint {}: grid {}x{}, {} transients, {} line and {} centre checks, {} searched, "
                                  "worst searched {:.2f} and {:.2f} ps, remaining {:.2f} ps{}",

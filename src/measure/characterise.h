@@ -53,6 +53,10 @@ Fresh read_fresh(const nlohmann::json& report);
 // form a whole grid around it, else that of the nearest known point, and 0 where none is known.
 double drift_at(const std::map<Coordinate, double>& drift, const Coordinate& at);
 
+// The slowest delay of the clock-to-output tables, in seconds and farads, at each slew of their
+// first axis and the given load. It sizes every constraint bracket, and is 0 without a table.
+double slowest_clock_to_output(const std::vector<liberty::Table>& tables, double load);
+
 struct Plan {
     std::filesystem::path cell_template;
     std::filesystem::path netlist;

@@ -420,7 +420,8 @@ double split_time(const ConstraintPoint& point, const spice::PointResult& result
     if (whole == result.values.end() || fraction == result.values.end())
         throw std::runtime_error(point.key + ": result has no " + name + "_ps and " + name + "_fs");
     // the femtoseconds print to six digits, so a fraction just short of a picosecond shows as 1000
-    if (whole->second != std::floor(whole->second) || fraction->second < 0 || fraction->second > 1e3)
+    if (!std::isfinite(whole->second) || whole->second != std::floor(whole->second) ||
+        !(fraction->second >= 0 && fraction->second <= 1e3))
         throw std::runtime_error(point.key + ": result's " + name + " is not whole picoseconds and femtoseconds");
     return whole->second * 1e-12 + fraction->second * 1e-15;
 }
@@ -432,6 +433,15 @@ double widest(const std::vector<double>& values) {
 }
 
 double safer(double pass_fail, double second) { return std::max(pass_fail, second); }
+
+void keep_widest(Brackets& widest, const ConstraintValue& value) {
+    for (double bracket : {value.second_bracket, value.pass_fail_bracket})
+        if (!std::isfinite(bracket) || bracket < 0)
+            throw std::invalid_argument(fmt::format("a final bracket of {} s is no width", bracket));
+    if (value.solve != Solve::first)
+        widest.second = std::max(widest.second, value.second_bracket);
+    widest.pass_fail = std::max(widest.pass_fail, value.pass_fail_bracket);
+}
 
 ConstraintValue read_constraint(const ConstraintPoint& point, const spice::PointResult& result,
                                 const SearchLimits& limits) {
@@ -467,6 +477,8 @@ ConstraintValue read_constraint(const ConstraintPoint& point, const spice::Point
         value.pass_fail_bracket = value.pass_fail - split_time(point, result, "first_lo");
         value.pass_fail_steps = static_cast<int>(result.values.at("first_steps"));
     }
+    if (value.second_bracket < 0 || value.pass_fail_bracket < 0)
+        throw std::runtime_error(point.key + ": a final bracket's failing end lies above its passing end");
     if (point.solve == Solve::first &&
         std::fabs(value.second - *point.known_second) > std::max(0.01e-12, 1e-9 * std::fabs(value.second)))
         throw std::runtime_error(point.key + ": the deck did not keep the checked value");

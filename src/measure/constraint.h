@@ -154,8 +154,19 @@ double widest(const std::vector<double>& values);
 // The Liberty value is the larger, safer, of the two criteria.
 double safer(double pass_fail, double second);
 
+// the widest final brackets of a table's searches
+struct Brackets {
+    double second = 0.0;
+    double pass_fail = 0.0;
+};
+
+// A pass-fail search at a kept value has no second bracket of its own. Throws on a bracket that
+// is negative or not a finite number, which the widest would otherwise pass over.
+void keep_widest(Brackets& widest, const ConstraintValue& value);
+
 // Throws when the point failed, when a bracket did not hold, when a trial passed below one that
-// failed, or when the deck ran more transients than the point allows.
+// failed, when a final bracket is crossed, or when the deck ran more transients than the point
+// allows.
 ConstraintValue read_constraint(const ConstraintPoint& point, const spice::PointResult& result,
                                 const SearchLimits& limits);
 

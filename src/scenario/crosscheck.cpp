@@ -219,6 +219,18 @@ void compare(const std::string& state, const std::vector<NetDuty>& nets, double 
                                              bound, join(apart, "; ")));
 }
 
+double worst_difference(const std::vector<NetDuty>& nets) {
+    double worst = 0.0;
+    for (const auto& net : nets) {
+        if (!std::isfinite(net.expected) || !std::isfinite(net.measured))
+            throw std::invalid_argument(fmt::format("{} is high {} of the time by the switch model and {} by the "
+                                                    "transient, not two numbers to compare",
+                                                    net.net, net.expected, net.measured));
+        worst = std::max(worst, std::fabs(net.measured - net.expected));
+    }
+    return worst;
+}
+
 DutyCheck check_duty(const Scenario& scenario, const std::string& instance, const netlist::Subckt& kit,
                      const std::vector<std::string>& clocks, const std::string& state, const std::string& preceding,
                      const spice::Deck& deck, spice::Runner& runner, const DutyCheckSettings& settings) {

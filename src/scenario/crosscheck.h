@@ -78,6 +78,10 @@ std::vector<double> switch_duty(const netlist::SwitchModel& model, const std::ve
 // transient differ by more than bound on any net, or a measured value is not a fraction.
 void compare(const std::string& state, const std::vector<NetDuty>& nets, double bound);
 
+// The largest difference between the switch model and the transient over the nets, 0 without a
+// net. Throws, naming the net, on a value that is not a finite number.
+double worst_difference(const std::vector<NetDuty>& nets);
+
 // The cross-check of one system state of an instance. The deck head must hold the cell as xcell
 // and one PWL source vin_PIN (pin in lower case) for each input, as cell_deck writes them. The
 // preamble follows the preceding state, so that a node the checked state never enables holds
