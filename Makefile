@@ -45,20 +45,20 @@ test: build
 extract:
 	signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
 
-# The whole library goes to build/kit/, where signoff compares it with the kit. The second run,
-# whose points all come from the cache, makes it again and writes the library without the
-# constraint tables of each cell whose own median misses the bound.
+# The whole library goes to build/kit/, where signoff compares it with the kit and simulates its
+# tables again. The second run, whose points all come from the cache, makes it again and writes the
+# library without the constraint tables of each cell whose own median misses the bound.
 sample: build extract
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) \
 		--output $(KIT_LIB)
-	signoff run signoff/hd_seq_rc_kit.toml --only reference
+	signoff run signoff/hd_seq_rc_kit.toml --only reference,liberty,arcs
 	$(EBBAGE) characterise --netlist extracted --corner $(CORNER) --jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) \
 		--kit-library $(KIT_LIB) --kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
 
 # The final state of the scenario, on the degraded extracted netlists, started from the fresh
-# sample. Its setup, hold and recovery tables take most of its transients, so CI leaves them out to
-# stay within 60 minutes on two cores; AGED_LEFT_OUT= builds every table.
-AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising
+# sample. Its setup, hold, recovery and removal tables take most of its transients, so CI leaves them
+# out to stay within 60 minutes on two cores; AGED_LEFT_OUT= builds every table.
+AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising removal_rising
 AGED_LEFT_OUT_REASON = left out of the aged corner in CI, which stays within 60 minutes on two cores without it; make aged AGED_LEFT_OUT= characterises it, as reports/characterisation_tt.md gives
 aged: build
 	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \

@@ -705,8 +705,9 @@ and pin capacitances, and its constraint tables are left out as a class, with on
 An extracted cell keeps its constraint tables at a kit corner only while its own constraint median
 against the kit's tables is 10 % or less. ``make sample`` decides this in three steps. The first
 run characterises every table and writes the whole library to
-``build/kit/extracted/CORNER/ebbage_hd_seq__CORNER.lib``. ``signoff run
-signoff/hd_seq_rc_kit.toml --only reference`` then compares that library with the kit and writes
+``build/kit/extracted/CORNER/ebbage_hd_seq__CORNER.lib``, which ``samples/`` holds as
+``*.whole.lib``. ``signoff run signoff/hd_seq_rc_kit.toml --only reference,liberty,arcs`` then
+simulates its tables again, compares it with the kit and writes
 ``build/signoff/hd_seq_rc_kit/models/reference.CORNER.csv``, one row for each grid point of each
 table that lies within the kit's slews. The second run is given the whole library with
 ``--kit-library``, the CSV with ``--kit-reference`` and the bound with ``--kit-median-bound``,

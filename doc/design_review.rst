@@ -804,11 +804,14 @@ The numbering is this review's own.
        cell past 10 % are pessimistic against the kit's, recovery at every entry, so leaving them
        out trades a safe value for no check at all.
      - high
-     - The aged Liberty comment names the fresh corner's miss and says that its tables come from
-       the same method. No library that CI writes holds setup and hold until the fresh tables pass
-       or the aged setup and hold tables fit CI. Leaving pessimistic tables out is the rule of the
-       specification and the plan, and is not changed here.
-     - the ``ebbage:constraints`` row of ``signoff/pending``
+     - signoff's liberty and arcs checks run in ``make sample`` on the whole fresh library in
+       ``build/kit/``, so every constraint table of CI is simulated again. The aged Liberty comment
+       names the fresh corner's miss and says that its tables come from the same method. No
+       library that CI writes holds setup and hold until the fresh tables pass or the aged tables
+       fit CI. Leaving pessimistic tables out is the rule of the specification and the plan, and
+       is not changed here.
+     - the arcs items of ``signoff run signoff/hd_seq_rc_kit.toml --only reference,liberty,arcs``
+       in CI, and the ``ebbage:constraints`` row of ``signoff/pending``
      - open
    * - K2
      - The CSV was not tied to the library it judged. Own values set to the kit's, a CSV cut at a

@@ -3,7 +3,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 script=scripts/sta/recovery_removal.tcl
-sample=samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib
+sample=samples/ebbage_hd_seq__tt_025C_1v80.extracted.whole.lib
 scratch="${TMPDIR:-/tmp}/ebbage_sta_checks.$$"
 
 if ! command -v sta > /dev/null; then

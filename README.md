@@ -50,8 +50,9 @@ list of unmet figures and unbuilt parts, which CI prints.
 | `signoff/hd_seq_rc.toml` | `signoff extract` of the kit's layout, capacitance only, and at the aged corner the same netlist degraded | `signoff/hd_seq_rc.limits.toml` |
 
 `signoff/hd_seq_rc_kit.toml` names the whole fresh extracted library in `build/kit/`, before
-anything is left out of it. `make sample` runs only its reference check, whose CSV decides which
-cells keep their constraint tables, and it is not a sign-off.
+anything is left out of it. `make sample` runs its reference check, whose CSV decides which cells
+keep their constraint tables, and its liberty and arcs checks, which simulate every table of it
+again. It is not a sign-off, and its run ends SIGNOFF PARTIAL.
 
 The limits files are locked copies and are not edited here. Each configuration holds its committed
 Liberty sample in `samples/` to the library that the run has just written, through `[[rebuilt]]`.
@@ -153,4 +154,4 @@ checks catch a wrong class and a wrong sign on value.
 | `doc/` | reference manual and design review |
 | `reports/` | short reports, each naming the run that made it |
 | `scripts/sta/` | Tcl for OpenSTA |
-| `samples/` | the Liberty that `ebbage characterise` writes for each netlist style and corner, from the runs that reports/characterisation_tt.md and reports/aged_ten_year.md name |
+| `samples/` | the Liberty that `ebbage characterise` writes for each netlist style and corner, and as `*.whole.lib` the whole fresh library before the kit step leaves anything out, from the runs that reports/characterisation_tt.md and reports/aged_ten_year.md name |
