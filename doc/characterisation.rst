@@ -538,8 +538,9 @@ A point whose result fails gives its reason as a code.
      - a picked storage net lies off its rail at the operating point
 
 A point is also refused when its deck ran more transients than the point allows, when its result
-lacks a value or gives a time that is not whole picoseconds and femtoseconds, or when a searched
-check on the grid did not keep its value.
+lacks a value or gives a time that is not whole picoseconds and femtoseconds, when a bracket ends
+on the wrong side of its value, or when a searched check on the grid did not keep its value within
+0.01 ps.
 
 Pulse width
 ~~~~~~~~~~~
