@@ -681,7 +681,10 @@ error. Keys read ``ebbage:table:CELL/STYLE/PIN/TIMING_TYPE/TABLE``, with ``STYLE
 place of ``STYLE`` at an aged corner,
 ``ebbage:arc:CELL/STYLE/RELATED_PIN/PIN/TIMING_TYPE`` and ``ebbage:constraints:CELL/STYLE``.
 ``ebbage pending REPORT...`` exits with status 1, naming each key, when a report leaves out an item
-that ``signoff/pending`` does not list, and fails on a report or pending list that does not read. The command ends by printing how many tables were left out. As
+that ``signoff/pending`` does not list, and fails on a report or pending list that does not read. The command ends by printing how many tables were left out. The library's header comment names
+each of them too, one ``Left out:`` line for each item of the reports' ``missing`` lists, with the
+cell, the arc, table or class, the measured error or reason, and the ``signoff/pending`` key, so
+that a reader of the Liberty alone sees what it lacks. As
 *Ebbage architecture* (section "Liberty") requires, a table left out stands in ``signoff/pending``
 by name with its measured error until it passes.
 
@@ -717,9 +720,9 @@ takes every point from the cache, and writes the library to its usual place.
 For each cell, the median is taken over the CSV's ``rise_constraint`` and ``fall_constraint``
 rows of that cell alone, of ``|own - kit| / max(|kit|, 0.001 ps)``, as signoff takes its own
 figure. A cell whose median lies above the bound loses every timing
-group that holds a constraint table, including its pulse widths. The library comment names the
-cell, its median and its ``signoff/pending`` key, ``ebbage:constraints:CELL/STYLE/CORNER``, and the
-report lists the same key under ``missing``. Each cell is judged alone, so neither the order of the
+group that holds a constraint table, including its pulse widths. The report lists it under
+``missing`` with its median and the key ``ebbage:constraints:CELL/STYLE/CORNER``, which the library
+comment names as it names every item left out. Each cell is judged alone, so neither the order of the
 cells nor that of the rows changes the library. The report of every judged cell gains
 ``kit_median`` with the median, the entry count, the bound and the CSV.
 

@@ -267,3 +267,51 @@ TEST(KitMedian, RowsOfAnotherLibraryAreRefused) {
     EXPECT_NE(reference_mismatch(judged_library(), read_reference(flat, "r.csv"), "r.csv").find("no grid point"),
               std::string::npos);
 }
+
+namespace {
+
+nlohmann::json read_case(const std::string& name) {
+    std::ifstream in(fs::path("tests") / "cases" / name);
+    return nlohmann::json::parse(in);
+}
+
+}
+
+TEST(LeftOut, EachItemNamesItsTableErrorAndKey) {
+    const nlohmann::json report = {
+        {"cell", "a"},
+        {"missing",
+         {{{"arc", "CLK->Q rising_edge"}, {"key", "ebbage:arc:a/plain/CLK/Q/rising_edge"}, {"error", "no edge"}},
+          {{"constraint", "D setup_rising rise_constraint"},
+           {"key", "ebbage:table:a/plain/D/setup_rising/rise_constraint"},
+           {"error", "a check lies 3.20 ps from the table"}},
+          {{"constraints", "all"}, {"key", "ebbage:constraints:a/plain"}, {"error", "for time"}}}}};
+    const std::vector<std::string> expected = {
+        "Left out: the arc CLK->Q rising_edge of a, no edge; signoff/pending ebbage:arc:a/plain/CLK/Q/rising_edge.",
+        "Left out: the table D setup_rising rise_constraint of a, a check lies 3.20 ps from the table; "
+        "signoff/pending ebbage:table:a/plain/D/setup_rising/rise_constraint.",
+        "Left out: every constraint table of a, for time; signoff/pending ebbage:constraints:a/plain."};
+    EXPECT_EQ(left_out_comments(report, "a.json"), expected);
+    EXPECT_TRUE(left_out_comments({{"cell", "a"}, {"missing", nlohmann::json::array()}}, "a.json").empty());
+}
+
+TEST(LeftOut, GarbledItemFails) {
+    expect_error([] { left_out_comments({{"missing", nlohmann::json::array()}}, "a.json"); }, {"a.json", "no cell"});
+    expect_error([] { left_out_comments({{"cell", "a"}}, "a.json"); }, {"a.json", "no missing list"});
+    expect_error([] { left_out_comments({{"cell", "a"}, {"missing", {{{"arc", "x"}, {"key", "k"}}}}}, "a.json"); },
+                 {"a.json", "no error"});
+    expect_error([] { left_out_comments({{"cell", "a"}, {"missing", {{{"error", "e"}, {"key", "k"}}}}}, "a.json"); },
+                 {"a.json", "no arc, table or class"});
+}
+
+// The committed aged sample comes from a run that left tables out, and its comment names each of
+// them as the report of that run lists them.
+TEST(LeftOut, AgedSampleNamesWhatItsRunLeftOut) {
+    const auto comments = left_out_comments(read_case("left_out_aged_report.json"), "left_out_aged_report.json");
+    ASSERT_GE(comments.size(), 4u);
+    std::ifstream in(fs::path("samples") / "ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib");
+    std::stringstream liberty;
+    liberty << in.rdbuf();
+    for (const auto& comment : comments)
+        EXPECT_NE(liberty.str().find("/* " + comment + " */"), std::string::npos) << comment;
+}

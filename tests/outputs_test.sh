@@ -62,7 +62,8 @@ refusal() {
 expect_refusal "a cell given twice" "given twice" --cell "$cell" --cell "$cell"
 expect_refusal "a storage group unknown to Liberty" "flipflop" --cell nokit__flipflop
 expect_refusal "an unknown key in a pin" "clok" --cell nokit__clok
-expect_refusal "a cell with no template" "nokit__missing" --cell nokit__missing
+expect_refusal "a cell with no template" "no cell template for nokit__missing" --cell nokit__missing
+expect_refusal "a misspelt cell" "the nearest name is $cell" --cell sky130_fd_sc_hd__dfrtp_l
 expect_refusal "tables left out without a reason" "--leave-out-reason" --cell "$cell" --leave-out setup_rising
 expect_refusal "a reason without tables" "--leave-out-reason" --cell "$cell" --leave-out-reason "for time"
 expect_refusal "a timing type the cell lacks" "--leave-out setup_falling" --cell "$cell" --netlist plain \

@@ -15,6 +15,7 @@
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include <algorithm>
 #include <chrono>
@@ -176,11 +177,44 @@ std::vector<std::string> template_pins(const std::string& cell) {
 // The cells that have a template in cells/.
 std::vector<std::string> template_cells() {
     std::vector<std::string> out;
+    if (!fs::is_directory("cells"))
+        return out;
     for (const auto& entry : fs::directory_iterator("cells"))
         if (entry.is_regular_file() && entry.path().extension() == ".toml")
             out.push_back(entry.path().stem().string());
     std::sort(out.begin(), out.end());
     return out;
+}
+
+std::size_t edit_distance(const std::string& a, const std::string& b) {
+    std::vector<std::size_t> row(b.size() + 1);
+    for (std::size_t j = 0; j <= b.size(); ++j)
+        row[j] = j;
+    for (std::size_t i = 1; i <= a.size(); ++i) {
+        std::size_t diagonal = row[0];
+        row[0] = i;
+        for (std::size_t j = 1; j <= b.size(); ++j) {
+            const std::size_t above = row[j];
+            row[j] = std::min({row[j] + 1, row[j - 1] + 1, diagonal + (a[i - 1] == b[j - 1] ? 0 : 1)});
+            diagonal = above;
+        }
+    }
+    return row[b.size()];
+}
+
+// Refuses a cell without a template, naming the cells that have one and the nearest of them.
+void require_template(const std::string& cell) {
+    if (fs::exists(fs::path("cells") / (cell + ".toml")))
+        return;
+    const auto known = template_cells();
+    if (known.empty())
+        throw std::runtime_error("no cell template for " + cell + ", and cells/ holds none");
+    const auto nearest = std::min_element(known.begin(), known.end(), [&](const auto& a, const auto& b) {
+        return edit_distance(cell, a) < edit_distance(cell, b);
+    });
+    throw std::runtime_error(fmt::format("no cell template for {}; cells/ has templates for {}, and the nearest name "
+                                         "is {}",
+                                         cell, fmt::join(known, ", "), *nearest));
 }
 
 nlohmann::json assignment_report(const scenario::Scenario& mission, const scenario::Assignment& assignment) {
@@ -349,9 +383,11 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
         compared_library = spice::read_whole_file(kit_rule.library);
     }
     std::set<std::string> seen;
-    for (const auto& cell : cells)
+    for (const auto& cell : cells) {
         if (!seen.insert(cell).second)
             throw std::runtime_error("cell " + cell + " is given twice");
+        require_template(cell);
+    }
     liberty::Library library;
     library.name = "ebbage_hd_seq__" + corner_name;
     if (!mission) {
@@ -504,6 +540,13 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
     std::cout << fmt::format("total {} transients in {} sessions, {} points ({} cached), {:.1f} s\n",
                              stats.transients, stats.sessions, stats.points, stats.cached_points, stats.seconds);
 
+    // every item that a report leaves out is named in the library
+    for (std::size_t c = 0; c < library.cells.size(); ++c) {
+        const auto& [file, text] = report_texts[shift_tables.size() + c];
+        for (auto& comment : check::left_out_comments(nlohmann::json::parse(text), file.string()))
+            library.comments.push_back(std::move(comment));
+    }
+
     // The comparison judged the library that the points make, so that library must be the one that
     // was compared; a cell over the bound then loses its constraint tables and lists them as left out.
     if (kit_rule.given()) {
@@ -539,14 +582,14 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
             if (over.count(cell.name) && check::drop_constraint_tables(cell)) {
                 const std::string key = fmt::format("ebbage:constraints:{}/{}/{}", cell.name, style, corner_name);
                 const std::string error =
-                    fmt::format("its constraint median lies {:.2f} % from the kit's over {} entries, against the "
-                                "bound of {:g} %",
+                    fmt::format("since the cell's constraint median lies {:.2f} % from the kit's over {} entries, "
+                                "against the bound of {:g} %",
                                 median->second.median_pct, median->second.entries, kit_rule.bound_pct);
-                library.comments.push_back(fmt::format("Left out: the constraint tables of {}, since {}; listed in "
-                                                       "signoff/pending as {}.",
-                                                       cell.name, error, key));
                 std::cout << fmt::format("{}: constraint tables left out\n", cell.name);
-                report["missing"].push_back({{"constraints", "all"}, {"key", key}, {"error", error}});
+                const nlohmann::json item = {{"constraints", "all"}, {"key", key}, {"error", error}};
+                report["missing"].push_back(item);
+                for (auto& comment : check::left_out_comments({{"cell", cell.name}, {"missing", {item}}}, file.string()))
+                    library.comments.push_back(std::move(comment));
                 ++missing;
             }
             text = report.dump(1) + "\n";
@@ -746,11 +789,14 @@ int main(int argc, char** argv) {
     std::string output, reports;
     auto* run = app.add_subcommand("characterise", "characterise cells at one corner and write their Liberty");
     run->add_option("--cell", cells, "cell name")->required();
-    auto* corner_option = run->add_option("--corner", corner, "kit corner name");
-    run->add_option("--netlist", style, "plain or extracted");
-    run->add_option("--jobs", jobs, "ngspice sessions at once");
-    run->add_option("--output", output, "Liberty file to write");
-    run->add_option("--reports", reports, "folder for the JSON reports");
+    auto* corner_option = run->add_option("--corner", corner, "kit corner name")->capture_default_str();
+    run->add_option("--netlist", style, "plain or extracted")->capture_default_str();
+    run->add_option("--jobs", jobs, "ngspice sessions at once, the number of cores by default")->capture_default_str();
+    run->add_option("--output", output, "Liberty file to write, build/lib/STYLE/CORNER/ebbage_hd_seq__CORNER.lib by default");
+    run->add_option("--reports", reports, "folder for the JSON reports, build/reports/STYLE/CORNER by default");
+    run->footer("Each cell needs cells/CELL.toml. Session decks and logs go to build/runs/STYLE/CORNER/, netlists to "
+                "build/netlists/, and point results to the cache in build/cache/. An aged corner is named after the "
+                "scenario and its final state, as ten_year_tt_125C_1v62.");
     Leaving leaving;
     run->add_option("--leave-out-constraints", leaving.all,
                     "measure no constraint, and list the cells' constraint tables as left out for this reason");
@@ -765,11 +811,12 @@ int main(int argc, char** argv) {
                         "age the cells by this mission scenario and characterise its final state as the corner")
             ->excludes(corner_option);
     auto* fresh_option =
-        run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts");
+        run->add_option("--fresh", aging.fresh, "folder of the fresh reports from which an aged corner starts")
+            ->capture_default_str();
     KitRule kit_rule;
     auto* reference_option = run->add_option(
         "--kit-reference", kit_rule.reference,
-        "signoff's reference CSV of the library at --output; a cell whose constraint median exceeds the bound has its "
+        "signoff's reference CSV of the library given by --kit-library; a cell whose constraint median exceeds the bound has its "
         "constraint tables left out");
     auto* bound_option =
         run->add_option("--kit-median-bound", kit_rule.bound_pct, "bound on each cell's constraint median, in per cent");

@@ -42,6 +42,36 @@ std::vector<std::string> unlisted(const nlohmann::json& report, const std::set<s
     return out;
 }
 
+std::vector<std::string> left_out_comments(const nlohmann::json& report, const std::string& source) {
+    if (!report.is_object() || !report.contains("cell") || !report["cell"].is_string())
+        throw std::runtime_error(source + ": report names no cell");
+    if (!report.contains("missing") || !report["missing"].is_array())
+        throw std::runtime_error(source + ": report has no missing list");
+    const std::string cell = report["cell"].get<std::string>();
+    std::vector<std::string> out;
+    for (const auto& item : report["missing"]) {
+        auto text = [&](const char* field) {
+            if (!item.is_object() || !item.contains(field) || !item[field].is_string() ||
+                item[field].get<std::string>().empty())
+                throw std::runtime_error(fmt::format("{}: a missing item has no {}: {}", source, field, item.dump()));
+            return item[field].get<std::string>();
+        };
+        std::string what;
+        if (item.contains("arc"))
+            what = "the arc " + text("arc");
+        else if (item.contains("constraint"))
+            what = "the table " + text("constraint");
+        else if (item.contains("constraints"))
+            what = "every constraint table";
+        else
+            throw std::runtime_error(fmt::format("{}: a missing item names no arc, table or class: {}", source,
+                                                 item.dump()));
+        out.push_back(fmt::format("Left out: {} of {}, {}; signoff/pending {}.", what, cell, text("error"),
+                                  text("key")));
+    }
+    return out;
+}
+
 bool holds_constraint_table(const std::string& liberty) {
     static const std::regex table(R"((^|[\s{;])(rise|fall)_constraint\s*\()");
     return std::regex_search(liberty, table);

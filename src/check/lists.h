@@ -18,6 +18,11 @@ std::set<std::string> pending_keys(const std::string& text, const std::string& s
 std::vector<std::string> unlisted(const nlohmann::json& report, const std::set<std::string>& keys,
                                   const std::string& source);
 
+// One Liberty comment for each item that a characterisation report leaves out, naming the cell,
+// the arc, table or class, the measured error or reason, and the signoff/pending key. An item
+// without its key or reason throws naming the source.
+std::vector<std::string> left_out_comments(const nlohmann::json& report, const std::string& source);
+
 // Whether a written Liberty holds a rise_constraint or fall_constraint table.
 bool holds_constraint_table(const std::string& liberty);
 
