@@ -33,6 +33,41 @@ sizes its windows and search brackets from the cell's own clock-to-output delay 
 That delay is the largest ``cell_rise`` or ``cell_fall`` of the arcs whose related pin is a clock,
 read at the constraint load over the refined slew axis.
 
+These counts go to standard output on a line that starts with ``stage``. On standard error each
+stage also prints a progress line after every round of its refinement, and whenever the points
+that have finished pass another tenth of the round's points. ::
+
+   constraint sky130_fd_sc_hd__dfrtp_1: round 2, 340 of 1120 points, 780 left, 4210 transients so far
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - field
+     - meaning
+   * - stage and cell
+     - ``delay``, ``capacitance`` or ``constraint``, and the cell's name
+   * - ``round N``
+     - the stage's round, counted from 1 over the rounds that simulate anything. The capacitance
+       stage has one.
+   * - ``DONE of TOTAL points``
+     - the round's points that have finished, simulated or replayed from the cache, out of the
+       points of every run that the round has started so far
+   * - ``LEFT left``
+     - ``TOTAL`` less ``DONE``
+   * - ``T transients so far``
+     - the transients simulated since the stage began. Replayed points add none, so the last line
+       of a stage gives the same count as its ``stage`` line.
+
+A line is due by counts alone, never by time. Points count as finished when their batch ends, and
+replayed points as soon as they are read, so a batch that passes several tenths at once prints one
+line. A round of fewer than ten points prints only the line at its end. No line is due when every
+point of the round so far has finished, because the round then either ends with its own line or
+starts another run at once, so the line at the end of a round is the only one that shows ``0 left``.
+A round runs its midpoints or bound tests after its grid points, and may go on to cold retries of
+warm searches, bisection steps that find the onset of a ramp limit and searches of failed bound
+tests. The points of each such run join ``TOTAL`` when it starts, so ``TOTAL`` grows within a round.
+
 Cell template
 -------------
 

@@ -12,9 +12,11 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -1048,6 +1050,149 @@ TEST(Runner, NoPointsRunsNothing) {
     Runner runner(options_in(fresh_folder("empty")));
     EXPECT_TRUE(runner.run({rc_head, ""}, {}).empty());
     EXPECT_EQ(runner.stats().sessions, 0);
+}
+
+// progress lines
+
+TEST(ProgressDue, AtEachTenthOfARoundThatDividesByTen) {
+    // a tenth of 1120 points is 112
+    for (int after = 1; after <= 1120; ++after)
+        EXPECT_EQ(progress_due(after - 1, after, 1120), after % 112 == 0 && after < 1120) << after;
+    EXPECT_TRUE(progress_due(111, 112, 1120));
+    EXPECT_FALSE(progress_due(110, 111, 1120));
+    EXPECT_FALSE(progress_due(112, 113, 1120));
+    EXPECT_TRUE(progress_due(1007, 1008, 1120));
+    EXPECT_FALSE(progress_due(1008, 1119, 1120));
+}
+
+TEST(ProgressDue, AtTheFirstCountPastEachTenthOfARoundThatDoesNot) {
+    // the tenths of 25 points lie at 2.5, 5, 7.5, 10, 12.5, 15, 17.5, 20 and 22.5
+    const std::set<int> due{3, 5, 8, 10, 13, 15, 18, 20, 23};
+    for (int after = 1; after <= 25; ++after)
+        EXPECT_EQ(progress_due(after - 1, after, 25), due.count(after) == 1) << after;
+}
+
+TEST(ProgressDue, NeverInARoundOfFewerThanTenPoints) {
+    for (int total = 1; total < 10; ++total)
+        for (int before = 0; before <= total; ++before)
+            for (int after = before; after <= total; ++after)
+                EXPECT_FALSE(progress_due(before, after, total)) << before << " " << after << " of " << total;
+}
+
+TEST(ProgressDue, AtEveryPointButTheLastOfARoundOfTen) {
+    for (int after = 1; after < 10; ++after)
+        EXPECT_TRUE(progress_due(after - 1, after, 10)) << after;
+    EXPECT_FALSE(progress_due(9, 10, 10));
+}
+
+TEST(ProgressDue, OnceForSeveralTenthsPassedTogether) {
+    EXPECT_TRUE(progress_due(0, 35, 100));
+    EXPECT_FALSE(progress_due(31, 39, 100));
+    EXPECT_TRUE(progress_due(39, 61, 100));
+    EXPECT_FALSE(progress_due(0, 100, 100));
+    EXPECT_FALSE(progress_due(5, 5, 100));
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line))
+        lines.push_back(line);
+    return lines;
+}
+
+TEST(RoundProgress, PrintsEachTenthOnceWhilePointsFinishInSeveralThreads) {
+    std::ostringstream out;
+    RoundProgress progress(out, "constraint nokit__cell");
+    progress.start_round();
+    progress.add(100);
+    std::vector<std::thread> threads;
+    for (int t = 0; t < 4; ++t)
+        threads.emplace_back([&] {
+            for (int i = 0; i < 25; ++i)
+                progress.finish(1, 2);
+        });
+    for (auto& thread : threads)
+        thread.join();
+    progress.start_round();
+    progress.add(9);
+    progress.finish(4, 1);
+    progress.finish(5, 1);
+    progress.end_round();
+    progress.end_round();
+
+    std::vector<std::string> expected;
+    for (int done = 10; done <= 100; done += 10)
+        expected.push_back(fmt::format("constraint nokit__cell: round 1, {} of 100 points, {} left, {} transients so far",
+                                       done, 100 - done, 2 * done));
+    expected.push_back("constraint nokit__cell: round 2, 9 of 9 points, 0 left, 202 transients so far");
+    EXPECT_EQ(lines_of(out.str()), expected);
+}
+
+TEST(Runner, PrintsProgressAsPointsFinishAndReplay) {
+    const fs::path folder = fresh_folder("progress");
+    RunOptions options = options_in(folder);
+    options.jobs = 2;
+    options.points_per_session = 1;
+    options.transients_per_load = 1;
+    Runner runner(options);
+    std::ostringstream out;
+    RoundProgress progress(out, "delay rc");
+    runner.set_progress(&progress);
+
+    // a point runs one short transient or none
+    auto point = [](int n, bool simulate) {
+        const std::string key = fmt::format("p{}", n);
+        std::string control;
+        if (simulate)
+            control = fmt::format("echo \"ebb begin {0}#run\"\ntran 2p 600p\necho \"ebb {0}#run kind=run status=pass\"\n", key);
+        control += fmt::format("echo \"ebb {} kind=result status=pass\"\n", key);
+        return Point{key, control};
+    };
+    auto points = [&](int first, int last, std::set<int> simulated) {
+        std::vector<Point> out;
+        for (int n = first; n <= last; ++n)
+            out.push_back(point(n, simulated.count(n) == 1));
+        return out;
+    };
+    auto all_ok = [](const std::vector<PointResult>& results) {
+        for (const auto& result : results)
+            EXPECT_TRUE(result.ok) << result.key << ": " << result.error;
+    };
+
+    // ten points in their own batches, then ten of twelve replayed, then three
+    progress.start_round();
+    all_ok(runner.run({rc_head, ""}, points(0, 9, {0, 1})));
+    progress.start_round();
+    all_ok(runner.run({rc_head, ""}, points(0, 11, {0, 1})));
+    progress.start_round();
+    all_ok(runner.run({rc_head, ""}, points(12, 14, {12})));
+    progress.end_round();
+    runner.set_progress(nullptr);
+    EXPECT_EQ(runner.stats().transients, 3);
+    EXPECT_EQ(runner.stats().cached_points, 10);
+
+    // the first round's transients depend on which worker finishes first
+    const std::vector<std::string> lines = lines_of(out.str());
+    ASSERT_EQ(lines.size(), 14u) << out.str();
+    int before = 0;
+    for (int done = 1; done <= 10; ++done) {
+        const std::string& line = lines[static_cast<std::size_t>(done - 1)];
+        const std::string head = fmt::format("delay rc: round 1, {} of 10 points, {} left, ", done, 10 - done);
+        ASSERT_EQ(line.rfind(head, 0), 0u) << line;
+        const std::string tail = line.substr(head.size());
+        ASSERT_TRUE(tail == "0 transients so far" || tail == "1 transients so far" || tail == "2 transients so far")
+            << line;
+        const int transients = tail[0] - '0';
+        EXPECT_GE(transients, before) << line;
+        before = transients;
+    }
+    EXPECT_EQ(lines[9], "delay rc: round 1, 10 of 10 points, 0 left, 2 transients so far");
+    EXPECT_EQ(lines[10], "delay rc: round 2, 10 of 12 points, 2 left, 2 transients so far");
+    EXPECT_EQ(lines[11], "delay rc: round 2, 11 of 12 points, 1 left, 2 transients so far");
+    EXPECT_EQ(lines[12], "delay rc: round 2, 12 of 12 points, 0 left, 2 transients so far");
+    EXPECT_EQ(lines[13], "delay rc: round 3, 3 of 3 points, 0 left, 3 transients so far");
 }
 
 }

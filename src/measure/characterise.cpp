@@ -31,10 +31,14 @@ std::string key_of(const std::string& prefix, double x1, double x2, double unit2
 
 class Stage {
 public:
-    Stage(std::string name, spice::Runner& runner, nlohmann::json& report)
+    Stage(std::string name, spice::Runner& runner, nlohmann::json& report, std::ostream& progress,
+          const std::string& cell)
         : name_(std::move(name)), runner_(runner), report_(report), start_(runner.stats()),
-          clock_(std::chrono::steady_clock::now()) {}
+          clock_(std::chrono::steady_clock::now()), progress_(progress, name_ + " " + cell) {
+        runner_.set_progress(&progress_);
+    }
     ~Stage() {
+        runner_.set_progress(nullptr);
         const auto& now = runner_.stats();
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - clock_).count();
         int transients = now.transients - start_.transients;
@@ -56,12 +60,25 @@ public:
                   << std::endl;
     }
 
+    // A round of refine() measures its grid points and then its midpoints, and one of
+    // refine_bounded() its grid points and then its bound tests, and either skips a call with
+    // nothing to measure. So every call but checks straight after grid points starts a round.
+    void measuring(bool checks) {
+        if (!checks || !after_grid_points_)
+            progress_.start_round();
+        after_grid_points_ = !checks;
+    }
+
+    void end_rounds() { progress_.end_round(); }
+
 private:
     std::string name_;
     spice::Runner& runner_;
     nlohmann::json& report_;
     spice::Stats start_;
     std::chrono::steady_clock::time_point clock_;
+    spice::RoundProgress progress_;
+    bool after_grid_points_ = false;
 };
 
 liberty::Table to_table(const Grid& grid, std::size_t table, bool two_axes, const std::string& variable1,
@@ -305,7 +322,7 @@ struct Work {
 };
 
 void capacitance_stage(Work& work) {
-    Stage stage("capacitance", work.runner, work.report);
+    Stage stage("capacitance", work.runner, work.report, *work.plan.progress, work.cell.name);
     std::vector<CapacitancePoint> points;
     std::vector<spice::Point> decks;
     points.reserve(work.cell.capacitance.size());
@@ -313,7 +330,9 @@ void capacitance_stage(Work& work) {
         points.push_back({"capacitance/" + entry.pin, &entry, work.plan.capacitance_slew, work.plan.constraint_load});
         decks.push_back(capacitance_point(points.back(), work.conditions, work.plan.decks));
     }
+    stage.measuring(false);
     auto results = work.runner.run(work.deck, decks);
+    stage.end_rounds();
     for (std::size_t i = 0; i < points.size(); ++i) {
         CapacitanceValue value = read_capacitance(points[i], results[i]);
         auto& pin = work.pin(points[i].entry->pin);
@@ -349,8 +368,9 @@ double delay_stage(Work& work) {
     }
     std::vector<std::string> failures(cell.arcs.size());
 
-    Stage stage("delay", work.runner, work.report);
+    Stage stage("delay", work.runner, work.report, *work.plan.progress, work.cell.name);
     Measure measure = [&](const std::vector<Request>& requests) {
+        stage.measuring(!requests.empty() && requests.front().check);
         std::vector<DelayPoint> points;
         std::vector<spice::Point> decks;
         for (const auto& request : requests) {
@@ -391,6 +411,7 @@ double delay_stage(Work& work) {
         return values;
     };
     auto refinements = refine(grids, measure, plan.delay_rule);
+    stage.end_rounds();
 
     for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
         const Arc& arc = cell.arcs[a];
@@ -630,7 +651,7 @@ void constraint_stage(Work& work, double clock_to_output) {
         grids[t].failed = true;
     };
 
-    Stage stage("constraint", work.runner, work.report);
+    Stage stage("constraint", work.runner, work.report, *work.plan.progress, work.cell.name);
 
     // grid points, each side state searched in full, or pass-fail alone where a check kept its value
     Measure measure_batch = [&](const std::vector<Request>& requests) {
@@ -717,6 +738,7 @@ void constraint_stage(Work& work, double clock_to_output) {
         return kit(request.at.first) && (request.at.second == 0.0 || kit(request.at.second));
     };
     Measure measure = [&](const std::vector<Request>& requests) {
+        stage.measuring(false);
         std::vector<Request> first, then;
         for (const auto& request : requests)
             (plan.fresh && at_kit_slews(request) ? first : then).push_back(request);
@@ -733,6 +755,7 @@ void constraint_stage(Work& work, double clock_to_output) {
 
     // bound tests, and a search of each side that a failing test leaves open
     ProbeMeasure probe = [&](const std::vector<Probe>& probes) {
+        stage.measuring(true);
         struct Planned {
             std::size_t probe;
             std::size_t side;
@@ -922,6 +945,7 @@ void constraint_stage(Work& work, double clock_to_output) {
         return verdicts;
     };
     auto refinements = refine_bounded(grids, measure, probe, plan.constraint_rule);
+    stage.end_rounds();
 
     for (std::size_t t = 0; t < tables.size(); ++t) {
         const ConstraintTable& table = tables[t];

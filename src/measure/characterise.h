@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include <filesystem>
+#include <iostream>
 #include <map>
 #include <optional>
 #include <string>
@@ -89,6 +90,8 @@ struct Plan {
     // items with the corner as well as the style.
     const Fresh* fresh = nullptr;
     bool aged = false;
+    // where each stage prints its progress lines
+    std::ostream* progress = &std::cerr;
 };
 
 // Reads [grid] of the cell template: index values in ns and pF.

@@ -814,6 +814,59 @@ struct Instance {
     }
 };
 
+bool progress_due(int before, int after, int total) {
+    if (total < 10 || after >= total)
+        return false;
+    return 10 * static_cast<long long>(after) / total > 10 * static_cast<long long>(before) / total;
+}
+
+RoundProgress::RoundProgress(std::ostream& out, std::string name) : out_(out), name_(std::move(name)) {}
+
+void RoundProgress::start_round() {
+    std::lock_guard<std::mutex> lock(mutex_);
+    if (open_)
+        print();
+    open_round();
+}
+
+void RoundProgress::end_round() {
+    std::lock_guard<std::mutex> lock(mutex_);
+    if (open_)
+        print();
+    open_ = false;
+}
+
+void RoundProgress::add(int points) {
+    if (points <= 0)
+        return;
+    std::lock_guard<std::mutex> lock(mutex_);
+    if (!open_)
+        open_round();
+    total_ += points;
+}
+
+void RoundProgress::finish(int points, int transients) {
+    std::lock_guard<std::mutex> lock(mutex_);
+    const int before = done_;
+    done_ += points;
+    transients_ += transients;
+    if (progress_due(before, done_, total_))
+        print();
+}
+
+void RoundProgress::open_round() {
+    ++round_;
+    done_ = 0;
+    total_ = 0;
+    open_ = true;
+}
+
+void RoundProgress::print() {
+    out_ << fmt::format("{}: round {}, {} of {} points, {} left, {} transients so far\n", name_, round_, done_,
+                        total_, total_ - done_, transients_)
+         << std::flush;
+}
+
 Runner::Runner(RunOptions options, FileReader read) : options_(std::move(options)), includes_(std::move(read)) {
     // a write to an instance that has ended must fail, not end this process
     ::signal(SIGPIPE, SIG_IGN);
@@ -899,6 +952,8 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
     std::vector<PointResult> results(points.size());
     for (std::size_t i = 0; i < points.size(); ++i)
         results[i].key = points[i].key;
+    if (progress_)
+        progress_->add(static_cast<int>(points.size()));
 
     auto over_limit = [&](std::size_t i, PointResult& result) {
         const int limit = points[i].transient_limit;
@@ -939,6 +994,8 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
         }
         pending.push_back(i);
     }
+    if (progress_ && cached > 0)
+        progress_->finish(cached, 0);
 
     // batches
     std::vector<std::vector<std::size_t>> chunks;
@@ -1083,9 +1140,10 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                         }
                 }
 
+                int transients = 0;
                 for (std::size_t k = 0; k < chunk.size(); ++k) {
                     PointResult& result = outcome[k];
-                    mine.transients += result.transients;
+                    transients += result.transients;
                     over_limit(chunk[k], result);
                     if (result.ok && cache)
                         cache->store(cache_keys[chunk[k]], result.lines);
@@ -1104,6 +1162,9 @@ std::vector<PointResult> Runner::run(const Deck& deck, const std::vector<Point>&
                 if (!loaded || instance->ended || erred)
                     instance.reset();
                 ++mine.sessions;
+                mine.transients += transients;
+                if (progress_)
+                    progress_->finish(static_cast<int>(chunk.size()), transients);
 
                 std::lock_guard<std::mutex> lock(mutex);
                 for (std::size_t k = 0; k < chunk.size(); ++k)

@@ -4,6 +4,8 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <mutex>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -122,6 +124,45 @@ std::string session_text(const Deck& deck, const std::vector<Point>& points);
 // The control block of a batch as a script for an instance that holds the deck head already.
 std::string batch_script(const std::vector<Point>& points);
 
+// A progress line is due when the points done pass another tenth of the round's points. None is
+// due in a round of fewer than ten points, nor when every point has finished, since the round
+// then ends with a line of its own or starts another run.
+bool progress_due(int before, int after, int total);
+
+// Counts the points of a stage's rounds as they finish in any worker, and prints on out a line
+// whenever progress_due() says so and after each round. The round's points are those of the runs
+// that it has started so far, and the transients are those run since the stage began.
+class RoundProgress {
+public:
+    // name: the stage and the cell, as "constraint sky130_fd_sc_hd__dfrtp_1"
+    RoundProgress(std::ostream& out, std::string name);
+    RoundProgress(const RoundProgress&) = delete;
+    RoundProgress& operator=(const RoundProgress&) = delete;
+
+    // ends the round before it, if that one is still open
+    void start_round();
+    void end_round();
+
+    // points of a run, which start a round when none is open
+    void add(int points);
+
+    // points finished, replayed ones among them, and the transients that they ran
+    void finish(int points, int transients);
+
+private:
+    void open_round();
+    void print();
+
+    std::mutex mutex_;
+    std::ostream& out_;
+    std::string name_;
+    int round_ = 0;
+    int done_ = 0;
+    int total_ = 0;
+    int transients_ = 0;
+    bool open_ = false;
+};
+
 struct Instance;
 
 // Runs points in batches of at most points_per_session points, options.jobs batches at once.
@@ -133,7 +174,8 @@ struct Instance;
 // failed, or whose result did not pass, are copied to run_root/failed/KEY. A missing ngspice, a
 // .spiceinit that cannot be read, a file that cannot be written, or, with the cache on, a file
 // that the deck head includes and that cannot be read throws. read takes the text of every
-// included file for the cache keys.
+// included file for the cache keys. A run counts its points on the progress given, if any,
+// replayed ones as soon as they are read and the others as each batch ends.
 class Runner {
 public:
     explicit Runner(RunOptions options, FileReader read = read_whole_file);
@@ -143,11 +185,13 @@ public:
     std::vector<PointResult> run(const Deck& deck, const std::vector<Point>& points);
     const Stats& stats() const { return stats_; }
     const std::string& ngspice_version();
+    void set_progress(RoundProgress* progress) { progress_ = progress; }
 
 private:
     RunOptions options_;
     IncludeHasher includes_;
     Stats stats_;
+    RoundProgress* progress_ = nullptr;
     std::string version_;
     std::vector<std::unique_ptr<Instance>> idle_;
 };
