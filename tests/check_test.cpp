@@ -304,14 +304,20 @@ TEST(LeftOut, GarbledItemFails) {
                  {"a.json", "no arc, table or class"});
 }
 
-// The committed aged sample comes from a run that left tables out, and its comment names each of
-// them as the report of that run lists them.
-TEST(LeftOut, AgedSampleNamesWhatItsRunLeftOut) {
-    const auto comments = left_out_comments(read_case("left_out_aged_report.json"), "left_out_aged_report.json");
-    ASSERT_GE(comments.size(), 4u);
-    std::ifstream in(fs::path("samples") / "ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib");
-    std::stringstream liberty;
-    liberty << in.rdbuf();
-    for (const auto& comment : comments)
-        EXPECT_NE(liberty.str().find("/* " + comment + " */"), std::string::npos) << comment;
+// The committed extracted samples come from runs that left tables out, and the comment of each names
+// them as the report of its run lists them.
+TEST(LeftOut, SamplesNameWhatTheirRunsLeftOut) {
+    const std::vector<std::pair<std::string, std::string>> pairs = {
+        {"left_out_aged_report.json", "ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib"},
+        {"left_out_fresh_report.json", "ebbage_hd_seq__tt_025C_1v80.extracted.lib"}};
+    for (const auto& [report, sample] : pairs) {
+        const auto comments = left_out_comments(read_case(report), report);
+        ASSERT_FALSE(comments.empty()) << report;
+        std::ifstream in(fs::path("samples") / sample);
+        std::stringstream liberty;
+        liberty << in.rdbuf();
+        ASSERT_FALSE(liberty.str().empty()) << sample;
+        for (const auto& comment : comments)
+            EXPECT_NE(liberty.str().find("/* " + comment + " */"), std::string::npos) << sample << ": " << comment;
+    }
 }

@@ -477,8 +477,8 @@ int characterise(const std::vector<std::string>& cells, std::string corner_name,
                 for (const auto& item : json.at("missing"))
                     if (item.value("key", "").rfind("ebbage:constraints:" + cell + "/" + style + "/", 0) == 0)
                         library.comments.push_back(fmt::format("Fresh corner: the constraint tables of {} are left "
-                                                               "out of the fresh library, since {} ({}); those of "
-                                                               "this corner come from the same method.",
+                                                               "out of the fresh library, {} ({}); those of this "
+                                                               "corner come from the same method.",
                                                                cell, item.at("error").get<std::string>(),
                                                                item.at("key").get<std::string>()));
             } catch (const std::exception& error) {
