@@ -21,6 +21,13 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export OMP_NUM_THREADS = 1
 
+# Magic crashes without a HOME, and ccache and ngspice want one they can write, so a folder under
+# build/ stands in where the shell gives none or one that cannot be written.
+ifneq ($(shell test -n '$(HOME)' && test -d '$(HOME)' && test -w '$(HOME)' && echo writable),writable)
+override export HOME := $(CURDIR)/build/home
+$(shell mkdir -p '$(CURDIR)/build/home')
+endif
+
 .PHONY: all deps configure build test sense sample aged plain plain-constraints devices extract signoff sta-checks \
 	lists pulse-lines aged-report history-study clean
 
@@ -42,8 +49,28 @@ build: configure
 test: build
 	ctest --test-dir $(BUILD) --output-on-failure -j $(JOBS)
 
+# Signoff deletes a cell's netlist before it extracts the cell again, so each earlier netlist is
+# copied aside first and put back when the extraction fails. Without SAMPLE_CELLS signoff extracts
+# every cell that has a layout, and every earlier netlist is kept.
+EXTRACTED = build/extracted
+EXTRACTED_KEPT = build/extracted.kept
+EXTRACTED_NETLISTS = $(if $(strip $(SAMPLE_CELLS)),$(SAMPLE_CELLS:%=$(EXTRACTED)/%.spice),$(wildcard $(EXTRACTED)/*.spice))
 extract:
-	signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
+	@mkdir -p $(EXTRACTED_KEPT)
+	@for netlist in $(EXTRACTED_NETLISTS); do \
+		if [ -f $$netlist ]; then cp -p $$netlist $(EXTRACTED_KEPT)/ || exit 1; fi; \
+	done
+	@echo signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS)
+	@signoff extract signoff/hd_seq_rc.toml $(SAMPLE_CELLS) || { \
+		for netlist in $(EXTRACTED_NETLISTS); do \
+			kept=$(EXTRACTED_KEPT)/$$(basename $$netlist); \
+			if [ -f $$kept ]; then mv -f $$kept $$netlist && echo "make extract: put the earlier $$netlist back" >&2; fi; \
+		done; \
+		rmdir $(EXTRACTED_KEPT) 2>/dev/null; \
+		exit 1; \
+	}
+	@rm -f $(EXTRACTED_NETLISTS:$(EXTRACTED)/%=$(EXTRACTED_KEPT)/%)
+	@rmdir $(EXTRACTED_KEPT) 2>/dev/null || true
 
 # The whole library goes to build/kit/, where signoff compares it with the kit and simulates its
 # tables again. The second run, whose points all come from the cache, makes it again and writes the
