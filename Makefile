@@ -28,6 +28,9 @@ override export HOME := $(CURDIR)/build/home
 $(shell mkdir -p '$(CURDIR)/build/home')
 endif
 
+# a missing input is named with the target that writes it
+need = test -f $(1) || { echo "make $@: $(1) is missing; $(2) writes it" >&2; exit 1; }
+
 .PHONY: all deps configure build test sense sample aged plain plain-constraints devices extract signoff sta-checks \
 	lists pulse-lines aged-report history-study clean
 
@@ -118,7 +121,12 @@ plain-constraints: build
 	signoff run build/plain-constraints/hd_seq_constraints.toml || true
 
 # every left-out item stands in signoff/pending, and each constraint goal stands with a constraint table
-lists: configure
+lists:
+	@$(call need,$(PLAIN_LIB),make plain)
+	@$(call need,$(LIB),make sample)
+	@ls build/reports/*/*/*.json > /dev/null 2>&1 || \
+		{ echo "make lists: build/reports/ holds no report; make sample, make aged and make plain write them" >&2; exit 1; }
+	@$(MAKE) -s configure
 	cmake --build $(BUILD) -j $(JOBS) --target ebbage
 	$(EBBAGE) pending --pending signoff/pending build/reports/*/*/*.json
 	$(EBBAGE) goals --configuration signoff/hd_seq.toml $(PLAIN_LIB)
@@ -137,16 +145,28 @@ pulse-lines:
 sta-checks:
 	LIBERTY=$(KIT_LIB) sta -no_init -no_splash -exit scripts/sta/recovery_removal.tcl
 
-# fresh and aged values side by side, for reports/; RUN names the run in Markdown
+# fresh and aged values side by side in Markdown on standard output, for reports/; RUN names the run
+AGED_REPORT_CELL = sky130_fd_sc_hd__dfrtp_1
+FRESH_REPORT = build/reports/extracted/$(CORNER)/$(AGED_REPORT_CELL).json
+FRESH_LIB = build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib
+AGED_REPORT = build/reports/extracted/$(AGED_CORNER)/$(AGED_REPORT_CELL).json
+AGED_LIB = build/lib/extracted/$(AGED_CORNER)/ebbage_hd_seq__$(AGED_CORNER).lib
+AGED_SHIFTS = build/reports/extracted/$(AGED_CORNER)/$(AGED_REPORT_CELL).shifts.md
+UNSHIFTED_REPORT = build/reports/extracted/$(UNSHIFTED)/$(AGED_REPORT_CELL).json
+UNSHIFTED_LIB = build/lib/extracted/$(UNSHIFTED)/ebbage_hd_seq__$(UNSHIFTED).lib
+UNSHIFTED_MAKER = make aged with the SCENARIO whose final state is $(UNSHIFTED)
 aged-report:
-	python3 scripts/report/aged.py \
-		--fresh build/reports/extracted/$(CORNER)/sky130_fd_sc_hd__dfrtp_1.json \
-		--aged build/reports/extracted/$(AGED_CORNER)/sky130_fd_sc_hd__dfrtp_1.json \
-		--fresh-lib build/lib/extracted/$(CORNER)/ebbage_hd_seq__$(CORNER).lib \
-		--aged-lib build/lib/extracted/$(AGED_CORNER)/ebbage_hd_seq__$(AGED_CORNER).lib \
-		--shifts build/reports/extracted/$(AGED_CORNER)/sky130_fd_sc_hd__dfrtp_1.shifts.md \
-		$(if $(UNSHIFTED),--unshifted build/reports/extracted/$(UNSHIFTED)/sky130_fd_sc_hd__dfrtp_1.json \
-			--unshifted-lib build/lib/extracted/$(UNSHIFTED)/ebbage_hd_seq__$(UNSHIFTED).lib) \
+	@test -n "$(RUN)" || { echo "make aged-report needs RUN=..., the run that the report names" >&2; exit 2; }
+	@$(call need,$(FRESH_REPORT),make sample)
+	@$(call need,$(FRESH_LIB),make sample)
+	@$(call need,$(AGED_REPORT),make aged)
+	@$(call need,$(AGED_LIB),make aged)
+	@$(call need,$(AGED_SHIFTS),make aged)
+	@$(if $(UNSHIFTED),$(call need,$(UNSHIFTED_REPORT),$(UNSHIFTED_MAKER)))
+	@$(if $(UNSHIFTED),$(call need,$(UNSHIFTED_LIB),$(UNSHIFTED_MAKER)))
+	@python3 scripts/report/aged.py --fresh $(FRESH_REPORT) --aged $(AGED_REPORT) \
+		--fresh-lib $(FRESH_LIB) --aged-lib $(AGED_LIB) --shifts $(AGED_SHIFTS) \
+		$(if $(UNSHIFTED),--unshifted $(UNSHIFTED_REPORT) --unshifted-lib $(UNSHIFTED_LIB)) \
 		--run "$(RUN)"
 
 # every history of the study template at the corners of the starting grid and two pairs between,
