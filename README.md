@@ -21,18 +21,28 @@ installs Debian packages.
 | `make` | installs the packages, builds `ebbage`, extracts dfrtp_1 with `signoff extract`, characterises it at tt_025C_1v80 on the extracted netlist, and leaves out the constraint tables of a cell whose constraint median lies more than 10 % from the kit's |
 | `make test` | builds and runs the unit and integration tests through ctest |
 
+The checkout needs a copy of `shared/` beside it, as `../shared`. The limits files in `signoff/` are
+locked copies, and signoff's lock check compares them with those under `../shared/lock/`.
+
+The characterisation needs a HOME that can be written. Magic crashes inside `signoff extract`
+without one, and ccache and ngspice keep files there. Where the shell gives no HOME, or one that
+cannot be written, the Makefile sets it to `build/home`, as `.ci/run` does, so `make` also runs
+under `env -u HOME`. A command run by hand, such as `signoff extract` or `ebbage characterise`,
+takes HOME from the shell and needs one set there.
+
 Further targets serve the rest of the flow, and `bash .ci/run` does what CI does. The CI time on
 two cores is given in reports/characterisation_tt.md with the run that measured it.
 
 | command | what it does |
 |---|---|
 | `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values, leaving out its setup and hold tables as CI does; `make aged AGED_LEFT_OUT=` characterises every table |
-| `make aged-report RUN=...` | prints the fresh and aged values side by side in Markdown, as in reports/aged_ten_year.md |
+| `make extract` | extracts the cells of `SAMPLE_CELLS` into `build/extracted/` with `signoff extract`, and puts the earlier netlists back when the extraction fails |
+| `make aged-report RUN=...` | prints the fresh and aged values side by side in Markdown on standard output, as in reports/aged_ten_year.md, from the runs of `make sample` and `make aged`, and names the target that writes any input that is missing |
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
 | `make plain-constraints` | characterises every plain table into `build/plain-constraints/` and signs it off against the plain constraint goal of 25 %, outside CI |
 | `make devices` | the device check of the gate-offset source |
 | `make sta-checks` | has OpenSTA read the whole fresh extracted Liberty in `build/kit/` with `tests/cases/reset_from_flop.v`, and fails unless it reports both a recovery and a removal check at `f1/RESET_B` |
-| `make lists` | fails when a report leaves out an item that `signoff/pending` does not list, or when a library and its configuration do not pair their constraint tables and goal |
+| `make lists` | after `make sample`, `make aged` and `make plain`, fails when a report leaves out an item that `signoff/pending` does not list, or when a library and its configuration do not pair their constraint tables and goal |
 | `make history-study RUN=...` | searches every history of `cells/studies/CELL.history.toml` and prints them side by side in Markdown, as in reports/history_study.md |
 | `make pulse-lines` | fails when a pulse-width table gained a grid line between two of its starting slews that are both ramp-limited, where the table is exact |
 | `make signoff` | `signoff run` on both configurations |
@@ -76,8 +86,11 @@ on the constraint median exactly when its fresh library holds a constraint table
     build/release/ebbage characterise --cell sky130_fd_sc_hd__dfrtp_1 --netlist extracted --corner tt_025C_1v80
 
 A cell needs a template in `cells/`. The extracted netlist must exist first, from
-`signoff extract signoff/hd_seq_rc.toml CELL`. Each stage prints its transient count, its model
-loads and their share of the stage's core time, and its time.
+`signoff extract signoff/hd_seq_rc.toml CELL` or `make extract SAMPLE_CELLS=CELL`. Signoff deletes
+a cell's netlist before it extracts the cell again, so `make extract` keeps a copy of each earlier
+netlist in `build/extracted.kept/` and puts it back byte for byte when the extraction fails. Each
+stage prints its transient count, its model loads and their share of the stage's core time, and its
+time.
 
 | output | where |
 |---|---|
