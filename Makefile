@@ -86,9 +86,10 @@ sample: build extract
 		--kit-library $(KIT_LIB) --kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
 
 # The final state of the scenario, on the degraded extracted netlists, started from the fresh
-# sample. Two cores cannot hold its constraint tables beside the fresh corner within 60 minutes, so
-# CI leaves every one of them out; AGED_LEFT_OUT= builds every table.
-AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising removal_rising min_pulse_width
+# sample. Two cores cannot hold its setup, hold, recovery and removal tables beside the fresh corner
+# within 60 minutes, so CI leaves them out and keeps the pulse widths; AGED_LEFT_OUT= builds every
+# table.
+AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising removal_rising
 AGED_LEFT_OUT_REASON = left out of the aged corner in CI, which stays within 60 minutes on two cores without it; make aged AGED_LEFT_OUT= characterises it, as reports/characterisation_tt.md gives
 aged: build
 	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \

@@ -22,6 +22,9 @@ expect 1 pulse_lines_unsearched.json
 # a report without tables is whole only where its constraints were left out as a class
 expect 0 pulse_lines_class_left_out.json
 expect 1 pulse_lines_no_tables.json
+# or where each pulse-width table was left out by name, and not where one of them was kept
+expect 0 pulse_lines_each_left_out.json
+expect 1 pulse_lines_one_kept.json
 expect 1 no_such_report.json
 expect 1 scenario_garbled.xml
 exit $status

@@ -39,9 +39,15 @@ def main(paths):
         try:
             report = json.loads(Path(path).read_text())
             cell = report["cell"]
-            starting = tomllib.loads(Path("cells", cell + ".toml").read_text())["grid"]["constraint_slews"]
-            # a report whose constraint tables were left out as a class has none
-            left_out = any(item.get("constraints") == "all" for item in report["missing"])
+            template = tomllib.loads(Path("cells", cell + ".toml").read_text())
+            starting = template["grid"]["constraint_slews"]
+            # a report holds no tables where its constraint tables were left out as a class, or
+            # where every pulse-width table of its template was left out by name
+            named = {item.get("constraint") for item in report["missing"]}
+            pulses = {f"{constraint['pin']} min_pulse_width {case['table']}"
+                      for constraint in template.get("constraint", [])
+                      if constraint["timing_type"] == "min_pulse_width" for case in constraint["case"]}
+            left_out = any(item.get("constraints") == "all" for item in report["missing"]) or pulses <= named
             tables = report["constraints"] if not left_out or "constraints" in report else {}
         except (OSError, ValueError, KeyError, TypeError) as error:
             fail(f"{path}: {error!r}")
