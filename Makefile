@@ -90,7 +90,7 @@ sample: build extract
 # within 60 minutes, so CI leaves them out and keeps the pulse widths; AGED_LEFT_OUT= builds every
 # table.
 AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising removal_rising
-AGED_LEFT_OUT_REASON = left out of the aged corner in CI, which stays within 60 minutes on two cores without it; make aged AGED_LEFT_OUT= characterises it, as reports/characterisation_tt.md gives
+AGED_LEFT_OUT_REASON = left out of the aged corner in CI, since two cores cannot hold it within 60 minutes beside the fresh corner; make aged AGED_LEFT_OUT= characterises it
 aged: build
 	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \
 		--jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) $(addprefix --leave-out ,$(AGED_LEFT_OUT)) \

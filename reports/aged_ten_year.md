@@ -4,10 +4,13 @@
 
 The fresh and aged values come from `make sample` and `make aged` with `JOBS=6`, run under
 `taskset -c 2-7` on 2026-12-20 from builds of the changes that became commit 12e82cb, with its deck
-templates and measurement code. Their libraries are committed as
+templates and measurement code. Their libraries were committed then as
 `samples/ebbage_hd_seq__tt_025C_1v80.extracted.lib` and
-`samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib`. The two-core CI run of the same
-commit, named in reports/characterisation_tt.md, held both to its own libraries.
+`samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib`, and the two-core CI run of that
+commit held both to its own libraries. The samples have changed since, with the histories of
+reports/history_study.md and the kit step that now leaves the fresh constraint tables out, so this
+report describes commit 12e82cb and was not made again. `scripts/report/aged.py` now names a table
+that a library leaves out rather than printing it.
 
 The unshifted values come from `build/release/ebbage characterise --netlist extracted --scenario
 scenarios/ten_year_unshifted.xml --fresh build/reports/extracted/tt_025C_1v80 --jobs 2`, run under

@@ -2,36 +2,41 @@
 
 ## Run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9a62149 with a copy of
-`shared/` beside it, made as `taskset -c 0,1 env -u HOME CI=true bash .ci/run` on two cores of an
-eight-core machine on 2026-12-21, with the Debian packages already installed, so that the
-dependency step took no time. For much of it the other six cores ran a history study and a
-characterisation of later work. It exited 0, and both configurations ended SIGNOFF PASS.
+The figures below come from one run of `.ci/run` on a clean clone of commit 8343f4a with a copy of
+`shared/` beside it, made as `HOME= taskset -c 0,1 bash .ci/run` on two cores of an eight-core
+machine on 2026-12-21, with the Debian packages already installed, so that the dependency step took
+no time. The other six cores were idle but for light editing. It exited 0, and both
+configurations ended SIGNOFF PASS.
 
-The Liberty samples in `samples/` come from `make sample`, `make aged` and `make plain` with eight
-jobs, run from a build of commit 9a62149. The CI run's `[[rebuilt]]` checks held the samples to its
-own libraries byte for byte.
+The Liberty samples in `samples/` come from `make sample`, `make aged` and `make plain` with four to
+six jobs, run from builds of the same sources. The CI run's `[[rebuilt]]` checks held the samples
+to its own libraries byte for byte.
 
 ## Time on two cores
 
 | step | end of step (s) |
 |---|---|
-| dependencies | 1 |
-| build and 417 tests | 625 |
-| device check | 643 |
-| characterisation of the extracted dfrtp_1 | 1989 |
-| aged corner, with its duty cross-check, setup and hold left out | 2614 |
-| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 2744 |
-| left-out items against `signoff/pending`, the plain goal pairing and the pulse-width lines | 2745 |
-| recovery and removal in OpenSTA | 2745 |
-| signoff of the plain configuration | 2753 |
-| signoff of the extracted configuration, with its two faults | 2885 |
+| extraction with HOME unset | 3 |
+| dependencies | 3 |
+| build and 517 tests | 960 |
+| device check | 983 |
+| characterisation of the extracted dfrtp_1, with signoff's comparison and the kit step | 3271 |
+| aged corner, with its duty cross-check and pulse widths | 3611 |
+| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 3752 |
+| left-out items against `signoff/pending`, the goal pairings and the pulse-width lines | 3753 |
+| recovery and removal in OpenSTA | 3753 |
+| signoff of the plain configuration | 3761 |
+| signoff of the extracted configuration, with its two faults | 3893 |
 
-The whole run took 2886 s, or 48.1 minutes, within the specification's ceiling of 60 minutes and
-over the budget of 45. The miss of the budget stands in `signoff/pending`. The aged corner leaves
-out its setup and hold tables, as `make aged` does by default. Characterised outside CI by `make
-aged AGED_LEFT_OUT=` from the same build on eight cores, those four tables met every centre and
-line check, with 5,053 constraint transients of the corner's 8,797.
+The whole run took 3893 s, or 64.9 minutes, over the specification's ceiling of 60 minutes and the
+budget of 45. Both misses stand in `signoff/pending`. The machine's speed varied between runs of the
+same work. A two-core run of commit 6a53cee, whose fresh stages did the same 11,986 constraint
+transients, spent 2847.3 core-s on them against 3954.1 here, and 133.0 s on the fresh delay stage
+against 193.8 s, and its build and tests took 627 s against 960 s. It stopped at the pulse-width
+lines, which were mended, after 2579 s. A two-core run of commit 30900ff, which held the same
+tables, took 3590 s, 59.8 minutes, while other work ran on the other six cores. Two cores cannot
+hold the aged setup, hold, recovery and removal tables beside the fresh corner, so `make aged`
+leaves them out as CI does, and `signoff/pending` lists each of them.
 
 ## Cost of a transient
 
@@ -40,26 +45,27 @@ wall time of each instance summed, since each runs one thread.
 
 | stage | transients | loads | loading (core-s) | core time (core-s) | share loading | time (s) |
 |---|---|---|---|---|---|---|
-| delay, extracted, fresh | 1062 | 2 | 13.3 | 292.2 | 4.5 % | 154.7 |
+| delay, extracted, fresh | 1062 | 2 | 16.9 | 359.0 | 4.7 % | 193.8 |
 | capacitance, extracted, fresh | 3 | 0 | 0.0 | 0.3 | 0.0 % | 0.2 |
-| constraint, extracted, fresh | 9570 | 0 | 0.0 | 2298.9 | 0.0 % | 1188.4 |
-| delay, extracted, aged | 1062 | 2 | 13.5 | 303.5 | 4.5 % | 160.8 |
+| constraint, extracted, fresh | 11,986 | 0 | 0.0 | 3954.1 | 0.0 % | 2074.7 |
+| delay, extracted, aged | 1062 | 2 | 16.3 | 397.6 | 4.1 % | 208.6 |
 | capacitance, extracted, aged | 3 | 0 | 0.0 | 0.4 | 0.0 % | 0.3 |
-| constraint, extracted, aged | 3744 | 0 | 0.0 | 859.5 | 0.0 % | 443.9 |
-| delay, plain | 798 | 2 | 16.9 | 250.2 | 6.7 % | 129.5 |
+| constraint, extracted, aged, pulse widths only | 672 | 0 | 0.0 | 205.4 | 0.0 % | 110.9 |
+| delay, plain | 798 | 2 | 16.8 | 263.7 | 6.4 % | 140.5 |
 | capacitance, plain | 3 | 0 | 0.0 | 0.4 | 0.0 % | 0.2 |
 
-| figure | 12e82cb | 9a62149 | bound |
+| figure | 9a62149 | 8343f4a | bound |
 |---|---|---|---|
-| constraint transients, fresh corner | 12,189 | 9570 | 10,000 |
-| core time of a constraint transient, loads included, fresh corner | 0.237 core-s | 0.240 core-s | 0.17 core-s |
-| core time of a constraint transient, loads included, aged corner in CI | 0.286 core-s | 0.230 core-s | 0.17 core-s |
-| wall time of the fresh constraint stage | 1486.3 s | 1188.4 s | |
+| constraint transients, fresh corner | 9570 | 11,986 | 10,000 |
+| core time of a constraint transient, loads included, fresh corner | 0.240 core-s | 0.330 core-s | 0.17 core-s |
+| wall time of the fresh constraint stage | 1188.4 s | 2074.7 s | |
 
-The fresh constraint stage meets its bound of 10,000 transients with every cell centre checked. The
-cost of a transient is about what it was. The aged figure is not comparable with the earlier one,
-since the CI run now leaves out the aged setup and hold tables. The bound of 0.17 core-s a
-transient is not met, and `signoff/pending` gives the measured figure.
+The fresh corner now takes 11,986 constraint transients, over the bound of 10,000, because recovery
+is searched at two histories, after a clock pulse in reset and from the operating point, as
+reports/history_study.md chose. Its table alone took 4413 transients, against 1912 at one history.
+The same 11,986 transients cost 0.238 core-s each in the run of commit 6a53cee and 0.330 core-s
+here, so the cost follows the machine's speed more than the histories. Both misses stand in
+`signoff/pending`.
 
 ## Constraint tables of the extracted dfrtp_1
 
@@ -73,43 +79,54 @@ slews misses by over 100 ps.
 | table | grid | transients | line tests | searched | worst searched (ps) | centre tests | searched | worst searched (ps) | remaining (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | setup_rising, rise_constraint | 8 x 7 | 1524 | 130 | 30 | 24.05 | 72 | 11 | 12.56 | 2.46 |
-| setup_rising, fall_constraint | 9 x 6 | 1460 | 124 | 26 | 16.70 | 70 | 13 | 12.48 | 2.81 |
-| hold_rising, rise_constraint | 7 x 7 | 1247 | 110 | 32 | 16.95 | 60 | 10 | 8.48 | 2.19 |
+| setup_rising, fall_constraint | 9 x 6 | 1492 | 124 | 26 | 16.76 | 70 | 13 | 12.58 | 2.82 |
+| hold_rising, rise_constraint | 7 x 7 | 1247 | 110 | 32 | 16.96 | 60 | 10 | 8.48 | 2.19 |
 | hold_rising, fall_constraint | 7 x 6 | 1193 | 95 | 25 | 16.84 | 50 | 7 | 6.83 | 2.28 |
-| recovery_rising, rise_constraint | 10 x 7 | 1912 | 158 | 18 | 29.50 | 98 | 26 | 26.87 | 1.60 |
-| removal_rising, rise_constraint | 9 x 9 | 1608 | 183 | 39 | 15.53 | 112 | 32 | 26.25 | 1.42 |
+| recovery_rising, rise_constraint | 10 x 8 | 4413 | 180 | 29 | 29.50 | 114 | 33 | 34.47 | 2.02 |
+| removal_rising, rise_constraint | 8 x 9 | 1489 | 157 | 39 | 15.50 | 98 | 32 | 26.56 | 1.92 |
 | min_pulse_width CLK, rise_constraint | 5 | 81 | 6 | 2 | 115.93 | | | | 0.00 |
 | min_pulse_width CLK, fall_constraint | 6 | 99 | 8 | 3 | 120.81 | | | | 0.00 |
-| min_pulse_width RESET_B, fall_constraint | 7 | 446 | 10 | 4 | 127.13 | | | | 0.00 |
+| min_pulse_width RESET_B, fall_constraint | 7 | 448 | 10 | 4 | 123.57 | | | | 0.00 |
 
-A bound test took 3.0 transients, 2.0 for removal, whose held output runs no reference, and 2.7 to
-2.8 for a pulse, where the narrowest pulse passes with no upper trial. A searched check took 6.9 to
-7.5 transients, 10.1 for removal's glitch search. The onset of the ramp limit of each pulse table
-took 10 bisection steps. Every table met its checks, and no pulse-width table gained a line between
-0.5 and 1.5 ns. The clock-to-output delay that sized the constraint windows was 0.575 ns.
+Every table met its checks. The clock-to-output delay that sized the constraint windows was
+0.575 ns. These tables are in `samples/ebbage_hd_seq__tt_025C_1v80.extracted.whole.lib`, the whole
+library that signoff compared with the kit and simulated again in `make sample`, whose liberty,
+reference and arcs checks passed. At the aged corner the three pulse-width tables met their checks
+on the fresh corner's grid.
 
-At the aged corner, every table of the CI run met its checks on the fresh corner's grid, with no
-search needed outside the pulse-width tables, where each found the onset of its ramp limit.
+## Kit median and the written library
 
-## Moves of the committed samples
+The median of dfrtp_1's constraint entries against the kit's tables, from signoff's reference CSV
+of the whole library, is 10.45 % over 371 entries, against the bound of 10 %. The fresh extracted
+library therefore holds the cell's delay arcs and pin capacitances and no constraint table, and its
+comment and `signoff/pending` say so. The medians of the tables, from the same CSV, are as follows.
+The CSV of this run is byte for byte `tests/fixtures/signoff_reference_dfrtp_1_tt_025C_1v80.csv`.
 
-At the grid points that the new samples share with those of commit 5702e96, every constraint entry
-of the fresh and aged libraries moved by 0.08 ps at most, within the second criterion's resolution
-of 0.05 ps either way. Ramp-limited pulse widths are now 3 fs wider than `s / 0.6`, as the
-narrowest pulse is. The grids themselves changed: refinement now follows the worst failing line
-midpoint or cell centre of each axis, and a pulse-width table takes a line at the onset of its ramp
-limit, so the pulse-width tables have 5 to 8 points where they had 10 to 12.
+| table | entries | median (%) | own less kit (ps) | entries above the kit's |
+|---|---|---|---|---|
+| setup_rising, rise_constraint | 56 | 23.34 | −4.0 to +58.7 | 50 |
+| setup_rising, fall_constraint | 54 | 9.59 | −3.5 to +70.4 | 52 |
+| hold_rising, rise_constraint | 49 | 20.27 | −49.8 to +14.1 | 13 |
+| hold_rising, fall_constraint | 42 | 6.56 | −36.8 to +25.3 | 22 |
+| recovery_rising, rise_constraint | 80 | 16.83 | +17.9 to +95.3 | 80 |
+| removal_rising, rise_constraint | 72 | 2.99 | −53.5 to +28.5 | 32 |
+| min_pulse_width CLK, rise_constraint | 5 | 4.21 | −110.7 to +6.5 | 2 |
+| min_pulse_width CLK, fall_constraint | 6 | 14.27 | −130.4 to 0.0 | 1 |
+| min_pulse_width RESET_B, fall_constraint | 7 | 12.62 | −70.0 to +125.5 | 5 |
+
+Recovery lies above the kit's at every entry, by 18 to 95 ps, since it is taken at its worst
+history, and without it the cell's median would be 7.73 %. Commit 9a62149, whose recovery started
+from RESET_B low at the operating point, gave 9.07 %.
 
 ## Sign-off
 
 | configuration | verdict | figure | value | bound |
 |---|---|---|---|---|
 | `hd_seq_rc` (extracted) | SIGNOFF PASS | kit median of delays and slews | 3.91 % | 10 % |
-| `hd_seq_rc` (extracted) | | kit median of constraints | 9.07 % | 10 % |
 | `hd_seq` (plain) | SIGNOFF PASS | kit median of delays and slews | 22.55 % | 25 % |
 
 Both planted faults were caught. OpenSTA reported a recovery and a removal check at `f1/RESET_B`
-of `tests/cases/reset_from_flop.v`.
+of `tests/cases/reset_from_flop.v` on the whole fresh library.
 
 The plain constraint median, measured by `make plain-constraints` built from commit e9735d2, is
 29.80 % against the bound of 25 %, and its recovery table missed the 3 ps midpoint bound at
