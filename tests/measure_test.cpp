@@ -624,27 +624,29 @@ TEST(Capacitance, DPinAgreesWithADirectRunOnEachEdge) {
     EXPECT_NEAR(value.fall, fall, 0.01 * fall);
 }
 
-TEST(Capacitance, ReadingRefusesAResultWithoutAFallValue) {
+namespace {
+
+// reads a clean result of the D capacitance point that holds these values
+void read_d_capacitance(const std::map<std::string, double>& values) {
     CapacitanceCase entry{"D", {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}};
     CapacitancePoint point{"capacitance/D", &entry, 0.1e-9, 2e-15};
     spice::PointResult result;
     result.key = point.key;
     result.ok = true;
     result.pass = true;
-    result.values = {{"rise", 1.8e-15}};
-    ebbage::testing::expect_error([&] { read_capacitance(point, result); },
+    result.values = values;
+    read_capacitance(point, result);
+}
+
+}
+
+TEST(Capacitance, ReadingRefusesAResultWithoutAFallValue) {
+    ebbage::testing::expect_error([] { read_d_capacitance({{"rise", 1.8e-15}}); },
                                   {"capacitance/D", "no charge was measured"});
 }
 
 TEST(Capacitance, ReadingRefusesARiseOfZero) {
-    CapacitanceCase entry{"D", {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}};
-    CapacitancePoint point{"capacitance/D", &entry, 0.1e-9, 2e-15};
-    spice::PointResult result;
-    result.key = point.key;
-    result.ok = true;
-    result.pass = true;
-    result.values = {{"rise", 0.0}, {"fall", 1.8e-15}};
-    ebbage::testing::expect_error([&] { read_capacitance(point, result); },
+    ebbage::testing::expect_error([] { read_d_capacitance({{"rise", 0.0}, {"fall", 1.8e-15}}); },
                                   {"capacitance/D", "capacitance is not positive"});
 }
 

@@ -30,27 +30,21 @@ const std::filesystem::path root = std::filesystem::current_path();
 
 CellTemplate dfrtp() { return read_cell_template(root / "cells" / "sky130_fd_sc_hd__dfrtp_1.toml"); }
 
-ConstraintPoint setup_point(const CellTemplate& cell) {
+// the first case of a constraint of the template at equal slews, its bracket sized for 0.35 ns
+ConstraintPoint cold_point(const CellTemplate& cell, std::size_t constraint, const std::string& key, double slew) {
     ConstraintPoint point;
-    point.key = "setup";
-    point.constraint = &cell.constraints.at(0);
-    point.entry = &cell.constraints.at(0).cases.at(0);
-    point.related_slew = 0.5e-9;
-    point.constrained_slew = 0.5e-9;
+    point.key = key;
+    point.constraint = &cell.constraints.at(constraint);
+    point.entry = &cell.constraints.at(constraint).cases.at(0);
+    point.related_slew = slew;
+    point.constrained_slew = slew;
     size_bracket(point, 0.35e-9);
     return point;
 }
 
-ConstraintPoint pulse_point(const CellTemplate& cell) {
-    ConstraintPoint point;
-    point.key = "pulse";
-    point.constraint = &cell.constraints.at(4);
-    point.entry = &cell.constraints.at(4).cases.at(0);
-    point.related_slew = 1.5e-9;
-    point.constrained_slew = 1.5e-9;
-    size_bracket(point, 0.35e-9);
-    return point;
-}
+ConstraintPoint setup_point(const CellTemplate& cell) { return cold_point(cell, 0, "setup", 0.5e-9); }
+
+ConstraintPoint pulse_point(const CellTemplate& cell) { return cold_point(cell, 4, "pulse", 1.5e-9); }
 
 spice::PointResult passing_result(int transients) {
     spice::PointResult result;
