@@ -457,8 +457,9 @@ passes. Each trial moves the constrained edge and judges the outcome by two crit
      - pass-fail criterion (``ok1``)
      - second criterion (``ok2``)
    * - output edge
-     - the output crosses the delay threshold, reaches the pass-fail band of its new rail and stays
-       within it to the end of the window
+     - the output crosses the delay threshold, reaches the pass-fail band of its new rail, does not
+       cross back over the delay threshold after that, and lies within the band at the end of the
+       window
      - pass-fail, and a delay no longer than the reference delay plus the push-out allowance
    * - held output
      - the output never leaves the pass-fail band of its rail, from the start of the related edge
