@@ -237,8 +237,8 @@ Review of the changed measurements
        ``Search.StepsFollowTheBracket``, ``Search.StepCountJustPastItsLimitFails`` and
        ``Search.TrialLimitCountsOnlyTheCriteriaSolved`` cover the count.
    * - 14
-     - A hold trial with a sharp clock and a slow data ramp can meet push-out while Q leaves its
-       band, so it fails pass-fail.
+     - A hold trial with a sharp clock and a slow data ramp can meet push-out while Q crosses back
+       over the delay threshold or ends outside its band, so it fails pass-fail.
      - high
      - A trial that fails pass-fail has no usable delay and counts as beyond the second
        criterion's limit (``ok2 = ok1 and delay <= limit`` in ``decks/trial_edge.sp``).
@@ -586,7 +586,7 @@ edge, over all nine constraint cases at slews 0.01 to 1.5 ns. Its findings and t
        cross-check's points each run one long transient and are counted as one.
      - The share printed by each stage, and the measured figures in
        reports/characterisation_tt.md.
-     - listed
+     - fixed
    * - 32
      - The transient limit was not set on constraint points, so an over-limit point would have
        been cached. ``read_constraint`` still refused it.

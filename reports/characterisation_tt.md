@@ -54,6 +54,20 @@ wall time of each instance summed, since each runs one thread.
 | delay, plain | 798 | 2 | 16.8 | 263.7 | 6.4 % | 140.5 |
 | capacitance, plain | 3 | 0 | 0.0 | 0.4 | 0.0 % | 0.2 |
 
+The plain delay stage was run four more times, each from an empty cache, by `make plain` from a
+build of commit de2c6b2, to measure the share of its core time spent on its three model loads.
+
+| jobs | loading (core-s) | core time (core-s) | share loading |
+|---|---|---|---|
+| 4 | 11.1 | 126.1 | 8.8 % |
+| 6 | 13.6 | 155.3 | 8.8 % |
+| 6 | 12.1 | 130.4 | 9.3 % |
+| 8 | 11.9 | 135.4 | 8.8 % |
+
+Each share lies below the bound of 10 %. The eight-core CI run of the same commit gave 9.7 % for
+the stage, and a run at six jobs from a build of commit 5b8de4d gave 10.1 %, so the margin is
+small and follows the machine.
+
 | figure | 9a62149 | 8343f4a | bound |
 |---|---|---|---|
 | constraint transients, fresh corner | 9570 | 11,986 | 10,000 |
@@ -128,6 +142,7 @@ from RESET_B low at the operating point, gave 9.07 %.
 Both planted faults were caught. OpenSTA reported a recovery and a removal check at `f1/RESET_B`
 of `tests/cases/reset_from_flop.v` on the whole fresh library.
 
-The plain constraint median, measured by `make plain-constraints` built from commit e9735d2, is
-29.80 % against the bound of 25 %, and its recovery table missed the 3 ps midpoint bound at
-4.18 ps. The plain library therefore holds no constraint table. It was not measured again.
+The plain constraint median, measured by `make plain-constraints` with six jobs from a build of
+commit de2c6b2, is 28.225 % against the bound of 25 %, over every table but recovery. Its recovery
+table, searched at both histories in 4489 transients, missed the 3 ps bound at 3.06 ps with both
+axes at their caps and was left out. The plain library therefore holds no constraint table.
