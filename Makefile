@@ -86,11 +86,10 @@ sample: build extract
 		--kit-library $(KIT_LIB) --kit-reference $(KIT_REFERENCE) --kit-median-bound $(KIT_MEDIAN_BOUND)
 
 # The final state of the scenario, on the degraded extracted netlists, started from the fresh
-# sample. Two cores cannot hold its setup, hold, recovery and removal tables beside the fresh corner
-# within 60 minutes, so CI leaves them out and keeps the pulse widths; AGED_LEFT_OUT= builds every
-# table.
-AGED_LEFT_OUT ?= setup_rising hold_rising recovery_rising removal_rising
-AGED_LEFT_OUT_REASON = left out of the aged corner in CI, since two cores cannot hold it within 60 minutes beside the fresh corner; make aged AGED_LEFT_OUT= characterises it
+# sample. AGED_LEFT_OUT names constraint kinds to leave out, for a CI sample that two cores cannot
+# hold within 60 minutes; by default every table is built.
+AGED_LEFT_OUT ?=
+AGED_LEFT_OUT_REASON = left out of the aged corner by AGED_LEFT_OUT; make aged AGED_LEFT_OUT= characterises it
 aged: build
 	$(EBBAGE) characterise --netlist extracted --scenario $(SCENARIO) --fresh build/reports/extracted/$(CORNER) \
 		--jobs $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS)) $(addprefix --leave-out ,$(AGED_LEFT_OUT)) \

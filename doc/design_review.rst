@@ -806,13 +806,15 @@ The numbering is this review's own.
      - high
      - signoff's liberty and arcs checks run in ``make sample`` on the whole fresh library in
        ``build/kit/``, so every constraint table of CI is simulated again. The aged Liberty comment
-       names the fresh corner's miss and says that its tables come from the same method. No
-       library that CI writes holds setup and hold until the fresh tables pass or the aged tables
-       fit CI. Leaving pessimistic tables out is the rule of the specification and the plan, and
-       is not changed here.
+       names the fresh corner's miss and says that its tables come from the same method. The aged
+       setup, hold, recovery and removal tables came back into CI once a two-core run had room for
+       them, so the aged library that CI writes and signs off holds them. The fresh library holds
+       none until its tables pass. Leaving pessimistic tables out is the rule of the specification
+       and the plan, and is not changed here.
      - the arcs items of ``signoff run signoff/hd_seq_rc_kit.toml --only reference,liberty,arcs``
-       in CI, and the ``ebbage:constraints`` row of ``signoff/pending``
-     - open
+       and the aged corner of ``signoff/hd_seq_rc.toml`` in CI, and the ``ebbage:constraints`` row
+       of ``signoff/pending``
+     - fixed in part
    * - K2
      - The CSV was not tied to the library it judged. Own values set to the kit's, a CSV cut at a
        line end, or one of another library passed.

@@ -304,20 +304,28 @@ TEST(LeftOut, GarbledItemFails) {
                  {"a.json", "no arc, table or class"});
 }
 
-// The committed extracted samples come from runs that left tables out, and the comment of each names
-// them as the report of its run lists them.
+// The comment of each committed extracted sample names exactly what the report of its run left out:
+// one class of tables at the fresh corner, and nothing at the aged one.
 TEST(LeftOut, SamplesNameWhatTheirRunsLeftOut) {
-    const std::vector<std::pair<std::string, std::string>> pairs = {
-        {"left_out_aged_report.json", "ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib"},
-        {"left_out_fresh_report.json", "ebbage_hd_seq__tt_025C_1v80.extracted.lib"}};
-    for (const auto& [report, sample] : pairs) {
+    struct Pair {
+        std::string report, sample;
+        std::size_t count;
+    };
+    const std::vector<Pair> pairs = {{"left_out_aged_report.json", "ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib", 0},
+                                     {"left_out_fresh_report.json", "ebbage_hd_seq__tt_025C_1v80.extracted.lib", 1}};
+    for (const auto& [report, sample, count] : pairs) {
+        SCOPED_TRACE(sample);
         const auto comments = left_out_comments(read_case(report), report);
-        ASSERT_FALSE(comments.empty()) << report;
+        EXPECT_EQ(comments.size(), count);
         std::ifstream in(fs::path("samples") / sample);
         std::stringstream liberty;
         liberty << in.rdbuf();
-        ASSERT_FALSE(liberty.str().empty()) << sample;
-        for (const auto& comment : comments)
-            EXPECT_NE(liberty.str().find("/* " + comment + " */"), std::string::npos) << sample << ": " << comment;
+        ASSERT_FALSE(liberty.str().empty());
+
+        std::vector<std::string> written;
+        const std::string text = liberty.str();
+        for (auto at = text.find("/* Left out: "); at != std::string::npos; at = text.find("/* Left out: ", at + 1))
+            written.push_back(text.substr(at + 3, text.find(" */", at) - at - 3));
+        EXPECT_EQ(written, comments);
     }
 }

@@ -35,7 +35,7 @@ two cores is given in reports/characterisation_tt.md with the run that measured 
 
 | command | what it does |
 |---|---|
-| `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values, leaving out its setup, hold, recovery and removal tables as CI does; `make aged AGED_LEFT_OUT=` characterises every table |
+| `make aged` | characterises the final state of `scenarios/ten_year.xml` on the degraded extracted netlist, from the fresh sample's grids and values, every table as CI does; `AGED_LEFT_OUT` names constraint kinds to leave out, such as `setup_rising hold_rising` |
 | `make extract` | extracts the cells of `SAMPLE_CELLS` into `build/extracted/` with `signoff extract`, and puts the earlier netlists back when the extraction fails |
 | `make aged-report RUN=...` | prints the fresh and aged values side by side in Markdown on standard output, as in reports/aged_ten_year.md, from the runs of `make sample` and `make aged`, and names the target that writes any input that is missing |
 | `make plain` | characterises the plain netlist's delay arcs and pin capacitances, leaving its constraint tables out as a class |
