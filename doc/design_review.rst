@@ -776,8 +776,8 @@ numbering is this review's own.
        cores, over the bound of 0.17, and the aged setup and hold tables were 56 % of the aged
        constraint transients, not the 70 % of *Ebbage architecture*, section "Budgets".
      - low
-     - The CI sample is chosen from the two-core run, and the aged setup and hold tables leave
-       CI as the plan orders.
+     - The CI sample is chosen from the two-core run, and what does not fit leaves CI in the
+       order that the plan gives.
      - The two-core CI run in reports/characterisation_tt.md, and ``ebbage:budget`` rows of
        ``signoff/pending`` where a bound is missed.
      - listed

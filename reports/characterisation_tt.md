@@ -2,41 +2,39 @@
 
 ## Run
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8343f4a with a copy of
+The figures below come from one run of `.ci/run` on a clean clone of commit e2f0f8a with a copy of
 `shared/` beside it, made as `HOME= taskset -c 0,1 bash .ci/run` on two cores of an eight-core
-machine on 2026-12-21, with the Debian packages already installed, so that the dependency step took
-no time. The other six cores were idle but for light editing. It exited 0, and both
-configurations ended SIGNOFF PASS.
+machine, with the Debian packages already installed, so that the dependency step took no time. The
+other six cores were idle but for light editing. It exited 0, and both configurations ended
+SIGNOFF PASS.
 
 The Liberty samples in `samples/` come from `make sample`, `make aged` and `make plain` with four to
-six jobs, run from builds of the same sources. The CI run's `[[rebuilt]]` checks held the samples
+eight jobs, run from builds of the same sources. The CI run's `[[rebuilt]]` checks held the samples
 to its own libraries byte for byte.
 
 ## Time on two cores
 
 | step | end of step (s) |
 |---|---|
-| extraction with HOME unset | 3 |
-| dependencies | 3 |
-| build and 517 tests | 960 |
-| device check | 983 |
-| characterisation of the extracted dfrtp_1, with signoff's comparison and the kit step | 3271 |
-| aged corner, with its duty cross-check and pulse widths | 3611 |
-| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 3752 |
-| left-out items against `signoff/pending`, the goal pairings and the pulse-width lines | 3753 |
-| recovery and removal in OpenSTA | 3753 |
-| signoff of the plain configuration | 3761 |
-| signoff of the extracted configuration, with its two faults | 3893 |
+| extraction with HOME unset | 1 |
+| dependencies | 2 |
+| build and 517 tests | 398 |
+| device check | 407 |
+| characterisation of the extracted dfrtp_1, with signoff's comparison and the kit step | 1295 |
+| aged corner, every table, with its duty cross-check | 2326 |
+| characterisation of the plain dfrtp_1, delay arcs and pin capacitances | 2383 |
+| left-out items against `signoff/pending`, the goal pairings and the pulse-width lines | 2383 |
+| recovery and removal in OpenSTA | 2383 |
+| signoff of the plain configuration | 2386 |
+| signoff of the extracted configuration, with its two faults | 2437 |
 
-The whole run took 3893 s, or 64.9 minutes, over the specification's ceiling of 60 minutes and the
-budget of 45. Both misses stand in `signoff/pending`. The machine's speed varied between runs of the
-same work. A two-core run of commit 6a53cee, whose fresh stages did the same 11,986 constraint
-transients, spent 2847.3 core-s on them against 3954.1 here, and 133.0 s on the fresh delay stage
-against 193.8 s, and its build and tests took 627 s against 960 s. It stopped at the pulse-width
-lines, which were mended, after 2579 s. A two-core run of commit 30900ff, which held the same
-tables, took 3590 s, 59.8 minutes, while other work ran on the other six cores. Two cores cannot
-hold the aged setup, hold, recovery and removal tables beside the fresh corner, so `make aged`
-leaves them out as CI does, and `signoff/pending` lists each of them.
+The whole run took 2437 s, or 40.6 minutes, within the budget of 45 and the specification's ceiling
+of 60. The machine's speed varies a great deal between runs of the same work. A two-core run of
+commit 6f4542d, which left the aged setup, hold, recovery and removal tables out, took 1507 s, while
+one of commit 8343f4a, with the same tables left out and the same 11,986 fresh constraint
+transients, took 3893 s, 64.9 minutes, and spent 3954.1 core-s on those transients against 1521.4
+core-s here. The aged setup, hold, recovery and removal tables were left out of CI after that run
+and are back since the run of 6f4542d showed room for them.
 
 ## Cost of a transient
 
@@ -45,14 +43,14 @@ wall time of each instance summed, since each runs one thread.
 
 | stage | transients | loads | loading (core-s) | core time (core-s) | share loading | time (s) |
 |---|---|---|---|---|---|---|
-| delay, extracted, fresh | 1062 | 2 | 16.9 | 359.0 | 4.7 % | 193.8 |
-| capacitance, extracted, fresh | 3 | 0 | 0.0 | 0.3 | 0.0 % | 0.2 |
-| constraint, extracted, fresh | 11,986 | 0 | 0.0 | 3954.1 | 0.0 % | 2074.7 |
-| delay, extracted, aged | 1062 | 2 | 16.3 | 397.6 | 4.1 % | 208.6 |
-| capacitance, extracted, aged | 3 | 0 | 0.0 | 0.4 | 0.0 % | 0.3 |
-| constraint, extracted, aged, pulse widths only | 672 | 0 | 0.0 | 205.4 | 0.0 % | 110.9 |
-| delay, plain | 798 | 2 | 16.8 | 263.7 | 6.4 % | 140.5 |
-| capacitance, plain | 3 | 0 | 0.0 | 0.4 | 0.0 % | 0.2 |
+| delay, extracted, fresh | 1062 | 2 | 7.6 | 149.7 | 5.1 % | 80.0 |
+| capacitance, extracted, fresh | 3 | 0 | 0.0 | 0.2 | 0.0 % | 0.1 |
+| constraint, extracted, fresh | 11,986 | 0 | 0.0 | 1521.4 | 0.0 % | 798.9 |
+| delay, extracted, aged | 1062 | 2 | 7.4 | 179.7 | 4.1 % | 93.6 |
+| capacitance, extracted, aged | 3 | 0 | 0.0 | 0.2 | 0.0 % | 0.1 |
+| constraint, extracted, aged | 11,279 | 0 | 0.0 | 1806.2 | 0.0 % | 925.9 |
+| delay, plain | 798 | 2 | 6.5 | 108.2 | 6.0 % | 56.8 |
+| capacitance, plain | 3 | 0 | 0.0 | 0.1 | 0.0 % | 0.1 |
 
 The plain delay stage was run four more times, each from an empty cache, by `make plain` from a
 build of commit de2c6b2, to measure the share of its core time spent on its three model loads.
@@ -68,18 +66,19 @@ Each share lies below the bound of 10 %. The eight-core CI run of the same commi
 the stage, and a run at six jobs from a build of commit 5b8de4d gave 10.1 %, so the margin is
 small and follows the machine.
 
-| figure | 9a62149 | 8343f4a | bound |
-|---|---|---|---|
-| constraint transients, fresh corner | 9570 | 11,986 | 10,000 |
-| core time of a constraint transient, loads included, fresh corner | 0.240 core-s | 0.330 core-s | 0.17 core-s |
-| wall time of the fresh constraint stage | 1188.4 s | 2074.7 s | |
+| figure | 8343f4a, two cores | de2c6b2, eight cores | e2f0f8a, two cores | bound |
+|---|---|---|---|---|
+| constraint transients, fresh corner | 11,986 | 11,986 | 11,986 | 10,000 |
+| constraint transients, aged corner | 672, pulse widths only | 672, pulse widths only | 11,279 | 10,000 |
+| core time of a constraint transient, loads included, fresh corner | 0.330 core-s | 0.206 core-s | 0.127 core-s | 0.17 core-s |
+| core time of a constraint transient, loads included, aged corner | 0.306 core-s | 0.218 core-s | 0.160 core-s | 0.17 core-s |
 
-The fresh corner now takes 11,986 constraint transients, over the bound of 10,000, because recovery
-is searched at two histories, after a clock pulse in reset and from the operating point, as
-reports/history_study.md chose. Its table alone took 4413 transients, against 1912 at one history.
-The same 11,986 transients cost 0.238 core-s each in the run of commit 6a53cee and 0.330 core-s
-here, so the cost follows the machine's speed more than the histories. Both misses stand in
-`signoff/pending`.
+Each corner takes more constraint transients than the bound of 10,000, because recovery is searched
+at two histories, after a clock pulse in reset and from the operating point, as
+reports/history_study.md chose. Its table took 4413 transients at the fresh corner and 4253 at the
+aged one. The cost of a transient follows the machine's speed and the number of jobs more than the
+method. It met the bound in the run of e2f0f8a and missed it in the other two. The transient count
+and the cost stand in `signoff/pending`.
 
 ## Constraint tables of the extracted dfrtp_1
 
@@ -105,8 +104,25 @@ slews misses by over 100 ps.
 Every table met its checks. The clock-to-output delay that sized the constraint windows was
 0.575 ns. These tables are in `samples/ebbage_hd_seq__tt_025C_1v80.extracted.whole.lib`, the whole
 library that signoff compared with the kit and simulated again in `make sample`, whose liberty,
-reference and arcs checks passed. At the aged corner the three pulse-width tables met their checks
-on the fresh corner's grid.
+reference and arcs checks passed.
+
+At the aged corner every table met its checks. The aged tables start from the fresh values on the
+fresh grid, so few bound tests failed and refinement added few lines.
+
+| table | grid | transients | line tests | searched | centre tests | searched | worst searched (ps) | remaining (ps) |
+|---|---|---|---|---|---|---|---|---|
+| setup_rising, rise_constraint | 9 x 7 | 1462 | 117 | 1 | 54 | 0 | 3.03 | 0.00 |
+| setup_rising, fall_constraint | 9 x 7 | 1460 | 119 | 5 | 56 | 0 | 3.28 | 0.00 |
+| hold_rising, rise_constraint | 7 x 7 | 1003 | 84 | 0 | 36 | 0 | 0.00 | 0.00 |
+| hold_rising, fall_constraint | 7 x 7 | 1131 | 91 | 1 | 42 | 0 | 3.03 | 0.00 |
+| recovery_rising, rise_constraint | 10 x 9 | 4253 | 168 | 0 | 81 | 3 | 3.81 | 1.63 |
+| removal_rising, rise_constraint | 8 x 9 | 1298 | 127 | 0 | 56 | 0 | 0.00 | 0.00 |
+| min_pulse_width CLK, rise_constraint | 6 | 94 | 6 | 1 | | | 35.92 | 0.00 |
+| min_pulse_width CLK, fall_constraint | 7 | 108 | 7 | 1 | | | 19.66 | 0.00 |
+| min_pulse_width RESET_B, fall_constraint | 8 | 470 | 8 | 1 | | | 33.16 | 0.00 |
+
+These tables are in `samples/ebbage_hd_seq__ten_year_tt_125C_1v62.extracted.lib`, and signoff's
+liberty and arcs checks of `signoff/hd_seq_rc.toml` passed on them.
 
 ## Kit median and the written library
 
